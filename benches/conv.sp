@@ -1,0 +1,16 @@
+conv: 5.15 GHz downconversion, gain, spectrum and supply current
+.include ../spice/navband_micromixer.spice
+.include benches/mixer_bench.inc
+.param f_lo=5e9 lowgain=0 rf_dbm=-30 lo_dbm=-5 rf_ac=0
+
+* branch current reference, same rsil as the mirror emitter resistors
+ir_reference 0 r_reference 0.5m
+xr_reference r_reference 0 0 rsil w=4e-6 l=30.8e-6 b=0
+
+* 10 ns settling, then one 20 ns common period of lo, rf and if: 30001 points at 1 ps
+.control
+tran 1p 30n 10n 1p
+linearize v(if_p) v(if_n) v(rf) i(vvcc) v(r_reference) v(xdut.xinput.e_d) v(xdut.xinput.e_m)
+write conv.raw
+.endc
+.end

@@ -1,0 +1,383 @@
+"""Figures of the mixer benches, computed from the waveforms that the decks write."""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+IF_FREQUENCY = 150e6
+COMMON_PERIOD = 20e-9
+NPN_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
+
+
+class MeasureError(Exception):
+    pass
+
+
+# waveform files
+
+def read_raw(path):
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path, "rb") as handle:
+        data = handle.read()
+    names = []
+    points = variables = None
+    complex_data = False
+    position = 0
+    while True:
+        end = data.find(b"\n", position)
+        if end < 0:
+            raise MeasureError(f"{path}: header ends before the data")
+        line = data[position:end].decode("latin-1").strip()
+        position = end + 1
+        key = line.split(":", 1)[0].strip().lower()
+        if key == "flags":
+            complex_data = "complex" in line.lower()
+        elif key == "no. variables":
+            variables = int(line.split(":", 1)[1])
+        elif key == "no. points":
+            points = int(line.split(":", 1)[1])
+        elif key == "variables":
+            if variables is None:
+                raise MeasureError(f"{path}: variables listed before their count")
+            for _ in range(variables):
+                end = data.find(b"\n", position)
+                fields = data[position:end].decode("latin-1").split()
+                position = end + 1
+                if len(fields) < 3:
+                    raise MeasureError(f"{path}: garbled variable line")
+                names.append(fields[1])
+        elif key in ("binary", "values"):
+            break
+    if complex_data:
+        raise MeasureError(f"{path}: complex data is not read here")
+    if not names or points is None:
+        raise MeasureError(f"{path}: no variables or no point count")
+    if key == "binary":
+        count = points * len(names)
+        if len(data) - position < 8 * count:
+            raise MeasureError(f"{path}: {points} points announced, fewer stored")
+        table = np.frombuffer(data, dtype="<f8", count=count, offset=position)
+        table = table.reshape(points, len(names))
+    else:
+        numbers = [float(field.split()[-1]) for field in
+                   data[position:].decode("latin-1").split("\n") if field.strip()]
+        if len(numbers) != points * len(names):
+            raise MeasureError(f"{path}: {points} points announced, fewer stored")
+        table = np.array(numbers).reshape(points, len(names))
+    return {normal_name(name): table[:, index] for index, name in enumerate(names)}
+
+
+def normal_name(name):
+    name = name.lower()
+    match = re.fullmatch(r"v\((.*)\)", name)
+    if match:
+        return match.group(1)
+    match = re.fullmatch(r"i\((.*)\)", name)
+    if match:
+        return match.group(1) + "#branch"
+    return name
+
+
+def trace(waves, name):
+    key = normal_name(name)
+    if key not in waves:
+        raise MeasureError(f"waveform {name} is missing")
+    values = waves[key]
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"waveform {name} holds a non-finite value")
+    return values
+
+
+# spectral figures
+
+def whole_periods(time, frequency):
+    span = time[-1] - time[0]
+    cycles = span * frequency
+    if len(time) < 8 or abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasureError(f"{span:.4g} s is no whole number of periods of {frequency:.6g} Hz")
+    steps = np.diff(time)
+    if np.max(np.abs(steps - steps.mean())) > 1e-3 * steps.mean():
+        raise MeasureError("the time grid is not uniform")
+    return span
+
+
+def quadrature_amplitude(time, values, frequency):
+    """Peak amplitude of the line at frequency, over a whole number of its periods."""
+    whole_periods(time, frequency)
+    samples = values[:-1]
+    phase = 2 * math.pi * frequency * time[:-1]
+    in_phase = 2 * np.mean(samples * np.cos(phase))
+    quadrature = 2 * np.mean(samples * np.sin(phase))
+    return math.hypot(in_phase, quadrature)
+
+
+def line_margin_db(time, values, frequency, highest):
+    """The line at frequency over the largest other line up to highest, in dB."""
+    span = whole_periods(time, frequency)
+    resolution = 1.0 / span
+    lines = int(round(highest / resolution))
+    target = int(round(frequency / resolution))
+    samples = values[:-1]
+    if lines >= len(samples) // 2:
+        raise MeasureError("the sampling is too coarse for the highest line")
+    spectrum = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    others = np.delete(spectrum[1:lines + 1], target - 1)
+    wanted = spectrum[target]
+    if wanted <= 0:
+        raise MeasureError("the wanted line is empty")
+    return 20 * math.log10(wanted / max(others.max(), 1e-30))
+
+
+# time-domain figures
+
+def window_average(time, values, width):
+    """Mean over the preceding width of time, at every sample."""
+    if width <= 0:
+        raise MeasureError("the averaging width must be positive")
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    start = np.interp(time - width, time, area)
+    averaged = (area - start) / width
+    averaged[time - time[0] < width] = np.nan
+    return averaged
+
+
+def settle_time(time, values, start, tolerance=0.01, final=None):
+    """Time from start until values stay within tolerance (relative) of their final value."""
+    if start < time[0] or start > time[-1]:
+        raise MeasureError("the settling start lies outside the run")
+    if final is None:
+        final = values[-1]
+    if not math.isfinite(final) or final == 0:
+        raise MeasureError("the final value is zero or unknown")
+    outside = ~(np.abs(values - final) <= tolerance * abs(final))
+    outside &= time >= start
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(time) - 1:
+        raise MeasureError("the waveform has not settled by the end of the run")
+    return time[last + 1] - start
+
+
+def compression_point(input_dbm, gain_db, drop=1.0):
+    """Input power where the gain has fallen drop dB below its small-signal value."""
+    input_dbm = np.asarray(input_dbm, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if len(input_dbm) < 2 or len(input_dbm) != len(gain_db):
+        raise MeasureError("compression needs at least two input powers with their gains")
+    order = np.argsort(input_dbm)
+    input_dbm, gain_db = input_dbm[order], gain_db[order]
+    if not np.all(np.isfinite(gain_db)):
+        raise MeasureError("a gain is not finite")
+    limit = gain_db[0] - drop
+    for index in range(1, len(gain_db)):
+        if gain_db[index] <= limit:
+            low, high = gain_db[index - 1], gain_db[index]
+            share = (low - limit) / (low - high)
+            return input_dbm[index - 1] + share * (input_dbm[index] - input_dbm[index - 1])
+    raise MeasureError(f"the gain never fell by {drop} dB up to {input_dbm[-1]} dBm")
+
+
+def worst(figures, highest=True):
+    """Name and value of the largest (or smallest) figure."""
+    if not figures:
+        raise MeasureError("nothing to pick a worst from")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+    pick = max if highest else min
+    name = pick(figures, key=figures.get)
+    return name, figures[name]
+
+
+# netlist walk for collector-emitter voltages
+
+def read_netlist(paths):
+    lines = []
+    for path in paths:
+        if not os.path.isfile(path):
+            raise MeasureError(f"no netlist {path}")
+        with open(path) as handle:
+            for raw in handle:
+                text = raw.split(";")[0].rstrip()
+                if text.startswith("+") and lines:
+                    lines[-1] += " " + text[1:]
+                elif text.strip() and not text.lstrip().startswith("*"):
+                    lines.append(text.strip())
+    subcircuits = {}
+    top = []
+    current = None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+            subcircuits[current[0]] = current
+        elif head == ".ends":
+            current = None
+        elif head.startswith("x"):
+            nodes = [w.lower() for w in words[1:] if "=" not in w]
+            instance = (head, nodes[:-1], nodes[-1])
+            (current[2] if current else top).append(instance)
+    return subcircuits, top
+
+
+def npn_terminals(subcircuits, top):
+    """Hierarchical collector and emitter nodes of every npn13G2."""
+    found = {}
+
+    def walk(instances, prefix, mapping):
+        for name, nodes, model in instances:
+            path = prefix + name
+            outer = [mapping.get(node, node if node in ("0", "gnd!") else
+                                 (prefix + node).rstrip(".")) for node in nodes]
+            outer = [node if node != "gnd!" else "0" for node in outer]
+            if model in NPN_MODELS:
+                if len(outer) < 3:
+                    raise MeasureError(f"{path} has too few nodes")
+                found[path] = (outer[0], outer[2])
+            elif model in subcircuits:
+                _, ports, children = subcircuits[model]
+                if len(ports) != len(outer):
+                    raise MeasureError(f"{path} has {len(outer)} nodes, {model} has {len(ports)} ports")
+                walk(children, path + ".", dict(zip(ports, outer)))
+
+    walk(top, "", {})
+    if not found:
+        raise MeasureError("no npn13G2 in the netlist")
+    return found
+
+
+def largest_vce(waves, terminals, report=0):
+    peaks = {}
+    for device, (collector, emitter) in terminals.items():
+        vc = trace(waves, collector) if collector != "0" else 0.0
+        ve = trace(waves, emitter) if emitter != "0" else 0.0
+        peaks[device] = float(np.max(vc - ve))
+    for device in sorted(peaks, key=peaks.get, reverse=True)[:report]:
+        print(f"device {device}: {peaks[device]:.4f} V")
+    return worst(peaks)
+
+
+# benches
+
+def bench_conv(folder, f_lo, reference_current):
+    waves = read_raw(os.path.join(folder, "conv.raw"))
+    time = trace(waves, "time")
+    output = trace(waves, "if_p") - trace(waves, "if_n")
+    if_amplitude = quadrature_amplitude(time, output, IF_FREQUENCY)
+    rf_amplitude = quadrature_amplitude(time, trace(waves, "rf"), f_lo + IF_FREQUENCY)
+    if rf_amplitude <= 0 or if_amplitude <= 0:
+        raise MeasureError("no RF or no IF line")
+    margin = line_margin_db(time, output, IF_FREQUENCY, 10e9)
+    supply = -np.mean(trace(waves, "vvcc#branch")[:-1])
+    reference = np.mean(trace(waves, "r_reference")[:-1])
+    if reference <= 0:
+        raise MeasureError("the reference resistor carries no voltage")
+    branch_a = np.mean(trace(waves, "xdut.xinput.e_d")[:-1]) * reference_current / reference
+    branch_b = np.mean(trace(waves, "xdut.xinput.e_m")[:-1]) * reference_current / reference
+    return [("gain_db", 20 * math.log10(if_amplitude / rf_amplitude)),
+            ("if_margin_db", margin),
+            ("idd_ma", 1e3 * supply),
+            ("branch_a_ma", 1e3 * branch_a),
+            ("branch_b_ma", 1e3 * branch_b)]
+
+
+def bench_isolation(folder, f_lo, lo_dbm=-5.0):
+    waves = read_raw(os.path.join(folder, "isolation.raw"))
+    time = trace(waves, "time")
+    output = trace(waves, "if_p") - trace(waves, "if_n")
+    amplitude = quadrature_amplitude(time, output, f_lo)
+    load_dbm = 10 * math.log10(max(amplitude, 1e-15) ** 2 / (2 * 1000.0) / 1e-3)
+    return [("lo_if_db", lo_dbm - load_dbm)]
+
+
+def bench_vce(folder, waveform="vce.raw"):
+    waves = read_raw(os.path.join(folder, waveform))
+    terminals = npn_terminals(*read_netlist([os.path.join(folder, "run.sp"),
+                                             os.path.join(folder, "cells.spice")]))
+    _, value = largest_vce(waves, terminals, report=4)
+    return [("vce_max_v", value)]
+
+
+def bench_powerup(folder, settle_from):
+    waves = read_raw(os.path.join(folder, "powerup.raw"))
+    time = trace(waves, "time")
+    supply = window_average(time, -trace(waves, "vvcc#branch"), 4e-9)
+    times = {
+        "supply": settle_time(time, supply, settle_from),
+        "vb_cb": settle_time(time, trace(waves, "xdut.vb_cb"), settle_from),
+        "vb_quad": settle_time(time, trace(waves, "xdut.vb_quad"), settle_from),
+    }
+    _, slowest = worst(times)
+    terminals = npn_terminals(*read_netlist([os.path.join(folder, "run.sp"),
+                                             os.path.join(folder, "cells.spice")]))
+    _, peak = largest_vce(waves, terminals, report=4)
+    return [("settle_ns", 1e9 * slowest), ("vce_peak_v", peak)]
+
+
+def bench_compression(folder, f_lo, powers):
+    gains = []
+    for power in powers:
+        waves = read_raw(os.path.join(folder, f"compression_{power_label(power)}.raw"))
+        time = trace(waves, "time")
+        output = trace(waves, "if_p") - trace(waves, "if_n")
+        if_amplitude = quadrature_amplitude(time, output, IF_FREQUENCY)
+        rf_amplitude = quadrature_amplitude(time, trace(waves, "rf"), f_lo + IF_FREQUENCY)
+        gains.append(20 * math.log10(if_amplitude / rf_amplitude))
+    return [("p1db_dbm", compression_point(powers, gains))]
+
+
+def power_label(power):
+    return f"{power:g}"
+
+
+def environment_number(name, given):
+    if given is not None:
+        return given
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set and no value was given")
+    return float(text)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["conv", "isolation", "vce", "powerup", "compression"])
+    parser.add_argument("--waveform", default="vce.raw")
+    parser.add_argument("--folder", default=None)
+    parser.add_argument("--f-lo", type=float, default=None)
+    parser.add_argument("--reference-current", type=float, default=0.5e-3)
+    parser.add_argument("--settle-from", type=float, default=1.5e-6)
+    parser.add_argument("--powers", default="-30,-18,-14,-11,-8,-5")
+    options = parser.parse_args(arguments)
+    folder = options.folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
+    try:
+        if options.bench == "conv":
+            figures = bench_conv(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
+                                 options.reference_current)
+        elif options.bench == "isolation":
+            figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
+        elif options.bench == "vce":
+            figures = bench_vce(folder, options.waveform)
+        elif options.bench == "powerup":
+            figures = bench_powerup(folder, options.settle_from)
+        else:
+            powers = [float(word) for word in options.powers.split(",")]
+            figures = bench_compression(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
+                                        powers)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,13 @@
+powerup: bias start-up from a 1 us supply ramp, iref 0.5 us behind
+.include ../spice/navband_micromixer.spice
+.include benches/mixer_bench.inc
+.param f_lo=5e9 lowgain=0 rf_dbm=-300 lo_dbm=-300 rf_ac=0 iref_on=1
+.param vcc_start=0 t_vcc_ramp=1e-6
+.param iref_start=0 t_iref_delay=0.5e-6 t_iref_ramp=1e-6 iref_final={200e-6*iref_on}
+
+* 4 us at 1 ns steps, at least 4000 points
+.control
+tran 1n 4u 0 1n
+write powerup.raw
+.endc
+.end

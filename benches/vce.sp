@@ -1,0 +1,11 @@
+vce: collector-emitter stress with lo at -5 dBm and rf at -12 dBm
+.include ../spice/navband_micromixer.spice
+.include benches/mixer_bench.inc
+.param f_lo=5e9 lowgain=0 rf_dbm=-12 lo_dbm=-5 rf_ac=0
+
+* 10 ns settling, then one 20 ns common period; every node is kept for the npn walk
+.control
+tran 1p 30n 10n 1p
+write vce.raw
+.endc
+.end

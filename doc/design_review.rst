@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete
+cases by hand. A second review of the plan added cases 9 and 10. Each case below held for the plan
+as it was first written, and the plan was changed for each. No limit was eased.
+
+"Not yet run" marks a run that later work brings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 3.6 V, 105 C, high range, RF at -12 dBm, the quad peaks at 1.52 V and the common-base
+       device at 1.41 V, which leaves 35 mV for the error of vb_quad.
+     - serious
+     - vce bench at -12 dBm in both ranges, a shared rsil above the loads, vb_quad law raised by
+       50 mV and held within 50 mV of its law at the supply and temperature crossings.
+     - row vce_max; the bias block bench block_bias at the crossings
+   * - 2
+     - Isolation taken at 2 sigma of mirror imbalance, with no filter, gives only about 30 dB at the
+       worst of 10 samples.
+     - serious
+     - 0.2 pF across the IF nodes (pole near 660 MHz), budget at 3 sigma, mirror matched by area
+       and degeneration.
+     - row lo_if_isolation; 200-sample isolation on the schematic (make target, not yet run)
+   * - 3
+     - Power-up judged on the instantaneous supply current with the LO running never settles,
+       because the LO ripple is 1 to 3 % of the supply current.
+     - serious
+     - LO and RF at zero amplitude, maximum step 1 ns, supply current averaged over 4 ns, vb_cb
+       and vb_quad judged too.
+     - row bias_settles; the settling tests of the measurement code
+   * - 4
+     - A second replica leg fed by the fixed iref halves each leg's current in the low range, and
+       the low-range gain falls to about -0.3 dB.
+     - serious
+     - Replica of parallel legs, one switched out in the low range (1.5x branch current).
+     - row gain_low; conv prints the two branch currents
+   * - 5
+     - Low range at -40 C with bcs rsil gives about 26 ohm input and S11 of about -9.7 dB.
+     - serious
+     - Input rsil of 56 ohm, low-range current 0.75 mA, 8 pF DC block.
+     - row s11; the crossing run of block_input_stage
+   * - 6
+     - At 3.6 V with iref late or absent, a vcc-derived vb_quad holds the quad bases up while the
+       common-base device has no bias, which puts 2.3 V across it.
+     - serious
+     - vb_quad fed from an iref mirror; powerup brings iref 0.5 us after vcc.
+     - powerup.vce_peak_v, held by the project's row powerup_vce
+   * - 7
+     - The noise figure divided by the source noise of both bands, which is the double-sideband
+       figure, 3 dB low.
+     - moderate
+     - Single-sideband figure on the RF band, input-stage noise weighted by the switching
+       waveform.
+     - a model test with a noiseless mixer (3.01 dB), not yet built
+   * - 8
+     - A resistive LO tail under a vcc-tracking bias raises the LO amplitude by about 20 % at 3.6 V.
+     - moderate
+     - LO amplitude window of 0.25 to 0.35 V peak differential at the quad, inside the
+       collector-emitter budget.
+     - row vce_max; block_lo_buffer over the crossings
+   * - 9
+     - Without iref the quad collectors sit at vcc and the quad and common-base device share the
+       whole supply, so one exceeds 1.5 V, and no row holds powerup.vce_peak_v or an absent iref.
+     - serious
+     - A vcc-derived trickle of about 10 % keeps the mirrors and replica alive with vb_quad at its
+       split when iref is absent.
+     - the project's rows powerup_vce and no_iref_vce at 3.6 V and both temperature ends
+   * - 10
+     - Switching from the low to the high range at 3.6 V and -40 C leaves 0.75 mA in the unshunted
+       loads until vb_cb settles, and the IF followers exceed 1.5 V.
+     - serious
+     - A collector resistor shared by both followers, sized for 0.75 mA of branch current with the
+       shunts open.
+     - the project's row range_switch_vce, lowgain toggled both ways at 3.6 V and -40 C

@@ -1,0 +1,38 @@
+.subckt navband_quad vcc gnd lo_q_p lo_q_n branch_a branch_b lowgain if_q_p if_q_n
+
+* switching quad, cross-coupled
+xq1 if_q_p lo_q_p branch_a gnd npn13G2 Nx=2 ; 0.25 mA mean, 0.75 mA peak in the low range, well under ikf
+xq2 if_q_n lo_q_n branch_a gnd npn13G2 Nx=2 ; matched to xq1
+xq3 if_q_p lo_q_n branch_b gnd npn13G2 Nx=2 ; matched to xq1
+xq4 if_q_n lo_q_p branch_b gnd npn13G2 Nx=2 ; matched to xq1
+
+* loads
+xr_load_p if_q_p load_cm gnd rsil w=2e-6 l=172e-6 b=0 ; 600 ohm sets the high-range gain, 2 um for matching
+xr_load_n if_q_n load_cm gnd rsil w=2e-6 l=172e-6 b=0 ; matched to xr_load_p
+xr_common vcc load_cm gnd rsil w=2e-6 l=42.5e-6 b=0 ; 150 ohm takes 0.15 V of common mode off the quad at 3.6 V
+
+* lo feedthrough filter
+xc_if if_q_p if_q_n cap_cmim w=11.5e-6 l=11.5e-6 ; 0.2 pF puts the pole near 660 MHz
+
+* low-range shunts
+xr_shunt_p if_q_p shunt_p gnd rsil w=1e-6 l=170e-6 b=0 ; 1.2 kohm to vcc holds the load drop near 0.45 V at 0.75 mA
+xr_shunt_n if_q_n shunt_n gnd rsil w=1e-6 l=170e-6 b=0 ; matched to xr_shunt_p
+xm_shunt_p shunt_p range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; ron well under 1% of 1.2 kohm
+xm_shunt_n shunt_n range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; matched to xm_shunt_p
+xr_across_p if_q_p across_p gnd rsil w=2e-6 l=59.8e-6 b=0 ; two 210 ohm halves make the 420 ohm differential shunt
+xr_across_n if_q_n across_n gnd rsil w=2e-6 l=59.8e-6 b=0 ; other half, keeps the two IF nodes symmetric
+xm_across across_p range_b across_n vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=8 ad=6.8e-12 as=8.5e-12 pd=47e-6 ps=58e-6 ; ron about 5% of 420 ohm, fixed and included in the sizing
+
+* range inverter
+xm_inv_p range_b lowgain vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; static gate drive only
+xm_inv_n range_b lowgain gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; static gate drive only
+
+* estimated wire loads
+c_wire_if_p if_q_p gnd 10f
+c_wire_if_n if_q_n gnd 10f
+c_wire_branch_a branch_a gnd 8f
+c_wire_branch_b branch_b gnd 8f
+c_wire_lo_p lo_q_p gnd 6f
+c_wire_lo_n lo_q_n gnd 6f
+c_wire_load_cm load_cm gnd 10f
+.ends navband_quad

@@ -1,0 +1,267 @@
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+from rawfile import write_raw
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def grid(span=20e-9, step=1e-12):
+    return np.arange(int(round(span / step)) + 1) * step
+
+
+# quadrature amplitude
+
+def test_quadrature_amplitude_of_a_known_line():
+    time = grid()
+    values = 0.3 * np.sin(2 * math.pi * 150e6 * time + 0.7) + 0.05 * np.cos(2 * math.pi * 5e9 * time) + 1.2
+    assert measure.quadrature_amplitude(time, values, 150e6) == pytest.approx(0.3, rel=1e-6)
+    assert measure.quadrature_amplitude(time, values, 5e9) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_quadrature_amplitude_refuses_a_broken_period():
+    time = grid(span=21e-9)
+    with pytest.raises(MeasureError):
+        measure.quadrature_amplitude(time, np.sin(2 * math.pi * 150e6 * time), 150e6)
+
+
+def test_quadrature_amplitude_refuses_an_uneven_grid():
+    time = grid()
+    time[5] += 0.5e-12
+    with pytest.raises(MeasureError):
+        measure.quadrature_amplitude(time, np.sin(2 * math.pi * 150e6 * time), 150e6)
+
+
+# spectral margin
+
+@pytest.mark.parametrize("spur, expected", [(0.01, 40.0), (0.1, 20.0)])
+def test_line_margin_against_the_largest_spur(spur, expected):
+    time = grid()
+    values = (np.sin(2 * math.pi * 150e6 * time) + spur * np.sin(2 * math.pi * 5e9 * time)
+              + 0.5 * spur * np.sin(2 * math.pi * 300e6 * time) + 3.0)
+    assert measure.line_margin_db(time, values, 150e6, 10e9) == pytest.approx(expected, abs=1e-6)
+
+
+def test_line_margin_ignores_lines_above_the_limit():
+    time = grid()
+    values = np.sin(2 * math.pi * 150e6 * time) + 0.5 * np.sin(2 * math.pi * 12e9 * time)
+    assert measure.line_margin_db(time, values, 150e6, 10e9) > 100
+
+
+def test_line_margin_goes_negative_when_a_spur_dominates():
+    time = grid()
+    values = 0.1 * np.sin(2 * math.pi * 150e6 * time) + np.sin(2 * math.pi * 5.15e9 * time)
+    assert measure.line_margin_db(time, values, 150e6, 10e9) == pytest.approx(-20.0, abs=1e-6)
+
+
+# settling
+
+def exponential_case(ripple):
+    time = np.arange(0, 3e-6, 10e-12)
+    values = 1.0 - np.exp(-time / 200e-9)
+    values = values + ripple * np.sin(2 * math.pi * 10e9 * time)
+    return time, values
+
+
+def test_settle_time_of_a_200_ns_exponential():
+    time, values = exponential_case(0.0)
+    expected = 200e-9 * math.log(100)
+    assert measure.settle_time(time, values, 0.0, final=1.0) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_settle_time_counts_from_the_start_given():
+    time, values = exponential_case(0.0)
+    expected = 200e-9 * math.log(100) - 100e-9
+    assert measure.settle_time(time, values, 100e-9, final=1.0) == pytest.approx(expected, abs=0.02e-9)
+
+
+def test_settle_time_with_ripple_needs_the_average():
+    time, values = exponential_case(0.05)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, 0.0, final=1.0)
+    averaged = measure.window_average(time, values, 4e-9)
+    expected = 200e-9 * math.log(100) + 2e-9
+    assert measure.settle_time(time, averaged, 10e-9, final=1.0) == pytest.approx(expected - 10e-9, abs=1e-9)
+
+
+def test_settle_time_of_a_falling_value():
+    time, values = exponential_case(0.0)
+    falling = 2.0 - values
+    assert measure.settle_time(time, falling, 0.0, final=1.0) == pytest.approx(
+        200e-9 * math.log(100), abs=0.02e-9)
+
+
+def test_settle_time_refuses_a_zero_final_value():
+    time, values = exponential_case(0.0)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, values, 0.0, final=0.0)
+
+
+def test_window_average_of_a_constant_and_a_ramp():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    assert np.nanmax(np.abs(measure.window_average(time, np.full_like(time, 2.0), 4e-9) - 2.0)) < 1e-12
+    ramp = measure.window_average(time, time * 1e9, 4e-9)
+    assert ramp[-1] == pytest.approx(time[-1] * 1e9 - 2.0, abs=1e-9)
+
+
+# compression
+
+def test_compression_point_of_a_known_curve():
+    powers = [-30, -20, -12, -8]
+    gains = [10.0, 10.0, 9.0, 7.0]
+    assert measure.compression_point(powers, gains) == pytest.approx(-12.0)
+
+
+def test_compression_point_interpolates_in_any_order():
+    powers = [-8, -30, -16, -20, -12]
+    gains = [8.0, 10.0, 9.6, 9.9, 9.1]
+    assert measure.compression_point(powers, gains) == pytest.approx(-12.0 + 4.0 * 0.1 / 1.1)
+
+
+def test_compression_point_refuses_a_curve_that_never_compresses():
+    with pytest.raises(MeasureError):
+        measure.compression_point([-30, -20, -10], [10.0, 10.0, 9.5])
+
+
+def test_compression_point_refuses_unequal_lists():
+    with pytest.raises(MeasureError):
+        measure.compression_point([-30, -20, -10], [10.0, 9.0])
+
+
+# worst of
+
+@pytest.mark.parametrize("figures", [{"a": 1.2, "b": 1.45}, {"b": 1.45, "a": 1.2}])
+def test_worst_picks_the_largest_in_either_order(figures):
+    assert measure.worst(figures) == ("b", 1.45)
+    assert measure.worst(figures, highest=False) == ("a", 1.2)
+
+
+def test_worst_refuses_nothing_and_nan():
+    with pytest.raises(MeasureError):
+        measure.worst({})
+    with pytest.raises(MeasureError):
+        measure.worst({"a": float("nan"), "b": 1.0})
+
+
+# waveform files
+
+def test_raw_file_binary_and_ascii(tmp_path):
+    time = grid(span=1e-9)
+    vectors = {"time": time, "v(if_p)": np.cos(time * 1e9), "i(vvcc)": -np.ones_like(time)}
+    for binary in (True, False):
+        path = tmp_path / f"case_{binary}.raw"
+        write_raw(path, vectors, binary=binary)
+        waves = measure.read_raw(str(path))
+        assert np.allclose(waves["if_p"], vectors["v(if_p)"])
+        assert np.allclose(waves["vvcc#branch"], -1.0)
+
+
+def test_raw_file_missing_or_cut(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_raw(str(tmp_path / "absent.raw"))
+    time = grid(span=1e-9)
+    path = tmp_path / "cut.raw"
+    write_raw(path, {"time": time, "v(a)": time}, binary=True)
+    data = path.read_bytes()
+    path.write_bytes(data[:-100])
+    with pytest.raises(MeasureError):
+        measure.read_raw(str(path))
+    path.write_bytes(b"this is not a waveform file\n")
+    with pytest.raises(MeasureError):
+        measure.read_raw(str(path))
+
+
+def test_missing_trace_fails():
+    with pytest.raises(MeasureError):
+        measure.trace({"time": np.zeros(3)}, "v(if_p)")
+
+
+# conv bench on a synthetic mixer
+
+def conv_case(folder, gain_db=15.0, spur=0.0):
+    time = grid() + 10e-9
+    rf = 0.02 * np.sin(2 * math.pi * 5.15e9 * time)
+    out = 0.02 * 10 ** (gain_db / 20) * np.sin(2 * math.pi * 150e6 * time)
+    out = out + spur * np.sin(2 * math.pi * 5e9 * time)
+    write_raw(os.path.join(folder, "conv.raw"), {
+        "time": time, "v(rf)": rf, "v(if_p)": 2.0 + out / 2, "v(if_n)": 2.0 - out / 2,
+        "i(vvcc)": np.full_like(time, -6e-3), "v(r_reference)": np.full_like(time, 0.03),
+        "v(xdut.xinput.e_d)": np.full_like(time, 0.03), "v(xdut.xinput.e_m)": np.full_like(time, 0.06)})
+
+
+def test_conv_figures_of_a_known_mixer(tmp_path):
+    conv_case(str(tmp_path), gain_db=15.0, spur=0.01)
+    figures = dict(measure.bench_conv(str(tmp_path), 5e9, 0.5e-3))
+    assert figures["gain_db"] == pytest.approx(15.0, abs=1e-6)
+    expected_margin = 20 * math.log10(0.02 * 10 ** 0.75 / 0.01)
+    assert figures["if_margin_db"] == pytest.approx(expected_margin, abs=1e-6)
+    assert figures["idd_ma"] == pytest.approx(6.0)
+    assert figures["branch_a_ma"] == pytest.approx(0.5)
+    assert figures["branch_b_ma"] == pytest.approx(1.0)
+
+
+def test_conv_with_the_wrong_lo_frequency_fails(tmp_path):
+    conv_case(str(tmp_path))
+    with pytest.raises(MeasureError):
+        measure.bench_conv(str(tmp_path), 5.01e9, 0.5e-3)
+
+
+def test_conv_command_fails_without_its_file(tmp_path, capsys):
+    assert measure.main(["conv", "--folder", str(tmp_path), "--f-lo", "5e9"]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def test_isolation_of_a_known_leak(tmp_path):
+    time = grid(span=4e-9)
+    leak = 0.01 * np.sin(2 * math.pi * 4.75e9 * time)
+    write_raw(str(tmp_path / "isolation.raw"), {"time": time, "v(if_p)": 2 + leak / 2, "v(if_n)": 2 - leak / 2})
+    load_dbm = 10 * math.log10(0.01 ** 2 / 2000 / 1e-3)
+    figures = dict(measure.bench_isolation(str(tmp_path), 4.75e9))
+    assert figures["lo_if_db"] == pytest.approx(-5 - load_dbm)
+
+
+# collector-emitter voltages
+
+def test_netlist_walk_finds_every_npn():
+    subcircuits, top = measure.read_netlist([os.path.join(CASES, "vce_netlist.sp")])
+    terminals = measure.npn_terminals(subcircuits, top)
+    assert terminals == {
+        "xdut.xleft.xq1": ("vcc", "xdut.xleft.mid"),
+        "xdut.xleft.xq2": ("nb", "0"),
+        "xdut.xright.xq1": ("vcc", "xdut.xright.mid"),
+        "xdut.xright.xq2": ("na", "0"),
+        "xq_bench": ("vcc", "0"),
+    }
+
+
+@pytest.mark.parametrize("high", ["na", "nb"])
+def test_largest_vce_picks_the_worst_device(high):
+    subcircuits, top = measure.read_netlist([os.path.join(CASES, "vce_netlist.sp")])
+    terminals = measure.npn_terminals(subcircuits, top)
+    ones = np.ones(4)
+    waves = {"vcc": 3.6 * ones, "xdut.xleft.mid": 2.0 * ones, "xdut.xright.mid": 2.5 * ones,
+             "na": 1.0 * ones, "nb": 1.0 * ones}
+    waves[high] = np.array([1.0, 3.7, 1.0, 1.0])
+    device, value = measure.largest_vce(waves, terminals)
+    assert value == pytest.approx(3.7)
+    assert device == ("xdut.xright.xq2" if high == "na" else "xdut.xleft.xq2")
+
+
+def test_largest_vce_fails_on_a_missing_node():
+    subcircuits, top = measure.read_netlist([os.path.join(CASES, "vce_netlist.sp")])
+    terminals = measure.npn_terminals(subcircuits, top)
+    with pytest.raises(MeasureError):
+        measure.largest_vce({"vcc": np.ones(3)}, terminals)
+
+
+def test_netlist_without_npn_fails(tmp_path):
+    path = tmp_path / "empty.sp"
+    path.write_text("empty\nr1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        measure.npn_terminals(*measure.read_netlist([str(path)]))
