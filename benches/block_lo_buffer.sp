@@ -1,4 +1,4 @@
-block_lo_buffer: lo amplitude at the quad bases, pair vce and supply current
+block_lo_buffer: lo amplitude at the quad bases, input match, vce and supply current
 .include ../spice/navband_lo_buffer.spice
 .param f_lo=4.75e9
 
@@ -10,7 +10,6 @@ block_lo_buffer: lo amplitude at the quad bases, pair vce and supply current
 vcc vcc 0 {vdd}
 vlo vb_lo 0 {vb_lo_dc}
 vquad vb_quad 0 {vb_quad_dc}
-vfreq freq 0 {f_lo}
 
 * lo source, 100 ohm differential, -5 dbm available
 vsrc_p emf_p 0 dc 0 sin(0 0.2515 {f_lo})
@@ -31,65 +30,14 @@ xrif_a load if_a 0 rsil w=2e-6 l=171e-6 b=0
 xrif_b load if_b 0 rsil w=2e-6 l=171e-6 b=0
 vload load 0 {vdd-0.15}
 
-* quadrature products for the fundamentals at f_lo
-bquad_c quad_c 0 v = v(lo_q_p,lo_q_n)*cos(2*pi*v(freq)*time)
-bquad_s quad_s 0 v = v(lo_q_p,lo_q_n)*sin(2*pi*v(freq)*time)
-bpin_c pin_c 0 v = v(lo_p,lo_n)*cos(2*pi*v(freq)*time)
-bpin_s pin_s 0 v = v(lo_p,lo_n)*sin(2*pi*v(freq)*time)
-bcur_c cur_c 0 v = i(vsrc_n)*cos(2*pi*v(freq)*time)
-bcur_s cur_s 0 v = i(vsrc_n)*sin(2*pi*v(freq)*time)
-
+* 3 ns settling, then 4 ns (19 periods at 4.75 GHz, 23 at 5.75 GHz): 7001 points at 1 ps
 .control
-save freq lo_q_p lo_q_n lo_p lo_n xdut.collector_p xdut.collector_n xdut.tail
-+ quad_c quad_s pin_c pin_s cur_c cur_s vcc#branch vsrc_n#branch
-
 op
-let f = v(freq)
 echo "op_tail_v = $&v(xdut.tail)"
 echo "op_collector_v = $&v(xdut.collector_p)"
 echo "op_quad_base_v = $&v(lo_q_p)"
-
-* 3 ns settling, then a whole number of lo periods in about 2 ns
-let start = 3e-9
-let stop = start + floor(2e-9*f)/f
-set start = "$&start"
-set stop = "$&stop"
-tran 1e-12 $stop 0 1e-12
-
-meas tran quad_ci integ v(quad_c) from=$start to=$stop
-meas tran quad_si integ v(quad_s) from=$start to=$stop
-meas tran pin_ci integ v(pin_c) from=$start to=$stop
-meas tran pin_si integ v(pin_s) from=$start to=$stop
-meas tran cur_ci integ v(cur_c) from=$start to=$stop
-meas tran cur_si integ v(cur_s) from=$start to=$stop
-meas tran idd_avg avg i(vcc) from=$start to=$stop
-
-let window = $stop - $start
-let lo_amp = 2/window*sqrt(quad_ci^2+quad_si^2)
-let vce_a = vecmax(v(xdut.collector_n)-v(xdut.tail))
-let vce_b = vecmax(v(xdut.collector_p)-v(xdut.tail))
-let vce_max = vce_a
-if vce_b > vce_a
-  let vce_max = vce_b
-end
-let idd = -1000*idd_avg
-
-* input impedance at the fundamental; the current enters lo_p, leaves lo_n
-let va = pin_ci
-let vb = -pin_si
-let ia = cur_ci
-let ib = -cur_si
-let isq = ia^2+ib^2
-let zin_re = (va*ia+vb*ib)/isq
-let zin_im = (vb*ia-va*ib)/isq
-let gam = sqrt((zin_re-100)^2+zin_im^2)/sqrt((zin_re+100)^2+zin_im^2)
-let s11 = 20*log10(gam)
-
-echo "lo_amp_v = $&lo_amp"
-echo "vce_max_v = $&vce_max"
-echo "idd_ma = $&idd"
-echo "zin_re_ohm = $&zin_re"
-echo "zin_im_ohm = $&zin_im"
-echo "s11_db = $&s11"
+tran 1p 7n 3n 1p
+linearize
+write lo_buffer.raw
 .endc
 .end

@@ -53,22 +53,30 @@ def read_raw(path):
                 names.append(fields[1])
         elif key in ("binary", "values"):
             break
-    if complex_data:
-        raise MeasureError(f"{path}: complex data is not read here")
     if not names or points is None:
         raise MeasureError(f"{path}: no variables or no point count")
+    width = 2 if complex_data else 1
     if key == "binary":
-        count = points * len(names)
+        count = points * len(names) * width
         if len(data) - position < 8 * count:
             raise MeasureError(f"{path}: {points} points announced, fewer stored")
         table = np.frombuffer(data, dtype="<f8", count=count, offset=position)
-        table = table.reshape(points, len(names))
     else:
-        numbers = [float(field.split()[-1]) for field in
-                   data[position:].decode("latin-1").split("\n") if field.strip()]
+        try:
+            numbers = [[float(part) for part in field.split()[-1].split(",")] for field in
+                       data[position:].decode("latin-1").split("\n") if field.strip()]
+        except ValueError as error:
+            raise MeasureError(f"{path}: garbled value ({error})") from None
+        if any(len(number) != width for number in numbers):
+            raise MeasureError(f"{path}: a value is not {'complex' if complex_data else 'real'}")
         if len(numbers) != points * len(names):
             raise MeasureError(f"{path}: {points} points announced, fewer stored")
-        table = np.array(numbers).reshape(points, len(names))
+        table = np.array(numbers).ravel()
+    table = table.reshape(points, len(names), width)
+    if complex_data:
+        table = table[:, :, 0] + 1j * table[:, :, 1]
+    else:
+        table = table[:, :, 0]
     return {normal_name(name): table[:, index] for index, name in enumerate(names)}
 
 
@@ -106,14 +114,31 @@ def whole_periods(time, frequency):
     return span
 
 
-def quadrature_amplitude(time, values, frequency):
-    """Peak amplitude of the line at frequency, over a whole number of its periods."""
+def phasor(time, values, frequency):
+    """Complex peak amplitude of the line at frequency (cosine reference), over whole periods."""
     whole_periods(time, frequency)
     samples = values[:-1]
     phase = 2 * math.pi * frequency * time[:-1]
-    in_phase = 2 * np.mean(samples * np.cos(phase))
-    quadrature = 2 * np.mean(samples * np.sin(phase))
-    return math.hypot(in_phase, quadrature)
+    return 2 * np.mean(samples * np.exp(-1j * phase))
+
+
+def quadrature_amplitude(time, values, frequency):
+    """Peak amplitude of the line at frequency, over a whole number of its periods."""
+    return abs(phasor(time, values, frequency))
+
+
+def worst_return_loss_db(frequency, port, source, low, high, reference_ohm=50.0):
+    """Largest S11 in dB over low..high from a port behind reference_ohm fed by source (EMF)."""
+    band = (frequency >= low) & (frequency <= high)
+    if not band.any():
+        raise MeasureError("no frequency point lies in the band")
+    if np.any(source[band] == 0):
+        raise MeasureError("the source is zero")
+    reflection = 2 * port[band] / source[band] - 1
+    magnitude = np.abs(reflection)
+    if not np.all(np.isfinite(magnitude)):
+        raise MeasureError("a reflection is not finite")
+    return 20 * math.log10(max(magnitude.max(), 1e-15))
 
 
 def line_margin_db(time, values, frequency, highest):
@@ -288,6 +313,28 @@ def bench_conv(folder, f_lo, reference_current):
             ("branch_b_ma", 1e3 * branch_b)]
 
 
+def bench_s11(folder):
+    waves = read_raw(os.path.join(folder, "s11.raw"))
+    frequency = np.real(trace(waves, "frequency"))
+    value = worst_return_loss_db(frequency, trace(waves, "rf"), trace(waves, "rf_emf"), 4.9e9, 5.9e9)
+    return [("s11_db", value)]
+
+
+def bench_lo_buffer(folder, f_lo):
+    waves = read_raw(os.path.join(folder, "lo_buffer.raw"))
+    time = trace(waves, "time")
+    amplitude = quadrature_amplitude(time, trace(waves, "lo_q_p") - trace(waves, "lo_q_n"), f_lo)
+    voltage = phasor(time, trace(waves, "lo_p") - trace(waves, "lo_n"), f_lo)
+    current = phasor(time, trace(waves, "vsrc_n#branch"), f_lo)
+    if abs(current) == 0:
+        raise MeasureError("no LO current")
+    impedance = voltage / current
+    reflection = abs((impedance - 100) / (impedance + 100))
+    supply = -np.mean(trace(waves, "vcc#branch")[:-1])
+    return [("lo_amp_v", amplitude), ("zin_re_ohm", impedance.real), ("zin_im_ohm", impedance.imag),
+            ("s11_db", 20 * math.log10(max(reflection, 1e-15))), ("idd_ma", 1e3 * supply)]
+
+
 def bench_isolation(folder, f_lo, lo_dbm=-5.0):
     waves = read_raw(os.path.join(folder, "isolation.raw"))
     time = trace(waves, "time")
@@ -348,7 +395,8 @@ def environment_number(name, given):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conv", "isolation", "vce", "powerup", "compression"])
+    parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
+                                          "lo_buffer"])
     parser.add_argument("--waveform", default="vce.raw")
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
@@ -361,6 +409,11 @@ def main(arguments=None):
         if options.bench == "conv":
             figures = bench_conv(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
                                  options.reference_current)
+        elif options.bench == "s11":
+            figures = bench_s11(folder)
+        elif options.bench == "lo_buffer":
+            figures = bench_lo_buffer(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
+            figures += bench_vce(folder, "lo_buffer.raw")
         elif options.bench == "isolation":
             figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "vce":

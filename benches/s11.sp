@@ -6,9 +6,6 @@ s11: RF-pin return loss over 4.9 to 5.9 GHz
 * 101 points across the band, lo held at its dc point
 .control
 ac lin 101 4.9e9 5.9e9
-let s11 = 2*v(rf)/v(rf_emf) - 1
-let s11_band = db(s11)
-let s11_worst = vecmax(s11_band)
-echo "s11_db = $&s11_worst"
+write s11.raw v(rf) v(rf_emf)
 .endc
 .end

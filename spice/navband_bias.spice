@@ -17,51 +17,51 @@ xm_pref pgate pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-
 xr_start vcc vb_cb gnd rppd w=0.5e-6 l=280e-6 b=0 ; about 150 kohm, 10 uA, 2.5% of the replica feed
 
 * replica feed, 8 units
-xm_rep1 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep2 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep3 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep4 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep5 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep6 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep7 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
-xm_rep8 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6
+xm_rep1 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep2 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep3 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep4 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep5 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep6 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep7 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep8 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
 
 * replica legs, each a quarter-scale copy of the input branch
 xq_leg1_top vb_cb vb_cb leg1_a gnd npn13G2 Nx=1 ; quarter of the common-base device
-xr_leg1_a1 leg1_a leg1_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; four input resistors in series
-xr_leg1_a2 leg1_a2 leg1_a3 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg1_a3 leg1_a3 leg1_a4 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg1_a4 leg1_a4 leg1_b gnd rsil w=4e-6 l=30.8e-6 b=0
+xr_leg1_a1 leg1_a leg1_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a2 leg1_a2 leg1_a3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a3 leg1_a3 leg1_a4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a4 leg1_a4 leg1_b gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
 xq_leg1_bot leg1_b leg1_b leg1_c gnd npn13G2 Nx=1 ; quarter of the mirror diode
-xr_leg1_c1 leg1_c leg1_c2 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg1_c2 leg1_c2 leg1_c3 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg1_c3 leg1_c3 leg1_c4 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg1_c4 leg1_c4 leg1_d gnd rsil w=4e-6 l=30.8e-6 b=0
+xr_leg1_c1 leg1_c leg1_c2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c2 leg1_c2 leg1_c3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c3 leg1_c3 leg1_c4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c4 leg1_c4 leg1_d gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
 xm_leg1 leg1_d vcc gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6 ; always on, matches the switched leg
 
-xq_leg2_top vb_cb vb_cb leg2_a gnd npn13G2 Nx=1
-xr_leg2_a1 leg2_a leg2_a2 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg2_a2 leg2_a2 leg2_a3 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg2_a3 leg2_a3 leg2_a4 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg2_a4 leg2_a4 leg2_b gnd rsil w=4e-6 l=30.8e-6 b=0
-xq_leg2_bot leg2_b leg2_b leg2_c gnd npn13G2 Nx=1
-xr_leg2_c1 leg2_c leg2_c2 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg2_c2 leg2_c2 leg2_c3 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg2_c3 leg2_c3 leg2_c4 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg2_c4 leg2_c4 leg2_d gnd rsil w=4e-6 l=30.8e-6 b=0
-xm_leg2 leg2_d vcc gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6
+xq_leg2_top vb_cb vb_cb leg2_a gnd npn13G2 Nx=1 ; as leg 1
+xr_leg2_a1 leg2_a leg2_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a2 leg2_a2 leg2_a3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a3 leg2_a3 leg2_a4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a4 leg2_a4 leg2_b gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xq_leg2_bot leg2_b leg2_b leg2_c gnd npn13G2 Nx=1 ; as leg 1
+xr_leg2_c1 leg2_c leg2_c2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c2 leg2_c2 leg2_c3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c3 leg2_c3 leg2_c4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c4 leg2_c4 leg2_d gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xm_leg2 leg2_d vcc gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6 ; as xm_leg1
 
 * the low range opens this leg, so the other two carry 1.5x
-xq_leg3_top vb_cb vb_cb leg3_a gnd npn13G2 Nx=1
-xr_leg3_a1 leg3_a leg3_a2 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg3_a2 leg3_a2 leg3_a3 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg3_a3 leg3_a3 leg3_a4 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg3_a4 leg3_a4 leg3_b gnd rsil w=4e-6 l=30.8e-6 b=0
-xq_leg3_bot leg3_b leg3_b leg3_c gnd npn13G2 Nx=1
-xr_leg3_c1 leg3_c leg3_c2 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg3_c2 leg3_c2 leg3_c3 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg3_c3 leg3_c3 leg3_c4 gnd rsil w=4e-6 l=30.8e-6 b=0
-xr_leg3_c4 leg3_c4 leg3_d gnd rsil w=4e-6 l=30.8e-6 b=0
+xq_leg3_top vb_cb vb_cb leg3_a gnd npn13G2 Nx=1 ; as leg 1
+xr_leg3_a1 leg3_a leg3_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a2 leg3_a2 leg3_a3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a3 leg3_a3 leg3_a4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a4 leg3_a4 leg3_b gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xq_leg3_bot leg3_b leg3_b leg3_c gnd npn13G2 Nx=1 ; as leg 1
+xr_leg3_c1 leg3_c leg3_c2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c2 leg3_c2 leg3_c3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c3 leg3_c3 leg3_c4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c4 leg3_c4 leg3_d gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
 xm_leg3 leg3_d high_range gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6 ; 15 ohm, under 3 mV
 
 * range inverter

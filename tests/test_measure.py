@@ -265,3 +265,68 @@ def test_netlist_without_npn_fails(tmp_path):
     path.write_text("empty\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasureError):
         measure.npn_terminals(*measure.read_netlist([str(path)]))
+
+
+# phasors and return loss
+
+def test_phasor_gives_amplitude_and_phase():
+    time = grid(span=4e-9)
+    values = 0.25 * np.cos(2 * math.pi * 4.75e9 * time) + 0.1 * np.sin(2 * math.pi * 4.75e9 * time)
+    assert measure.phasor(time, values, 4.75e9) == pytest.approx(0.25 - 0.1j, abs=1e-9)
+
+
+def s11_case(load_ohm):
+    frequency = np.linspace(4.8e9, 6.0e9, 13)
+    source = np.ones_like(frequency, dtype=complex)
+    port = source * load_ohm / (load_ohm + 50.0)
+    return frequency, port, source
+
+
+def test_return_loss_of_a_75_ohm_load():
+    frequency, port, source = s11_case(75.0)
+    assert measure.worst_return_loss_db(frequency, port, source, 4.9e9, 5.9e9) == pytest.approx(
+        20 * math.log10(0.2), abs=1e-9)
+
+
+@pytest.mark.parametrize("bad_index", [2, 10])
+def test_return_loss_takes_the_worst_point_in_the_band(bad_index):
+    frequency, port, source = s11_case(50.0 + 0j)
+    port = port.astype(complex)
+    port[bad_index] = 100.0 / 150.0
+    port[0] = 1.0
+    assert frequency[0] < 4.9e9
+    assert measure.worst_return_loss_db(frequency, port, source, 4.9e9, 5.9e9) == pytest.approx(
+        20 * math.log10(1.0 / 3.0), abs=1e-9)
+
+
+def test_return_loss_refuses_an_empty_band_or_a_dead_source():
+    frequency, port, source = s11_case(75.0)
+    with pytest.raises(MeasureError):
+        measure.worst_return_loss_db(frequency, port, source, 7e9, 8e9)
+    with pytest.raises(MeasureError):
+        measure.worst_return_loss_db(frequency, port, source * 0, 4.9e9, 5.9e9)
+
+
+def test_s11_bench_from_a_complex_file(tmp_path):
+    frequency, port, source = s11_case(25.0)
+    for binary in (True, False):
+        write_raw(str(tmp_path / "s11.raw"), {"frequency": frequency.astype(complex),
+                                              "v(rf)": port, "v(rf_emf)": source}, binary=binary)
+        figures = dict(measure.bench_s11(str(tmp_path)))
+        assert figures["s11_db"] == pytest.approx(20 * math.log10(1.0 / 3.0), abs=1e-9)
+
+
+def test_lo_buffer_figures_of_a_known_port(tmp_path):
+    time = grid(span=4e-9)
+    carrier = 2 * math.pi * 4.75e9 * time
+    current = 2e-3 * np.cos(carrier)
+    write_raw(str(tmp_path / "lo_buffer.raw"), {
+        "time": time, "v(lo_q_p)": 2.7 + 0.15 * np.cos(carrier), "v(lo_q_n)": 2.7 - 0.15 * np.cos(carrier),
+        "v(lo_p)": 75.0 * current / 2, "v(lo_n)": -75.0 * current / 2, "i(vsrc_n)": current,
+        "i(vcc)": np.full_like(time, -2e-3)})
+    figures = dict(measure.bench_lo_buffer(str(tmp_path), 4.75e9))
+    assert figures["lo_amp_v"] == pytest.approx(0.3)
+    assert figures["zin_re_ohm"] == pytest.approx(75.0)
+    assert figures["zin_im_ohm"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(25.0 / 175.0))
+    assert figures["idd_ma"] == pytest.approx(2.0)
