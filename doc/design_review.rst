@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete
-cases by hand. A second review of the plan added cases 9 and 10. Each case below held for the plan
-as it was first written, and the plan was changed for each. No limit was eased.
+The plan was reviewed before design work by working concrete cases through it by hand. A second
+review of the plan added cases 9 and 10. Each case below held for the plan as it was first
+written, and the plan or the design was changed for each. No limit was eased.
 
 "Not yet run" marks a run that later work brings.
 

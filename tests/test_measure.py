@@ -330,3 +330,12 @@ def test_lo_buffer_figures_of_a_known_port(tmp_path):
     assert figures["zin_im_ohm"] == pytest.approx(0.0, abs=1e-6)
     assert figures["s11_db"] == pytest.approx(20 * math.log10(25.0 / 175.0))
     assert figures["idd_ma"] == pytest.approx(2.0)
+
+
+def test_raw_file_with_a_garbled_value_fails(tmp_path):
+    path = tmp_path / "garbled.raw"
+    write_raw(path, {"time": grid(span=1e-11), "v(a)": np.zeros(11)}, binary=False)
+    text = path.read_text().replace("0.0000000000000000e+00", "zero", 1)
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_raw(str(path))
