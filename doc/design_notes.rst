@@ -87,6 +87,16 @@ A fixed quad base in a bench hides the law.
    fast_hot before any signal. The benches now follow the law, and the full-mixer benches use the
    bias block itself.
 
+Open failures
+-------------
+
+High-range input P1dB is -12.84 dBm at slow_cold.
+   The stretch row asks for -12 dBm, and tt (-11.28 dBm) and fast_hot (-9.87 dBm) meet it
+   (compression). The likely cause, from the DC plan and not yet confirmed by a simulation, is the
+   quad's headroom at 3.0 V and -40 C: its collectors sit within about 20 mV of its base common
+   mode, so the IF swing at -12 dBm together with the LO peaks forward-biases the base-collector
+   junction by about 0.4 V. No fix has been tried yet.
+
 Simulator notes
 ---------------
 
