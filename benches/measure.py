@@ -291,22 +291,34 @@ def largest_vce(waves, terminals, report=0):
 
 # benches
 
-def bench_conv(folder, f_lo, reference_current):
-    waves = read_raw(os.path.join(folder, "conv.raw"))
+def conversion_gain_db(waves, f_lo):
+    """RF pin line at f_lo + IF to the differential IF line of the load, in dB."""
     time = trace(waves, "time")
     output = trace(waves, "if_p") - trace(waves, "if_n")
     if_amplitude = quadrature_amplitude(time, output, IF_FREQUENCY)
     rf_amplitude = quadrature_amplitude(time, trace(waves, "rf"), f_lo + IF_FREQUENCY)
     if rf_amplitude <= 0 or if_amplitude <= 0:
         raise MeasureError("no RF or no IF line")
-    margin = line_margin_db(time, output, IF_FREQUENCY, 10e9)
+    return 20 * math.log10(if_amplitude / rf_amplitude)
+
+
+def run_npns(folder):
+    return npn_terminals(*read_netlist([os.path.join(folder, "run.sp"),
+                                        os.path.join(folder, "cells.spice")]))
+
+
+def bench_conv(folder, f_lo, reference_current):
+    waves = read_raw(os.path.join(folder, "conv.raw"))
+    gain = conversion_gain_db(waves, f_lo)
+    margin = line_margin_db(trace(waves, "time"), trace(waves, "if_p") - trace(waves, "if_n"),
+                            IF_FREQUENCY, 10e9)
     supply = -np.mean(trace(waves, "vvcc#branch")[:-1])
     reference = np.mean(trace(waves, "r_reference")[:-1])
     if reference <= 0:
         raise MeasureError("the reference resistor carries no voltage")
     branch_a = np.mean(trace(waves, "xdut.xinput.e_d")[:-1]) * reference_current / reference
     branch_b = np.mean(trace(waves, "xdut.xinput.e_m")[:-1]) * reference_current / reference
-    return [("gain_db", 20 * math.log10(if_amplitude / rf_amplitude)),
+    return [("gain_db", gain),
             ("if_margin_db", margin),
             ("idd_ma", 1e3 * supply),
             ("branch_a_ma", 1e3 * branch_a),
@@ -346,9 +358,7 @@ def bench_isolation(folder, f_lo, lo_dbm=-5.0):
 
 def bench_vce(folder, waveform="vce.raw"):
     waves = read_raw(os.path.join(folder, waveform))
-    terminals = npn_terminals(*read_netlist([os.path.join(folder, "run.sp"),
-                                             os.path.join(folder, "cells.spice")]))
-    _, value = largest_vce(waves, terminals, report=4)
+    _, value = largest_vce(waves, run_npns(folder), report=4)
     return [("vce_max_v", value)]
 
 
@@ -362,9 +372,7 @@ def bench_powerup(folder, settle_from):
         "vb_quad": settle_time(time, trace(waves, "xdut.vb_quad"), settle_from),
     }
     _, slowest = worst(times)
-    terminals = npn_terminals(*read_netlist([os.path.join(folder, "run.sp"),
-                                             os.path.join(folder, "cells.spice")]))
-    _, peak = largest_vce(waves, terminals, report=4)
+    _, peak = largest_vce(waves, run_npns(folder), report=4)
     return [("settle_ns", 1e9 * slowest), ("vce_peak_v", peak)]
 
 
@@ -372,11 +380,7 @@ def bench_compression(folder, f_lo, powers):
     gains = []
     for power in powers:
         waves = read_raw(os.path.join(folder, f"compression_{power_label(power)}.raw"))
-        time = trace(waves, "time")
-        output = trace(waves, "if_p") - trace(waves, "if_n")
-        if_amplitude = quadrature_amplitude(time, output, IF_FREQUENCY)
-        rf_amplitude = quadrature_amplitude(time, trace(waves, "rf"), f_lo + IF_FREQUENCY)
-        gains.append(20 * math.log10(if_amplitude / rf_amplitude))
+        gains.append(conversion_gain_db(waves, f_lo))
     return [("p1db_dbm", compression_point(powers, gains))]
 
 

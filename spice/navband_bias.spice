@@ -75,19 +75,19 @@ xq_stack1 stack stack stack_1 gnd npn13G2 Nx=1 ; common-base junction
 xq_stack2 stack_1 stack_1 stack_2 gnd npn13G2 Nx=1 ; mirror-diode junction
 xq_stack3 stack_2 stack_b gnd gnd npn13G2 Nx=1 ; quad junction less an offset
 xr_stack_1 stack_2 stack_b gnd rppd w=1e-6 l=77e-6 b=0 ; 20 kohm carries the offset current
-xr_stack_2 stack_b gnd gnd rppd w=1e-6 l=385e-6 b=0 ; 100 kohm
+xr_stack_2 stack_b gnd gnd rppd w=1e-6 l=385e-6 b=0 ; 100 kohm, small next to the offset current
 xm_offset stack_b pgate vcc vcc sg13_hv_pmos w=2.2e-6 l=2e-6 ng=1 ad=0.75e-12 as=0.75e-12 pd=5.08e-6 ps=5.08e-6 ; 11 uA, the fixed part of the stack offset
 xr_offset vcc stack_b gnd rhigh w=0.5e-6 l=170e-6 b=0 ; about 460 kohm, 5 uA from vcc, so vb_quad rises less without iref
 xm_offset_high offset_high pgate vcc vcc sg13_hv_pmos w=0.4e-6 l=2e-6 ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48e-6 ps=1.48e-6 ; 2 uA, dropped in the low range
 xm_offset_switch stack_b lowgain offset_high vcc sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; lifts vb_quad about 20 mV along with the low-range vb_cb
 
 * lo input bias
-xr_lo_top vcc vb_lo gnd rppd w=2e-6 l=15.2e-6 b=0 ; 2 kohm, 0.35 V with the lo pair base current
+xr_lo_top vcc vb_lo gnd rppd w=2e-6 l=15.2e-6 b=0 ; 2 kohm, 0.30 to 0.33 V below vcc with the lo pair base current
 xr_lo_bottom vb_lo gnd gnd rppd w=1e-6 l=88e-6 b=0 ; 22.5 kohm, a divider keeps vb_lo without iref and needs no sink
 
 * decoupling
-xc_cb vb_cb gnd cap_cmim w=30e-6 l=30e-6 ; 1.35 pF
-xc_quad vb_quad gnd cap_cmim w=30e-6 l=30e-6 ; 1.35 pF
+xc_cb vb_cb gnd cap_cmim w=30e-6 l=30e-6 ; 1.35 pF against lo and rf ripple from the bases it feeds
+xc_quad vb_quad gnd cap_cmim w=30e-6 l=30e-6 ; 1.35 pF against lo ripple from the quad bases
 xc_lo vb_lo vcc cap_cmim w=30e-6 l=30e-6 ; to vcc, since vb_lo follows it
 
 * estimated wire loads

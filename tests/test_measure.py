@@ -339,3 +339,65 @@ def test_raw_file_with_a_garbled_value_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(MeasureError):
         measure.read_raw(str(path))
+
+
+# powerup and compression benches on synthetic runs
+
+def netlist_folder(folder):
+    shutil.copy(os.path.join(CASES, "vce_netlist.sp"), os.path.join(folder, "run.sp"))
+    open(os.path.join(folder, "cells.spice"), "w").close()
+
+
+def powerup_case(folder, late_ns):
+    netlist_folder(folder)
+    time = np.arange(0, 4e-6, 1e-9)
+    after = np.clip(time - 1.5e-6, 0, None)
+    slow = 1.0 - 0.2 * np.exp(-after / (late_ns * 1e-9 / math.log(20)))
+    slow[time < 1.5e-6] = 0.8
+    fast = 1.0 - 0.2 * np.exp(-after / 10e-9)
+    fast[time < 1.5e-6] = 0.8
+    ones = np.ones_like(time)
+    write_raw(os.path.join(folder, "powerup.raw"), {
+        "time": time, "i(vvcc)": -6e-3 * fast, "v(xdut.vb_cb)": 1.65 * slow, "v(xdut.vb_quad)": 2.7 * fast,
+        "v(vcc)": 1.4 * ones, "v(na)": 2.0 * ones, "v(nb)": 1.2 * ones,
+        "v(xdut.xleft.mid)": 2.3 * ones, "v(xdut.xright.mid)": 2.2 * ones})
+
+
+@pytest.mark.parametrize("late_ns", [200, 600])
+def test_powerup_takes_the_slowest_quantity(tmp_path, late_ns):
+    powerup_case(str(tmp_path), late_ns)
+    figures = dict(measure.bench_powerup(str(tmp_path), 1.5e-6))
+    assert figures["settle_ns"] == pytest.approx(late_ns, abs=2.0)
+    assert figures["vce_peak_v"] == pytest.approx(2.0)
+
+
+def test_powerup_fails_without_its_netlist(tmp_path):
+    powerup_case(str(tmp_path), 200)
+    os.remove(tmp_path / "cells.spice")
+    with pytest.raises(MeasureError):
+        measure.bench_powerup(str(tmp_path), 1.5e-6)
+
+
+def compression_case(folder, powers, gains):
+    time = grid() + 5e-9
+    for power, gain in zip(powers, gains):
+        rf_amplitude = math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10)) / 2
+        rf = rf_amplitude * np.sin(2 * math.pi * 5.15e9 * time)
+        out = rf_amplitude * 10 ** (gain / 20) * np.sin(2 * math.pi * 150e6 * time)
+        write_raw(os.path.join(folder, f"compression_{measure.power_label(power)}.raw"),
+                  {"time": time, "v(rf)": rf, "v(if_p)": 2 + out / 2, "v(if_n)": 2 - out / 2})
+
+
+def test_compression_bench_of_a_known_curve(tmp_path):
+    powers = [-30, -18, -14, -11, -8, -5]
+    gains = [15.0, 14.9, 14.6, 14.0, 12.5, 10.0]
+    compression_case(str(tmp_path), powers, gains)
+    figures = dict(measure.bench_compression(str(tmp_path), 5e9, powers))
+    assert figures["p1db_dbm"] == pytest.approx(-11.0)
+
+
+def test_compression_bench_fails_on_a_missing_power(tmp_path):
+    powers = [-30, -18, -14, -11, -8, -5]
+    compression_case(str(tmp_path), powers[:-1], [15.0, 14.9, 14.6, 14.0, 12.5])
+    with pytest.raises(MeasureError):
+        measure.bench_compression(str(tmp_path), 5e9, powers)

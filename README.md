@@ -69,7 +69,7 @@ Open items are listed in `signoff/pending`, which CI prints.
 | gnd | supply | 0 V | ground and substrate |
 | rf | input | 50 ohm, AC-coupled on chip | RF input, 4.9 to 5.9 GHz |
 | lo_p, lo_n | input | 100 ohm differential, AC-coupled on chip | LO, -5 dBm, 4.75 to 5.75 GHz |
-| if_p, if_n | output | DC-coupled, common mode about 2.0 V | IF into 1 kohm with 0.5 pF, differential |
+| if_p, if_n | output | DC-coupled, common mode 1.99 V at tt (1.71 V slow_cold, 2.30 V fast_hot, conv) | IF into 1 kohm with 0.5 pF, differential |
 | iref | input | 200 uA into the pin | bias reference |
 | lowgain | input | CMOS, 0 or vcc | 0 selects the high-gain range, vcc the low-gain range |
 
