@@ -2,24 +2,42 @@ CONFIG := signoff/navband_micromixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: setup main test unit signoff pending clean
+GDS := build/gds/navband_input_stage.gds build/gds/navband_quad.gds
+
+.PHONY: setup main test unit gds rules png crossings signoff pending clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
 
-main:
+main: $(GDS)
 	signoff sim $(CONFIG) conv --corner tt --at f_lo=5e9 --at lowgain=0
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+build/gds/%.gds: layout/%.py
+	$(PYTHON) $< $@
+
+gds: $(GDS)
+
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+doc/%.png: build/gds/%.gds layout/render.py
+	$(PYTHON) layout/render.py $< $@
+
+png: doc/navband_input_stage.png doc/navband_quad.png
+
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 6 --out build/signoff/crossings
+
+signoff: $(GDS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 clean:
 	rm -rf build

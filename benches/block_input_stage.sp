@@ -30,7 +30,7 @@ rshunt_n if_n vcc 1e9
 * the replica runs at the input devices' current density, so v(vb_cb) - v(vbe_rep) is their emitter voltage
 irep 0 vbe_rep dc 0.25m
 xq_rep vbe_rep vbe_rep 0 0 npn13G2 Nx=2
-bquad vb_quad 0 v = (v(if_p) + v(if_n))/4 + (v(vb_cb) + v(vbe_rep))/2 + 0.05
+bquad vb_quad 0 v = (v(if_p) + v(if_n))/4 + (v(vb_cb) + v(vbe_rep))/2 - 0.02
 
 .control
 * high range, vb_cb found by a sweep

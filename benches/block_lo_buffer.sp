@@ -5,11 +5,12 @@ block_lo_buffer: lo amplitude at the quad bases, input match, vce and supply cur
 * bias references track vdd as the bias block does; vb_quad is the
 * stack-split law with the 27 c vbe of 0.83 v, so it does not follow temperature
 .param vb_lo_dc={vdd-0.35}
-.param vb_quad_dc={(vdd-0.45+0.88)/2+0.83+0.05}
+.param vb_quad_dc={(vdd-0.45+0.88)/2+0.83-0.02}
 
 vcc vcc 0 {vdd}
 vlo vb_lo 0 {vb_lo_dc}
 vquad vb_quad 0 {vb_quad_dc}
+venable lo_enable 0 {vdd-0.3}
 
 * lo source, 100 ohm differential, -5 dbm available
 vsrc_p emf_p 0 dc 0 sin(0 0.2515 {f_lo})
@@ -17,7 +18,7 @@ vsrc_n emf_n 0 dc 0 sin(0 -0.2515 {f_lo})
 rsrc_p emf_p lo_p 50
 rsrc_n emf_n lo_n 50
 
-xdut vcc 0 lo_p lo_n vb_lo vb_quad lo_q_p lo_q_n navband_lo_buffer
+xdut vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer
 
 * switching quad stand-in
 xq1 if_a lo_q_p emit_a 0 npn13G2 Nx=2

@@ -3,9 +3,9 @@ conv: 5.15 GHz downconversion, gain, spectrum and supply current
 .include benches/mixer_bench.inc
 .param f_lo=5e9 lowgain=0 rf_dbm=-30 lo_dbm=-5 rf_ac=0
 
-* branch current reference, same rsil as the mirror emitter resistors
+* branch current reference, same rppd as the mirror emitter resistors
 ir_reference 0 r_reference 0.5m
-xr_reference r_reference 0 0 rsil w=4e-6 l=30.8e-6 b=0
+xr_reference r_reference 0 0 rppd w=10e-6 l=1.6e-6 b=0
 
 * 10 ns settling, then one 20 ns common period of lo, rf and if: 30001 points at 1 ps
 .control

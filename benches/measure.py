@@ -347,6 +347,19 @@ def bench_lo_buffer(folder, f_lo):
             ("s11_db", 20 * math.log10(max(reflection, 1e-15))), ("idd_ma", 1e3 * supply)]
 
 
+def bench_quad(folder, f_lo):
+    """IF line across the quad loads over the differential branch line at f_lo + IF, in ohm."""
+    waves = read_raw(os.path.join(folder, "quad.raw"))
+    time = trace(waves, "time")
+    output = phasor(time, trace(waves, "if_q_p") - trace(waves, "if_q_n"), IF_FREQUENCY)
+    drive = phasor(time, trace(waves, "vsense_a#branch") - trace(waves, "vsense_b#branch"),
+                   f_lo + IF_FREQUENCY)
+    if abs(drive) == 0:
+        raise MeasureError("no RF line in the branch currents")
+    lo = quadrature_amplitude(time, trace(waves, "lo_q_p") - trace(waves, "lo_q_n"), f_lo)
+    return [("zt_ohm", abs(output) / abs(drive)), ("lo_amp_v", lo)]
+
+
 def bench_isolation(folder, f_lo, lo_dbm=-5.0):
     waves = read_raw(os.path.join(folder, "isolation.raw"))
     time = trace(waves, "time")
@@ -362,8 +375,8 @@ def bench_vce(folder, waveform="vce.raw"):
     return [("vce_max_v", value)]
 
 
-def bench_powerup(folder, settle_from):
-    waves = read_raw(os.path.join(folder, "powerup.raw"))
+def bench_powerup(folder, settle_from, waveform="powerup.raw"):
+    waves = read_raw(os.path.join(folder, waveform))
     time = trace(waves, "time")
     supply = window_average(time, -trace(waves, "vvcc#branch"), 4e-9)
     times = {
@@ -400,8 +413,8 @@ def environment_number(name, given):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
-                                          "lo_buffer"])
-    parser.add_argument("--waveform", default="vce.raw")
+                                          "lo_buffer", "quad"])
+    parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
     parser.add_argument("--reference-current", type=float, default=0.5e-3)
@@ -418,12 +431,14 @@ def main(arguments=None):
         elif options.bench == "lo_buffer":
             figures = bench_lo_buffer(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
             figures += bench_vce(folder, "lo_buffer.raw")
+        elif options.bench == "quad":
+            figures = bench_quad(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "isolation":
             figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "vce":
-            figures = bench_vce(folder, options.waveform)
+            figures = bench_vce(folder, options.waveform or "vce.raw")
         elif options.bench == "powerup":
-            figures = bench_powerup(folder, options.settle_from)
+            figures = bench_powerup(folder, options.settle_from, options.waveform or "powerup.raw")
         else:
             powers = [float(word) for word in options.powers.split(",")]
             figures = bench_compression(folder, environment_number("SIGNOFF_F_LO", options.f_lo),

@@ -1,101 +1,152 @@
 Design notes
 ============
 
-Each entry is a failure met during design, with its cause and the fix. Figures are from schematic
-runs of the benches named (``signoff sim signoff/navband_micromixer.toml BENCH``), with the kit's
-models at the corner given.
+Each entry is a failure met during design, with its cause and the fix. Figures name the bench that
+gave them (``signoff sim signoff/navband_micromixer.toml BENCH``) and the corner. Since the input
+stage and the quad were drawn, every run of the models configuration simulates their extracted
+netlists, so "extracted" below means those two blocks extracted and the other three as schematics.
+"Schematic" means every block as a schematic (``--schematic``), without estimated wire loads.
 
 Device facts that differ from the plan
 --------------------------------------
 
 VBE is lower than planned.
    The npn13G2 with Nx=4 at 0.5 mA has VBE of 0.797 V at 27 C, against the 0.83 V that the plan
-   assumed (block_input_stage, tt). The input stage therefore sits lower: rf_in at 0.825 V, the
-   common-base emitter at 0.853 V and vb_cb at 1.649 V. The bias replica copies the branch, so
-   nothing had to change beyond the numbers.
+   assumed (block_input_stage, tt). The bias replica copies the branch, so nothing had to change
+   beyond the numbers.
 
 Current gain is about 45, not several hundred.
    The npn13G2 model gives a beta of about 45 at 27 C, 59 at -40 C and 31 at 105 C at these
    densities. The quad bases draw 17 to 48 uA in total and the common-base device and cascode
-   take about 22 uA from vb_cb. The replica feed was raised to eight pmos units (about 0.4 mA) to
-   carry that base current, and the source resistance of vb_quad was kept near 2.5 kohm. The
-   5 kohm quad base resistors of the LO buffer drop 55 to 80 mV, which the vb_quad law was
-   centred with (block_bias loads vb_quad with the real quad base current).
+   take about 22 uA from vb_cb. The replica feed carries that base current, and the 5 kohm quad
+   base resistors of the LO buffer drop 55 to 80 mV, which the vb_quad law was centred with.
 
 Transconductance is below the 1/gm estimate.
-   At 0.5 mA and 5 GHz each device's emitter impedance is 63 ohm, not the 52 ohm of VT/I, because
-   of the emitter and base resistance. The branch is about 119 ohm, the input 58.5 - j10 ohm and
-   the differential transconductance 16.6 mS at tt (block_input_stage). The high-range gain still
-   reaches 14.3 to 14.9 dB over the corners (conv), so the 56 ohm resistors were kept. A 50 ohm
-   trial raised it to 17.5 mS and is the first step if gain margin is needed.
+   At 0.5 mA and 5 GHz each device's emitter impedance is about 63 ohm, not the 52 ohm of VT/I,
+   because of the emitter and base resistance. With 49 ohm emitter resistors the differential
+   transconductance is 17.6 mS at tt on the extracted input stage (block_input_stage).
+
+Input stage
+-----------
+
+S11 fell to -12.0 dB when hot at low supply.
+   At ss, wcs passives, 3.0 V and 105 C the input was 78 - j16 ohm (s11, first cut). VT/IC grows
+   26 % from 27 to 105 C at a nearly constant branch current, and the rsil emitter resistors grew
+   another 24 % with rsil's TC1 of 3100 ppm/K. The three emitter resistors and their copies in the
+   bias replica are now rppd (TC1 of 170 ppm/K), w=10 um and l=1.6 um, 49 ohm. That case reads
+   -17.3 dB on the schematic and -14.9 dB extracted (s11, slow_cold at 3.0 V and 105 C, high
+   range), and the high-range input spans 46 to 67 ohm over the corners and the two temperature
+   ends, against 42 to 78 ohm before. The gain no longer tracks one resistor type, because the
+   loads stay rsil, but its spread over the three corners is 0.98 dB extracted (conv).
+
+The extracted pin is 5 to 6 dB worse than the schematic.
+   The DC block's bottom plate (53 fF on rf_in) and the pin wiring (10 fF) add a capacitive part
+   to the input (s11: -23.7 dB schematic and -18.1 dB extracted at tt, high range). With the
+   bottom plate on the pin instead, the extraction put 47 fF on rf and S11 at the tight case
+   was 0.1 dB better, which is too small to give up the plan's orientation.
 
 Bias block
 ----------
 
 A divider to a vb_cb + VBE node does not fit at 3.0 V and -40 C.
    The law's lower node lies above vb_quad there, which leaves about 0.16 V for the device feeding
-   it. The negative 0.35 V offset of the law is instead built into a three-junction stack with a
-   current injected into the base of the third junction, so the divider's lower node stays below
-   vb_quad at every corner.
-
-The first replica feed gave 0.655 mA of branch current.
-   The degeneration ratio of the 50 uA sink and the density difference of the mirror devices put
-   the feed 30 % high. xr_pref was trimmed to 5.3 kohm. The branch current now lies within 6 % of
-   its target at every corner and crossing (block_bias).
-
-vb_quad missed its law by up to 71 mV in the low range when hot.
-   The law rises with the low-range vb_cb, but vb_quad did not. A 2 uA part of the stack offset
-   current is switched off in the low range, which lifts vb_quad about 20 mV. The error now lies
-   between -53 and +45 mV over the corners and supply and temperature crossings in both ranges
-   (block_bias). The low range at ss, 105 C and 3.6 V is 3 mV outside the 50 mV window of the
-   plan, which vce and range_switch cover with more than 90 mV to spare.
+   it. The negative offset of the law is built into a three-junction stack with a current injected
+   into the base of the third junction, so the divider's lower node stays below vb_quad at every
+   corner.
 
 The pmos reference sink reached 1.60 V collector-emitter.
-   At ff, -40 C and 3.6 V the pmos diode's gate sits 0.7 V higher than at ss, -40 C and 3.0 V, and
-   a resistor drop that fits the low end overstresses the sink at the high end (vce, fast_hot).
-   A cascode with its base on vb_cb still reached 1.9 V without iref, because its collector rises
-   to the pmos gate at low current. The cascode is an sg13_hv_nmos, gate on vb_cb, which takes
-   any drain voltage. Its gate needs vb_cb before the mirror conducts, so a 150 kohm start-up
-   resistor feeds vb_cb from vcc.
+   At ff, -40 C and 3.6 V the pmos diode's gate sits 0.7 V higher than at ss, -40 C and 3.0 V.
+   The cascode on the sink is an sg13_hv_nmos, gate on vb_cb, which takes any drain voltage. Its
+   gate needs vb_cb before the mirror conducts, so a 150 kohm start-up resistor feeds vb_cb.
 
-The vb_lo sink saw 3.1 V without iref.
-   The npn that set vb_lo by a current in a resistor from vcc had no current before iref and
-   its collector rose to vcc (powerup, iref_on=0). vb_lo is now an rppd divider from vcc
-   (2 kohm over 22.5 kohm), which holds vcc - 0.30 to 0.33 V with the LO pair's base current and
-   needs no sink.
+With iref absent and the LO running the common-base device reached 1.66 V.
+   The LO buffer was biased from vcc alone, so it kept switching the quad on the trickle current,
+   and the quad emitters rode the LO crests (vce, iref_on=0, f_lo=4.75 GHz, slow_cold at 3.6 V and
+   105 C). vb_quad also rose 0.13 V without iref, because the iref-derived part of the stack
+   offset went away while vb_cb fell 0.15 V. The LO tail now returns through an sg13_hv_nmos
+   switch whose gate, lo_enable, is a 10 uA copy of the pmos mirror into 300 kohm. It sits within
+   0.3 V of vcc with iref and at 0.4 to 0.7 V on the trickle. An inverter on lo_enable turns on a
+   60 kohm pull-down on vb_quad when iref is absent. The worst collector-emitter voltage with iref
+   absent is 1.448 V with the LO running and 1.474 V with it off (vce and powerup, fast_hot at
+   3.6 V and 105 C, low range).
 
-Without iref the common-base device reached 1.536 V.
-   The stack offset came only from the iref mirror, so vb_quad rose 0.14 V without iref while
-   vb_cb fell. A 5 uA part of the offset now comes from a 460 kohm rhigh from vcc. The worst
-   collector-emitter voltage without iref is 1.486 V (powerup, slow_cold, iref_on=0, 105 C,
-   3.6 V), which is met with little margin.
+A 20 ns supply edge put 2.82 V on the LO pair.
+   The bias followed the 1 us ramps of powerup quasi-statically, so its settling read 0 ns. On a
+   20 ns edge (startup) three groups were overstressed while the references lagged vcc: the LO
+   pair (2.82 V), because vb_lo charged the 7.6 pF of LO input coupling through 2 kohm; the
+   common-base device (2.31 V), because vb_cb waited about 100 ns for the pmos loop while the quad
+   bases rose; and the quad (1.83 V), because vb_quad lagged its collectors. The vb_lo divider is
+   now 270 ohm over 2.83 kohm with 4 pF to vcc. The decoupling of vb_cb is split equally between
+   vcc and gnd, and that of vb_quad 0.61 pF to vcc and 0.74 pF to gnd, so each takes a share of a
+   fast edge. More of vb_quad's decoupling to vcc overstressed the common-base device when hot,
+   and less overstressed the quad when cold. The worst is now 1.496 V and the bias settles within
+   76 ns (startup, slow_cold at 3.6 V). The divider costs 1 mA of supply current.
 
-Other blocks
-------------
+vb_quad is not held within 50 mV of its law at every crossing.
+   The law's offset is now -20 mV (finding 12 below). Over the three corners and the four supply
+   and temperature crossings the error lies between -64 and +41 mV, and at the five crossings of
+   doc/crossings.rst between -66 and +41 mV, so the hot 3.6 V low-range cases lie outside the
+   plan's 50 mV. The rows that the law serves (vce_max, range_switch_vce, the no-iref rows) are
+   met there. This case is listed in signoff/pending.
 
-The LO amplitude read 0.354 V at fast_hot with 149 ohm loads.
-   The amplitude spreads 1.37 times over supply, process and temperature, and it was centred 2.5 %
-   high. The loads are now 145 ohm, which centres the window at 0.306 V at tt. The amplitude lies
-   between 0.2545 and 0.3470 V over every corner and crossing (block_lo_buffer).
+The bias bench failed its operating point at 3.6 V and 105 C.
+   block_bias hung its quad stand-in from vcc without loads, and once vb_quad moved down the
+   stand-in's collector-emitter voltage passed the model's 1.6 V limit, where ngspice finds no
+   operating point. The stand-in now has the quad's loads.
 
-The IF followers reached 1.507 V.
-   With a 120 ohm shared collector resistor the follower on if_n read 1.507 V at ss, 3.6 V and
-   105 C (vce). The resistor is now 170 ohm, and the worst follower reads 1.397 V.
+Gain range and IF
+-----------------
 
-A fixed quad base in a bench hides the law.
-   A block bench that held the quad base at vdd/2 + 1.1 V gave the common-base device 1.42 V at
-   fast_hot before any signal. The benches now follow the law, and the full-mixer benches use the
-   bias block itself.
+High-range input P1dB is -12.31 dBm at slow_cold.
+   The stretch row asks for -12 dBm. A run that kept every internal node (slow_cold, RF at -30 and
+   -12 dBm) split the compression at -12 dBm into 0.74 dB in the input stage, 0.18 dB at the quad
+   and 0.18 dB in the IF buffer. The input stage compresses first when cold because VT/IC is then
+   small next to the emitter resistor, so the micromixer works closer to class A and its branch
+   clips when the signal current passes the bias current. Three attempts were recorded
+   (compression, extracted core where noted):
 
-Open failures
--------------
+   1. Replica feed raised from 8 to 9 units (branch current +12.5 %): -12.67 to -12.40 dBm
+      (schematic), but fast_hot fell to -9.77 dBm and the IF followers reached 1.52 V (vce,
+      slow_cold at 3.6 V and 105 C).
+   2. Back to 8 units, vb_quad 70 mV lower, which moves the stack split towards the quad, whose
+      base-collector junction was 0.57 V forward at -12 dBm against 0.02 V on the common-base
+      device: -12.50 dBm (schematic).
+   3. Both, with the IF followers' collector resistor at 220 ohm: -12.27 dBm on the schematic and
+      -12.31 dBm extracted. This is the design as it stands, and the row stays pending.
 
-High-range input P1dB is -12.84 dBm at slow_cold.
-   The stretch row asks for -12 dBm, and tt (-11.28 dBm) and fast_hot (-9.87 dBm) meet it
-   (compression). The likely cause, from the DC plan and not yet confirmed by a simulation, is the
-   quad's headroom at 3.0 V and -40 C: its collectors sit within about 20 mV of its base common
-   mode, so the IF swing at -12 dBm together with the LO peaks forward-biases the base-collector
-   junction by about 0.4 V. No fix has been tried yet.
+   A further step needs more bias current when cold or a larger share of 1/gm in the branch
+   resistance, and the second works against the S11 fix above.
+
+The IF followers reached 1.52 V.
+   The branch current rise of attempt 1 lowered the IF nodes, and with wcs loads at 105 C the
+   IF swing at -12 dBm adds on top. The followers' shared collector resistor is now 220 ohm, and
+   the worst follower reads 1.47 V (range_switch, slow_cold at 3.6 V and 105 C).
+
+The LO amplitude leaves its window at two crossings.
+   The amplitude follows the tail current, which is set by vb_lo less a VBE over an rsil tail, so
+   it grows with vcc and falls when cold. It spans 0.238 V (ss transistors, bcs passives, 3.0 V,
+   -40 C) to 0.354 V (ff transistors, wcs passives, 3.6 V, 105 C) against the plan's 0.25 to
+   0.35 V (block_lo_buffer, doc/crossings.rst), a spread of 1.49 against a window of 1.4, so no
+   centring fits both ends. Gain, IF margin and collector-emitter voltage hold at both crossings.
+   This case is listed in signoff/pending.
+
+Layout and extraction
+---------------------
+
+Resistor body capacitance sits on floating nodes in the extraction.
+   Magic puts the substrate capacitance of each rsil and rppd body on a node of its own
+   (``Rfloat ... 1e15``): 181 fF on seven nodes in the quad and 12.4 fF on five in the input
+   stage. The kit's r3_cmc resistor models, which the extracted netlist instantiates with their
+   default postsim=0, carry the same body capacitance at their two terminals (90 aF/um2 and 25
+   aF/um of perimeter, 40 fF for a 2 x 172 um rsil against Magic's 42 fF). So the simulated netlist
+   holds that capacitance once. A run that added Magic's floating capacitance at the resistor ends
+   as well, which counts it twice, moved the quad transimpedance by 1.1 % and the extracted S11 by
+   0.02 dB (block_quad and block_input_stage).
+
+The planted circuit fault moved out of the quad.
+   The first cut's fault patched the quad's schematic. The quad is now simulated from its layout,
+   so a schematic patch no longer reaches the benches. The circuit fault now takes both quad-base
+   coupling caps from one LO collector in the LO buffer, which stays a schematic.
 
 Simulator notes
 ---------------
@@ -114,9 +165,9 @@ The timings below are wall-clock times on 8 cores of this machine.
 
    * - Run
      - Time
-   * - one conv run at tt, 5.15 GHz, high range (30 ns at 1 ps steps, schematic)
-     - 28 s
-   * - conv, s11, isolation and compression at their rows' corners (38 runs, ``-j 8``)
-     - 3 min 55 s
-   * - whole ``signoff run signoff/navband_micromixer.toml`` (spec 296 s, planted fault 28 s)
-     - 5 min 30 s
+   * - one conv run at tt, 5.15 GHz, high range (30 ns at 1 ps steps, extracted core)
+     - about 30 s
+   * - conv, s11, isolation and compression at their rows' corners (``-j 8``)
+     - 7 min
+   * - the five crossings of ``make crossings`` (``-j 6``)
+     - 8 min

@@ -2,10 +2,14 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through it by hand. A second
-review of the plan added cases 9 and 10. Each case below held for the plan as it was first
-written, and the plan or the design was changed for each. No limit was eased.
+review of the plan added cases A and B. Each case below held for the plan as it was first written,
+and the plan or the design was changed for each. The first cut was then reviewed on its schematics,
+with short decks where a number needed one, which gave cases 9 to 13. No limit was eased.
 
 "Not yet run" marks a run that later work brings.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -67,17 +71,70 @@ written, and the plan or the design was changed for each. No limit was eased.
      - LO amplitude window of 0.25 to 0.35 V peak differential at the quad, inside the
        collector-emitter budget.
      - row vce_max; block_lo_buffer over the crossings
-   * - 9
+   * - A
      - Without iref the quad collectors sit at vcc and the quad and common-base device share the
        whole supply, so one exceeds 1.5 V, and no row holds powerup.vce_peak_v or an absent iref.
      - serious
      - A vcc-derived trickle of about 10 % keeps the mirrors and replica alive with vb_quad at its
        split when iref is absent.
      - the project's rows powerup_vce and no_iref_vce at 3.6 V and both temperature ends
-   * - 10
+   * - B
      - Switching from the low to the high range at 3.6 V and -40 C leaves 0.75 mA in the unshunted
        loads until vb_cb settles, and the IF followers exceed 1.5 V.
      - serious
      - A collector resistor shared by both followers, sized for 0.75 mA of branch current with the
        shunts open.
      - the project's row range_switch_vce, lowgain toggled both ways at 3.6 V and -40 C
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - iref absent with the LO running at 3.6 V: the LO buffer, biased from vcc alone, keeps
+       switching the quad on the trickle current, and the common-base device and cascode reach
+       1.61 V (ss, wcs passives, 105 C).
+     - serious
+     - The LO tail returns through an sg13_hv_nmos switch whose gate (lo_enable) comes from the
+       iref mirror, so the LO drive collapses without iref. An inverter on lo_enable pulls
+       vb_quad down by about 0.12 V through 60 kohm when iref is absent, which splits the stack
+       between the quad and the common-base device in that state.
+     - the project's row no_iref_lo_vce (iref absent, LO at -5 dBm and 4.75 GHz, RF at -12 dBm,
+       3.6 V, -40 and 105 C, both ranges), and no_iref_vce with the LO off
+   * - 10
+     - S11 at ss, wcs passives, 3.0 V, 105 C, high range is -12.0 dB on the schematic and about
+       -10.5 dB once pin capacitance is counted. The rsil emitter resistors rise 24 % from 27 to
+       105 C on top of the 26 % rise of VT/IC.
+     - serious
+     - The three emitter resistors of the input stage and their replica copies are rppd (TC1 of
+       170 ppm/K against 3100 ppm/K for rsil), 49 ohm.
+     - the project's row s11_hot_low_supply (3.0 V, 105 C, every process corner, both ranges) on
+       the extracted input stage
+   * - 11
+     - Range switch at 105 C reaches 1.453 V on an IF follower, and range_switch_vce ran at -40 C
+       only.
+     - moderate
+     - The row covers -40 and 105 C. The IF followers' shared collector resistor is 220 ohm.
+     - range_switch_vce at -40 and 105 C
+   * - 12
+     - At slow_cold the quad's base-collector junction is forward at DC and the high-range input
+       P1dB is -12.84 dBm.
+     - moderate
+     - The stack split moves 70 mV towards the quad and the branch current rises 12.5 %. The
+       P1dB at slow_cold improved to -12.3 dBm and is still short of -12 dBm after three recorded
+       attempts (design notes), because the input stage itself compresses first when cold.
+     - stretch row p1db_high at every corner, listed in signoff/pending with its best figure
+   * - 13
+     - bias_settles reads 0 ns at every corner because the bias follows 1 us ramps
+       quasi-statically, so no run shows the PMOS mirror loop leave its zero-current state.
+     - moderate
+     - A 20 ns supply edge with iref present (bench startup).
+     - the project's rows startup_settles and startup_vce

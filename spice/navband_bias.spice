@@ -1,4 +1,4 @@
-.subckt navband_bias vcc gnd iref lowgain vb_cb vb_quad vb_lo
+.subckt navband_bias vcc gnd iref lowgain vb_cb vb_quad vb_lo lo_enable
 
 * reference mirror input
 xq_ref iref iref ref_e gnd npn13G2 Nx=2 ; 220 uA with the trickle
@@ -16,7 +16,7 @@ xm_pref pgate pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-
 * start-up, since the cascode gate needs vb_cb before the pmos mirror conducts
 xr_start vcc vb_cb gnd rppd w=0.5e-6 l=280e-6 b=0 ; about 150 kohm, 10 uA, 2.5% of the replica feed
 
-* replica feed, 8 units
+* replica feed, 9 units
 xm_rep1 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
 xm_rep2 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
 xm_rep3 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
@@ -25,43 +25,44 @@ xm_rep5 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-
 xm_rep6 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
 xm_rep7 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
 xm_rep8 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
+xm_rep9 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
 
 * replica legs, each a quarter-scale copy of the input branch
 xq_leg1_top vb_cb vb_cb leg1_a gnd npn13G2 Nx=1 ; quarter of the common-base device
-xr_leg1_a1 leg1_a leg1_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg1_a2 leg1_a2 leg1_a3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg1_a3 leg1_a3 leg1_a4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg1_a4 leg1_a4 leg1_b gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a1 leg1_a leg1_a2 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a2 leg1_a2 leg1_a3 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a3 leg1_a3 leg1_a4 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg1_a4 leg1_a4 leg1_b gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
 xq_leg1_bot leg1_b leg1_b leg1_c gnd npn13G2 Nx=1 ; quarter of the mirror diode
-xr_leg1_c1 leg1_c leg1_c2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg1_c2 leg1_c2 leg1_c3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg1_c3 leg1_c3 leg1_c4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg1_c4 leg1_c4 leg1_d gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c1 leg1_c leg1_c2 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c2 leg1_c2 leg1_c3 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c3 leg1_c3 leg1_c4 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg1_c4 leg1_c4 leg1_d gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
 xm_leg1 leg1_d vcc gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6 ; always on, matches the switched leg
 
 xq_leg2_top vb_cb vb_cb leg2_a gnd npn13G2 Nx=1 ; as leg 1
-xr_leg2_a1 leg2_a leg2_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg2_a2 leg2_a2 leg2_a3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg2_a3 leg2_a3 leg2_a4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg2_a4 leg2_a4 leg2_b gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a1 leg2_a leg2_a2 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a2 leg2_a2 leg2_a3 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a3 leg2_a3 leg2_a4 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg2_a4 leg2_a4 leg2_b gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
 xq_leg2_bot leg2_b leg2_b leg2_c gnd npn13G2 Nx=1 ; as leg 1
-xr_leg2_c1 leg2_c leg2_c2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg2_c2 leg2_c2 leg2_c3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg2_c3 leg2_c3 leg2_c4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg2_c4 leg2_c4 leg2_d gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c1 leg2_c leg2_c2 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c2 leg2_c2 leg2_c3 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c3 leg2_c3 leg2_c4 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg2_c4 leg2_c4 leg2_d gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
 xm_leg2 leg2_d vcc gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6 ; as xm_leg1
 
 * the low range opens this leg, so the other two carry 1.5x
 xq_leg3_top vb_cb vb_cb leg3_a gnd npn13G2 Nx=1 ; as leg 1
-xr_leg3_a1 leg3_a leg3_a2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg3_a2 leg3_a2 leg3_a3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg3_a3 leg3_a3 leg3_a4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
-xr_leg3_a4 leg3_a4 leg3_b gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a1 leg3_a leg3_a2 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a2 leg3_a2 leg3_a3 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a3 leg3_a3 leg3_a4 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
+xr_leg3_a4 leg3_a4 leg3_b gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_e copies in series
 xq_leg3_bot leg3_b leg3_b leg3_c gnd npn13G2 Nx=1 ; as leg 1
-xr_leg3_c1 leg3_c leg3_c2 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg3_c2 leg3_c2 leg3_c3 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg3_c3 leg3_c3 leg3_c4 gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
-xr_leg3_c4 leg3_c4 leg3_d gnd rsil w=4e-6 l=30.8e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c1 leg3_c leg3_c2 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c2 leg3_c2 leg3_c3 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c3 leg3_c3 leg3_c4 gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
+xr_leg3_c4 leg3_c4 leg3_d gnd rppd w=10e-6 l=1.6e-6 b=0 ; one of four r_s copies in series
 xm_leg3 leg3_d high_range gnd gnd sg13_hv_nmos w=100e-6 l=0.45e-6 ng=10 ad=17e-12 as=20.4e-12 pd=106.8e-6 ps=128.2e-6 ; 15 ohm, under 3 mV
 
 * range inverter
@@ -76,19 +77,32 @@ xq_stack2 stack_1 stack_1 stack_2 gnd npn13G2 Nx=1 ; mirror-diode junction
 xq_stack3 stack_2 stack_b gnd gnd npn13G2 Nx=1 ; quad junction less an offset
 xr_stack_1 stack_2 stack_b gnd rppd w=1e-6 l=77e-6 b=0 ; 20 kohm carries the offset current
 xr_stack_2 stack_b gnd gnd rppd w=1e-6 l=385e-6 b=0 ; 100 kohm, small next to the offset current
-xm_offset stack_b pgate vcc vcc sg13_hv_pmos w=2.2e-6 l=2e-6 ng=1 ad=0.75e-12 as=0.75e-12 pd=5.08e-6 ps=5.08e-6 ; 11 uA, the fixed part of the stack offset
+xm_offset stack_b pgate vcc vcc sg13_hv_pmos w=3.9e-6 l=2e-6 ng=1 ad=1.33e-12 as=1.33e-12 pd=8.68e-6 ps=8.68e-6 ; 19.5 uA, the fixed part of the stack offset
 xr_offset vcc stack_b gnd rhigh w=0.5e-6 l=170e-6 b=0 ; about 460 kohm, 5 uA from vcc, so vb_quad rises less without iref
 xm_offset_high offset_high pgate vcc vcc sg13_hv_pmos w=0.4e-6 l=2e-6 ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48e-6 ps=1.48e-6 ; 2 uA, dropped in the low range
 xm_offset_switch stack_b lowgain offset_high vcc sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; lifts vb_quad about 20 mV along with the low-range vb_cb
 
 * lo input bias
-xr_lo_top vcc vb_lo gnd rppd w=2e-6 l=15.2e-6 b=0 ; 2 kohm, 0.30 to 0.33 V below vcc with the lo pair base current
-xr_lo_bottom vb_lo gnd gnd rppd w=1e-6 l=88e-6 b=0 ; 22.5 kohm, a divider keeps vb_lo without iref and needs no sink
+xr_lo_top vcc vb_lo gnd rppd w=2e-6 l=1.81e-6 b=0 ; 270 ohm charges the lo input caps within 2 ns on a supply edge
+xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V below vcc, and a divider needs no sink without iref
+
+* lo tail enable, low without iref so that a running lo cannot lift the quad emitters
+xm_enable lo_enable pgate vcc vcc sg13_hv_pmos w=2e-6 l=2e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; 10 uA, a fifth of the unit
+xr_enable lo_enable gnd gnd rhigh w=0.5e-6 l=110e-6 b=0 ; about 300 kohm, pmos in triode near vcc with iref, 0.3 V on the trickle
+xc_enable lo_enable gnd cap_cmim w=10e-6 l=10e-6 ; 0.15 pF against the tail ripple on the switch gate
+
+* without iref the inverter pulls vb_quad down, since the stack offset fades and would lift it
+xm_absent_p absent lo_enable vcc vcc sg13_hv_pmos w=0.5e-6 l=4e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 ; weak, sets the threshold near 1.3 V
+xm_absent_n absent lo_enable gnd gnd sg13_hv_nmos w=1e-6 l=1e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+xm_pull pull absent gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+xr_pull vb_quad pull gnd rppd w=0.5e-6 l=115e-6 b=0 ; 60 kohm takes about 0.12 V off vb_quad, splitting the stack between quad and common base
 
 * decoupling
-xc_cb vb_cb gnd cap_cmim w=30e-6 l=30e-6 ; 1.35 pF against lo and rf ripple from the bases it feeds
-xc_quad vb_quad gnd cap_cmim w=30e-6 l=30e-6 ; 1.35 pF against lo ripple from the quad bases
-xc_lo vb_lo vcc cap_cmim w=30e-6 l=30e-6 ; to vcc, since vb_lo follows it
+xc_cb_gnd vb_cb gnd cap_cmim w=21.2e-6 l=21.2e-6 ; 0.68 pF against lo and rf ripple from the bases it feeds
+xc_cb_vcc vcc vb_cb cap_cmim w=21.2e-6 l=21.2e-6 ; the other half to vcc, so vb_cb takes half of a supply edge
+xc_quad_gnd vb_quad gnd cap_cmim w=22.2e-6 l=22.2e-6 ; 0.74 pF against lo ripple from the quad bases
+xc_quad_vcc vcc vb_quad cap_cmim w=20.2e-6 l=20.2e-6 ; 0.61 pF to vcc, so vb_quad takes part of a supply edge and no more than vb_cb allows
+xc_lo vcc vb_lo cap_cmim w=51.6e-6 l=51.6e-6 ; 4 pF to vcc, since vb_lo follows it and its lag sets the lo pair's vce on a supply edge
 
 * estimated wire loads
 c_wire_vb_cb vb_cb gnd 10f
@@ -96,4 +110,5 @@ c_wire_vb_quad vb_quad gnd 10f
 c_wire_vb_lo vb_lo gnd 10f
 c_wire_iref iref gnd 10f
 c_wire_pgate pgate gnd 10f
+c_wire_lo_enable lo_enable gnd 10f
 .ends navband_bias

@@ -7,7 +7,7 @@ xr_pull_p if_p gnd gnd rppd w=1e-6 l=8.3e-6 b=0 ; 2.2 kohm, about 0.9 mA at 2.0 
 xr_pull_n if_n gnd gnd rppd w=1e-6 l=8.3e-6 b=0 ; matched to xr_pull_p
 
 * shared collector drop
-xr_collector vcc follow_c gnd rsil w=2e-6 l=48.5e-6 b=0 ; 170 ohm keeps vce under 1.5 V at 3.6 V, common mode only
+xr_collector vcc follow_c gnd rsil w=2e-6 l=63e-6 b=0 ; 220 ohm keeps vce under 1.5 V at 3.6 V with wcs loads hot, common mode only
 
 * estimated wire loads
 c_wire_if_p if_p gnd 10f

@@ -1,4 +1,4 @@
-.subckt navband_lo_buffer vcc gnd lo_p lo_n vb_lo vb_quad lo_q_p lo_q_n
+.subckt navband_lo_buffer vcc gnd lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n
 
 * input coupling and 100 ohm termination
 xcin_p lo_p in_p cap_cmim w=50e-6 l=50e-6 ; 3.8 pf, 9 ohm at 4.75 ghz
@@ -11,7 +11,8 @@ xqpair_p collector_n in_p tail gnd npn13G2 Nx=1 ; 1 ma, near peak ft
 xqpair_n collector_p in_n tail gnd npn13G2 Nx=1 ; 1 ma, near peak ft
 xrload_p vcc collector_p gnd rsil w=4e-6 l=82e-6 b=0 ; 145 ohm, centres lo amplitude
 xrload_n vcc collector_n gnd rsil w=4e-6 l=82e-6 b=0 ; 145 ohm, centres lo amplitude
-xrtail tail gnd gnd rsil w=2e-6 l=298e-6 b=0 ; 1.04 kohm, 2 ma
+xrtail tail tail_switch gnd rsil w=2e-6 l=298e-6 b=0 ; 1.04 kohm, 2 ma
+xmtail tail_switch lo_enable gnd gnd sg13_hv_nmos w=80e-6 l=0.45e-6 ng=8 ad=13.6e-12 as=17e-12 pd=85.4e-6 ps=106.8e-6 ; opens the tail without iref, ron about 2% of the tail
 
 * coupling to the quad bases
 xcout_p collector_p lo_q_p cap_cmim w=18.3e-6 l=18.3e-6 ; 0.5 pf

@@ -27,12 +27,4 @@ xm_across across_p range_b across_n vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=8 ad=6
 xm_inv_p range_b lowgain vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; static gate drive only
 xm_inv_n range_b lowgain gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; static gate drive only
 
-* estimated wire loads
-c_wire_if_p if_q_p gnd 10f
-c_wire_if_n if_q_n gnd 10f
-c_wire_branch_a branch_a gnd 8f
-c_wire_branch_b branch_b gnd 8f
-c_wire_lo_p lo_q_p gnd 6f
-c_wire_lo_n lo_q_n gnd 6f
-c_wire_load_cm load_cm gnd 10f
 .ends navband_quad

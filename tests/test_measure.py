@@ -341,6 +341,44 @@ def test_raw_file_with_a_garbled_value_fails(tmp_path):
         measure.read_raw(str(path))
 
 
+# quad bench on synthetic runs
+
+def quad_case(folder, transimpedance=350.0, drive=20e-6, branch_b_sign=-1.0):
+    time = grid() + 10e-9
+    branch = drive * np.sin(2 * math.pi * 5.15e9 * time)
+    out = transimpedance * 2 * drive * np.sin(2 * math.pi * 150e6 * time)
+    lo = 0.15 * np.sin(2 * math.pi * 5e9 * time)
+    write_raw(os.path.join(folder, "quad.raw"), {
+        "time": time, "v(if_q_p)": 2.85 + out / 2, "v(if_q_n)": 2.85 - out / 2,
+        "i(vsense_a)": 0.5e-3 + branch, "i(vsense_b)": 0.5e-3 + branch_b_sign * branch,
+        "v(lo_q_p)": 2.75 + lo, "v(lo_q_n)": 2.75 - lo})
+
+
+@pytest.mark.parametrize("transimpedance", [350.0, 90.0])
+def test_quad_transimpedance_of_a_known_quad(tmp_path, transimpedance):
+    quad_case(str(tmp_path), transimpedance)
+    figures = dict(measure.bench_quad(str(tmp_path), 5e9))
+    assert figures["zt_ohm"] == pytest.approx(transimpedance, rel=1e-6)
+    assert figures["lo_amp_v"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_quad_with_branches_in_phase_fails(tmp_path):
+    quad_case(str(tmp_path), branch_b_sign=1.0)
+    with pytest.raises(MeasureError):
+        measure.bench_quad(str(tmp_path), 5e9)
+
+
+def test_quad_with_the_wrong_lo_frequency_fails(tmp_path):
+    quad_case(str(tmp_path))
+    with pytest.raises(MeasureError):
+        measure.bench_quad(str(tmp_path), 5.01e9)
+
+
+def test_quad_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_quad(str(tmp_path), 5e9)
+
+
 # powerup and compression benches on synthetic runs
 
 def netlist_folder(folder):

@@ -1,0 +1,13 @@
+startup: bias start-up from a 20 ns supply edge with iref present
+.include ../spice/navband_micromixer.spice
+.include benches/mixer_bench.inc
+.param f_lo=5e9 lowgain=0 rf_dbm=-300 lo_dbm=-300 rf_ac=0
+.param vcc_start=0 t_vcc_ramp=20e-9
+
+* iref flows from the start, so the pmos mirror loop must leave its zero-current
+* state on the edge alone; 2 us at 0.5 ns steps, at least 4000 points
+.control
+tran 0.5n 2u 0 0.5n
+write startup.raw
+.endc
+.end

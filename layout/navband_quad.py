@@ -1,0 +1,269 @@
+import os
+import sys
+
+# device sizes in um, as in spice/navband_quad.spice
+QUAD_NX = 2
+LOAD = (2.0, 172.0)
+COMMON = (2.0, 42.5)
+SHUNT = (1.0, 170.0)
+ACROSS = (2.0, 59.8)
+CAP = (11.5, 11.5)
+SHUNT_SWITCH = (10.0, 0.45, 2)
+ACROSS_SWITCH = (40.0, 0.45, 8)
+INVERTER_P = (2.0, 0.45, 1)
+INVERTER_N = (1.0, 0.45, 1)
+
+TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+os.environ["KLAYOUT_PATH"] = TECH
+sys.path += [os.path.join(TECH, "python"),
+             os.path.join(TECH, "python/pycell4klayout-api/source/python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
+
+LAYERS = {
+    "Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
+    "Metal5": 67, "TopMetal1": 126, "NWell": 31,
+}
+STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("navband_quad")
+library = db.Library.library_by_name("SG13_dev")
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def pcell(name, **params):
+    declaration = library.layout().pcell_declaration(name)
+    return layout.add_pcell_variant(library, declaration.id(), params)
+
+
+def place(cell, x, y, mirror=False):
+    rotation = db.DTrans.M0 if mirror else db.DTrans.R0
+    top.insert(db.DCellInstArray(cell, db.DTrans(rotation, grid(x), grid(y))))
+
+
+def rect(name, x1, y1, x2, y2):
+    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
+    top.shapes(layout.layer(LAYERS[name], 0)).insert(box)
+
+
+def label(name, text, x, y):
+    top.shapes(layout.layer(LAYERS[name], 25)).insert(db.DText(text, grid(x), grid(y)))
+
+
+def via(x, y, bottom, upper, columns=1, rows=1):
+    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
+    # one or two cuts leave the inner pads below the minimum metal area
+    if columns * rows <= 2:
+        for name in STACK[STACK.index(bottom) + 1:STACK.index(upper)]:
+            if name != "Metal1":
+                rect(name, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+
+def ptap(x, y):
+    place(pcell("ptap1", w=um(0.78), l=um(0.78)), x - 0.39, y - 0.39)
+
+
+def resistor(size, x_centre, y_bottom):
+    width, length = size
+    place(pcell("rsil", w=um(width), l=um(length)), x_centre - width / 2, y_bottom)
+
+
+def mos(size, x_centre, y_bottom, kind="pmosHV"):
+    width, length, fingers = size
+    cell = pcell(kind, w=um(width), l=um(length), ng=str(fingers))
+    active = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(LAYERS["Activ"], 0))).bbox()
+    x_left = grid(x_centre - active.width() * layout.dbu / 2)
+    place(cell, x_left, y_bottom)
+    pitch = (active.width() * layout.dbu - 0.3) / fingers
+    columns = [x_left + 0.15 + pitch * i for i in range(fingers + 1)]
+    gates = [column + 0.19 + length / 2 for column in columns[:-1]]
+    return columns, gates, width / fingers
+
+
+def gate_strap(gates, y_top):
+    rect("GatPoly", gates[0] - 0.225, y_top + 0.18, gates[-1] + 0.225, y_top + 0.78)
+    for gate in gates:
+        via(gate, y_top + 0.48, "GatPoly", "Metal1")
+    rect("Metal1", gates[0] - 0.13, y_top + 0.33, gates[-1] + 0.13, y_top + 0.63)
+    return y_top + 0.48
+
+
+def finger_vias(columns, y, strap=False):
+    for column in columns:
+        via(column, y, "Metal1", "Metal2", 1, 3)
+    if strap:
+        rect("Metal2", columns[0] - 0.105, y - 0.5, columns[-1] + 0.105, y + 0.5)
+
+
+# quad, cross-coupled 2 x 2: q1 q2 on top (branch_a), q4 q3 below (branch_b)
+# the top row is mirrored so that all four collectors face the middle channel
+npn = pcell("npn13G2", Nx=QUAD_NX)
+npn_box = layout.cell(npn).dbbox()
+pitch_x = npn_box.width()
+row_top = 2 * npn_box.top
+for x_device, y_device, mirror in [(-pitch_x / 2, row_top, True), (pitch_x / 2, row_top, True),
+                                   (-pitch_x / 2, 0.0, False), (pitch_x / 2, 0.0, False)]:
+    place(npn, x_device - npn_box.center().x, y_device, mirror)
+strip_half = pitch_x / 2 - 2.425
+inner_edge = pitch_x / 2 - strip_half
+outer_edge = pitch_x / 2 + strip_half
+collector_low = (1.02, 1.46)
+collector_high = (row_top - 1.46, row_top - 1.02)
+base_low = (-1.26, -1.02)
+base_high = (row_top + 1.02, row_top + 1.26)
+channel = (collector_low[1] + collector_high[0]) / 2
+
+# emitters
+rect("Metal2", -outer_edge, -0.6, outer_edge, 0.6)
+rect("Metal2", -outer_edge, row_top - 0.6, outer_edge, row_top + 0.6)
+label("Metal2", "branch_b", 0, 0)
+label("Metal2", "branch_a", 0, row_top)
+
+# collectors, crossed in the channel
+rect("Metal1", -pitch_x / 2, collector_high[0], -0.65, collector_high[1])
+rect("Metal1", 0.65, collector_high[0], pitch_x / 2, collector_high[1])
+via(-1.0, sum(collector_high) / 2, "Metal1", "Metal3")
+via(1.0, sum(collector_high) / 2, "Metal1", "Metal3")
+rect("Metal1", -pitch_x / 2, collector_low[0], 1.35, collector_low[1])
+via(1.0, sum(collector_low) / 2, "Metal1", "Metal3")
+rect("Metal1", inner_edge + 0.025, collector_low[0], inner_edge + 0.525, channel + 0.3)
+via(inner_edge + 0.275, channel, "Metal1", "Metal2", 2, 2)
+rect("Metal2", -1.35, channel - 0.25, inner_edge + 0.625, channel + 0.25)
+via(-1.0, channel, "Metal2", "Metal3")
+
+# lo bases, joined outside the quad
+lo_x = pitch_x + 1.15
+for side in (-1, 1):
+    rect("Metal1", side * outer_edge, base_low[0], side * lo_x, base_low[1])
+    rect("Metal1", side * outer_edge, base_high[0], side * lo_x, base_high[1])
+    rect("Metal1", side * lo_x, base_low[0], side * (lo_x + 0.6), base_high[1])
+label("Metal1", "lo_q_p", -lo_x - 0.3, channel)
+label("Metal1", "lo_q_n", lo_x + 0.3, channel)
+
+# if filter capacitor, top plate on if_q_p
+cap_bottom = row_top + npn_box.top + 1.6
+cap_top = cap_bottom + CAP[1]
+place(pcell("cmim", w=um(CAP[0]), l=um(CAP[1])), -CAP[0] / 2, cap_bottom)
+
+# resistor bank, mirrored about x = 0
+resistor_bottom = cap_top + 3.0
+across_x = COMMON[0] / 2 + 2.0 + ACROSS[0] / 2
+load_x = across_x + ACROSS[0] / 2 + 1.0 + LOAD[0] / 2
+shunt_x = load_x + LOAD[0] / 2 + 1.0 + SHUNT[0] / 2
+load_top = resistor_bottom + LOAD[1]
+for side in (-1, 1):
+    resistor(LOAD, side * load_x, resistor_bottom)
+    resistor(SHUNT, side * shunt_x, resistor_bottom)
+    resistor(ACROSS, side * across_x, resistor_bottom)
+resistor(COMMON, 0.0, load_top - COMMON[1])
+
+# if bars and capacitor plates
+bar_y = resistor_bottom - 0.2
+for side, name in ((-1, "if_q_p"), (1, "if_q_n")):
+    rect("Metal2", side * (shunt_x + SHUNT[0] / 2), bar_y - 0.25, side * 0.7, bar_y + 0.25)
+    for x_end, width in ((load_x, LOAD[0]), (shunt_x, SHUNT[0]), (across_x, ACROSS[0])):
+        via(side * x_end, bar_y, "Metal1", "Metal2", 2 if width < 2 else 3, 1)
+    rect("Metal3", side * 1.3, collector_low[0] if side > 0 else channel - 0.3, side * 0.7, bar_y + 0.15)
+    via(side * 1.0, bar_y, "Metal2", "Metal3")
+    label("Metal2", name, side * (load_x + 1.5), bar_y)
+plate_x = shunt_x - 1.0
+via(-plate_x, bar_y, "Metal2", "TopMetal1", 2, 2)
+rect("TopMetal1", -plate_x - 0.82, cap_top - 2.0, -CAP[0] / 2 + 1.2, bar_y + 0.82)
+via(plate_x, bar_y, "Metal2", "Metal5", 2, 2)
+rect("Metal5", plate_x + 0.35, cap_top - 2.0, CAP[0] / 2 - 1.2, bar_y + 0.31)
+
+# load common node and shared resistor
+rect("Metal1", -load_x - LOAD[0] / 2 + 0.02, load_top + 0.07, load_x + LOAD[0] / 2 - 0.02, load_top + 0.33)
+common_foot = load_top - COMMON[1] - 0.2
+via(0.0, common_foot, "Metal1", "Metal3", 2, 1)
+
+# across switch, fed from the across resistors by two risers
+row_y = max(load_top, resistor_bottom + SHUNT[1]) + 2.5
+across_columns, across_gates, across_finger = mos(ACROSS_SWITCH, 0.0, row_y)
+assert across_x - 0.2 > across_columns[-1] + 0.4, "the across risers run into the switch"
+lower_y = row_y + 1.2
+upper_y = row_y + across_finger - 1.2
+finger_vias(across_columns[1::2], lower_y)
+finger_vias(across_columns[0::2], upper_y)
+rect("Metal2", -across_x - 0.2, lower_y - 0.5, across_columns[-2] + 0.105, lower_y + 0.5)
+rect("Metal2", across_columns[0] - 0.105, upper_y - 0.5, across_x + 0.2, upper_y + 0.5)
+across_top = resistor_bottom + ACROSS[1] + 0.2
+for side, end_y in ((-1, lower_y), (1, upper_y)):
+    via(side * across_x, across_top, "Metal1", "Metal2", 3, 1)
+    rect("Metal2", side * (across_x - 0.2), across_top, side * (across_x + 0.2), end_y + 0.5)
+gate_y = gate_strap(across_gates, row_y + across_finger)
+vcc_y = row_y + across_finger + 2.0
+
+# shunt switches and well ties
+shunt_top = resistor_bottom + SHUNT[1] + 0.2
+for side in (-1, 1):
+    columns, gates, finger = mos(SHUNT_SWITCH, side * shunt_x, row_y)
+    drain = columns[1]
+    finger_vias([drain], row_y + 1.2)
+    via(drain, shunt_top, "Metal1", "Metal2", 2, 1)
+    rect("Metal2", drain - 0.2, shunt_top, drain + 0.2, row_y + 1.7)
+    finger_vias(columns[0::2], row_y + finger - 1.2, strap=True)
+    riser = columns[0] if side < 0 else columns[-1]
+    rect("Metal2", riser - 0.2, row_y + finger - 1.2, riser + 0.2, vcc_y + 0.3)
+    via(riser, vcc_y, "Metal2", "Metal3", 2, 2)
+    gate_strap(gates, row_y + finger)
+    via(side * shunt_x, gate_y, "Metal1", "Metal4")
+    via(side * 1.5, gate_y, "Metal1", "Metal4")
+    tap_x = side * (load_x - 1.0)
+    place(pcell("ntap1", w=um(1.0), l=um(1.0)), tap_x - 0.5, row_y + 2.0)
+    via(tap_x, row_y + 2.5, "Metal1", "Metal3", 2, 2)
+    rect("Metal3", tap_x - 0.3, row_y + 2.5, tap_x + 0.3, vcc_y)
+rect("Metal4", -shunt_x, gate_y - 0.25, shunt_x, gate_y + 0.25)
+rect("Metal3", -shunt_x - 1.0, vcc_y - 0.3, shunt_x + 1.0, vcc_y + 0.3)
+rect("Metal3", -0.3, common_foot, 0.3, vcc_y)
+label("Metal3", "vcc", 0, vcc_y)
+
+# range inverter, one gate line across the well edge
+inverter_y = vcc_y + 1.5
+inverter_x = 0.415
+p_columns, p_gates, p_finger = mos(INVERTER_P, inverter_x, inverter_y)
+n_y = inverter_y + p_finger + 2.0
+n_columns, n_gates, n_finger = mos(INVERTER_N, inverter_x, n_y, "nmosHV")
+gate_x = p_gates[0]
+rect("GatPoly", gate_x - 0.225, inverter_y + p_finger, gate_x + 0.225, n_y)
+input_y = inverter_y + p_finger + 1.0
+via(gate_x, input_y, "GatPoly", "Metal1")
+rect("Metal1", -3.0, input_y - 0.1, gate_x + 0.13, input_y + 0.1)
+label("Metal1", "lowgain", -2.8, input_y)
+rect("Metal1", p_columns[0] - 0.08, vcc_y, p_columns[0] + 0.08, inverter_y)
+via(p_columns[0], vcc_y, "Metal1", "Metal3")
+rect("Metal1", p_columns[1] - 0.08, inverter_y + p_finger, p_columns[1] + 0.08, n_y)
+rect("Metal1", p_columns[1] - 0.08, input_y - 0.15, 1.8, input_y + 0.15)
+via(1.5, input_y, "Metal1", "Metal4")
+rect("Metal4", 1.25, gate_y - 0.25, 1.75, input_y + 0.25)
+rect("NWell", -shunt_x - 1.8, row_y - 1.0, shunt_x + 1.8, inverter_y + p_finger + 0.62)
+
+# substrate ties and ground, kept clear of the well
+tie_y = n_y + n_finger + 1.3
+ptap(n_columns[0] + 0.1, tie_y)
+rect("Metal1", n_columns[0] - 0.08, n_y + n_finger, n_columns[0] + 0.08, tie_y)
+rail_x = shunt_x + 3.0
+rect("Metal1", -rail_x - 0.5, tie_y - 0.25, rail_x + 0.5, tie_y + 0.25)
+tie_rows = [-2.5, channel]
+while tie_rows[-1] + 25.0 < row_y - 3.0:
+    tie_rows.append(tie_rows[-1] + 25.0)
+for side in (-1, 1):
+    rect("Metal1", side * (rail_x - 0.5), -3.0, side * (rail_x + 0.5), tie_y + 0.25)
+    for y in tie_rows:
+        ptap(side * rail_x, y)
+label("Metal1", "gnd", -rail_x, channel)
+
+if __name__ == "__main__":
+    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/navband_quad.gds"
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)

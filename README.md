@@ -2,14 +2,14 @@
 
 navband_micromixer is a double-balanced downconversion mixer for a 5 GHz wireless LAN receiver on IHP SG13G2. It converts 4.9 to 5.9 GHz RF to a 150 MHz IF with a low-side LO of 4.75 to 5.75 GHz, from a 3.0 to 3.6 V supply over -40 to 105 C. The input is a Gilbert micromixer stage: a common-base device and a diode-loaded common-emitter mirror split the single-ended RF into two antiphase class-AB currents and present a resistive 50 ohm match without a balun. A gain-range pin selects a high-gain range or a low-gain, high-linearity range.
 
-The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices.
+The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices. The input stage and the switching quad with its loads and range switches are drawn from the kit's device cells by one KLayout script each, and every bench simulates their extracted netlists.
 
 ```
                  vcc                        vcc                  vcc
                   |                          |                    |
  lo_p, lo_n ->[ LO buffer ]--0.5 pF--> quad bases       [ rsil loads + range shunts ]
-                  ^  (5 kohm to vb_quad)                      |            |
-                  |                                      [ switching quad ]-----> if_q_p, if_q_n
+                  ^  ^ (5 kohm to vb_quad)                    |            |
+                  |  +-- lo_enable                       [ switching quad ]-----> if_q_p, if_q_n
  iref ----->[ bias block ]--vb_lo, vb_quad                    ^            ^             |
  lowgain -->[            ]--vb_cb---------+           branch_a |            | branch_b [ IF buffer ]--> if_p, if_n
                   |                       +-->[ input stage: common base | mirror + cascode ]
@@ -17,41 +17,63 @@ The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd,
  rf --------------------------------------------------------- 8 pF DC block
 ```
 
+The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. The LO buffer's tail returns through a switch driven by lo_enable, a copy of the bias block's iref mirror, so the LO drive collapses when iref is absent and no npn13G2 is overstressed in that state.
+
 ## Required tools
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- ngspice 45, KLayout 0.30 with its Python module, Magic and Netgen (which `signoff` drives for extraction and LVS), and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - Python 3 with NumPy and pytest (installed by `make setup`).
 
 ## Use
 
-On a fresh machine, the first command sets up and runs the main job, a 5.15 GHz tone at -30 dBm converted to 150 MHz at the typical corner, and prints gain and IF margin. The second runs the tests and the whole sign-off.
+On a fresh machine, the first command sets up, draws the two core cells and runs the main job, a 5.15 GHz tone at -30 dBm converted to 150 MHz at the typical corner, and prints gain and IF margin. The second runs the tests, the rule measurement on the drawn cells and the whole sign-off of both configurations, and prints the pending list.
 
 ```
 make setup main
 make test
 ```
 
+`make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives and rewrites doc/crossings.rst. `make png` redraws the layout pictures in doc/.
+
 ## Results
 
-Figures below come from `signoff run signoff/navband_micromixer.toml` on the schematic (no block is drawn yet), at the corners of the table that follows. None comes from an extracted layout or from the model yet.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in CI, at the corners of the table that follows. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. No figure comes from the model yet.
 
-| Row | Specification | Worst | Where |
-|---|---|---|---|
-| High-range conversion gain | at least 10 dB | 14.33 dB | fast_hot, f_lo 5.75 GHz |
-| Low-range conversion gain | at least 2 dB | 5.32 dB | fast_hot, f_lo 5.75 GHz |
-| High-range gain spread over corners | within 3 dB | 0.48 dB | tt, slow_cold, fast_hot at 5.15 GHz |
-| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -15.99 dB | fast_hot, high range |
-| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 46.7 dB | tt, f_lo 4.75 GHz |
-| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.397 V | slow_cold, -40 C, high range |
-| Supply current at 3.3 V, 27 C | at most 16 mA | 6.17 mA | tt, low range (5.66 mA high) |
-| IF line over every other line, 5.15 GHz tone | at least 20 dB | 43.5 dB | fast_hot |
-| Bias settling after the later ramp | at most 1000 ns | 0 ns | every corner |
-| Low-range IIP3 (model) | at least -3 dBm | not measured | the model is not built yet |
-| High-range input P1dB (stretch) | at least -12 dBm | -12.84 dBm | slow_cold (missed) |
-| Single-sideband noise figure (model, stretch) | at most 14 dB | not measured | the model is not built yet |
+| Row | Specification | Worst | Where | Source |
+|---|---|---|---|---|
+| High-range conversion gain | at least 10 dB | 14.98 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| Low-range conversion gain | at least 2 dB | 6.30 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| High-range gain spread over corners | within 3 dB | 0.97 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
+| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.52 dB | fast_hot, high range | extracted core |
+| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.91 dB | ss, high range | extracted core |
+| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 46.0 dB | tt, f_lo 4.75 GHz | extracted core |
+| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | see below | | extracted core |
+| Supply current at 3.3 V, 27 C | at most 16 mA | 7.28 mA | tt, low range (6.70 mA high) | extracted core |
+| IF line over every other line, 5.15 GHz tone | at least 20 dB | 43.8 dB | fast_hot | extracted core |
+| Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
+| Bias settling after a 20 ns supply edge | at most 1000 ns | 76 ns | slow_cold, 3.6 V, 105 C | extracted core |
+| Low-range IIP3 (model) | at least -3 dBm | not measured | the model is not built yet | |
+| High-range input P1dB (stretch) | at least -12 dBm | -12.31 dBm | slow_cold (missed) | extracted core |
+| Single-sideband noise figure (model, stretch) | at most 14 dB | not measured | the model is not built yet | |
 
-The bias follows the iref ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and the settling time reads 0 ns.
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop.
+
+| Collector-emitter voltage at 3.6 V, LO at -5 dBm | Worst | Where |
+|---|---|---|
+| RF at -12 dBm, both ranges, -40 and 105 C | 1.43 V | slow_cold, 105 C, high range |
+| lowgain toggled either way, -40 and 105 C | 1.47 V | slow_cold, 105 C |
+| iref absent, LO running at 4.75 GHz | 1.45 V | fast_hot, 105 C, low range |
+| iref absent, LO off, supply ramp | 1.47 V | fast_hot, 105 C |
+| iref 0.5 us behind the supply ramp | 1.27 V | fast_hot, 105 C |
+| 20 ns supply edge, iref present | 1.50 V | slow_cold, -40 C |
+
+| Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
+|---|---|---|---|---|
+| navband_input_stage | 7104 um2 | 107 fF | S11 of the stage at most -10 dB | -15.8 dB, fast_hot |
+| navband_quad | 5733 um2 | 256 fF | transimpedance at least 250 ohm | 327 ohm, slow_cold |
+
+Both cells pass the kit's DRC with zero errors and match their schematics in LVS. Of the figures that moved by more than 0.5 dB from the schematic, only S11 did: -23.7 dB on the schematic against -18.1 dB extracted at tt, and -17.3 dB against -14.9 dB at ss, 3.0 V and 105 C, from the DC block's bottom plate (53 fF) and the pin wiring. The gain moved 0.1 dB. The resistor bodies' substrate capacitance lands on floating nodes in the extraction, and the kit's resistor models carry the same capacitance at their terminals (doc/design_notes.rst).
 
 | Corner | Process | vcc | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -59,7 +81,9 @@ The bias follows the iref ramp quasi-statically, so every judged quantity is alr
 | slow_cold | ss | 3.0 V | -40 C | wcs |
 | fast_hot | ff | 3.6 V | 105 C | bcs |
 
-Open items are listed in `signoff/pending`, which CI prints.
+The five crossings of process, supply, temperature and passives are recorded in doc/crossings.rst. Open items are listed in `signoff/pending`, which CI prints.
+
+The whole of `.ci/run` takes about 25 minutes on 8 cores of this machine.
 
 ## Ports
 
@@ -69,7 +93,7 @@ Open items are listed in `signoff/pending`, which CI prints.
 | gnd | supply | 0 V | ground and substrate |
 | rf | input | 50 ohm, AC-coupled on chip | RF input, 4.9 to 5.9 GHz |
 | lo_p, lo_n | input | 100 ohm differential, AC-coupled on chip | LO, -5 dBm, 4.75 to 5.75 GHz |
-| if_p, if_n | output | DC-coupled, common mode 1.99 V at tt (1.71 V slow_cold, 2.30 V fast_hot, conv) | IF into 1 kohm with 0.5 pF, differential |
+| if_p, if_n | output | DC-coupled, common mode 1.94 V at tt (1.66 V slow_cold, 2.23 V fast_hot, conv) | IF into 1 kohm with 0.5 pF, differential |
 | iref | input | 200 uA into the pin | bias reference |
 | lowgain | input | CMOS, 0 or vcc | 0 selects the high-gain range, vcc the low-gain range |
 
@@ -78,10 +102,11 @@ Open items are listed in `signoff/pending`, which CI prints.
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top level navband_micromixer |
-| benches/ | the ngspice decks, their shared sources and load, and the measurement code |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, their cases and the planted faults |
-| doc/ | design review table and design notes |
+| layout/ | the KLayout scripts of the two drawn cells, the rule measurement and the picture script |
+| benches/ | the ngspice decks, their shared sources and load, the measurement code and the crossing configuration |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement code and the rule measurement, their cases and the planted faults |
+| doc/ | design review table, design notes, crossings and layout pictures |
 
 ## Benches
 
@@ -90,8 +115,18 @@ Open items are listed in `signoff/pending`, which CI prints.
 | conv | gain_db, if_margin_db, idd_ma, branch_a_ma, branch_b_ma | transient, RF at -30 dBm and f_lo + 150 MHz, 10 ns settling, then one 20 ns common period at 1 ps |
 | s11 | s11_db | .ac of the RF pin from a 50 ohm port, worst over 4.9 to 5.9 GHz |
 | isolation | lo_if_db | transient, LO only, LO line in the 1 kohm load against -5 dBm |
-| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm, largest collector-emitter voltage of every npn13G2 |
+| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm, largest collector-emitter voltage of every npn13G2, iref present or absent |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
+| startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
 | compression | p1db_dbm | six transients from -30 to -5 dBm, high range |
-| block_bias, block_input_stage, block_lo_buffer | block figures | block benches for design, with the next stage as load; no row uses them |
+| block_input_stage | s11_db, gm_ms | the input stage alone with the quad at rest, both ranges |
+| block_quad | zt_ohm, lo_amp_v | the quad alone, branch currents with a 5.15 GHz part, LO through the buffer's coupling network, IF buffer load |
+| block_bias, block_lo_buffer | block figures | block benches for design, with the next stage as load |
+
+## Layout
+
+The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. `layout/rules.py` measures LU.b and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
+
+![input stage](doc/navband_input_stage.png)
+![quad](doc/navband_quad.png)
