@@ -6,8 +6,10 @@ startup: bias start-up from a 20 ns supply edge with iref present
 
 * iref flows from the start, so the pmos mirror loop must leave its zero-current
 * state on the edge alone; 2 us at 0.5 ns steps, at least 4000 points
+* uic starts every node at zero, as a dead chip does, because an operating point
+* with iref flowing and no supply often fails to converge
 .control
-tran 0.5n 2u 0 0.5n
+tran 0.5n 2u 0 0.5n uic
 write startup.raw
 .endc
 .end

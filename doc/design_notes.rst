@@ -37,7 +37,7 @@ S11 fell to -12.0 dB when hot at low supply.
    -17.3 dB on the schematic and -14.9 dB extracted (s11, slow_cold at 3.0 V and 105 C, high
    range), and the high-range input spans 46 to 67 ohm over the corners and the two temperature
    ends, against 42 to 78 ohm before. The gain no longer tracks one resistor type, because the
-   loads stay rsil, but its spread over the three corners is 0.98 dB extracted (conv).
+   loads stay rsil, but its spread over the three corners is 0.96 dB extracted (conv).
 
 The extracted pin is 5 to 6 dB worse than the schematic.
    The DC block's bottom plate (53 fF on rf_in) and the pin wiring (10 fF) add a capacitive part
@@ -67,8 +67,8 @@ With iref absent and the LO running the common-base device reached 1.66 V.
    switch whose gate, lo_enable, is a 10 uA copy of the pmos mirror into 300 kohm. It sits within
    0.3 V of vcc with iref and at 0.4 to 0.7 V on the trickle. An inverter on lo_enable turns on a
    60 kohm pull-down on vb_quad when iref is absent. The worst collector-emitter voltage with iref
-   absent is 1.448 V with the LO running and 1.474 V with it off (vce and powerup, fast_hot at
-   3.6 V and 105 C, low range).
+   absent is 1.446 V with the LO running (vce, fast_hot at 3.6 V and 105 C, low range) and
+   1.456 V with it off (powerup, fast_hot at 3.6 V and 105 C).
 
 A 20 ns supply edge put 2.82 V on the LO pair.
    The bias followed the 1 us ramps of powerup quasi-statically, so its settling read 0 ns. On a
@@ -79,13 +79,13 @@ A 20 ns supply edge put 2.82 V on the LO pair.
    now 270 ohm over 2.83 kohm with 4 pF to vcc. The decoupling of vb_cb is split equally between
    vcc and gnd, and that of vb_quad 0.61 pF to vcc and 0.74 pF to gnd, so each takes a share of a
    fast edge. More of vb_quad's decoupling to vcc overstressed the common-base device when hot,
-   and less overstressed the quad when cold. The worst is now 1.496 V and the bias settles within
-   76 ns (startup, slow_cold at 3.6 V). The divider costs 1 mA of supply current.
+   and less overstressed the quad when cold. The worst is now 1.496 V (startup, slow_cold at 3.6 V and -40 C) and
+   the bias settles within 79 ns (slow_cold at 3.0 V and 105 C). The divider costs 1 mA of supply current.
 
 vb_quad is not held within 50 mV of its law at every crossing.
    The law's offset is now -20 mV (finding 12 below). Over the three corners and the four supply
    and temperature crossings the error lies between -64 and +41 mV, and at the five crossings of
-   doc/crossings.rst between -66 and +41 mV, so the hot 3.6 V low-range cases lie outside the
+   doc/crossings.md between -66 and +41 mV, so the hot 3.6 V low-range cases lie outside the
    plan's 50 mV. The rows that the law serves (vce_max, range_switch_vce, the no-iref rows) are
    met there. This case is listed in signoff/pending.
 
@@ -120,13 +120,14 @@ High-range input P1dB is -12.31 dBm at slow_cold.
 The IF followers reached 1.52 V.
    The branch current rise of attempt 1 lowered the IF nodes, and with wcs loads at 105 C the
    IF swing at -12 dBm adds on top. The followers' shared collector resistor is now 220 ohm, and
-   the worst follower reads 1.47 V (range_switch, slow_cold at 3.6 V and 105 C).
+   the worst collector-emitter voltage with signal is 1.40 V (vce, slow_cold at 3.6 V and 105 C)
+   and 1.47 V while the range toggles (range_switch).
 
 The LO amplitude leaves its window at two crossings.
    The amplitude follows the tail current, which is set by vb_lo less a VBE over an rsil tail, so
    it grows with vcc and falls when cold. It spans 0.238 V (ss transistors, bcs passives, 3.0 V,
    -40 C) to 0.354 V (ff transistors, wcs passives, 3.6 V, 105 C) against the plan's 0.25 to
-   0.35 V (block_lo_buffer, doc/crossings.rst), a spread of 1.49 against a window of 1.4, so no
+   0.35 V (block_lo_buffer, doc/crossings.md), a spread of 1.49 against a window of 1.4, so no
    centring fits both ends. Gain, IF margin and collector-emitter voltage hold at both crossings.
    This case is listed in signoff/pending.
 
