@@ -83,7 +83,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` takes about 25 minutes on 8 cores of this machine.
+The whole of `.ci/run` took 22 minutes on a clean clone on 8 cores of this machine, which other simulations shared at the time; the sign-off of the models configuration is most of it.
 
 ## Ports
 
