@@ -3,11 +3,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 GDS := build/gds/navband_input_stage.gds build/gds/navband_quad.gds
+SWEEPS := gain s11 compression isolation sequencing
+SWEEP_JOBS ?= 6
 
-.PHONY: setup main test unit gds rules png crossings signoff pending clean
+.PHONY: setup main test unit gds rules png crossings sweeps $(SWEEPS:%=sweep-%) datasheet signoff pending clean
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest
+	$(PYTHON) -m pip install --no-cache-dir --quiet numpy pytest matplotlib
 
 main: $(GDS)
 	signoff sim $(CONFIG) conv --corner tt --at f_lo=5e9 --at lowgain=0
@@ -30,6 +32,14 @@ png: doc/navband_input_stage.png doc/navband_quad.png
 
 crossings:
 	$(PYTHON) benches/crossings.py --jobs 6 --out build/signoff/crossings
+
+$(SWEEPS:%=sweep-%): sweep-%: $(GDS)
+	$(PYTHON) benches/record.py $* -j $(SWEEP_JOBS)
+
+sweeps: $(SWEEPS:%=sweep-%)
+
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 signoff: $(GDS)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

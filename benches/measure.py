@@ -360,6 +360,17 @@ def bench_quad(folder, f_lo):
     return [("zt_ohm", abs(output) / abs(drive)), ("lo_amp_v", lo)]
 
 
+def bench_ripple(folder, f_ripple):
+    """Differential IF line from a supply ripple at f_ripple, and its ratio to the ripple."""
+    waves = read_raw(os.path.join(folder, "ripple.raw"))
+    time = trace(waves, "time")
+    output = quadrature_amplitude(time, trace(waves, "if_p") - trace(waves, "if_n"), IF_FREQUENCY)
+    ripple = quadrature_amplitude(time, trace(waves, "vcc") - trace(waves, "vcc_source"), f_ripple)
+    if ripple <= 0 or output <= 0:
+        raise MeasureError("no ripple on the supply or no IF line")
+    return [("if_line_mv", 1e3 * output), ("supply_to_if_db", 20 * math.log10(output / ripple))]
+
+
 def bench_isolation(folder, f_lo, lo_dbm=-5.0):
     waves = read_raw(os.path.join(folder, "isolation.raw"))
     time = trace(waves, "time")
@@ -413,13 +424,14 @@ def environment_number(name, given):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
-                                          "lo_buffer", "quad"])
+                                          "lo_buffer", "quad", "ripple"])
     parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
     parser.add_argument("--reference-current", type=float, default=0.5e-3)
     parser.add_argument("--settle-from", type=float, default=1.5e-6)
     parser.add_argument("--powers", default="-30,-18,-14,-11,-8,-5")
+    parser.add_argument("--f-ripple", type=float, default=5.15e9)
     options = parser.parse_args(arguments)
     folder = options.folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
@@ -433,6 +445,8 @@ def main(arguments=None):
             figures += bench_vce(folder, "lo_buffer.raw")
         elif options.bench == "quad":
             figures = bench_quad(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
+        elif options.bench == "ripple":
+            figures = bench_ripple(folder, options.f_ripple)
         elif options.bench == "isolation":
             figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "vce":

@@ -3,9 +3,11 @@
 .param vcc_start={vdd} t_vcc_ramp=1e-9
 .param iref_start=200e-6 t_iref_delay=0 t_iref_ramp=1e-9 iref_final=200e-6
 .param lowgain_start={lowgain} t_lowgain_switch=1 t_lowgain_edge=1e-9
+.param ripple=0 f_ripple=5.15e9
 
 * supply, reference and range pin
-vvcc vcc 0 pwl(0 {vcc_start} {t_vcc_ramp} {vdd})
+vvcc vcc_source 0 pwl(0 {vcc_start} {t_vcc_ramp} {vdd})
+vripple vcc vcc_source sin(0 {ripple} {f_ripple})
 vref_supply ref_supply 0 {vdd}
 iiref ref_supply iref pwl(0 {iref_start} {t_iref_delay} {iref_start} {t_iref_delay+t_iref_ramp} {iref_final})
 vlowgain lowgain_drive 0 pwl(0 {lowgain_start*vdd} {t_lowgain_switch} {lowgain_start*vdd} {t_lowgain_switch+t_lowgain_edge} {lowgain*vdd})

@@ -64,11 +64,22 @@ With iref absent and the LO running the common-base device reached 1.66 V.
    and the quad emitters rode the LO crests (vce, iref_on=0, f_lo=4.75 GHz, slow_cold at 3.6 V and
    105 C). vb_quad also rose 0.13 V without iref, because the iref-derived part of the stack
    offset went away while vb_cb fell 0.15 V. The LO tail now returns through an sg13_hv_nmos
-   switch whose gate, lo_enable, is a 10 uA copy of the pmos mirror into 300 kohm. It sits within
-   0.3 V of vcc with iref and at 0.4 to 0.7 V on the trickle. An inverter on lo_enable turns on a
-   60 kohm pull-down on vb_quad when iref is absent. The worst collector-emitter voltage with iref
-   absent is 1.446 V with the LO running (vce, fast_hot at 3.6 V and 105 C, low range) and
-   1.456 V with it off (powerup, fast_hot at 3.6 V and 105 C).
+   switch driven by lo_enable, and a 60 kohm pull-down on vb_quad is turned on when iref is
+   absent.
+
+A slow enable let iref at a fraction of 200 uA overstress the cascode.
+   The first enable was the mirror copy itself, a 10 uA pmos into 300 kohm with 0.15 pF, driving
+   the tail switch directly and the pull-down through a weak inverter. The tail conducted from
+   about 12 % of iref while the pull-down was still on, and the cascode reached 1.559 V with iref
+   held at 25 uA, and 1.606 V for 120 ns when iref was removed in 1 ns (vce and a step of iref,
+   fast_hot at 3.6 V and 105 C). The mirror copy now feeds a sensing inverter with a strong pmos
+   and a second inverter drives lo_enable from rail to rail, so the LO turns on at 25 to 50 % of
+   iref and one decision sets both the tail and the pull-down. The worst collector-emitter
+   voltage is 1.445 V with iref at 0, 15 or 30 % and the LO running (vce), 1.49 V when iref is
+   removed in 1 ns (iref_step), and 1.456 V with iref absent and the LO off (powerup). The LO tail
+   turning on in one step pulls the quad bases down through the coupling caps for a few
+   nanoseconds, which puts 1.47 V on the quad when iref arrives late (powerup, fast_hot at 3.6 V
+   and -40 C).
 
 A 20 ns supply edge put 2.82 V on the LO pair.
    The bias followed the 1 us ramps of powerup quasi-statically, so its settling read 0 ns. On a
@@ -81,6 +92,18 @@ A 20 ns supply edge put 2.82 V on the LO pair.
    fast edge. More of vb_quad's decoupling to vcc overstressed the common-base device when hot,
    and less overstressed the quad when cold. The worst is now 1.496 V (startup, slow_cold at 3.6 V and -40 C) and
    the bias settles within 79 ns (slow_cold at 3.0 V and 105 C). The divider costs 1 mA of supply current.
+
+Decoupling to vcc brought supply ripple into the RF path.
+   With the vcc halves of the decoupling tied straight to vcc, 10 mV of supply ripple at
+   5.15 GHz reached the IF load as 7.9 mV differential at tt, because vb_cb carried the ripple
+   into the common-base emitter. Each vcc-side cap now has 2 kohm of rppd in series, which keeps
+   1.4 ns against the 20 ns edge and leaves about 1 mV at the IF (ripple).
+
+A supply edge faster than 20 ns still overstresses the LO pair.
+   At 10 ns the LO pair reaches 1.84 V and at 5 ns 2.26 V (startup with a shorter edge, ss, wcs,
+   3.6 V, -40 C), because vb_lo cannot follow faster with 4 pF to vcc against 7.6 pF of LO input
+   coupling. The supply must rise in 20 ns or more, which the README gives as an operating
+   condition.
 
 vb_quad is not held within 50 mV of its law at every crossing.
    The law's offset is now -20 mV (finding 12 below). Over the three corners and the four supply

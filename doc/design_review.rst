@@ -138,3 +138,65 @@ Review of the first cut
      - moderate
      - A 20 ns supply edge with iref present (bench startup).
      - the project's rows startup_settles and startup_vce
+
+Review of the repairs
+---------------------
+
+The repairs above changed the architecture (a new port lo_enable, a pull-down on vb_quad, rppd
+emitter resistors, bias decoupling shared with vcc), so they were reviewed in the same way by a
+reviewer who had no part in them, with short decks at the worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - iref held at 12 to 20 % of 200 uA with the LO running, 3.6 V, 105 C: the inverter on
+       lo_enable had not yet released the vb_quad pull-down while the LO tail already carried
+       1.5 to 2.2 mA, and the cascode reached 1.559 V (ff, wcs passives) and 1.520 V (ss, wcs).
+     - serious
+     - lo_enable is buffered to CMOS levels from a sensing inverter with a strong pmos, so the LO
+       stays off until iref reaches 25 to 50 %, and the same decision sets the LO tail and the
+       pull-down.
+     - no_iref_lo_vce with iref at 0, 15 and 30 %
+   * - 15
+     - iref removed in 1 ns with the LO running, 3.6 V, 105 C: lo_enable decayed through
+       300 kohm into 0.15 pF and the tail switch's gate, so the LO outlived the bias and the
+       cascode reached 1.606 V at fast_hot for about 120 ns.
+     - serious
+     - As 14, without the 0.15 pF on lo_enable.
+     - the project's row iref_step_vce (iref removed in 1 ns, LO and RF running, 3.6 V, -40 and
+       105 C, both ranges)
+   * - 16
+     - 10 mV of supply ripple at 5.15 GHz reached the IF load as 7.9 mV differential, 24 dB more
+       than with the decoupling to gnd, because vb_cb carried the ripple into the common-base
+       emitter.
+     - moderate
+     - 2 kohm of rppd in series with each decoupling cap to vcc (1.4 ns, short against a 20 ns
+       edge).
+     - stretch row supply_ripple_to_if (bench ripple), printed at tt
+   * - 17
+     - A supply edge faster than 20 ns: 1.84 V on the LO pair at 10 ns and 2.26 V at 5 ns
+       (ss, wcs, 3.6 V, -40 C), since the vb_lo step is set by 4 pF to vcc against 7.6 pF of LO
+       input coupling.
+     - moderate
+     - None in the circuit. The datasheet and README give a supply rise time of at least 20 ns
+       as an operating condition.
+     - startup_vce at 20 ns
+   * - 18
+     - A comment gave the inverter's threshold as 1.3 V where it flipped at 0.9 to 1.0 V, and
+       with iref absent at ff, wcs passives the LO tail still carried 0.21 mA.
+     - minor
+     - Comments and notes follow the buffered enable.
+     - the comments of the bias block and doc/design_notes.rst
+
+Cases that held in that review: lo_enable has no feedback loop and passes a slow iref sweep without
+hysteresis, iref applied while the LO runs (1.432 V), the low supply when cold (1.113 V), the rppd
+emitter resistors' mismatch (isolation 46.0 dB worst of 10 at tt, unchanged), the extra 1 mA of the
+vb_lo divider against the 16 mA limit, the IF followers with 220 ohm at slow_cold, supply ripple at
+the IF and at the LO frequency, and the 20 ns edge at the five crossings (1.496 V).

@@ -86,22 +86,27 @@ xm_offset_switch stack_b lowgain offset_high vcc sg13_hv_pmos w=1e-6 l=0.45e-6 n
 xr_lo_top vcc vb_lo gnd rppd w=2e-6 l=1.81e-6 b=0 ; 270 ohm charges the lo input caps within 2 ns on a supply edge
 xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V below vcc, and a divider needs no sink without iref
 
-* lo tail enable, low without iref so that a running lo cannot lift the quad emitters
-xm_enable lo_enable pgate vcc vcc sg13_hv_pmos w=2e-6 l=2e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; 10 uA, a fifth of the unit
-xr_enable lo_enable gnd gnd rhigh w=0.5e-6 l=110e-6 b=0 ; about 300 kohm, pmos in triode near vcc with iref, 0.3 V on the trickle
-xc_enable lo_enable gnd cap_cmim w=10e-6 l=10e-6 ; 0.15 pF against the tail ripple on the switch gate
+* lo tail enable, a comparison of a mirror copy against 300 kohm buffered to cmos
+* levels, so the lo stays off until iref reaches 25 to 50 % and one decision sets
+* both the lo tail and the vb_quad pull-down
+xm_enable enable_sense pgate vcc vcc sg13_hv_pmos w=2e-6 l=2e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; 10 uA, a fifth of the unit
+xr_enable enable_sense gnd gnd rhigh w=0.5e-6 l=110e-6 b=0 ; about 300 kohm, 3 V with iref, 0.6 V at most on the trickle
+xm_absent_p absent enable_sense vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; strong pmos puts the threshold high
+xm_absent_n absent enable_sense gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; drives the tail switch rail to rail
+xm_on_n lo_enable absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
 
-* without iref the inverter pulls vb_quad down, since the stack offset fades and would lift it
-xm_absent_p absent lo_enable vcc vcc sg13_hv_pmos w=0.5e-6 l=4e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 ; weak, sets the threshold near 1.3 V
-xm_absent_n absent lo_enable gnd gnd sg13_hv_nmos w=1e-6 l=1e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+* without iref vb_quad is pulled down, since the stack offset fades and would lift it
 xm_pull pull absent gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
 xr_pull vb_quad pull gnd rppd w=0.5e-6 l=115e-6 b=0 ; 60 kohm takes about 0.12 V off vb_quad, splitting the stack between quad and common base
 
 * decoupling
 xc_cb_gnd vb_cb gnd cap_cmim w=21.2e-6 l=21.2e-6 ; 0.68 pF against lo and rf ripple from the bases it feeds
-xc_cb_vcc vcc vb_cb cap_cmim w=21.2e-6 l=21.2e-6 ; the other half to vcc, so vb_cb takes half of a supply edge
+xr_cb_vcc vcc cb_vcc gnd rppd w=0.5e-6 l=3.5e-6 b=0 ; 2 kohm keeps rf-band supply ripple off vb_cb, 1.4 ns against the edge
+xc_cb_vcc cb_vcc vb_cb cap_cmim w=21.2e-6 l=21.2e-6 ; the other half to vcc, so vb_cb takes half of a supply edge
 xc_quad_gnd vb_quad gnd cap_cmim w=22.2e-6 l=22.2e-6 ; 0.74 pF against lo ripple from the quad bases
-xc_quad_vcc vcc vb_quad cap_cmim w=20.2e-6 l=20.2e-6 ; 0.61 pF to vcc, so vb_quad takes part of a supply edge and no more than vb_cb allows
+xr_quad_vcc vcc quad_vcc gnd rppd w=0.5e-6 l=3.5e-6 b=0 ; 2 kohm, as xr_cb_vcc
+xc_quad_vcc quad_vcc vb_quad cap_cmim w=20.2e-6 l=20.2e-6 ; 0.61 pF to vcc, so vb_quad takes part of a supply edge and no more than vb_cb allows
 xc_lo vcc vb_lo cap_cmim w=51.6e-6 l=51.6e-6 ; 4 pF to vcc, since vb_lo follows it and its lag sets the lo pair's vce on a supply edge
 
 * estimated wire loads
@@ -111,4 +116,5 @@ c_wire_vb_lo vb_lo gnd 10f
 c_wire_iref iref gnd 10f
 c_wire_pgate pgate gnd 10f
 c_wire_lo_enable lo_enable gnd 10f
+c_wire_enable_sense enable_sense gnd 10f
 .ends navband_bias

@@ -379,6 +379,36 @@ def test_quad_without_its_file_fails(tmp_path):
         measure.bench_quad(str(tmp_path), 5e9)
 
 
+# supply ripple bench on synthetic runs
+
+def ripple_case(folder, if_amplitude, ripple_amplitude):
+    time = grid() + 10e-9
+    ripple = ripple_amplitude * np.sin(2 * math.pi * 5.15e9 * time)
+    output = if_amplitude * np.sin(2 * math.pi * 150e6 * time)
+    write_raw(os.path.join(folder, "ripple.raw"), {
+        "time": time, "v(if_p)": 2.0 + output / 2, "v(if_n)": 2.0 - output / 2,
+        "v(vcc)": 3.3 + ripple, "v(vcc_source)": 3.3 * np.ones_like(time)})
+
+
+@pytest.mark.parametrize("if_amplitude, ratio_db", [(1e-3, -20.0), (20e-3, 6.0206)])
+def test_ripple_of_a_known_conversion(tmp_path, if_amplitude, ratio_db):
+    ripple_case(str(tmp_path), if_amplitude, 10e-3)
+    figures = dict(measure.bench_ripple(str(tmp_path), 5.15e9))
+    assert figures["if_line_mv"] == pytest.approx(1e3 * if_amplitude, rel=1e-6)
+    assert figures["supply_to_if_db"] == pytest.approx(ratio_db, abs=1e-3)
+
+
+def test_ripple_without_a_ripple_fails(tmp_path):
+    ripple_case(str(tmp_path), 1e-3, 0.0)
+    with pytest.raises(MeasureError):
+        measure.bench_ripple(str(tmp_path), 5.15e9)
+
+
+def test_ripple_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_ripple(str(tmp_path), 5.15e9)
+
+
 # powerup and compression benches on synthetic runs
 
 def netlist_folder(folder):

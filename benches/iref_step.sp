@@ -1,0 +1,13 @@
+iref_step: iref removed in 1 ns while the LO runs, collector-emitter stress
+.include ../spice/navband_micromixer.spice
+.include benches/mixer_bench.inc
+.param f_lo=4.75e9 lowgain=0 rf_dbm=-12 lo_dbm=-5 rf_ac=0
+.param iref_start=200e-6 t_iref_delay=10e-9 t_iref_ramp=1e-9 iref_final=0
+
+* the stress peaks 20 to 50 ns after iref goes and the bias has settled by 90 ns;
+* 120 ns at 5 ps steps keeps 40 points an LO period for the peaks
+.control
+tran 5p 120n 0 5p
+write iref_step.raw
+.endc
+.end

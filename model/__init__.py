@@ -1,0 +1,1 @@
+"""Model of the mixer's gain, compression, intercept and noise figure from block simulations."""

@@ -1,0 +1,279 @@
+"""Command bench of the model: block simulations at one corner, then gain, IIP3, P1dB and noise figure."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import linearity, noise, switching
+from .simulate import ModelError, Simulator, noise_density, phasor, trace, value_at
+
+LO_FREQUENCY = 5e9
+IF_FREQUENCY = 150e6
+RF_FREQUENCY = LO_FREQUENCY + IF_FREQUENCY
+SIDEBANDS = (1, -1, 3, -3, 5, -5)
+
+LO_SETTLE = 2.5e-9
+LO_STEP = 1e-12
+PHASES = 32
+NOISE_EVERY = 2
+
+INPUT_SETTLE = 1e-9
+INPUT_PERIODS = 4
+INPUT_STEPS = 800
+
+POWERS = {0: (-40, -36, -32, -28, -24, -20, -16, -12, -10, -8, -6),
+          1: (-40, -36, -32, -28, -24, -20, -16, -12, -9, -6)}
+
+# the intercept is a small-signal figure, so its polynomials are fitted only over the lowest
+# powers, up to the last at which the cascade has compressed by less than WEAK_LIMIT_DB
+WEAK_LIMIT_DB = 0.5
+WEAK_ORDERS = (1, 3, 5)
+WEAK_TOLERANCE_DB = 0.02
+
+OUTPUT_SETTLE = 2e-9
+OUTPUT_STEPS = 1000
+
+
+def sideband_frequency(order):
+    return abs(order * LO_FREQUENCY + IF_FREQUENCY)
+
+
+def sideband_label(order):
+    return f"{'upper' if order > 0 else 'lower'}{abs(order)}"
+
+
+# lo waveform at the quad bases
+
+def lo_instants(simulator, lowgain, tag):
+    period = 1 / LO_FREQUENCY
+    waves = simulator.run("lo.sp", f"lo_{tag}", [f"lo_{tag}.raw"], tag=tag, lowgain=lowgain,
+                          f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, step=LO_STEP,
+                          start=LO_SETTLE, stop=LO_SETTLE + period)[f"lo_{tag}.raw"]
+    time = trace(waves, "time")
+    instants = LO_SETTLE + np.arange(PHASES) * period / PHASES
+    base_p = np.interp(instants, time, trace(waves, "lo_q_p"))
+    base_n = np.interp(instants, time, trace(waves, "lo_q_n"))
+    operating = {
+        "branch_a": float(np.mean(trace(waves, "vsense_a#branch")[:-1])),
+        "branch_b": float(np.mean(trace(waves, "vsense_b#branch")[:-1])),
+        "emitter": float(np.mean(trace(waves, "quad_a")[:-1] + trace(waves, "quad_b")[:-1]) / 2),
+    }
+    if min(operating["branch_a"], operating["branch_b"]) <= 0:
+        raise ModelError("a branch carries no current with the LO running")
+    return base_p, base_n, operating
+
+
+# quad, loads and if buffer at static lo phases
+
+def static_phases(simulator, lowgain, tag, base_p, base_n, operating, with_noise):
+    lines = []
+    outputs = []
+    for index, (high, low) in enumerate(zip(base_p, base_n)):
+        lines += [f"alter vbase_p dc = {high:.6f}", f"alter vbase_n dc = {low:.6f}",
+                  f"ac lin 1 {IF_FREQUENCY:g} {IF_FREQUENCY:g}",
+                  f"write phase_{tag}_{index}.raw v(if_p) v(if_n)"]
+        outputs.append(f"phase_{tag}_{index}.raw")
+        if with_noise and index % NOISE_EVERY == 0:
+            lines += [f"noise v(if_p,if_n) ibranch_a lin 1 {IF_FREQUENCY:g} {IF_FREQUENCY:g} 1",
+                      f"write phase_noise_{tag}_{index}.raw"]
+            outputs.append(f"phase_noise_{tag}_{index}.raw")
+    waves = simulator.run("phases.sp", f"phases_{tag}", outputs, lowgain=lowgain, f_if=IF_FREQUENCY,
+                          base_p=float(base_p[0]), base_n=float(base_n[0]), phases="\n".join(lines),
+                          **operating)
+    transfer = []
+    densities = []
+    for index in range(len(base_p)):
+        ac = waves[f"phase_{tag}_{index}.raw"]
+        transfer.append(value_at(ac, "if_p") - value_at(ac, "if_n"))
+        if with_noise and index % NOISE_EVERY == 0:
+            densities.append(noise_density(waves[f"phase_noise_{tag}_{index}.raw"]))
+    return np.array(transfer), (float(np.mean(densities)) if densities else None)
+
+
+# input stage with its bias, loaded by the quad at rest
+
+def input_stage(simulator, lowgain, tag, powers, with_noise):
+    period = 1 / RF_FREQUENCY
+    span = INPUT_PERIODS * period
+    lines = []
+    outputs = []
+    orders = SIDEBANDS if with_noise else (1,)
+    for order in orders:
+        frequency = sideband_frequency(order)
+        label = sideband_label(order)
+        lines += [f"ac lin 1 {frequency:g} {frequency:g}", f"write input_{tag}_ac_{label}.raw v(rf) v(sense)"]
+        outputs.append(f"input_{tag}_ac_{label}.raw")
+        if with_noise:
+            lines += [f"noise v(sense) vrf lin 1 {frequency:g} {frequency:g} 1",
+                      f"write input_{tag}_noise_{label}.raw"]
+            outputs.append(f"input_{tag}_noise_{label}.raw")
+    outputs += [f"input_{tag}_{power:g}.raw" for power in powers]
+    waves = simulator.run("input.sp", f"input_{tag}", outputs, tag=tag, lowgain=lowgain,
+                          f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, sidebands="\n".join(lines),
+                          powers=" ".join(f"{power:g}" for power in powers), step=span / INPUT_STEPS,
+                          start=INPUT_SETTLE, stop=INPUT_SETTLE + span)
+
+    result = {"stage_noise": {}, "source_noise": {}}
+    for order in orders:
+        label = sideband_label(order)
+        ac = waves[f"input_{tag}_ac_{label}.raw"]
+        current = value_at(ac, "sense")
+        if order == 1:
+            result["gm"] = abs(current) / abs(value_at(ac, "rf"))
+        if with_noise:
+            result["stage_noise"][order] = noise_density(waves[f"input_{tag}_noise_{label}.raw"])
+            result["source_noise"][order] = noise.source_density() * abs(current) ** 2
+
+    for key in ("emf", "pin", "current", "branch_dc"):
+        result[key] = []
+    for power in powers:
+        tran = waves[f"input_{tag}_{power:g}.raw"]
+        branch_a = trace(tran, "vsense_a#branch")
+        branch_b = trace(tran, "vsense_b#branch")
+        result["emf"].append(linearity.emf_from_dbm(power))
+        result["pin"].append(abs(phasor(tran, trace(tran, "rf"), RF_FREQUENCY)))
+        result["current"].append(abs(phasor(tran, branch_a - branch_b, RF_FREQUENCY)))
+        result["branch_dc"].append(float(np.mean(branch_a[:-1] + branch_b[:-1]) / 2))
+    return {key: np.array(value) if isinstance(value, list) else value for key, value in result.items()}
+
+
+# quad loads and if buffer, quad held switched
+
+def output_stage(simulator, lowgain, tag, base_p, base_n, emitter, branch_dc, amplitudes):
+    period = 1 / IF_FREQUENCY
+    lines = []
+    outputs = []
+    for index, (current, amplitude) in enumerate(zip(branch_dc, amplitudes)):
+        lines += [f"alterparam branch_a = {current:.6e}", f"alterparam branch_b = {current:.6e}",
+                  f"alterparam if_amplitude = {amplitude:.6e}", "reset",
+                  f"tran {period / OUTPUT_STEPS:.6e} {OUTPUT_SETTLE + period:.6e} {OUTPUT_SETTLE:.6e} "
+                  f"{period / OUTPUT_STEPS:.6e}",
+                  "linearize v(if_p) v(if_n)", f"write output_{tag}_{index}.raw", "destroy all"]
+        outputs.append(f"output_{tag}_{index}.raw")
+    waves = simulator.run("output.sp", f"output_{tag}", outputs, lowgain=lowgain, f_if=IF_FREQUENCY,
+                          base_p=base_p, base_n=base_n, emitter=emitter, amplitudes="\n".join(lines))
+    voltages = []
+    for index in range(len(amplitudes)):
+        tran = waves[f"output_{tag}_{index}.raw"]
+        voltages.append(abs(phasor(tran, trace(tran, "if_p") - trace(tran, "if_n"), IF_FREQUENCY)))
+    return voltages
+
+
+# device noise check
+
+def check_device_noise(simulator, kelvin):
+    frequency = IF_FREQUENCY
+    outputs = ["devices_ac.raw", "devices_rsil.raw", "devices_rppd.raw", "devices_nmos.raw"]
+    waves = simulator.run("devices.sp", "devices", outputs, frequency=frequency)
+    shares = {}
+    for device, node in (("rsil", "rsil_end"), ("rppd", "rppd_end"), ("nmos", "nmos_drain")):
+        resistance = value_at(waves["devices_ac.raw"], node).real
+        if not resistance > 0:
+            raise ModelError(f"the kit's {device} shows no resistance")
+        density = float(value_at(waves[f"devices_{device}.raw"], "onoise_spectrum")) ** 2
+        shares[device] = density / (4 * noise.BOLTZMANN * kelvin * resistance)
+        if not 0.8 <= shares[device] <= 1.25:
+            raise ModelError(f"the kit's {device} gives {shares[device]:.2f} of its thermal noise in .noise")
+    return shares
+
+
+# one range
+
+def fit(what, amplitudes, fundamentals):
+    if len(amplitudes) < len(WEAK_ORDERS) + 1:
+        raise ModelError(f"{what}: too few powers below {WEAK_LIMIT_DB} dB of compression for a fit")
+    try:
+        return linearity.fit_polynomial(amplitudes, fundamentals, WEAK_ORDERS, WEAK_TOLERANCE_DB)
+    except ModelError as error:
+        raise ModelError(f"{what}: {error}") from None
+
+
+def measure_range(simulator, lowgain, with_noise):
+    tag = "low" if lowgain else "high"
+    base_p, base_n, operating = lo_instants(simulator, lowgain, tag)
+    transfer, quad_noise = static_phases(simulator, lowgain, tag, base_p, base_n, operating, with_noise)
+    function, transimpedance = switching.switching_function(transfer)
+    coefficients = {order: switching.harmonic(function, order) for order in SIDEBANDS}
+    conversion = abs(coefficients[1])
+    powers = np.array(POWERS[lowgain], dtype=float)
+    stage = input_stage(simulator, lowgain, tag, powers, with_noise)
+
+    full = int(np.argmax(np.abs(transfer)))
+    amplitudes = conversion * stage["current"]
+    voltages = np.array(output_stage(simulator, lowgain, tag, float(base_p[full]), float(base_n[full]),
+                                     operating["emitter"], stage["branch_dc"], amplitudes))
+
+    # the cascade at each power, the output stage driven as the input stage drove it
+    loss_db = 20 * np.log10(voltages / stage["emf"] / (voltages[0] / stage["emf"][0]))
+    weak = linearity.weak_prefix(loss_db, WEAK_LIMIT_DB)
+    first = fit("input stage", stage["emf"][weak], stage["current"][weak])
+    second = fit("output stage", amplitudes[weak], voltages[weak])
+    linear, cubic = linearity.cascade(first, conversion, second)
+    alone = linearity.cascade({1: 1.0, 3: 0.0}, conversion * first[1], second)
+
+    figures = {
+        "gm_ms": 1e3 * stage["gm"],
+        "switching": conversion,
+        "zt_ohm": abs(transimpedance),
+        "gain_db": linearity.conversion_gain_db(stage["gm"], conversion, transimpedance),
+        "input_iip3_dbm": linearity.iip3_dbm(first[1], first[3]),
+        "output_iip3_dbm": linearity.iip3_dbm(*alone),
+        "iip3_dbm": linearity.iip3_dbm(linear, cubic),
+        "fitted_to_dbm": powers[weak].max(),
+    }
+    if not lowgain:
+        figures["p1db_dbm"] = linearity.compression_dbm(powers, loss_db)
+
+        # as the compression bench reads it, against the pin voltage, whose share of the emf
+        # rises as the input stage compresses
+        pin_db = 20 * np.log10(stage["pin"] / stage["emf"] / (stage["pin"][0] / stage["emf"][0]))
+        figures["p1db_pin_dbm"] = linearity.compression_dbm(powers, loss_db - pin_db)
+    if with_noise:
+        figures["nf_ssb_db"] = noise.noise_figure_db(coefficients, transimpedance, stage["stage_noise"],
+                                                     stage["source_noise"], quad_noise)
+        figures["nf_dsb_db"] = noise.noise_figure_db(coefficients, transimpedance, stage["stage_noise"],
+                                                     stage["source_noise"], quad_noise, signal=(1, -1))
+        shares = noise.noise_shares(coefficients, transimpedance, stage["stage_noise"],
+                                    stage["source_noise"], quad_noise)
+        figures.update({f"noise_{key}_share": value for key, value in shares.items()})
+    return figures
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--temp", type=float, default=os.environ.get("SIGNOFF_TEMP"))
+    options = parser.parse_args(arguments)
+    try:
+        if not options.folder or not os.path.isdir(options.folder):
+            raise ModelError("no run folder (SIGNOFF_DIR)")
+        if options.temp is None:
+            raise ModelError("no temperature (SIGNOFF_TEMP)")
+        simulator = Simulator(options.folder, options.header, options.netlist)
+        shares = check_device_noise(simulator, options.temp + 273.15)
+        high = measure_range(simulator, 0, with_noise=True)
+        low = measure_range(simulator, 1, with_noise=False)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    figures = [("gain_high_db", high["gain_db"]), ("gain_low_db", low["gain_db"]),
+               ("iip3_low_dbm", low["iip3_dbm"]), ("iip3_high_dbm", high["iip3_dbm"]),
+               ("p1db_high_dbm", high["p1db_dbm"]), ("nf_ssb_high_db", high["nf_ssb_db"])]
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    print("nf_ssb_high_db is an estimate from .noise at static LO phases, since ngspice has no "
+          "periodic noise analysis")
+    for tag, part in (("high", high), ("low", low)):
+        print(f"{tag} range: " + ", ".join(f"{key} {value:.4g}" for key, value in part.items()))
+    print("device noise in .noise against 4kTR: "
+          + ", ".join(f"{key} {value:.3f}" for key, value in shares.items()))
+    return 0

@@ -1,0 +1,36 @@
+* supply, reference and range pin as in the benches
+vvcc vcc 0 {vdd}
+vref_supply ref_supply 0 {vdd}
+iiref ref_supply iref 200e-6
+vlowgain lowgain_drive 0 {lowgain*vdd}
+rlowgain lowgain_drive lowgain 1k
+
+* rf from 50 ohm, emf peak from available power
+* the source resistor is silent because the model adds its noise at 290 K
+.param rf_emf={sqrt(8*50*1e-3*pwr(10, rf_dbm/10))*(rf_dbm > -200)}
+vrf rf_emf 0 dc 0 ac 1 sin(0 {rf_emf} {f_rf})
+rrf rf_emf rf 50 noisy=0
+
+* lo from 2 x 50 ohm
+.param lo_emf={0.5*sqrt(8*100*1e-3*pwr(10, lo_dbm/10))*(lo_dbm > -200)}
+vlo_p lo_emf_p 0 sin(0 {lo_emf} {f_lo})
+vlo_n lo_emf_n 0 sin(0 {-lo_emf} {f_lo})
+rlo_p lo_emf_p lo_p 50
+rlo_n lo_emf_n lo_n 50
+
+* the five blocks wired as in navband_micromixer, branch currents sensed
+xbias vcc 0 iref lowgain vb_cb vb_quad vb_lo lo_enable navband_bias
+xinput 0 rf vb_cb branch_a branch_b navband_input_stage
+vsense_a quad_a branch_a 0
+vsense_b quad_b branch_b 0
+xlo vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer
+xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain if_q_p if_q_n navband_quad
+xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
+
+* if load
+xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0
+xc_load if_p if_n cap_cmim w=18.2e-6 l=18.2e-6
+
+* differential branch current as a voltage, 1 V per A, for .noise
+hsense_a sense sense_mid vsense_a 1
+hsense_b sense_mid 0 vsense_b -1

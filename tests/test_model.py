@@ -1,0 +1,412 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
+
+from model import bench, linearity, noise, simulate, switching
+from model.simulate import ModelError
+from rawfile import write_raw
+
+
+def describing(stage, amplitudes, samples=256):
+    """Fundamental peak of a memoryless stage driven by cosines of the given peaks."""
+    angle = 2 * np.pi * np.arange(samples) / samples
+    return np.array([2 * np.mean(stage(amplitude * np.cos(angle)) * np.cos(angle))
+                     for amplitude in amplitudes])
+
+
+# switching coefficients
+
+def test_a_cosine_has_half_its_peak_at_orders_one_and_minus_one():
+    phase = 2 * np.pi * np.arange(32) / 32
+    assert switching.harmonic(np.cos(phase + 0.3), 1) == pytest.approx(0.5 * np.exp(0.3j))
+    assert abs(switching.harmonic(np.cos(phase), -1)) == pytest.approx(0.5)
+    assert abs(switching.harmonic(np.cos(phase), 3)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_square_wave_gives_two_over_pi():
+    count = 4096
+    square = np.where(np.arange(count) < count // 2, 1.0, -1.0)
+    assert abs(switching.harmonic(square, 1)) == pytest.approx(2 / math.pi, rel=1e-6)
+    assert abs(switching.harmonic(square, 3)) == pytest.approx(2 / (3 * math.pi), rel=1e-5)
+    assert abs(switching.harmonic(square, 2)) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_harmonic_refuses_short_or_broken_waveforms():
+    with pytest.raises(ModelError):
+        switching.harmonic(np.ones(4), 1)
+    with pytest.raises(ModelError):
+        switching.harmonic(np.ones(16), 8)
+    samples = np.ones(32)
+    samples[3] = np.nan
+    with pytest.raises(ModelError):
+        switching.harmonic(samples, 1)
+
+
+@pytest.mark.parametrize("shift", [0, 16])
+def test_switching_function_takes_the_full_switch_in_either_half(shift):
+    phase = 2 * np.pi * np.arange(32) / 32
+    shape = np.tanh(0.3 * np.sin(phase) / 0.05)
+    shape[8] = 1.02
+    transfer = np.roll(-480.0 * (1 + 0.3j) * shape, shift)
+    function, full = switching.switching_function(transfer)
+    assert full == pytest.approx(-480.0 * (1 + 0.3j) * 1.02)
+    assert np.max(np.abs(function)) == pytest.approx(1.0)
+    assert np.allclose(function.imag, 0.0)
+
+
+def test_switching_function_refuses_a_quad_that_never_commutates():
+    with pytest.raises(ModelError):
+        switching.switching_function(np.linspace(100.0, 500.0, 32))
+    with pytest.raises(ModelError):
+        switching.switching_function(np.zeros(32))
+
+
+# conversion gain
+
+def test_gain_from_a_known_transconductance_switching_and_load():
+    assert linearity.conversion_gain_db(20e-3, 2 / math.pi, 600.0) == pytest.approx(
+        20 * math.log10(0.02 * 600 * 2 / math.pi))
+    assert linearity.conversion_gain_db(20e-3, 2 / math.pi, 600.0) == pytest.approx(17.66, abs=0.01)
+
+
+def test_gain_of_a_square_switched_quad_from_its_static_phases():
+    phase = 2 * np.pi * (np.arange(32) + 0.5) / 32
+    transfer = 600.0 * np.sign(np.sin(phase))
+    function, full = switching.switching_function(transfer)
+    conversion = abs(switching.harmonic(function, 1))
+    expected = (2 / 32) / math.sin(math.pi / 32)
+    assert conversion == pytest.approx(expected)
+    assert linearity.conversion_gain_db(10e-3, conversion, full) == pytest.approx(
+        20 * math.log10(6.0 * expected))
+
+
+def test_gain_refuses_a_dead_stage():
+    with pytest.raises(ModelError):
+        linearity.conversion_gain_db(0.0, 0.6, 500.0)
+
+
+# compression polynomials and intercepts
+
+def test_available_power_of_an_emf():
+    assert linearity.emf_from_dbm(0.0) == pytest.approx(math.sqrt(0.4))
+    assert linearity.dbm_from_emf(math.sqrt(0.4)) == pytest.approx(0.0)
+    assert linearity.dbm_from_emf(2 * math.sqrt(0.4)) == pytest.approx(10 * math.log10(4))
+
+
+@pytest.mark.parametrize("orders", [(1, 3), (1, 3, 5)])
+def test_iip3_of_a_memoryless_cubic(orders):
+    intercept_emf = 0.5
+    a1 = 0.02
+    a3 = -4 / 3 * a1 / intercept_emf ** 2
+    amplitudes = linearity.emf_from_dbm(np.array([-40.0, -30.0, -24.0, -20.0, -16.0]))
+
+    def stage(x):
+        return a1 * x + a3 * x ** 3
+
+    polynomial = linearity.fit_polynomial(amplitudes, describing(stage, amplitudes), orders)
+    assert polynomial[1] == pytest.approx(a1, rel=1e-6)
+    assert polynomial[3] == pytest.approx(a3, rel=1e-4)
+
+    # 0.5 V peak emf from 50 ohm is 0.625 mW available, -2.04 dBm (delivered would read 6 dB higher)
+    assert linearity.iip3_dbm(polynomial[1], polynomial[3]) == pytest.approx(
+        10 * math.log10(0.5 ** 2 / 400 / 1e-3), abs=0.005)
+    assert linearity.iip3_dbm(polynomial[1], polynomial[3]) == pytest.approx(-2.04, abs=0.01)
+
+
+def test_an_expanding_cubic_has_the_same_intercept():
+    assert linearity.iip3_dbm(0.02, 0.1) == pytest.approx(linearity.iip3_dbm(0.02, -0.1))
+    with pytest.raises(ModelError):
+        linearity.iip3_dbm(0.02, 0.0)
+
+
+def test_cascade_of_two_cubics_matches_the_composed_stage():
+    a = {1: 0.02, 3: -0.03}
+    b = {1: 500.0, 3: -2.0e8}
+    conversion = 0.63
+
+    def composed(x):
+        first = a[1] * x + a[3] * x ** 3
+        middle = conversion * first
+        return b[1] * middle + b[3] * middle ** 3
+
+    amplitudes = linearity.emf_from_dbm(np.array([-50.0, -44.0, -40.0, -36.0, -32.0]))
+    fitted = linearity.fit_polynomial(amplitudes, describing(composed, amplitudes), (1, 3, 5))
+    linear, cubic = linearity.cascade(a, conversion, b)
+    assert linear == pytest.approx(b[1] * conversion * a[1])
+    assert cubic == pytest.approx(b[1] * conversion * a[3] + b[3] * (conversion * a[1]) ** 3)
+    assert linearity.iip3_dbm(linear, cubic) == pytest.approx(
+        linearity.iip3_dbm(fitted[1], fitted[3]), abs=0.05)
+
+    # the second stage alone, referred to the input through the first stage's gain
+    alone = linearity.cascade({1: 1.0, 3: 0.0}, conversion * a[1], b)
+    output_emf = math.sqrt(4 / 3 * b[1] / abs(b[3])) / (conversion * a[1])
+    assert linearity.iip3_dbm(*alone) == pytest.approx(linearity.dbm_from_emf(output_emf))
+
+
+def test_p1db_of_a_cubic_lies_9_64_db_under_its_intercept():
+    intercept_emf = 1.0
+    a1 = 0.02
+    a3 = -4 / 3 * a1 / intercept_emf ** 2
+    powers = np.arange(-30.0, -2.0, 0.25)
+    amplitudes = linearity.emf_from_dbm(powers)
+    fundamentals = describing(lambda x: a1 * x + a3 * x ** 3, amplitudes)
+    loss_db = 20 * np.log10(fundamentals / amplitudes / a1)
+    expected = linearity.iip3_dbm(a1, a3) + 10 * math.log10(1 - 10 ** (-1 / 20))
+    assert linearity.compression_dbm(powers, loss_db) == pytest.approx(expected, abs=0.02)
+    assert expected == pytest.approx(linearity.iip3_dbm(a1, a3) - 9.64, abs=0.01)
+
+
+def test_compression_refuses_a_stage_that_never_compresses():
+    with pytest.raises(ModelError):
+        linearity.compression_dbm([-30.0, -20.0, -10.0], [0.0, -0.1, -0.5])
+
+
+@pytest.mark.parametrize("loss_db, expected", [
+    ([0.0, -0.1, -0.3, -0.6, -0.2, -1.0], [True, True, True, False, False, False]),
+    ([0.0, -0.6, -0.1, -0.3, -0.2, -1.0], [True, False, False, False, False, False]),
+])
+def test_weak_prefix_stops_at_the_first_strong_power(loss_db, expected):
+    assert list(linearity.weak_prefix(loss_db, 0.5)) == expected
+
+
+def test_fit_refuses_too_few_garbled_or_clipped_gains():
+    amplitudes = np.array([0.01, 0.02, 0.05, 0.1, 0.2])
+    with pytest.raises(ModelError):
+        linearity.fit_polynomial(amplitudes[:3], 0.02 * amplitudes[:3], (1, 3, 5))
+    garbled = 0.02 * amplitudes
+    garbled[2] = np.nan
+    with pytest.raises(ModelError):
+        linearity.fit_polynomial(amplitudes, garbled, (1, 3, 5))
+    with pytest.raises(ModelError):
+        linearity.fit_polynomial(amplitudes, -0.02 * amplitudes, (1, 3, 5))
+    clipped = describing(lambda x: 0.02 * np.clip(x, -0.04, 0.04), amplitudes)
+    with pytest.raises(ModelError):
+        linearity.fit_polynomial(amplitudes, clipped, (1, 3, 5), tolerance_db=0.02)
+
+
+# noise figure
+
+def mixer_case(stage=0.0, quad=0.0, image=1.0):
+    switching_coefficients = {1: 2 / math.pi, -1: image * 2 / math.pi,
+                              3: 2 / (3 * math.pi), -3: 2 / (3 * math.pi)}
+    source = noise.source_density() * 0.01 ** 2
+    source_noise = {1: source, -1: source, 3: 0.0, -3: 0.0}
+    stage_noise = {order: stage * source for order in switching_coefficients}
+    return switching_coefficients, 500.0, stage_noise, source_noise, quad
+
+
+def test_a_noiseless_mixer_with_equal_band_gains_is_3_01_db_single_sideband():
+    case = mixer_case()
+    assert noise.noise_figure_db(*case) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert noise.noise_figure_db(*case, signal=(1, -1)) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("stage, quad", [(1.0, 0.0), (0.5, 1e-17), (0.0, 4e-17)])
+def test_single_sideband_is_3_01_db_over_double_with_added_noise(stage, quad):
+    case = mixer_case(stage, quad)
+    difference = noise.noise_figure_db(*case) - noise.noise_figure_db(*case, signal=(1, -1))
+    assert difference == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_noise_figure_of_a_known_mixer():
+    switching_coefficients, transimpedance, stage_noise, source_noise, _ = mixer_case(stage=1.0)
+    source = source_noise[1]
+    quad = abs(transimpedance * 2 / math.pi) ** 2 * source
+    total = (abs(transimpedance) ** 2 * (abs(2 / math.pi) ** 2 * 4 * source
+                                         + 2 * abs(2 / (3 * math.pi)) ** 2 * source) + quad)
+    expected = 10 * math.log10(total / (abs(transimpedance * 2 / math.pi) ** 2 * source))
+    assert noise.noise_figure_db(switching_coefficients, transimpedance, stage_noise, source_noise,
+                                 quad) == pytest.approx(expected)
+    assert expected == pytest.approx(10 * math.log10(5 + 2 / 9), abs=1e-9)
+
+
+def test_a_weaker_image_lowers_the_single_sideband_figure():
+    assert noise.noise_figure_db(*mixer_case(image=0.5)) < noise.noise_figure_db(*mixer_case())
+
+
+def test_source_noise_is_4ktr_at_290_k():
+    assert noise.source_density(50.0) == pytest.approx(8.005e-19, rel=1e-3)
+
+
+def test_noise_figure_refuses_a_missing_sideband_or_negative_noise():
+    switching_coefficients, transimpedance, stage_noise, source_noise, quad = mixer_case()
+    del stage_noise[-3]
+    with pytest.raises(ModelError):
+        noise.noise_figure_db(switching_coefficients, transimpedance, stage_noise, source_noise, quad)
+    with pytest.raises(ModelError):
+        noise.noise_figure_db(*mixer_case(quad=-1e-15))
+
+
+def test_noise_density_refuses_a_device_with_negative_noise():
+    waves = {"frequency": np.array([150e6]), "onoise_spectrum": np.array([4e-9]),
+             "onoise_r1": np.array([4e-9])}
+    assert simulate.noise_density(waves) == pytest.approx(16e-18)
+    waves["onoise_n.xm1.nsg13_hv_nmos"] = np.array([np.nan])
+    with pytest.raises(ModelError):
+        simulate.noise_density(waves)
+    with pytest.raises(ModelError):
+        simulate.noise_density({"onoise_spectrum": np.array([0.0])})
+
+
+# simulations through a stand-in for ngspice
+
+def fake_ngspice(monkeypatch, log="", code=0, raw=None):
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log)
+        if raw is not None:
+            raw(cwd)
+        return subprocess.CompletedProcess(command, code)
+    monkeypatch.setattr(simulate.subprocess, "run", run)
+
+
+def simulator(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    netlist.write_text("* cells\n")
+    return simulate.Simulator(str(tmp_path), str(header), str(netlist))
+
+
+def devices_raw(folder, rsil=1.0, nmos=1.0):
+    kelvin = 300.15
+    values = {"rsil": (600.0, rsil), "rppd": (1000.0, 1.0), "nmos": (14.0, nmos)}
+    write_raw(os.path.join(folder, "devices_ac.raw"), {
+        "frequency": np.array([150e6 + 0j]), "v(rsil_end)": np.array([600.0 + 0j]),
+        "v(rppd_end)": np.array([1000.0 + 0j]), "v(nmos_drain)": np.array([14.0 + 0j])})
+    for device, (resistance, share) in values.items():
+        density = math.sqrt(share * 4 * noise.BOLTZMANN * kelvin * resistance)
+        write_raw(os.path.join(folder, f"devices_{device}.raw"), {
+            "frequency": np.array([150e6]), "onoise_spectrum": np.array([density])})
+
+
+def test_device_noise_check_of_known_resistors(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, raw=devices_raw)
+    shares = bench.check_device_noise(simulator(tmp_path), 300.15)
+    assert shares == pytest.approx({"rsil": 1.0, "rppd": 1.0, "nmos": 1.0})
+    assert (tmp_path / "model_devices.sp").read_text().startswith("model_devices")
+
+
+@pytest.mark.parametrize("rsil, nmos", [(0.5, 1.0), (1.0, 0.3)])
+def test_device_noise_check_fails_on_a_quiet_device(tmp_path, monkeypatch, rsil, nmos):
+    fake_ngspice(monkeypatch, raw=lambda folder: devices_raw(folder, rsil, nmos))
+    with pytest.raises(ModelError):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_a_run_that_logs_an_error_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, log="Error: no such vector v(sense)\n", raw=devices_raw)
+    with pytest.raises(ModelError, match="no such vector"):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_a_failed_transient_operating_point_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, log="Warning: source stepping failed\nNote: Transient op started\n",
+                 raw=devices_raw)
+    with pytest.raises(ModelError):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_a_singular_matrix_before_gmin_stepping_passes(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, log="Warning: singular matrix:  check node vb_quad\n", raw=devices_raw)
+    assert bench.check_device_noise(simulator(tmp_path), 300.15)["rsil"] == pytest.approx(1.0)
+
+
+def test_a_run_that_exits_non_zero_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, code=1, raw=devices_raw)
+    with pytest.raises(ModelError):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_a_missing_output_fails(tmp_path, monkeypatch):
+    def some(folder):
+        devices_raw(folder)
+        os.remove(os.path.join(folder, "devices_nmos.raw"))
+    fake_ngspice(monkeypatch, raw=some)
+    with pytest.raises(ModelError, match="no waveform file"):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_an_old_output_is_not_read_again(tmp_path, monkeypatch):
+    devices_raw(str(tmp_path))
+    fake_ngspice(monkeypatch)
+    with pytest.raises(ModelError):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_a_garbled_output_fails(tmp_path, monkeypatch):
+    def garbled(folder):
+        devices_raw(folder)
+        path = os.path.join(folder, "devices_rppd.raw")
+        with open(path, "rb") as handle:
+            data = handle.read()
+        with open(path, "wb") as handle:
+            handle.write(data[:-4])
+    fake_ngspice(monkeypatch, raw=garbled)
+    with pytest.raises(ModelError):
+        bench.check_device_noise(simulator(tmp_path), 300.15)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(ModelError):
+        simulate.Simulator(str(tmp_path), str(tmp_path / "header.spice"), str(tmp_path / "absent.spice"))
+
+
+def test_a_deck_value_left_out_fails(tmp_path):
+    with pytest.raises(ModelError, match="no value"):
+        simulator(tmp_path).render("lo.sp", {"lowgain": 0})
+
+
+# the command
+
+def figures_case(**changes):
+    high = {"gain_db": 15.66, "iip3_dbm": 1.2, "p1db_dbm": -9.3, "nf_ssb_db": 11.3}
+    low = {"gain_db": 6.78, "iip3_dbm": 5.5}
+    high.update(changes)
+    return {0: high, 1: low}
+
+
+def test_the_command_prints_its_six_figures(tmp_path, monkeypatch, capsys):
+    ranges = figures_case()
+    monkeypatch.setattr(bench, "check_device_noise", lambda simulator, kelvin: {"rsil": 1.0})
+    monkeypatch.setattr(bench, "measure_range", lambda simulator, lowgain, with_noise: ranges[lowgain])
+    simulator(tmp_path)
+    code = bench.main(["--folder", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                       "--netlist", str(tmp_path / "cells.spice"), "--temp", "27"])
+    assert code == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert lines == ["gain_high_db = 15.6600", "gain_low_db = 6.7800", "iip3_low_dbm = 5.5000",
+                     "iip3_high_dbm = 1.2000", "p1db_high_dbm = -9.3000", "nf_ssb_high_db = 11.3000"]
+
+
+def test_the_command_fails_on_a_figure_that_is_not_finite(tmp_path, monkeypatch, capsys):
+    ranges = figures_case(nf_ssb_db=float("nan"))
+    monkeypatch.setattr(bench, "check_device_noise", lambda simulator, kelvin: {"rsil": 1.0})
+    monkeypatch.setattr(bench, "measure_range", lambda simulator, lowgain, with_noise: ranges[lowgain])
+    simulator(tmp_path)
+    code = bench.main(["--folder", str(tmp_path), "--header", str(tmp_path / "header.spice"),
+                       "--netlist", str(tmp_path / "cells.spice"), "--temp", "27"])
+    assert code == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_the_command_fails_outside_a_run_folder(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main([]) == 1
+    assert "model:" in capsys.readouterr().err
+
+
+def test_noise_shares_add_up_to_the_whole():
+    shares = noise.noise_shares(*mixer_case(stage=1.0, quad=3e-17))
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+    # the stage is as noisy as the source at the first order and adds the third orders alone
+    first = 2 * (2 / math.pi) ** 2
+    third = 2 * (2 / (3 * math.pi)) ** 2
+    assert shares["stage"] == pytest.approx(shares["source"] * (first + third) / first)

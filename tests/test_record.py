@@ -1,0 +1,314 @@
+import math
+import os
+import shutil
+
+import numpy as np
+import pytest
+
+import record
+from measure import MeasureError
+from rawfile import write_raw
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "record")
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+CONV_FIGURES = {"gain_high": "conv.gain_db", "gain_low": "conv.gain_db", "downconverts": "conv.if_margin_db",
+                "supply_current": "conv.idd_ma", "s11": "s11.s11_db"}
+
+
+# s11 at every point
+
+def port_behind_50_ohm(load_ohm):
+    frequency = np.linspace(4.9e9, 5.9e9, 101)
+    source = np.full(len(frequency), 2.0 + 0j)
+    return frequency, source * load_ohm / (load_ohm + 50.0), source
+
+
+@pytest.mark.parametrize("load_ohm, expected", [(75.0, 20 * math.log10(0.2)), (25.0, 20 * math.log10(1 / 3))])
+def test_s11_curve_of_a_resistive_load(load_ohm, expected):
+    frequency, port, source = port_behind_50_ohm(load_ohm)
+    points, curve = record.s11_curve_db(frequency.astype(complex), port, source)
+    assert np.allclose(points, frequency)
+    assert np.allclose(curve, expected, atol=1e-9)
+
+
+def test_s11_curve_keeps_each_point_in_place():
+    frequency, port, source = port_behind_50_ohm(50.0)
+    port[30] = source[30] * 75.0 / 125.0
+    port[70] = source[70] * 25.0 / 75.0
+    _, curve = record.s11_curve_db(frequency, port, source)
+    assert curve[30] == pytest.approx(20 * math.log10(0.2), abs=1e-9)
+    assert curve[70] == pytest.approx(20 * math.log10(1 / 3), abs=1e-9)
+    assert curve[0] < -200
+    assert curve.max() == pytest.approx(record.measure.worst_return_loss_db(frequency, port, source, 4.9e9, 5.9e9))
+
+
+def test_s11_curve_refuses_a_dead_source_or_short_vectors():
+    frequency, port, source = port_behind_50_ohm(75.0)
+    source[5] = 0
+    with pytest.raises(MeasureError):
+        record.s11_curve_db(frequency, port, source)
+    with pytest.raises(MeasureError):
+        record.s11_curve_db(frequency[:-1], port, port)
+
+
+def test_s11_curve_from_a_run_folder(tmp_path):
+    frequency, port, source = port_behind_50_ohm(75.0)
+    write_raw(str(tmp_path / "s11.raw"), {"frequency": frequency.astype(complex), "v(rf)": port,
+                                          "v(rf_emf)": source})
+    points, curve = record.s11_run_curve(str(tmp_path))
+    assert len(points) == 101 and points[-1] == pytest.approx(5.9e9)
+    assert np.allclose(curve, 20 * math.log10(0.2))
+    os.remove(tmp_path / "s11.raw")
+    with pytest.raises(MeasureError):
+        record.s11_run_curve(str(tmp_path))
+
+
+# compression points
+
+def test_load_power_of_known_amplitudes():
+    assert record.load_power_dbm(1.0) == pytest.approx(10 * math.log10(0.5), abs=1e-9)
+    assert record.load_power_dbm(0.1) == pytest.approx(10 * math.log10(0.5) - 20, abs=1e-9)
+    with pytest.raises(MeasureError):
+        record.load_power_dbm(0.0)
+
+
+@pytest.mark.parametrize("gain_db", [-6.0, 12.0])
+def test_compression_point_of_a_known_mixer(tmp_path, gain_db):
+    time = np.arange(20001) * 1e-12 + 5e-9
+    rf = 0.02 * np.sin(2 * math.pi * 5.15e9 * time)
+    output = 0.02 * 10 ** (gain_db / 20) * np.sin(2 * math.pi * 150e6 * time)
+    path = str(tmp_path / "compression_-30.raw")
+    write_raw(path, {"time": time, "v(rf)": rf, "v(if_n)": 1.9 - output / 2, "v(if_p)": 1.9 + output / 2})
+    gain, if_dbm = record.compression_point_figures(record.measure.read_raw(path), 5e9)
+    assert gain == pytest.approx(gain_db, abs=1e-6)
+    assert if_dbm == pytest.approx(10 * math.log10((0.02 * 10 ** (gain_db / 20)) ** 2 / 2000 / 1e-3), abs=1e-6)
+    wrong, _ = record.compression_point_figures(record.measure.read_raw(path), 5.1e9)
+    assert wrong > gain_db + 40
+    write_raw(path, {"time": time, "v(if_n)": 1.9 - output / 2, "v(if_p)": 1.9 + output / 2})
+    with pytest.raises(MeasureError):
+        record.compression_point_figures(record.measure.read_raw(path), 5e9)
+
+
+def test_deck_powers_follow_the_deck(tmp_path):
+    assert record.deck_powers(os.path.join(ROOT, "benches", "compression.sp")) == [-30, -18, -14, -11, -8, -5]
+    (tmp_path / "bare.sp").write_text("bare\n.end\n")
+    with pytest.raises(record.RecordError):
+        record.deck_powers(str(tmp_path / "bare.sp"))
+    with pytest.raises(record.RecordError):
+        record.deck_powers(str(tmp_path / "absent.sp"))
+
+
+# mismatch samples
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sample_summary_of_known_samples(reverse):
+    values = {sample: 60.0 for sample in range(1, 21)}
+    values[4] = 50.0
+    values[15] = 40.0
+    if reverse:
+        values = dict(reversed(list(values.items())))
+    summary = record.sample_summary(values)
+    numbers = np.array([60.0] * 18 + [50.0, 40.0])
+    assert summary["mean_db"] == pytest.approx(numbers.mean())
+    assert summary["std_db"] == pytest.approx(numbers.std(ddof=1))
+    assert summary["worst_db"] == 40.0
+    assert summary["worst_first_db"] == 50.0
+    assert summary["failed"] == 0 and summary["samples"] == 20
+
+
+def test_sample_summary_counts_failed_samples():
+    values = {sample: 55.0 + sample for sample in range(1, 21)}
+    values[18] = None
+    summary = record.sample_summary(values)
+    assert summary["failed"] == 1 and summary["worst_first_db"] == 56.0
+    values[3] = None
+    assert record.sample_summary(values)["worst_first_db"] is None
+
+
+def test_sample_summary_refuses_too_few_or_nan():
+    with pytest.raises(MeasureError):
+        record.sample_summary({1: 50.0, 2: None})
+    with pytest.raises(MeasureError):
+        record.sample_summary({1: 50.0, 2: float("nan")})
+
+
+# points and signoff's tables
+
+def test_points_as_signoff_names_them():
+    assert record.parse_where("tt f_lo=4750000000.0 lowgain=0.0 sample 3") == record.point_key(
+        "tt", {"lowgain": 0, "f_lo": 4.75e9}, 3)
+    assert record.parse_where("slow_cold lowgain=1.0 temp=105 vdd=3.0") == record.point_key(
+        "slow_cold", {"vdd": 3.0, "temp": 105.0, "lowgain": 1})
+    assert record.parse_where("tt lowgain=0.0") != record.parse_where("tt lowgain=1.0")
+    for garbled in ("", "tt lowgain", "tt lowgain=low", "tt f_lo=5e9 sample x"):
+        with pytest.raises(record.RecordError):
+            record.parse_where(garbled)
+
+
+def test_expected_points_cover_every_combination():
+    points = record.expected_points(("tt", "fast_hot"), {"f_lo": [4.75e9, 5.75e9], "lowgain": [0, 1]}, 0)
+    assert len(points) == 8 and len(set(points)) == 8
+    assert record.point_key("fast_hot", {"f_lo": 5.75e9, "lowgain": 1}) in points
+    assert len(record.expected_points(("tt",), {"f_lo": [4.75e9]}, 200)) == 200
+
+
+def test_values_by_point():
+    values = record.read_values(os.path.join(CASES, "values.csv"), CONV_FIGURES, "conv")
+    high = values[record.point_key("tt", {"f_lo": 4.75e9, "lowgain": 0})]["figures"]
+    low = values[record.point_key("tt", {"f_lo": 4.75e9, "lowgain": 1})]["figures"]
+    assert high == {"gain_db": 14.9812, "if_margin_db": 43.71, "idd_ma": 6.7012}
+    assert low["gain_db"] == 6.4501 and low["idd_ma"] == 7.2803
+    assert record.read_values(os.path.join(CASES, "values.csv"), CONV_FIGURES, "s11") == {}
+
+
+@pytest.mark.parametrize("change", ["14.9812,dB,schematic\ngain_low,tt f_lo=4750000000.0 lowgain=0.0,13.0",
+                                   "14.9812,dB,schematic\nunknown_row,tt f_lo=4750000000.0 lowgain=0.0,13.0",
+                                   "14.9812,dB,schematic\ngain_low,tt f_lo=4750000000.0 lowgain=0.0,fast"])
+def test_values_that_disagree_or_are_garbled_fail(tmp_path, change):
+    text = open(os.path.join(CASES, "values.csv")).read().replace("14.9812,dB,schematic", change, 1)
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(record.RecordError):
+        record.read_values(str(tmp_path / "values.csv"), CONV_FIGURES, "conv")
+    with pytest.raises(record.RecordError):
+        record.read_values(str(tmp_path / "absent.csv"), CONV_FIGURES, "conv")
+
+
+def test_failed_runs_keep_their_rows_with_the_reason(tmp_path):
+    out = tmp_path / "gain"
+    (out / "spec").mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "values.csv"), out / "spec" / "values.csv")
+    post_folder = out / "spec" / "conv" / "slow_cold_f_lo_4750000000.0_lowgain_1.0"
+    post_folder.mkdir(parents=True)
+    shutil.copy(os.path.join(CASES, "post.log"), post_folder / "post.log")
+    points = record.expected_points(("tt", "slow_cold", "fast_hot"), {"f_lo": [4.75e9], "lowgain": [0, 1]}, 0)
+    found = {key: (folder, figures, reason) for key, folder, figures, reason in
+             record.outcomes(str(out), os.path.join(CASES, "sim.log"), "conv", points, CONV_FIGURES)}
+    assert len(found) == 6
+    folder, figures, reason = found[record.point_key("tt", {"f_lo": 4.75e9, "lowgain": 1})]
+    assert figures["gain_db"] == 6.4501 and reason == "" and folder.endswith("tt_f_lo_4750000000.0_lowgain_1.0")
+    _, figures, reason = found[record.point_key("slow_cold", {"f_lo": 4.75e9, "lowgain": 0})]
+    assert figures == {} and reason.startswith("ngspice: timestep too small")
+    _, figures, reason = found[record.point_key("slow_cold", {"f_lo": 4.75e9, "lowgain": 1})]
+    assert figures == {} and reason == "measure: the gain never fell by 1.0 dB up to -5.0 dBm"
+    _, figures, reason = found[record.point_key("fast_hot", {"f_lo": 4.75e9, "lowgain": 0})]
+    assert figures == {} and reason == "signoff ran no such point"
+    with pytest.raises(record.RecordError):
+        record.outcomes(str(out), str(tmp_path / "absent.log"), "conv", points, CONV_FIGURES)
+
+
+def test_row_figures_follow_the_include(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "gain_high"\nfigure = "conv.gain_db"\n')
+    (tmp_path / "main.toml").write_text(f'include = "{tmp_path / "limits.toml"}"\n'
+                                        '[[spec]]\nname = "no_iref_vce"\nfigure = "powerup.vce_peak_v"\n')
+    assert record.row_figures(str(tmp_path / "main.toml")) == {"gain_high": "conv.gain_db",
+                                                               "no_iref_vce": "powerup.vce_peak_v"}
+    (tmp_path / "main.toml").write_text("include = [\n")
+    with pytest.raises(record.RecordError):
+        record.row_figures(str(tmp_path / "main.toml"))
+
+
+def test_unknown_sweep_fails():
+    with pytest.raises(record.RecordError):
+        record.sweep_calls("nokit")
+
+
+# datasheet picks
+
+def load_datasheet():
+    import importlib.util
+    specification = importlib.util.spec_from_file_location("datasheet", os.path.join(ROOT, "doc", "datasheet.py"))
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module
+
+
+datasheet = load_datasheet()
+
+
+def write_table(path, text):
+    path.write_text("# generated by python3 benches/record.py gain at commit 0000000\n" + text)
+    return str(path)
+
+
+def test_table_with_its_origin_line(tmp_path):
+    path = write_table(tmp_path / "gain.csv", "corner,lowgain,gain_db,failure\ntt,0,15.1,\nslow_cold,0,,timestep\n")
+    comment, rows = datasheet.read_table(path, ["corner", "gain_db"])
+    assert comment.startswith("generated by python3 benches/record.py gain")
+    assert len(rows) == 2 and datasheet.number(rows[1], "gain_db") is None
+    assert [row["corner"] for row in datasheet.failed(rows)] == ["slow_cold"]
+
+
+def test_missing_or_garbled_tables_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(str(tmp_path / "absent.csv"), ["corner"])
+    path = write_table(tmp_path / "short.csv", "corner,lowgain\ntt,0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(path, ["corner", "gain_db"])
+    path = write_table(tmp_path / "empty.csv", "corner,gain_db\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_table(path, ["corner", "gain_db"])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.number({"gain_db": "high"}, "gain_db")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.number({"gain_db": "nan"}, "gain_db")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extreme_picks_in_either_order_and_skips_failures(reverse):
+    rows = [{"corner": "tt", "gain_db": "15.2"}, {"corner": "slow_cold", "gain_db": "14.1"},
+            {"corner": "fast_hot", "gain_db": ""}, {"corner": "ff", "gain_db": "16.0"}]
+    rows = rows[::-1] if reverse else rows
+    assert datasheet.extreme(rows, "gain_db", False) == (14.1, {"corner": "slow_cold", "gain_db": "14.1"})
+    assert datasheet.extreme(rows, "gain_db", True)[0] == 16.0
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.extreme([{"gain_db": ""}], "gain_db", True)
+
+
+def test_corner_spread_takes_the_widest_frequency():
+    rows = [{"f": "1", "gain_db": "15.0"}, {"f": "1", "gain_db": "14.0"}, {"f": "2", "gain_db": "15.5"},
+            {"f": "2", "gain_db": "13.0"}, {"f": "2", "gain_db": ""}, {"f": "3", "gain_db": "9.0"}]
+    assert datasheet.corner_spread(rows, "gain_db", "f") == (2.5, "2")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_spread(rows[-1:], "gain_db", "f")
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_report(str(tmp_path / "report.json"))
+    (tmp_path / "report.json").write_text('{"verdict": "PASS"}')
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_report(str(tmp_path / "report.json"))
+
+
+def test_model_rows_say_when_the_model_is_missing():
+    rows = datasheet.model_rows(None, [])
+    assert all("runs/model.csv does not exist" in row[3] for row in rows)
+    model = [{"corner": "tt", "gain_high_db": "15.5", "gain_low_db": "6.0", "iip3_low_dbm": "2.0",
+              "iip3_high_dbm": "-4.0", "p1db_high_dbm": "-11.0", "nf_ssb_high_db": "13.0"},
+             {"corner": "slow_cold", "gain_high_db": "15.0", "gain_low_db": "5.5", "iip3_low_dbm": "1.0",
+              "iip3_high_dbm": "-5.0", "p1db_high_dbm": "-12.5", "nf_ssb_high_db": "13.8"}]
+    gain = [{"corner": "tt", "lowgain": "0", "f_rf_hz": "5150000000", "gain_db": "14.9"}]
+    rows = {row[0]: row for row in datasheet.model_rows(model, gain)}
+    assert rows["Low-range IIP3"][3] == "1.00 dBm" and rows["Low-range IIP3"][4] == "slow_cold"
+    assert rows["High-range single-sideband NF (stretch, an estimate from .noise)"][3] == "13.80 dB"
+    assert rows["Model gain less extracted gain, high range"][3] == "+0.60 dB"
+
+
+def test_origin_line_gives_command_and_commit():
+    command, commit = datasheet.origin("generated by python3 benches/record.py s11 -j 4 at commit 6fb5f2c, from the "
+                                       "runs in build/signoff/sweeps/s11, and not edited by hand")
+    assert command == "`python3 benches/record.py s11 -j 4`" and commit == "commit 6fb5f2c"
+    assert datasheet.origin("generated by make at commit 84e7cd1 with uncommitted changes, from")[1] == \
+        "commit 84e7cd1 with uncommitted changes"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.origin("written by hand")
+
+
+def test_gain_sweep_covers_the_band_in_50_mhz_steps():
+    (call, bench, corners, conditions, samples), = record.sweep_calls("gain")
+    frequencies = conditions["f_lo"]
+    assert bench == "conv" and corners == ("tt", "slow_cold", "fast_hot") and samples == 0
+    assert len(frequencies) == 21 and frequencies[0] == 4.75e9 and frequencies[-1] == 5.75e9
+    assert np.allclose(np.diff(frequencies), 50e6)
+    command = record.sim_command(bench, corners, conditions, samples, "out", 4)
+    assert "f_lo=4.75e+09,4.8e+09" in " ".join(command) and command[-4:] == ["--out", "out", "-j", "4"]
