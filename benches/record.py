@@ -63,6 +63,8 @@ def sweep_calls(name):
                 ("iref_step", "iref_step", CORNERS, {**supply_ends, **ranges}, 0),
                 ("range_switch", "range_switch", CORNERS, {**supply_ends, **ranges}, 0),
                 ("startup", "startup", CORNERS, {**supply_ends, **ranges}, 0)]
+    if name == "model":
+        return [("model", "model", CORNERS, {}, 0)]
     raise RecordError(f"there is no sweep {name}")
 
 
@@ -85,7 +87,7 @@ def expected_points(corners, conditions, samples):
     return points
 
 
-# points as signoff names them: "tt f_lo=4750000000.0 lowgain=0.0 sample 3"
+# points as signoff names them (tt f_lo=4750000000.0 lowgain=0.0 sample 3)
 
 def point_key(corner, conditions, sample=None):
     return (corner, tuple(sorted((key, float(f"{float(value):.9g}")) for key, value in conditions.items())), sample)
@@ -121,7 +123,7 @@ def run_folder(out, bench, where):
     return os.path.join(out, "spec", bench, re.sub(r"[^\w.+-]", "_", where))
 
 
-# what signoff left: values.csv by row, and one summary line a run
+# tables and log of signoff sim
 
 def config_entries(config_path, key="spec"):
     """Every entry of one array of tables in a configuration and the files it includes."""
@@ -471,8 +473,47 @@ def tabulate_sequencing(record, figures):
     return failures(rows)
 
 
+MODEL_FIGURES = ("gain_high_db", "gain_low_db", "iip3_low_dbm", "iip3_high_dbm", "p1db_high_dbm", "nf_ssb_high_db")
+
+
+def printed_figures(path, names):
+    """The figures that a command bench printed as 'name = number' lines in its log."""
+    if not os.path.isfile(path):
+        raise RecordError(f"no log {path}")
+    found = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+            if match and match.group(1) in names:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise RecordError(f"{path}: garbled value of {match.group(1)}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"{path} prints no {', '.join(missing)}")
+    return found
+
+
+def tabulate_model(record, figures):
+    rows = []
+    for call, bench, corners, conditions, samples in sweep_calls("model"):
+        out = os.path.join(OUT, call)
+        for corner in corners:
+            log = os.path.join(run_folder(out, bench, corner), "command.log")
+            try:
+                found = printed_figures(log, MODEL_FIGURES)
+            except RecordError as error:
+                rows.append([corner] + [""] * len(MODEL_FIGURES) + [one_line(str(error))])
+                continue
+            rows.append([corner] + [cell(found[name], 3) for name in MODEL_FIGURES] + [""])
+    write_table(os.path.join(RUNS, "model.csv"), record, ["corner", *MODEL_FIGURES, "failure"], rows)
+    return failures(rows)
+
+
 TABULATE = {"gain": tabulate_gain, "s11": tabulate_s11, "compression": tabulate_compression,
-            "isolation": tabulate_isolation, "sequencing": tabulate_sequencing}
+            "isolation": tabulate_isolation, "sequencing": tabulate_sequencing,
+            "model": tabulate_model}
 
 
 def main(argv=None):

@@ -6,8 +6,6 @@ review of the plan added cases A and B. Each case below held for the plan as it 
 and the plan or the design was changed for each. The first cut was then reviewed on its schematics,
 with short decks where a number needed one, which gave cases 9 to 13. No limit was eased.
 
-"Not yet run" marks a run that later work brings.
-
 Review of the plan
 ------------------
 
@@ -33,7 +31,7 @@ Review of the plan
      - serious
      - 0.2 pF across the IF nodes (pole near 660 MHz), budget at 3 sigma, mirror matched by area
        and degeneration.
-     - row lo_if_isolation; 200-sample isolation on the schematic (make target, not yet run)
+     - row lo_if_isolation; 200-sample isolation on the extracted core (make sweep-isolation, runs/isolation_summary.csv)
    * - 3
      - Power-up judged on the instantaneous supply current with the LO running never settles,
        because the LO ripple is 1 to 3 % of the supply current.
@@ -64,7 +62,7 @@ Review of the plan
      - moderate
      - Single-sideband figure on the RF band, input-stage noise weighted by the switching
        waveform.
-     - a model test with a noiseless mixer (3.01 dB), not yet built
+     - the model test of a noiseless mixer with equal band gains (3.01 dB), tests/test_model.py
    * - 8
      - A resistive LO tail under a vcc-tracking bias raises the LO amplitude by about 20 % at 3.6 V.
      - moderate

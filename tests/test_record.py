@@ -312,3 +312,78 @@ def test_gain_sweep_covers_the_band_in_50_mhz_steps():
     assert np.allclose(np.diff(frequencies), 50e6)
     command = record.sim_command(bench, corners, conditions, samples, "out", 4)
     assert "f_lo=4.75e+09,4.8e+09" in " ".join(command) and command[-4:] == ["--out", "out", "-j", "4"]
+
+
+def test_signoff_rows_show_open_and_stretch_rows():
+    report = {"verdict": "OPEN", "figures": {}, "checks": {
+        "spec": {"status": "open", "items": [
+            {"name": "s11", "status": "pass", "text": "-17.5 dB (at most -10) at fast_hot"},
+            {"name": "iip3_low", "status": "fail", "text": "no bench", "pending": "the model is not built"},
+            {"name": "corners", "status": "pass", "text": "tt, slow_cold, fast_hot"}],
+            "notes": ["stretch row p1db_high, missed on the schematic: -12.312 dBm (at least -12) at slow_cold",
+                      "supply_current: the specification sets supply current at the typical corner"]},
+        "goals": {"status": "open", "items": [{"name": "spread", "status": "error", "text": "x" * 160 + "; it has y"}]}}}
+    rows = datasheet.signoff_rows(report, "mixer")
+    assert [row[1:3] for row in rows] == [["s11", "pass"], ["iip3_low", "open"],
+                                          ["p1db_high", "missed on the schematic (stretch)"], ["spread", "error"]]
+    assert rows[2][3].startswith("-12.312 dBm") and rows[3][3] == "x" * 160
+
+
+def test_pin_table_follows_the_top_level(tmp_path):
+    datasheet.check_pins(os.path.join(ROOT, "spice", "navband_micromixer.spice"))
+    (tmp_path / "top.spice").write_text(".subckt navband_micromixer vcc gnd rf lo_n lo_p if_p if_n iref lowgain\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.check_pins(str(tmp_path / "top.spice"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.check_pins(str(tmp_path / "absent.spice"))
+
+
+def test_sequencing_rows_split_the_iref_levels():
+    rows = []
+    for case in ("powerup", "powerup_no_iref", "range_switch", "startup"):
+        rows.append({"case": case, "corner": "tt", "temp": "-40", "lowgain": "0", "iref_fraction": "1",
+                     "vce_peak_v": "1.2", "settle_ns": "", "failure": ""})
+    for level, peak in (("0", "1.40"), ("0.15", "1.48"), ("0.15", "1.45")):
+        rows.append({"case": "vce_no_iref", "corner": "fast_hot", "temp": "105", "lowgain": "1", "iref_fraction": level,
+                     "vce_peak_v": peak, "settle_ns": "", "failure": ""})
+    for order in (rows, rows[::-1]):
+        found = {row[1]: row for row in datasheet.sequencing_rows(order)}
+        assert found["iref absent, LO running at 4.75 GHz, RF at -12 dBm"][2] == "1.400 V"
+        assert found["iref at 15% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm"][2] == "1.480 V"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sequencing_rows(rows[1:])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sequencing_rows(rows + [dict(rows[0], case="unknown")])
+
+
+# figures printed by the model bench
+
+MODEL_LOG = ("gain_high_db = 15.6633\ngain_low_db = 6.7847\niip3_low_dbm = 5.4867\niip3_high_dbm = 1.18\n"
+             "p1db_high_dbm = -9.34\nnf_ssb_high_db = 11.3234\nnote: the noise figure is an estimate from .noise\n")
+
+
+def test_printed_figures_of_a_known_log(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(MODEL_LOG)
+    found = record.printed_figures(str(path), record.MODEL_FIGURES)
+    assert found["iip3_low_dbm"] == pytest.approx(5.4867)
+    assert found["p1db_high_dbm"] == pytest.approx(-9.34)
+
+
+def test_printed_figures_fail_on_a_missing_figure(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(MODEL_LOG.replace("nf_ssb_high_db = 11.3234\n", ""))
+    with pytest.raises(record.RecordError):
+        record.printed_figures(str(path), record.MODEL_FIGURES)
+
+
+def test_printed_figures_fail_on_a_garbled_value(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(MODEL_LOG.replace("5.4867", "5.48.67"))
+    with pytest.raises(record.RecordError):
+        record.printed_figures(str(path), record.MODEL_FIGURES)
+
+
+def test_printed_figures_fail_without_a_log(tmp_path):
+    with pytest.raises(record.RecordError):
+        record.printed_figures(str(tmp_path / "command.log"), record.MODEL_FIGURES)

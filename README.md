@@ -34,11 +34,11 @@ make setup main
 make test
 ```
 
-`make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives and rewrites doc/crossings.md. `make png` redraws the layout pictures in doc/.
+`make sweeps` records the long sweeps into runs/ (about an hour on 6 cores) and `make datasheet` rewrites doc/datasheet.md from runs/ and the last `make signoff`. `make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives and rewrites doc/crossings.md. `make png` redraws the layout pictures in doc/.
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in CI, at the corners of the table that follows. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. No figure comes from the model yet.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in CI, at the corners of the table that follows. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -53,9 +53,10 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | IF line over every other line, 5.15 GHz tone | at least 20 dB | 43.8 dB | fast_hot | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
 | Bias settling after a 20 ns supply edge | at most 1000 ns | 79 ns | slow_cold, 3.0 V, 105 C | extracted core |
-| Low-range IIP3 (model) | at least -3 dBm | not measured | the model is not built yet | |
+| Low-range IIP3 | at least -3 dBm | 4.81 dBm | slow_cold | model |
 | High-range input P1dB (stretch) | at least -12 dBm | -12.31 dBm | slow_cold (missed) | extracted core |
-| Single-sideband noise figure (model, stretch) | at most 14 dB | not measured | the model is not built yet | |
+| Single-sideband noise figure (stretch) | at most 14 dB | 11.91 dB | fast_hot, an estimate from .noise | model |
+| Model against transistors, high-range gain at tt | within 1 dB | 0.00 dB | 15.66 dB both | model and extracted core |
 
 The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop.
 
@@ -89,7 +90,7 @@ The whole of `.ci/run` took 22 minutes on a clean clone on 8 cores of this machi
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| vcc | supply | 3.0 to 3.6 V | supply |
+| vcc | supply | 3.0 to 3.6 V, rising in 20 ns or more | supply |
 | gnd | supply | 0 V | ground and substrate |
 | rf | input | 50 ohm, AC-coupled on chip | RF input, 4.9 to 5.9 GHz |
 | lo_p, lo_n | input | 100 ohm differential, AC-coupled on chip | LO, -5 dBm, 4.75 to 5.75 GHz |
@@ -103,10 +104,12 @@ The whole of `.ci/run` took 22 minutes on a clean clone on 8 cores of this machi
 |---|---|
 | spice/ | one subcircuit a file, and the top level navband_micromixer |
 | layout/ | the KLayout scripts of the two drawn cells, the rule measurement and the picture script |
+| model/ | the Python model of gain, compression, intercept and noise figure, and its block decks |
+| runs/ | recorded sweeps, each table with the command and commit that made it |
 | benches/ | the ngspice decks, their shared sources and load, the measurement code and the crossing configuration |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the rule measurement, their cases and the planted faults |
-| doc/ | design review table, design notes, crossings and layout pictures |
+| doc/ | datasheet and its generator, design review table, design notes, crossings and layout pictures |
 
 ## Benches
 
@@ -119,6 +122,9 @@ The whole of `.ci/run` took 22 minutes on a clean clone on 8 cores of this machi
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
+| iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz and RF at -12 dBm, 120 ns at 5 ps steps |
+| ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
+| model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, nf_ssb_high_db | block decks through the simulated netlist: Fourier coefficient of the quad's static transfer over the LO period, odd compression polynomials of the input stage and of the loads with the IF buffer, .noise at the LO sidebands and at 16 static LO phases |
 | compression | p1db_dbm | six transients from -30 to -5 dBm, high range |
 | block_input_stage | s11_db, gm_ms | the input stage alone with the quad at rest, both ranges |
 | block_quad | zt_ohm, lo_amp_v | the quad alone, branch currents with a 5.15 GHz part, LO through the buffer's coupling network, IF buffer load |
