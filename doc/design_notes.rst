@@ -154,6 +154,28 @@ The LO amplitude leaves its window at two crossings.
    centring fits both ends. Gain, IF margin and collector-emitter voltage hold at both crossings.
    This case is listed in signoff/pending.
 
+Model
+-----
+
+The model's P1dB lies 1.5 to 2.3 dB above the compression bench's.
+   The model prints -9.34, -9.97 and -8.07 dBm at tt, slow_cold and fast_hot (model) against
+   -10.88, -12.31 and -9.66 dBm from transistors (compression). The compression bench takes its
+   gain from the pin voltage, which rises as the input stage compresses, while the model refers
+   its input to the available power of the source. The rest of the gap is the output side: a
+   transient with the LO running compressed 0.25 dB more at -12 dBm than the model's output stage,
+   whose quad is held switched. The P1dB row is therefore judged on transistors, and the model is
+   held to the transistors on gain, where it agrees within 0.01 dB at every corner.
+
+The suggested model fault did not move a model row.
+   A low-range bias leg that never switches out moved iip3_low only from 5.6 to 2.7 dBm at tt,
+   above the -3 dBm limit. The planted circuit fault for the model is instead the IF followers'
+   pull-downs drawn ten times too long, which leaves the followers near 0.09 mA and fails iip3_low
+   at tt (-4.8 dBm) and slow_cold (-6.0 dBm). Since the LO enable was buffered, the model's
+   static-phase deck finds no operating point at fast_hot with that fault, so signoff reads an
+   error there and counts no catch. Pull-downs five and six times too long converge but keep
+   iip3_low above the limit (-0.7 and -2.0 dBm at slow_cold), and one starved follower gives
+   -0.4 dBm. The fault stays in with its miss listed in signoff/pending.
+
 Layout and extraction
 ---------------------
 
