@@ -37,7 +37,7 @@ S11 fell to -12.0 dB when hot at low supply.
    -17.3 dB on the schematic and -14.9 dB extracted (s11, slow_cold at 3.0 V and 105 C, high
    range), and the high-range input spans 46 to 67 ohm over the corners and the two temperature
    ends, against 42 to 78 ohm before. The gain no longer tracks one resistor type, because the
-   loads stay rsil, but its spread over the three corners is 0.96 dB extracted (conv).
+   loads stay rsil, but its spread over the three corners is 0.97 dB extracted (conv).
 
 The extracted pin is 5 to 6 dB worse than the schematic.
    The DC block's bottom plate (53 fF on rf_in) and the pin wiring (10 fF) add a capacitive part
@@ -91,7 +91,7 @@ A 20 ns supply edge put 2.82 V on the LO pair.
    vcc and gnd, and that of vb_quad 0.61 pF to vcc and 0.74 pF to gnd, so each takes a share of a
    fast edge. More of vb_quad's decoupling to vcc overstressed the common-base device when hot,
    and less overstressed the quad when cold. The worst is now 1.496 V (startup, slow_cold at 3.6 V and -40 C) and
-   the bias settles within 79 ns (slow_cold at 3.0 V and 105 C). The divider costs 1 mA of supply current.
+   the bias settles within 45 ns (slow_cold at 3.0 V and 105 C). The divider costs 1 mA of supply current.
 
 Decoupling to vcc brought supply ripple into the RF path.
    With the vcc halves of the decoupling tied straight to vcc, 10 mV of supply ripple at

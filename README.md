@@ -44,19 +44,21 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 |---|---|---|---|---|
 | High-range conversion gain | at least 10 dB | 14.98 dB | slow_cold, f_lo 5.75 GHz | extracted core |
 | Low-range conversion gain | at least 2 dB | 6.30 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| High-range gain spread over corners | within 3 dB | 0.96 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
-| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.52 dB | fast_hot, high range | extracted core |
-| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.91 dB | ss, high range | extracted core |
-| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 46.0 dB | tt, f_lo 4.75 GHz | extracted core |
+| High-range gain spread over corners | within 3 dB | 0.97 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
+| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.54 dB | fast_hot, high range | extracted core |
+| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.92 dB | ss, high range | extracted core |
+| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 50.6 dB | tt, f_lo 4.75 GHz | extracted core |
 | npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.40 V | slow_cold, 105 C, high range (more cases below) | extracted core |
 | Supply current at 3.3 V, 27 C | at most 16 mA | 7.28 mA | tt, low range (6.70 mA high) | extracted core |
 | IF line over every other line, 5.15 GHz tone | at least 20 dB | 43.8 dB | fast_hot | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
-| Bias settling after a 20 ns supply edge | at most 1000 ns | 79 ns | slow_cold, 3.0 V, 105 C | extracted core |
+| Bias settling after a 20 ns supply edge | at most 1000 ns | 45 ns | slow_cold, 3.0 V, 105 C | extracted core |
 | Low-range IIP3 | at least -3 dBm | 4.81 dBm | slow_cold | model |
 | High-range input P1dB (stretch) | at least -12 dBm | -12.31 dBm | slow_cold (missed) | extracted core |
 | Single-sideband noise figure (stretch) | at most 14 dB | 11.91 dB | fast_hot, an estimate from .noise | model |
-| Model against transistors, high-range gain at tt | within 1 dB | 0.00 dB | 15.66 dB both | model and extracted core |
+| Model against transistors, high-range gain at tt | within 1 dB | 0.002 dB | 15.66 dB both | model and extracted core |
+| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -19.6 dB | tt | extracted core |
+| LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 41.4 dB | tt, f_lo 4.75 GHz | extracted core |
 
 The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop.
 
@@ -64,9 +66,10 @@ The bias follows a 1 us ramp quasi-statically, so every judged quantity is alrea
 |---|---|---|
 | LO at -5 dBm, RF at -12 dBm, both ranges, -40 and 105 C | 1.40 V | slow_cold, 105 C, high range |
 | lowgain toggled either way under signal, -40 and 105 C | 1.47 V | slow_cold, 105 C |
-| iref absent, LO running at 4.75 GHz, RF at -12 dBm | 1.45 V | fast_hot, 105 C, low range |
+| iref absent or at 15 or 30 %, LO running at 4.75 GHz, RF at -12 dBm | 1.45 V | slow_cold, -40 C, 30 % |
+| iref removed in 1 ns with the LO and RF running | 1.49 V | slow_cold, -40 C |
 | iref absent, LO off, 1 us supply ramp | 1.46 V | fast_hot, 105 C |
-| iref 0.5 us behind a 1 us supply ramp | 1.28 V | fast_hot, 105 C |
+| iref 0.5 us behind a 1 us supply ramp | 1.47 V | fast_hot, -40 C |
 | 20 ns supply edge, iref present | 1.50 V | slow_cold, -40 C |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
@@ -84,7 +87,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 22 minutes on a clean clone on 8 cores of this machine, which other simulations shared at the time; the sign-off of the models configuration is most of it.
+The whole of `.ci/run` took 13 minutes on a clean clone on 8 cores of this machine; the sign-off of the models configuration is most of it.
 
 ## Ports
 
