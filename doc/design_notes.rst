@@ -112,6 +112,12 @@ vb_quad is not held within 50 mV of its law at every crossing.
    plan's 50 mV. The rows that the law serves (vce_max, range_switch_vce, the no-iref rows) are
    met there. This case is listed in signoff/pending.
 
+The supply-edge bench failed its operating point in CI.
+   startup gave no value at tt, -40 C, at 3.0 and 3.6 V in the first CI run: with vcc at 0 V and
+   iref already flowing, gmin and source stepping and the transient fallback all failed, although
+   earlier runs of the same cases had converged. The bench now starts its transient with
+   uic, every node at zero as in a chip without supply, and all twelve runs converge (startup).
+
 The bias bench failed its operating point at 3.6 V and 105 C.
    block_bias hung its quad stand-in from vcc without loads, and once vb_quad moved down the
    stand-in's collector-emitter voltage passed the model's 1.6 V limit, where ngspice finds no
@@ -178,6 +184,14 @@ The suggested model fault did not move a model row.
 
 Layout and extraction
 ---------------------
+
+The quad's transimpedance falls to 252 ohm at the cold crossings with bcs passives.
+   The row on the quad alone was first proposed at 300 ohm from the three corners (327 to 381 ohm,
+   block_quad). The crossings gave 254 ohm (ff, bcs, 3.0 V, -40 C) and 252 ohm (ss, bcs, 3.0 V,
+   -40 C), where the rsil loads are 32 % below typical, while the mixer's gain there is still
+   13.5 dB (conv). Before the row landed its limit was set from the gain budget instead: 10 dB
+   with 16 mS of transconductance and 0.9 in the IF buffer needs about 220 ohm, so the row holds
+   250 ohm.
 
 Resistor body capacitance sits on floating nodes in the extraction.
    Magic puts the substrate capacitance of each rsil and rppd body on a node of its own

@@ -6,6 +6,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
+import rules
+
 LAYER_PROPERTIES = os.path.join("ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 
@@ -14,19 +16,13 @@ class RenderError(Exception):
 
 
 def check_layout(path):
-    if not os.path.isfile(path):
-        raise RenderError(f"no layout file {path}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise RenderError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise RenderError(f"{path} has {len(tops)} top cells, not one")
-    box = tops[0].dbbox()
+        _, top = rules.read_top(path)
+    except rules.RuleError as error:
+        raise RenderError(str(error)) from None
+    box = top.dbbox()
     if box.empty() or box.width() == 0 or box.height() == 0:
-        raise RenderError(f"{path}: cell {tops[0].name} is empty")
+        raise RenderError(f"{path}: cell {top.name} is empty")
     return box
 
 

@@ -14,7 +14,7 @@ xm_pref_cascode pgate vb_cb pref_c gnd sg13_hv_nmos w=4e-6 l=1e-6 ng=1 ad=1.36e-
 xm_pref pgate pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; unit, long l for matching
 
 * start-up, since the cascode gate needs vb_cb before the pmos mirror conducts
-xr_start vcc vb_cb gnd rppd w=0.5e-6 l=280e-6 b=0 ; about 150 kohm, 10 uA, 2.5% of the replica feed
+xr_start vcc vb_cb gnd rppd w=0.5e-6 l=280e-6 b=0 ; about 150 kohm, 10 uA, 2.2% of the replica feed
 
 * replica feed, 9 units
 xm_rep1 vb_cb pgate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
@@ -92,12 +92,12 @@ xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V be
 xm_enable enable_sense pgate vcc vcc sg13_hv_pmos w=2e-6 l=2e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; 10 uA, a fifth of the unit
 xr_enable enable_sense gnd gnd rhigh w=0.5e-6 l=110e-6 b=0 ; about 300 kohm, 3 V with iref, 0.6 V at most on the trickle
 xm_absent_p absent enable_sense vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; strong pmos puts the threshold high
-xm_absent_n absent enable_sense gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+xm_absent_n absent enable_sense gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; weak against the pmos, flips at 25 to 50 % of iref
 xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; drives the tail switch rail to rail
-xm_on_n lo_enable absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6
+xm_on_n lo_enable absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; only the tail switch's gate to discharge
 
 * without iref vb_quad is pulled down, since the stack offset fades and would lift it
-xm_pull pull absent gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6
+xm_pull pull absent gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; ron under 1 kohm, small next to xr_pull
 xr_pull vb_quad pull gnd rppd w=0.5e-6 l=115e-6 b=0 ; 60 kohm takes about 0.12 V off vb_quad, splitting the stack between quad and common base
 
 * decoupling
