@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 import argparse
+import csv
+import math
 import os
 import subprocess
 import sys
@@ -9,6 +11,12 @@ CONFIG = "benches/crossings.toml"
 MAIN_CONFIG = "signoff/navband_micromixer.toml"
 OUT = "build/signoff/crossings"
 PAGE = "doc/crossings.md"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+GAIN_ROW = "gain_high"
+GAIN_POINT = {"f_lo": 5e9, "lowgain": 0}
+# the specification holds the high-range gain within 3 dB over the corners; the project holds it
+# there over the crossings as well
+GAIN_SPREAD_GOAL_DB = 3.0
 
 
 class CrossingError(Exception):
@@ -64,6 +72,72 @@ def simulate(corner, benches, jobs, out):
         return handle.read().strip(), result.returncode == 0
 
 
+# high-range gain over the corners and crossings together
+
+def point_gains(path, row=GAIN_ROW, point=GAIN_POINT):
+    """The figure of one row at one point of every corner in a values.csv of signoff sim."""
+    if not os.path.isfile(path):
+        raise CrossingError(f"no table {path}")
+    gains = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise CrossingError(f"{path} has no row, where and value columns")
+        for line in reader:
+            if line["row"] != row:
+                continue
+            words = line["where"].split()
+            try:
+                conditions = {key: float(value) for key, value in (word.split("=", 1) for word in words[1:])}
+                value = float(line["value"])
+            except ValueError:
+                raise CrossingError(f"{path}: garbled point '{line['where']}' or value '{line['value']}'") from None
+            if not math.isfinite(value):
+                raise CrossingError(f"{path}: {row} at {line['where']} is not finite")
+            if all(math.isclose(conditions.get(key, math.nan), wanted) for key, wanted in point.items()):
+                gains[words[0]] = value
+    return gains
+
+
+def gain_spread(gains):
+    """Spread of the gains and the corners of the least and the greatest."""
+    if len(gains) < 2:
+        raise CrossingError("fewer than two gains to compare")
+    least = min(gains, key=gains.get)
+    greatest = max(gains, key=gains.get)
+    return gains[greatest] - gains[least], least, greatest
+
+
+def corner_gains(jobs, out):
+    folder = os.path.join(out, "corners")
+    command = ["signoff", "sim", MAIN_CONFIG, "conv", "--corner", ",".join(CORNERS), "-j", str(jobs),
+               "--out", folder]
+    for key, value in GAIN_POINT.items():
+        command += ["--at", f"{key}={value:g}"]
+    result = run(command)
+    with open(os.path.join(out, "corners.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode not in (0, 1):
+        raise CrossingError(f"signoff sim at the corners failed (exit {result.returncode}), see {out}/corners.log")
+    gains = point_gains(os.path.join(folder, "spec", "values.csv"))
+    missing = [corner for corner in CORNERS if corner not in gains]
+    if missing:
+        raise CrossingError(f"no high-range gain at {', '.join(missing)}, see {out}/corners.log")
+    return gains
+
+
+def spread_lines(gains):
+    spread, least, greatest = gain_spread(gains)
+    held = spread <= GAIN_SPREAD_GOAL_DB
+    lines = ["", "## High-range gain over the corners and crossings", "",
+             f"The high-range conversion gain at 5.15 GHz (conv, f_lo 5 GHz, RF at -30 dBm) spans {spread:.2f} dB "
+             f"from {gains[least]:.2f} dB ({least}) to {gains[greatest]:.2f} dB ({greatest}) over the three "
+             f"corners and the crossings together. The project's goal is {GAIN_SPREAD_GOAL_DB:g} dB, and it is "
+             f"{'met' if held else 'missed'}.", "", "| Corner or crossing | Gain |", "|---|---|"]
+    lines += [f"| {corner} | {gain:.2f} dB |" for corner, gain in gains.items()]
+    return lines, held
+
+
 def commit():
     head = run(["git", "rev-parse", "--short", "HEAD"])
     state = run(["git", "status", "--porcelain", "--untracked-files=no"])
@@ -72,7 +146,7 @@ def commit():
     return f"commit {head.stdout.strip()}" + (" with uncommitted changes" if state.stdout.strip() else "")
 
 
-def write_page(path, config, tables, command, out):
+def write_page(path, config, tables, command, out, spread=()):
     version = run(["signoff", "--version"]).stdout.strip() or "signoff"
     lines = [
         "# Crossings",
@@ -93,6 +167,7 @@ def write_page(path, config, tables, command, out):
     for corner in config["corner"]:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} V | {corner['temp']:g} C "
                      f"| {corner.get('res', 'typ')} | {corner.get('hbt', 'typ')} |")
+    lines += spread
     for corner, table in tables:
         lines += ["", f"## {corner}", "", table]
     lines.append("")
@@ -116,12 +191,21 @@ def main(argv=None):
         check_same_circuit(config, read_config(MAIN_CONFIG))
         os.makedirs(arguments.out, exist_ok=True)
         tables, missed = [], []
+        gains = corner_gains(arguments.jobs, arguments.out)
         for corner in config["corner"]:
-            table, held = simulate(corner["name"], benches_at(config, corner["name"]), arguments.jobs, arguments.out)
-            tables.append((corner["name"], table))
+            name = corner["name"]
+            table, held = simulate(name, benches_at(config, name), arguments.jobs, arguments.out)
+            tables.append((name, table))
             if not held:
-                missed.append(corner["name"])
-        write_page(arguments.page, config, tables, command, arguments.out)
+                missed.append(name)
+            found = point_gains(os.path.join(arguments.out, name, "spec", "values.csv"))
+            if name not in found:
+                raise CrossingError(f"no high-range gain at {name}")
+            gains[name] = found[name]
+        spread, held = spread_lines(gains)
+        if not held:
+            missed.append("the gain spread")
+        write_page(arguments.page, config, tables, command, arguments.out, spread)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 2

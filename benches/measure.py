@@ -11,6 +11,8 @@ import numpy as np
 IF_FREQUENCY = 150e6
 COMMON_PERIOD = 20e-9
 NPN_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
+# the level that benches/mixer_bench.inc gives the LO when a row sets none
+NOMINAL_LO_DBM = -5.0
 
 
 class MeasureError(Exception):
@@ -371,7 +373,7 @@ def bench_ripple(folder, f_ripple):
     return [("if_line_mv", 1e3 * output), ("supply_to_if_db", 20 * math.log10(output / ripple))]
 
 
-def bench_isolation(folder, f_lo, lo_dbm=-5.0):
+def bench_isolation(folder, f_lo, lo_dbm=NOMINAL_LO_DBM):
     waves = read_raw(os.path.join(folder, "isolation.raw"))
     time = trace(waves, "time")
     output = trace(waves, "if_p") - trace(waves, "if_n")
@@ -412,6 +414,19 @@ def power_label(power):
     return f"{power:g}"
 
 
+def lo_level_dbm(text, nominal=NOMINAL_LO_DBM):
+    """The LO level that a run was given, or the decks' own when the row sets none."""
+    if text is None:
+        return nominal
+    try:
+        level = float(text)
+    except ValueError:
+        raise MeasureError(f"garbled LO level '{text}'") from None
+    if not math.isfinite(level):
+        raise MeasureError(f"garbled LO level '{text}'")
+    return level
+
+
 def environment_number(name, given):
     if given is not None:
         return given
@@ -448,7 +463,8 @@ def main(arguments=None):
         elif options.bench == "ripple":
             figures = bench_ripple(folder, options.f_ripple)
         elif options.bench == "isolation":
-            figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
+            figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
+                                      lo_level_dbm(os.environ.get("SIGNOFF_LO_DBM")))
         elif options.bench == "vce":
             figures = bench_vce(folder, options.waveform or "vce.raw")
         elif options.bench == "powerup":

@@ -26,6 +26,10 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = (0, 1)
 LOAD_OHM = 1000.0
 COMPRESSION_F_LO = 5e9
+OVERDRIVE_POWERS = (-20, -15, -12, -10, -8, -6, -5, -4, -2, 0)
+OVERDRIVE_LO_DBM = -2
+LO_POWERS = (-8, -6, -5, -4, -2, 0)
+VCE_LIMIT_V = 1.5
 
 
 class RecordError(Exception):
@@ -65,6 +69,13 @@ def sweep_calls(name):
                 ("startup", "startup", CORNERS, {**supply_ends, **ranges}, 0)]
     if name == "model":
         return [("model", "model", CORNERS, {}, 0)]
+    if name == "overdrive":
+        return [("overdrive", "vce", CORNERS,
+                 {**supply_ends, "lo_dbm": [OVERDRIVE_LO_DBM], "rf_dbm": list(OVERDRIVE_POWERS), **ranges}, 0)]
+    if name == "lo_power":
+        return [("lo_power_gain", "conv", CORNERS, {"f_lo": [5e9], "lo_dbm": list(LO_POWERS), **ranges}, 0),
+                ("lo_power_isolation", "isolation", CORNERS,
+                 {"f_lo": [4.75e9], "lo_dbm": list(LO_POWERS), "lowgain": [0]}, 10)]
     raise RecordError(f"there is no sweep {name}")
 
 
@@ -473,6 +484,71 @@ def tabulate_sequencing(record, figures):
     return failures(rows)
 
 
+def safe_rf_dbm(rows, limit=VCE_LIMIT_V):
+    """Highest RF power up to which every point of every case holds the limit, and the first that fails."""
+    by_power = {}
+    for row in rows:
+        power = float(row["rf_dbm"])
+        if row["failure"] or row["vce_max_v"] in ("", None):
+            raise MeasureError(f"no figure at {power:g} dBm ({row['corner']}, {row['temp']} C): {row['failure']}")
+        value = float(row["vce_max_v"])
+        if not math.isfinite(value):
+            raise MeasureError(f"a collector-emitter voltage at {power:g} dBm is not finite")
+        by_power[power] = max(value, by_power.get(power, -math.inf))
+    if not by_power:
+        raise MeasureError("no overdrive points")
+    safe = None
+    for power in sorted(by_power):
+        if by_power[power] > limit:
+            return safe, power
+        safe = power
+    return safe, None
+
+
+def tabulate_overdrive(record, figures):
+    rows = []
+    for call, bench, corners, conditions, samples in sweep_calls("overdrive"):
+        for (corner, values, _), _, found, reason in call_outcomes(call, bench, corners, conditions, samples, figures):
+            values = dict(values)
+            rows.append([corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values['lo_dbm']:g}",
+                         f"{values['rf_dbm']:g}", cell(found.get("vce_max_v"), 4), reason])
+    write_table(os.path.join(RUNS, "overdrive.csv"), record,
+                ["corner", "temp", "lowgain", "lo_dbm", "rf_dbm", "vce_max_v", "failure"], rows)
+    return failures(rows)
+
+
+def tabulate_lo_power(record, figures):
+    gain_rows, isolation_rows = [], []
+    for call, bench, corners, conditions, samples in sweep_calls("lo_power"):
+        found_points = call_outcomes(call, bench, corners, conditions, samples, figures)
+        if bench == "conv":
+            for (corner, values, _), _, found, reason in found_points:
+                values = dict(values)
+                gain_rows.append([corner, int(values["lowgain"]), f"{values['lo_dbm']:g}",
+                                  cell(found.get("gain_db"), 3), cell(found.get("if_margin_db"), 2),
+                                  cell(found.get("idd_ma"), 3), reason])
+            continue
+        by_case = {}
+        for (corner, values, sample), _, found, reason in found_points:
+            by_case.setdefault((corner, dict(values)["lo_dbm"]), {})[sample] = found.get("lo_if_db")
+        for (corner, lo_dbm), samples_at in by_case.items():
+            try:
+                summary = sample_summary(samples_at)
+            except MeasureError as error:
+                isolation_rows.append([corner, f"{lo_dbm:g}", len(samples_at), len(samples_at), "", "", "",
+                                       f"measure: {error}"])
+                continue
+            isolation_rows.append([corner, f"{lo_dbm:g}", summary["samples"], summary["failed"],
+                                   cell(summary["mean_db"], 2), cell(summary["std_db"], 2),
+                                   cell(summary["worst_db"], 2), ""])
+    write_table(os.path.join(RUNS, "lo_power_gain.csv"), record,
+                ["corner", "lowgain", "lo_dbm", "gain_db", "if_margin_db", "idd_ma", "failure"], gain_rows)
+    write_table(os.path.join(RUNS, "lo_power_isolation.csv"), record,
+                ["corner", "lo_dbm", "samples", "failed", "mean_db", "std_db", "worst_db", "failure"],
+                isolation_rows)
+    return failures(gain_rows) + sum(int(row[3]) > 0 or bool(row[-1]) for row in isolation_rows)
+
+
 MODEL_FIGURES = ("gain_high_db", "gain_low_db", "iip3_low_dbm", "iip3_high_dbm", "p1db_high_dbm", "nf_ssb_high_db")
 
 
@@ -513,7 +589,7 @@ def tabulate_model(record, figures):
 
 TABULATE = {"gain": tabulate_gain, "s11": tabulate_s11, "compression": tabulate_compression,
             "isolation": tabulate_isolation, "sequencing": tabulate_sequencing,
-            "model": tabulate_model}
+            "model": tabulate_model, "overdrive": tabulate_overdrive, "lo_power": tabulate_lo_power}
 
 
 def main(argv=None):

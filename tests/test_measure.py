@@ -469,3 +469,24 @@ def test_compression_bench_fails_on_a_missing_power(tmp_path):
     compression_case(str(tmp_path), powers[:-1], [15.0, 14.9, 14.6, 14.0, 12.5])
     with pytest.raises(MeasureError):
         measure.bench_compression(str(tmp_path), 5e9, powers)
+
+
+@pytest.mark.parametrize("level", [-8.0, 0.0])
+def test_isolation_refers_to_the_lo_level_of_the_run(tmp_path, monkeypatch, capsys, level):
+    time = grid(span=4e-9)
+    leak = 0.01 * np.sin(2 * math.pi * 4.75e9 * time)
+    write_raw(str(tmp_path / "isolation.raw"), {"time": time, "v(if_p)": 2 + leak / 2, "v(if_n)": 2 - leak / 2})
+    load_dbm = 10 * math.log10(0.01 ** 2 / 2000 / 1e-3)
+    monkeypatch.setenv("SIGNOFF_LO_DBM", f"{level:g}")
+    assert measure.main(["isolation", "--folder", str(tmp_path), "--f-lo", "4.75e9"]) == 0
+    printed = float(capsys.readouterr().out.split("=")[1])
+    assert printed == pytest.approx(level - load_dbm, abs=1e-3)
+
+
+def test_lo_level_is_the_nominal_when_unset_and_fails_when_garbled():
+    assert measure.lo_level_dbm(None) == -5.0
+    assert measure.lo_level_dbm("-2") == -2.0
+    with pytest.raises(measure.MeasureError):
+        measure.lo_level_dbm("-2 dBm")
+    with pytest.raises(measure.MeasureError):
+        measure.lo_level_dbm("nan")

@@ -387,3 +387,50 @@ def test_printed_figures_fail_on_a_garbled_value(tmp_path):
 def test_printed_figures_fail_without_a_log(tmp_path):
     with pytest.raises(record.RecordError):
         record.printed_figures(str(tmp_path / "command.log"), record.MODEL_FIGURES)
+
+
+# overdrive and lo power sweeps
+
+def overdrive_row(corner, power, value, failure=""):
+    return {"corner": corner, "temp": "105", "lowgain": "0", "lo_dbm": "-2", "rf_dbm": f"{power:g}",
+            "vce_max_v": "" if value is None else f"{value:.4f}", "failure": failure}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_safe_rf_power_is_the_last_before_any_case_passes_the_limit(reverse):
+    rows = [overdrive_row("tt", -10, 1.30), overdrive_row("fast_hot", -10, 1.42),
+            overdrive_row("tt", -5, 1.38), overdrive_row("fast_hot", -5, 1.49),
+            overdrive_row("tt", -2, 1.46), overdrive_row("fast_hot", -2, 1.53),
+            overdrive_row("tt", 0, 1.62), overdrive_row("fast_hot", 0, 1.48)]
+    rows = rows[::-1] if reverse else rows
+    assert record.safe_rf_dbm(rows) == (-5.0, -2.0)
+
+
+def test_safe_rf_power_with_every_point_held_or_none():
+    held = [overdrive_row("tt", power, 1.2) for power in (-10, -5, 0)]
+    assert record.safe_rf_dbm(held) == (0.0, None)
+    over = [overdrive_row("tt", power, 1.6) for power in (-10, -5, 0)]
+    assert record.safe_rf_dbm(over) == (None, -10.0)
+
+
+def test_safe_rf_power_refuses_a_failed_or_garbled_point():
+    with pytest.raises(MeasureError):
+        record.safe_rf_dbm([overdrive_row("tt", -10, 1.2), overdrive_row("tt", -5, None, "timestep too small")])
+    with pytest.raises(MeasureError):
+        record.safe_rf_dbm([overdrive_row("tt", -10, float("nan"))])
+    with pytest.raises(ValueError):
+        record.safe_rf_dbm([dict(overdrive_row("tt", -10, 1.2), vce_max_v="1.2.0")])
+    with pytest.raises(MeasureError):
+        record.safe_rf_dbm([])
+
+
+def test_overdrive_and_lo_power_sweeps_reach_their_ends():
+    (call, bench, corners, conditions, samples), = record.sweep_calls("overdrive")
+    assert bench == "vce" and corners == record.CORNERS and samples == 0
+    assert max(conditions["rf_dbm"]) == 0 and conditions["vdd"] == [3.6] and conditions["temp"] == [-40, 105]
+    assert conditions["lowgain"] == [0, 1]
+    gain, isolation = record.sweep_calls("lo_power")
+    assert gain[1] == "conv" and min(gain[3]["lo_dbm"]) == -8 and max(gain[3]["lo_dbm"]) == 0
+    assert isolation[1] == "isolation" and isolation[4] == 10 and isolation[3]["lo_dbm"] == gain[3]["lo_dbm"]
+    command = " ".join(record.sim_command(*isolation[1:], "out", 2))
+    assert "--at lo_dbm=-8,-6,-5,-4,-2,0" in command and "--samples 10" in command
