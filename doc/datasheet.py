@@ -26,6 +26,9 @@ RUN_TABLES = {
     "isolation": "runs/isolation_samples.csv",
     "isolation_summary": "runs/isolation_summary.csv",
     "sequencing": "runs/sequencing.csv",
+    "overdrive": "runs/overdrive.csv",
+    "lo_power_gain": "runs/lo_power_gain.csv",
+    "lo_power_isolation": "runs/lo_power_isolation.csv",
 }
 MODEL_TABLE = "runs/model.csv"
 MODEL_COLUMNS = ["corner", "gain_high_db", "gain_low_db", "iip3_low_dbm", "iip3_high_dbm", "p1db_high_dbm",
@@ -440,6 +443,40 @@ def sequencing_rows(rows):
     return found
 
 
+def overdrive_rating(rows):
+    """The absolute maximum RF input from the overdrive sweep, and the note beside it."""
+    try:
+        safe, first_over = record.safe_rf_dbm(rows)
+    except (record.MeasureError, ValueError) as error:
+        raise DatasheetError(f"{RUN_TABLES['overdrive']}: {error}") from None
+    if safe is None:
+        raise DatasheetError(f"{RUN_TABLES['overdrive']}: every RF level overstresses an npn13G2")
+    value, row = extreme([one for one in rows if float(one["rf_dbm"]) <= safe], "vce_max_v", True)
+    note = (f"largest collector-emitter voltage {value:.3f} V up to {safe:g} dBm ({row['corner']}, {row['temp']} C, "
+            f"{RANGE_NAMES[int(row['lowgain'])]} range, LO at {row['lo_dbm']} dBm, 3.6 V)")
+    if first_over is not None:
+        over, where = extreme(select(rows, rf_dbm=f"{first_over:g}"), "vce_max_v", True)
+        note += f"; {over:.3f} V at {first_over:g} dBm ({where['corner']}, {where['temp']} C)"
+    return f"{safe:g} dBm available", note
+
+
+def lo_power_rows(gain, isolation):
+    """Worst gain of each range and worst isolation at each LO level over the corners."""
+    levels = sorted({float(row["lo_dbm"]) for row in gain} | {float(row["lo_dbm"]) for row in isolation})
+    found = []
+    for level in levels:
+        line = [f"{level:g} dBm"]
+        for lowgain in (0, 1):
+            chosen = [row for row in gain if float(row["lo_dbm"]) == level and int(row["lowgain"]) == lowgain]
+            value, row = extreme(chosen, "gain_db", False)
+            line.append(f"{value:.2f} dB ({row['corner']})")
+        chosen = [row for row in isolation if float(row["lo_dbm"]) == level]
+        value, row = extreme(chosen, "worst_db", False)
+        line.append(f"{value:.1f} dB ({row['corner']}, {row['samples']} samples)")
+        found.append(line)
+    return found
+
+
 def item_status(item):
     return "open" if "pending" in item else item["status"]
 
@@ -501,6 +538,7 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
     areas = {name.split(".")[0]: value for name, value in core_report["figures"].items() if name.endswith("area_um2")}
     wiring = {name.split(".")[0]: value for name, value in core_report["figures"].items() if name.endswith("wiring_fF")}
     vce_value, vce_row = extreme(tables["sequencing"][1], "vce_peak_v", True)
+    rf_rating, rf_note = overdrive_rating(tables["overdrive"][1])
     lines = [
         "# navband_micromixer datasheet",
         "",
@@ -528,7 +566,8 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
             ["Supply (vcc)", "3.0 to 3.6 V, rising from 0 V in 20 ns or more"],
             ["Temperature", "-40 to 105 C"],
             ["RF input", "4.9 to 5.9 GHz from 50 ohm"],
-            ["LO input", "4.75 to 5.75 GHz, -5 dBm available from 100 ohm differential, low side"],
+            ["LO input", "4.75 to 5.75 GHz, -8 to -2 dBm available from 100 ohm differential (nominal -5 dBm), "
+                         "low side"],
             ["IF output", "150 MHz into a 1 kohm rppd differential load with 0.5 pF"],
             ["Bias reference (iref)", "200 uA"],
         ]),
@@ -550,6 +589,9 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
             ["Supply voltage (vcc to gnd)", "3.6 V", "operating range 3.0 to 3.6 V"],
             ["Collector-emitter voltage of every npn13G2", "1.5 V",
              f"largest recorded {vce_value:.3f} V ({vce_row['case']}, {vce_row['corner']}, {vce_row['temp']} C)"],
+            ["RF input power", rf_rating, f"from {RUN_TABLES['overdrive']}: {rf_note}"],
+            ["LO input power", "0 dBm available",
+             "the collector-emitter rows overdrive_vce, iref_step_vce and no_iref_lo_vce run at 0 dBm"],
         ]),
         "",
         "## Electrical characteristics",
@@ -600,6 +642,15 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
         *markdown_table(["Case", "Sequence", "Largest collector-emitter voltage", "Where", "Slowest settling",
                          "Failed runs"], sequencing_rows(tables["sequencing"][1])),
         "",
+        "## LO level",
+        "",
+        "Worst conversion gain at 5.15 GHz (f_lo 5 GHz) over the three corners in each range, and worst LO-to-IF "
+        f"isolation over 10 fixed-seed mismatch samples at f_lo 4.75 GHz in the high range, against the available "
+        f"LO power ({RUN_TABLES['lo_power_gain']} and {RUN_TABLES['lo_power_isolation']}, extracted).",
+        "",
+        *markdown_table(["LO power", "High-range gain", "Low-range gain", "Isolation"],
+                        lo_power_rows(tables["lo_power_gain"][1], tables["lo_power_isolation"][1])),
+        "",
         "## Isolation over mismatch",
         "",
         *markdown_table(["f_lo", "Samples", "Failed", "Mean", "Standard deviation", "Worst", "Worst of first 10"],
@@ -644,6 +695,9 @@ COLUMNS = {
     "isolation_summary": ["f_lo_hz", "samples", "failed", "mean_db", "std_db", "worst_db", "worst_first_10_db",
                           "failure"],
     "sequencing": ["case", "corner", "temp", "lowgain", "vce_peak_v", "settle_ns", "failure"],
+    "overdrive": ["corner", "temp", "lowgain", "lo_dbm", "rf_dbm", "vce_max_v", "failure"],
+    "lo_power_gain": ["corner", "lowgain", "lo_dbm", "gain_db", "if_margin_db", "idd_ma", "failure"],
+    "lo_power_isolation": ["corner", "lo_dbm", "samples", "failed", "mean_db", "std_db", "worst_db", "failure"],
 }
 
 

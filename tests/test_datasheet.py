@@ -70,3 +70,42 @@ def test_a_missing_or_garbled_report_fails(tmp_path):
     path.write_text(json.dumps({"verdict": "OPEN", "figures": {}}))
     with pytest.raises(DatasheetError):
         datasheet.read_report(str(path))
+
+
+# overdrive and lo level
+
+def overdrive(corner, power, value, temp="105", failure=""):
+    return {"corner": corner, "temp": temp, "lowgain": "0", "lo_dbm": "-2", "rf_dbm": f"{power:g}",
+            "vce_max_v": value, "failure": failure}
+
+
+def test_overdrive_rating_of_a_known_sweep():
+    sweep = [overdrive("tt", -10, "1.31"), overdrive("fast_hot", -10, "1.40"), overdrive("tt", -5, "1.44"),
+             overdrive("slow_cold", -5, "1.47", temp="-40"), overdrive("tt", -2, "1.52"), overdrive("tt", 0, "1.70")]
+    for order in (sweep, sweep[::-1]):
+        rating, note = datasheet.overdrive_rating(order)
+        assert rating == "-5 dBm available"
+        assert "1.470 V up to -5 dBm (slow_cold, -40 C" in note and "1.520 V at -2 dBm" in note
+
+
+def test_overdrive_rating_fails_on_a_failed_point_or_no_safe_level():
+    with pytest.raises(DatasheetError):
+        datasheet.overdrive_rating([overdrive("tt", -10, "1.3"), overdrive("tt", -5, "", failure="timestep")])
+    with pytest.raises(DatasheetError):
+        datasheet.overdrive_rating([overdrive("tt", -10, "1.6")])
+
+
+def test_lo_power_rows_take_the_worst_corner():
+    gain = [{"corner": corner, "lowgain": lowgain, "lo_dbm": level, "gain_db": value}
+            for corner, lowgain, level, value in (("tt", "0", "-8", "15.1"), ("slow_cold", "0", "-8", "14.2"),
+                                                  ("tt", "1", "-8", "6.0"), ("fast_hot", "1", "-8", "5.1"),
+                                                  ("tt", "0", "-2", "15.6"), ("tt", "1", "-2", "6.5"))]
+    isolation = [{"corner": "tt", "lo_dbm": "-8", "samples": "10", "worst_db": "44.0"},
+                 {"corner": "fast_hot", "lo_dbm": "-8", "samples": "10", "worst_db": "41.5"},
+                 {"corner": "tt", "lo_dbm": "-2", "samples": "10", "worst_db": "40.0"}]
+    for order in ((gain, isolation), (gain[::-1], isolation[::-1])):
+        rows = datasheet.lo_power_rows(*order)
+        assert rows[0] == ["-8 dBm", "14.20 dB (slow_cold)", "5.10 dB (fast_hot)", "41.5 dB (fast_hot, 10 samples)"]
+        assert rows[1][0] == "-2 dBm"
+    with pytest.raises(DatasheetError):
+        datasheet.lo_power_rows(gain, isolation[:2])
