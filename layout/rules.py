@@ -16,6 +16,7 @@ RULE_FILE = os.path.join(TECH, "drc", "rule_decks", "sg13g2_tech_default.json")
 LAYERS = {
     "activ": "Activ.drawing",
     "psd": "pSD.drawing",
+    "cont": "Cont.drawing",
     "nsd_block": "nSD.block",
     "nwell": "NWell.drawing",
     "pwell_block": "PWell.block",
@@ -24,8 +25,23 @@ LAYERS = {
     "metal3": "Metal3.drawing",
     "metal4": "Metal4.drawing",
     "metal5": "Metal5.drawing",
+    "topmetal1": "TopMetal1.drawing",
     "topmetal2": "TopMetal2.drawing",
+    "via1": "Via1.drawing",
+    "via2": "Via2.drawing",
+    "via3": "Via3.drawing",
+    "via4": "Via4.drawing",
+    "topvia1": "TopVia1.drawing",
+    "topvia2": "TopVia2.drawing",
 }
+
+# conductors from Metal1 up, each joined to the next by the cut between them
+CONDUCTORS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1", "topmetal2"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1", "topvia2"]
+
+# purposes on which a port label is read, as LVS reads them from the top cell
+LABEL_PURPOSES = ["drawing", "text", "pin", "label"]
+GROUND = "gnd"
 
 # rule keys: (space, width, run) per tier, the first tier giving the reported figure
 WIDE_RULES = {
@@ -66,10 +82,15 @@ def read_layer_map(path):
         match = re.match(r"\s*(\d+)/(\d+)", entry.findtext("source") or "")
         if name and match:
             sources[name.strip()] = (int(match.group(1)), int(match.group(2)))
-    missing = [name for name in LAYERS.values() if name not in sources]
+    labels = {metal: [f"{LAYERS[metal].split('.')[0]}.{purpose}" for purpose in LABEL_PURPOSES]
+              for metal in CONDUCTORS}
+    wanted = list(LAYERS.values()) + [name for names in labels.values() for name in names]
+    missing = [name for name in wanted if name not in sources]
     if missing:
         raise RuleError(f"{path} does not define {', '.join(missing)}")
-    return {key: sources[name] for key, name in LAYERS.items()}
+    layer_map = {key: sources[name] for key, name in LAYERS.items()}
+    layer_map["labels"] = {metal: [sources[name] for name in names] for metal, names in labels.items()}
+    return layer_map
 
 
 def read_rules(path):
@@ -165,10 +186,46 @@ def farthest_from_ties(area, ties):
     return high
 
 
-def latchup(regions, limit):
+# ground net
+
+def label_marks(layout, top, sources, name):
+    marks = db.Region()
+    for source in sources:
+        index = layout.find_layer(*source)
+        if index is None:
+            continue
+        for text in db.Texts(top.shapes(index)).each():
+            if text.string == name:
+                marks.insert(db.Box(text.position(), text.position()).enlarged(1))
+    return marks
+
+
+def ground_net(layout, top, regions, label_layers, name):
+    net = {metal: regions[metal].interacting(label_marks(layout, top, label_layers[metal], name))
+           for metal in CONDUCTORS}
+    grown = True
+    while grown:
+        grown = False
+        for lower, cut, upper in zip(CONDUCTORS, CUTS, CONDUCTORS[1:]):
+            for start, end in ((lower, upper), (upper, lower)):
+                reached = regions[end].interacting(regions[cut] & net[start])
+                if not (reached - net[end]).is_empty():
+                    net[end] = (net[end] + reached).merged()
+                    grown = True
+    return net
+
+
+# only a tie with a contact under Metal1 of the ground net counts; the uncontacted
+# Activ ring of an npn13G2 cell is no tie
+def grounded_ties(regions, ground):
+    no_pwell = regions["nwell"] + regions["pwell_block"]
+    ties = (regions["activ"] & regions["psd"]) - no_pwell
+    return ties.interacting(regions["cont"] & ground["metal1"])
+
+
+def latchup(regions, ties, limit):
     no_pwell = regions["nwell"] + regions["pwell_block"]
     nplus = (regions["activ"] - regions["psd"] - regions["nsd_block"]) - no_pwell
-    ties = (regions["activ"] & regions["psd"]) - no_pwell
     if nplus.is_empty():
         return 0, 0, 0
     if ties.is_empty():
@@ -224,7 +281,7 @@ def wide_spacing(metal, tiers):
 def measure(path, layer_map, rules):
     layout, top = read_top(path)
     dbu = layout.dbu
-    regions = {key: flat_region(layout, top, source) for key, source in layer_map.items()}
+    regions = {key: flat_region(layout, top, source) for key, source in layer_map.items() if key != "labels"}
     if all(region.is_empty() for region in regions.values()):
         raise RuleError(f"{path}: cell {top.name} has no shapes on any measured layer")
 
@@ -234,10 +291,13 @@ def measure(path, layer_map, rules):
     figures, failures = [], []
     name = top.name
 
-    worst, beyond, areas = latchup(regions, to_dbu(rules["LU_b"]))
+    ground = ground_net(layout, top, regions, layer_map["labels"], GROUND)
+    ties = grounded_ties(regions, ground)
+    worst, beyond, areas = latchup(regions, ties, to_dbu(rules["LU_b"]))
     figures.append((f"{name}.lu_b_nplus_areas", areas))
+    figures.append((f"{name}.lu_b_ties", ties.count()))
     if worst is None:
-        failures.append(f"{name}: N+ outside a well and no substrate tie in the cell")
+        failures.append(f"{name}: N+ outside a well and no contacted substrate tie on {GROUND} in the cell")
     else:
         figures.append((f"{name}.lu_b_worst_um", round(worst * dbu, 3)))
     figures.append((f"{name}.lu_b_violations", beyond))

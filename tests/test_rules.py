@@ -14,8 +14,18 @@ PSD = (14, 0)
 NSD_BLOCK = (7, 21)
 NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
+CONT = (6, 0)
+VIA1 = (19, 0)
+METAL1_TEXT = (8, 25)
+METAL2_TEXT = (10, 25)
 METALS = {"metal1": (8, 0), "metal2": (10, 0), "metal3": (30, 0), "metal4": (50, 0), "metal5": (67, 0),
           "topmetal2": (134, 0)}
+
+
+def insert(layout, cell, layer, shape):
+    if not isinstance(shape, (db.DPolygon, db.DText)):
+        shape = db.DBox(*shape)
+    cell.shapes(layout.layer(*layer)).insert(shape)
 
 
 def draw(path, shapes, subcell=()):
@@ -23,11 +33,11 @@ def draw(path, shapes, subcell=()):
     layout.dbu = 0.001
     top = layout.create_cell("probe")
     for layer, shape in shapes:
-        top.shapes(layout.layer(*layer)).insert(shape if isinstance(shape, db.DPolygon) else db.DBox(*shape))
+        insert(layout, top, layer, shape)
     if subcell:
         child = layout.create_cell("probe_child")
-        for layer, box in subcell:
-            child.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+        for layer, shape in subcell:
+            insert(layout, child, layer, shape)
         top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(100, 0))))
     layout.write(str(path))
     return str(path)
@@ -47,8 +57,19 @@ def nplus(x, y, size=1.0):
     return ACTIV, (x, y, x + size, y + size)
 
 
-def tie(x, y, size=1.0):
+def ring(x, y, size=1.0):
     return [(ACTIV, (x, y, x + size, y + size)), (PSD, (x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2))]
+
+
+def contacted(x, y, size=1.0):
+    middle_x, middle_y = x + size / 2, y + size / 2
+    return ring(x, y, size) + [(CONT, (middle_x - 0.08, middle_y - 0.08, middle_x + 0.08, middle_y + 0.08)),
+                               (METALS["metal1"], (middle_x - 0.2, middle_y - 0.2, middle_x + 0.2, middle_y + 0.2))]
+
+
+def tie(x, y, size=1.0, net="gnd"):
+    middle_x, middle_y = x + size / 2, y + size / 2
+    return contacted(x, y, size) + [(METAL1_TEXT, db.DText(net, middle_x, middle_y))]
 
 
 # lu.b
@@ -90,7 +111,9 @@ def test_nearest_of_two_ties(tmp_path, capsys, order):
 
 def test_tie_with_slanted_edges(tmp_path, capsys):
     diamond = db.DPolygon([db.DPoint(19.0, 0.1), db.DPoint(20.0, 1.1), db.DPoint(21.0, 0.1), db.DPoint(20.0, -0.9)])
-    shapes = [nplus(-0.2, 0, 0.2), (ACTIV, diamond), (PSD, (18.5, -1.5, 21.5, 1.5))]
+    shapes = [nplus(-0.2, 0, 0.2), (ACTIV, diamond), (PSD, (18.5, -1.5, 21.5, 1.5)),
+              (CONT, (19.92, 0.02, 20.08, 0.18)), (METALS["metal1"], (19.8, -0.1, 20.2, 0.3)),
+              (METAL1_TEXT, db.DText("gnd", 20.0, 0.1))]
     result, figures = run(capsys, draw(tmp_path / "cell.gds", shapes))
     assert figures["lu_b_worst_um"] == pytest.approx(19.2, abs=0.005)
     assert result == 0
@@ -126,10 +149,66 @@ def test_nplus_without_any_tie_fails(tmp_path, capsys):
 
 
 def test_tie_in_a_placed_subcell(tmp_path, capsys):
-    path = draw(tmp_path / "cell.gds", [nplus(85.0, 0)], subcell=tie(0, 0))
+    label = (METAL1_TEXT, db.DText("gnd", 100.5, 0.5))
+    path = draw(tmp_path / "cell.gds", [nplus(85.0, 0), label], subcell=contacted(0, 0))
     result, figures = run(capsys, path)
     assert figures["lu_b_worst_um"] == pytest.approx(15.0, abs=0.005)
     assert result == 0
+
+
+# a tie counts only with a contact under Metal1 that reaches the gnd label
+
+def test_uncontacted_ring_alone_fails(tmp_path, capsys):
+    activ_ring = db.DPolygon(db.DBox(-3.0, -3.0, 4.0, 4.0))
+    activ_ring.insert_hole(db.DBox(-2.0, -2.0, 3.0, 3.0))
+    implant_ring = db.DPolygon(db.DBox(-3.2, -3.2, 4.2, 4.2))
+    implant_ring.insert_hole(db.DBox(-1.8, -1.8, 2.8, 2.8))
+    shapes = [nplus(0, 0), (ACTIV, activ_ring), (PSD, implant_ring),
+              (METALS["metal1"], (-3.0, 3.2, 4.0, 3.8)), (METAL1_TEXT, db.DText("gnd", 0, 3.5))]
+    result, figures = run(capsys, draw(tmp_path / "cell.gds", shapes))
+    assert figures["lu_b_ties"] == 0
+    assert "lu_b_worst_um" not in figures
+    assert figures["lu_b_violations"] == 1
+    assert result == 1
+
+
+@pytest.mark.parametrize("ring_distance, tie_distance", [(2.0, 15.0), (15.0, 2.0)])
+def test_uncontacted_ring_beside_a_tie(tmp_path, capsys, ring_distance, tie_distance):
+    shapes = [nplus(0, 0)] + ring(ring_distance, 0) + tie(0, tie_distance)
+    result, figures = run(capsys, draw(tmp_path / "cell.gds", shapes))
+    assert figures["lu_b_ties"] == 1
+    assert figures["lu_b_worst_um"] == pytest.approx(tie_distance, abs=0.005)
+    assert result == 0
+
+
+@pytest.mark.parametrize("shapes", [
+    ring(5.0, 0) + [(METALS["metal1"], (5.3, 0.3, 5.7, 0.7)), (METAL1_TEXT, db.DText("gnd", 5.5, 0.5))],
+    contacted(5.0, 0)[:-1] + [(METAL1_TEXT, db.DText("gnd", 5.5, 0.5))],
+    tie(5.0, 0, net="vcc"),
+    contacted(5.0, 0) + [(METAL1_TEXT, db.DText("gnd", 8.0, 0.5))],
+], ids=["no contact", "no metal", "other net", "label off the metal"])
+def test_tie_off_the_ground_net_does_not_count(tmp_path, capsys, shapes):
+    result, figures = run(capsys, draw(tmp_path / "cell.gds", [nplus(0, 0)] + shapes + tie(0, 25.0)))
+    assert figures["lu_b_ties"] == 1
+    assert figures["lu_b_worst_um"] == pytest.approx(25.0, abs=0.005)
+    assert result == 1
+
+
+def test_tie_reaching_gnd_through_a_via(tmp_path, capsys):
+    shapes = [nplus(0, 0)] + contacted(12.0, 0) + [
+        (VIA1, (12.405, 0.405, 12.595, 0.595)), (METALS["metal2"], (12.2, 0.2, 30.0, 0.8)),
+        (METAL2_TEXT, db.DText("gnd", 29.0, 0.5))]
+    result, figures = run(capsys, draw(tmp_path / "cell.gds", shapes))
+    assert figures["lu_b_ties"] == 1
+    assert figures["lu_b_worst_um"] == pytest.approx(12.0, abs=0.005)
+    assert result == 0
+
+
+def test_label_inside_a_subcell_is_not_seen(tmp_path, capsys):
+    path = draw(tmp_path / "cell.gds", [nplus(85.0, 0)], subcell=tie(0, 0))
+    result, figures = run(capsys, path)
+    assert figures["lu_b_ties"] == 0
+    assert result == 1
 
 
 # wide-line spacing
