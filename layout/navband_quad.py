@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 
@@ -12,6 +13,22 @@ SHUNT_SWITCH = (10.0, 0.45, 2)
 ACROSS_SWITCH = (40.0, 0.45, 8)
 INVERTER_P = (2.0, 0.45, 1)
 INVERTER_N = (1.0, 0.45, 1)
+
+# largest dc current of one branch in mA: conv at fast_hot, lowgain=1, f_lo 5 GHz,
+# extracted core (branch_b_ma 0.934). a device carries up to one branch while the lo
+# is held, an if node collects one branch, the loads, shunts and shunt switches carry
+# part of that, and xr_common and vcc carry both branches at most
+BRANCH_CURRENT = 0.934
+SUPPLY_CURRENT = 2 * BRANCH_CURRENT
+# the across path sees only the difference of the two branches (0.0014 mA in that run)
+ACROSS_CURRENT = 0.01
+
+# kit dc limits (sg13g2 tech lef), in mA a cut and mA/um, and the margin kept for later bias changes
+VIA_LIMIT = 0.4
+METAL1_LIMIT = 1.0
+METAL_LIMIT = 2.0
+MARGIN = 1.25
+CUT_PITCH = 0.41
 
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 os.environ["KLAYOUT_PATH"] = TECH
@@ -69,6 +86,28 @@ def via(x, y, bottom, upper, columns=1, rows=1):
                 rect(name, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
 
 
+def cuts_for(current):
+    return max(1, math.ceil(current * MARGIN / VIA_LIMIT - 1e-9))
+
+
+def width_for(current, layer):
+    limit = METAL1_LIMIT if layer == "Metal1" else METAL_LIMIT
+    return math.ceil(current * MARGIN / limit / 0.01 - 1e-9) * 0.01
+
+
+def via_array(x, y, bottom, upper, current, columns):
+    via(x, y, bottom, upper, columns, math.ceil(cuts_for(current) / columns))
+
+
+# one via column along a whole source or drain finger; the finger's own 0.16 um of
+# Metal1 then carries only what one cut pitch of channel delivers
+def finger_column(x, y_bottom, length, bottom, upper, current):
+    rows = int((length - 0.2 + 0.22) / CUT_PITCH)
+    assert rows >= cuts_for(current), f"{rows} cuts for {current:.3f} mA"
+    assert current * MARGIN * (CUT_PITCH + 0.1) / length <= 0.16 * METAL1_LIMIT, "finger metal over its limit"
+    via(x, y_bottom + length / 2, bottom, upper, 1, rows)
+
+
 def ptap(x, y):
     place(pcell("ptap1", w=um(0.78), l=um(0.78)), x - 0.39, y - 0.39)
 
@@ -117,8 +156,9 @@ for x_device, y_device, mirror in [(-pitch_x / 2, row_top, True), (pitch_x / 2, 
 strip_half = pitch_x / 2 - 2.425
 inner_edge = pitch_x / 2 - strip_half
 outer_edge = pitch_x / 2 + strip_half
-collector_low = (1.02, 1.46)
-collector_high = (row_top - 1.46, row_top - 1.02)
+collector_width = max(0.44, width_for(BRANCH_CURRENT, "Metal1"))
+collector_low = (1.02, 1.02 + collector_width)
+collector_high = (row_top - 1.02 - collector_width, row_top - 1.02)
 base_low = (-1.26, -1.02)
 base_high = (row_top + 1.02, row_top + 1.26)
 channel = (collector_low[1] + collector_high[0]) / 2
@@ -130,16 +170,20 @@ label("Metal2", "branch_b", 0, 0)
 label("Metal2", "branch_a", 0, row_top)
 
 # collectors, crossed in the channel
-rect("Metal1", -pitch_x / 2, collector_high[0], -0.65, collector_high[1])
-rect("Metal1", 0.65, collector_high[0], pitch_x / 2, collector_high[1])
-via(-1.0, sum(collector_high) / 2, "Metal1", "Metal3")
-via(1.0, sum(collector_high) / 2, "Metal1", "Metal3")
-rect("Metal1", -pitch_x / 2, collector_low[0], 1.35, collector_low[1])
-via(1.0, sum(collector_low) / 2, "Metal1", "Metal3")
-rect("Metal1", inner_edge + 0.025, collector_low[0], inner_edge + 0.525, channel + 0.3)
-via(inner_edge + 0.275, channel, "Metal1", "Metal2", 2, 2)
-rect("Metal2", -1.35, channel - 0.25, inner_edge + 0.625, channel + 0.25)
-via(-1.0, channel, "Metal2", "Metal3")
+# every strip is widened over its whole length, because the cell's 0.44 um of Metal1 would carry the device's current
+rect("Metal1", -outer_edge, collector_high[0], -0.65, collector_high[1])
+rect("Metal1", 0.65, collector_high[0], outer_edge, collector_high[1])
+via_array(-1.0, sum(collector_high) / 2, "Metal1", "Metal3", BRANCH_CURRENT, 2)
+via_array(1.0, sum(collector_high) / 2, "Metal1", "Metal3", BRANCH_CURRENT, 2)
+rect("Metal1", -outer_edge, collector_low[0], 1.35, collector_low[1])
+via_array(1.0, sum(collector_low) / 2, "Metal1", "Metal3", BRANCH_CURRENT, 2)
+rect("Metal1", inner_edge, collector_low[0], outer_edge, collector_low[1])
+riser = (inner_edge + 0.025, inner_edge + 0.025 + collector_width)
+rect("Metal1", riser[0], collector_low[0], riser[1], channel + 0.4)
+via_array(sum(riser) / 2, channel, "Metal1", "Metal2", BRANCH_CURRENT, 2)
+crossing_half = max(0.25, width_for(BRANCH_CURRENT, "Metal2") / 2)
+rect("Metal2", -1.35, channel - crossing_half, riser[1], channel + crossing_half)
+via_array(-1.0, channel, "Metal2", "Metal3", BRANCH_CURRENT, 2)
 
 # lo bases, joined outside the quad
 lo_x = pitch_x + 1.15
@@ -169,12 +213,16 @@ resistor(COMMON, 0.0, load_top - COMMON[1])
 
 # if bars and capacitor plates
 bar_y = resistor_bottom - 0.2
+bar_half = max(0.25, width_for(BRANCH_CURRENT, "Metal2") / 2)
+riser_half = max(0.3, width_for(BRANCH_CURRENT, "Metal3") / 2)
 for side, name in ((-1, "if_q_p"), (1, "if_q_n")):
-    rect("Metal2", side * (shunt_x + SHUNT[0] / 2), bar_y - 0.25, side * 0.7, bar_y + 0.25)
-    for x_end, width in ((load_x, LOAD[0]), (shunt_x, SHUNT[0]), (across_x, ACROSS[0])):
-        via(side * x_end, bar_y, "Metal1", "Metal2", 2 if width < 2 else 3, 1)
-    rect("Metal3", side * 1.3, collector_low[0] if side > 0 else channel - 0.3, side * 0.7, bar_y + 0.15)
-    via(side * 1.0, bar_y, "Metal2", "Metal3")
+    rect("Metal2", side * (shunt_x + SHUNT[0] / 2), bar_y - bar_half, side * 0.7, bar_y + bar_half)
+    for x_end, width, current in ((load_x, LOAD[0], BRANCH_CURRENT), (shunt_x, SHUNT[0], BRANCH_CURRENT),
+                                  (across_x, ACROSS[0], ACROSS_CURRENT)):
+        via(side * x_end, bar_y, "Metal1", "Metal2", max(2 if width < 2 else 3, cuts_for(current)), 1)
+    rect("Metal3", side * (1.0 + riser_half), collector_low[0] if side > 0 else channel - 0.3,
+         side * (1.0 - riser_half), bar_y + 0.15)
+    via_array(side * 1.0, bar_y, "Metal2", "Metal3", BRANCH_CURRENT, 2)
     label("Metal2", name, side * (load_x + 1.5), bar_y)
 plate_x = shunt_x - 1.0
 via(-plate_x, bar_y, "Metal2", "TopMetal1", 2, 2)
@@ -183,9 +231,14 @@ via(plate_x, bar_y, "Metal2", "Metal5", 2, 2)
 rect("Metal5", plate_x + 0.35, cap_top - 2.0, CAP[0] / 2 - 1.2, bar_y + 0.31)
 
 # load common node and shared resistor
-rect("Metal1", -load_x - LOAD[0] / 2 + 0.02, load_top + 0.07, load_x + LOAD[0] / 2 - 0.02, load_top + 0.33)
+# the feed's second row of cuts sits below the resistor head, away from its body
+common_strap = max(0.26, width_for(BRANCH_CURRENT, "Metal1"))
+rect("Metal1", -load_x - LOAD[0] / 2 + 0.02, load_top + 0.07, load_x + LOAD[0] / 2 - 0.02,
+     load_top + 0.07 + common_strap)
 common_foot = load_top - COMMON[1] - 0.2
-via(0.0, common_foot, "Metal1", "Metal3", 2, 1)
+common_columns = 3
+common_rows = math.ceil(cuts_for(SUPPLY_CURRENT) / common_columns)
+via(0.0, common_foot - (common_rows - 1) * CUT_PITCH / 2, "Metal1", "Metal3", common_columns, common_rows)
 
 # across switch, fed from the across resistors by two risers
 row_y = max(load_top, resistor_bottom + SHUNT[1]) + 2.5
@@ -205,17 +258,19 @@ gate_y = gate_strap(across_gates, row_y + across_finger)
 vcc_y = row_y + across_finger + 2.0
 
 # shunt switches and well ties
+# drain down to the shunt resistor on Metal2, each source straight up to the vcc rail on Metal3
 shunt_top = resistor_bottom + SHUNT[1] + 0.2
+drain_half = max(0.2, width_for(BRANCH_CURRENT, "Metal2") / 2)
+source_half = max(0.1, width_for(BRANCH_CURRENT / 2, "Metal3") / 2)
 for side in (-1, 1):
     columns, gates, finger = mos(SHUNT_SWITCH, side * shunt_x, row_y)
     drain = columns[1]
-    finger_vias([drain], row_y + 1.2)
-    via(drain, shunt_top, "Metal1", "Metal2", 2, 1)
-    rect("Metal2", drain - 0.2, shunt_top, drain + 0.2, row_y + 1.7)
-    finger_vias(columns[0::2], row_y + finger - 1.2, strap=True)
-    riser = columns[0] if side < 0 else columns[-1]
-    rect("Metal2", riser - 0.2, row_y + finger - 1.2, riser + 0.2, vcc_y + 0.3)
-    via(riser, vcc_y, "Metal2", "Metal3", 2, 2)
+    finger_column(drain, row_y, finger, "Metal1", "Metal2", BRANCH_CURRENT)
+    via(drain, shunt_top, "Metal1", "Metal2", cuts_for(BRANCH_CURRENT), 1)
+    rect("Metal2", drain - drain_half, shunt_top, drain + drain_half, row_y + finger - 0.1)
+    for source in columns[0::2]:
+        finger_column(source, row_y, finger, "Metal1", "Metal3", BRANCH_CURRENT / 2)
+        rect("Metal3", source - source_half, row_y + 0.1, source + source_half, vcc_y)
     gate_strap(gates, row_y + finger)
     via(side * shunt_x, gate_y, "Metal1", "Metal4")
     via(side * 1.5, gate_y, "Metal1", "Metal4")
@@ -224,8 +279,9 @@ for side in (-1, 1):
     via(tap_x, row_y + 2.5, "Metal1", "Metal3", 2, 2)
     rect("Metal3", tap_x - 0.3, row_y + 2.5, tap_x + 0.3, vcc_y)
 rect("Metal4", -shunt_x, gate_y - 0.25, shunt_x, gate_y + 0.25)
-rect("Metal3", -shunt_x - 1.0, vcc_y - 0.3, shunt_x + 1.0, vcc_y + 0.3)
-rect("Metal3", -0.3, common_foot, 0.3, vcc_y)
+rail_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal3") / 2)
+rect("Metal3", -shunt_x - 1.0, vcc_y - rail_half, shunt_x + 1.0, vcc_y + rail_half)
+rect("Metal3", -rail_half, common_foot, rail_half, vcc_y)
 label("Metal3", "vcc", 0, vcc_y)
 
 # range inverter, one gate line across the well edge
