@@ -9,10 +9,10 @@ BLOCK_CAP = (73.0, 73.0)
 
 # largest dc current of one branch in mA: conv at fast_hot, lowgain=1, f_lo 5 GHz,
 # extracted core (branch_b_ma 0.934). each device, emitter resistor, rf_in and c_m
-# carry one branch, gnd carries both, and vb_cb only base current (beta above 200)
+# carry one branch, gnd carries both, and vb_cb only base current (beta above 20)
 BRANCH_CURRENT = 0.934
 GROUND_CURRENT = 2 * BRANCH_CURRENT
-BASE_CURRENT = 2 * BRANCH_CURRENT / 200
+BASE_CURRENT = 2 * BRANCH_CURRENT / 20
 
 # kit dc limits (sg13g2 tech lef), in mA a cut and mA/um, and the margin kept for later bias changes
 VIA_LIMIT = 0.4

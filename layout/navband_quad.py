@@ -170,7 +170,8 @@ label("Metal2", "branch_b", 0, 0)
 label("Metal2", "branch_a", 0, row_top)
 
 # collectors, crossed in the channel
-# every strip is widened over its whole length, because the cell's 0.44 um of Metal1 would carry the device's current
+# each strip is widened over its whole length, because the cell's own 0.44 um of
+# Metal1 is too narrow for a whole branch
 rect("Metal1", -outer_edge, collector_high[0], -0.65, collector_high[1])
 rect("Metal1", 0.65, collector_high[0], outer_edge, collector_high[1])
 via_array(-1.0, sum(collector_high) / 2, "Metal1", "Metal3", BRANCH_CURRENT, 2)
@@ -231,11 +232,11 @@ via(plate_x, bar_y, "Metal2", "Metal5", 2, 2)
 rect("Metal5", plate_x + 0.35, cap_top - 2.0, CAP[0] / 2 - 1.2, bar_y + 0.31)
 
 # load common node and shared resistor
-# the feed's second row of cuts sits below the resistor head, away from its body
 common_strap = max(0.26, width_for(BRANCH_CURRENT, "Metal1"))
 rect("Metal1", -load_x - LOAD[0] / 2 + 0.02, load_top + 0.07, load_x + LOAD[0] / 2 - 0.02,
      load_top + 0.07 + common_strap)
 common_foot = load_top - COMMON[1] - 0.2
+# the feed's further rows of cuts sit below the resistor head, away from its body
 common_columns = 3
 common_rows = math.ceil(cuts_for(SUPPLY_CURRENT) / common_columns)
 via(0.0, common_foot - (common_rows - 1) * CUT_PITCH / 2, "Metal1", "Metal3", common_columns, common_rows)

@@ -1,0 +1,76 @@
+# Current density of the drawn core
+
+Every via array and metal strap of the input stage and the quad is sized for the largest DC current it can carry, against the DC limits of the kit's technology LEF (DCCURRENTDENSITY AVERAGE in sg13g2_tech.lef).
+
+| Layer | DC limit |
+|---|---|
+| Via1 to Via4 | 0.4 mA a cut |
+| TopVia1 | 1.4 mA a cut |
+| Metal1 | 1 mA/um |
+| Metal2 to Metal5 | 2 mA/um |
+
+The largest branch current is 0.934 mA, in the low range at fast_hot (`signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at lowgain=1 -j 2`, branch_b_ma, with the input stage and quad extracted). The run gave the same figure at commits afdcd65 and 4f5a8d2, and at f_lo of 4.75, 5 and 5.75 GHz. The high range reads 0.579 mA at tt (conv, f_lo 5 GHz). Every other current in the core is bounded by that branch current, so each layout script holds it as one constant and derives the rest as follows.
+
+- Each device, emitter resistor and emitter node of the input stage carries one branch, and gnd carries both.
+- A quad device carries the whole branch while the LO is held in one state. With the LO running it carries half on average.
+- Each IF node collects one branch in either case, because it takes one device of each pair. The load, shunt and shunt switch of that node carry part of it.
+- xr_common and the vcc rail carry both branches at most, which is the whole supply current of the quad.
+- The across path carries only the difference between the two branches (0.0014 mA in the same run).
+- Base currents are bounded with a current gain of 20. The model gives about 31 at 105 C.
+
+Each script computes the number of cuts and the width of each strap from these currents with a margin of 1.25. Every path therefore runs at 80 % of its limit or less. An array that fills a given box (a collector strip or a resistor head) keeps its fill, and the script stops if that holds fewer cuts than the current needs. The tables give each path's capacity as the number of cuts in one level times 0.4 mA, or the width times the layer's limit. Cells drawn by the kit (the npn13G2 emitter vias, the collector and resistor contacts) are not included.
+
+## navband_input_stage
+
+| Net | From | To | Layer or via | Largest DC current | Capacity | Ratio |
+|---|---|---|---|---|---|---|
+| branch_a | xq_cb collector strip | Metal2 output | Via1, 18 cuts along the strip | 0.934 mA (one branch) | 7.2 mA | 13 % |
+| branch_a, branch_b | collector | pin | Metal2, 3.8 um | 0.934 mA (one branch) | 7.6 mA | 12 % |
+| branch_b | xq_cc collector strip | Metal2 output | Via1, 18 cuts along the strip | 0.934 mA (one branch) | 7.2 mA | 13 % |
+| c_m | xq_m collector strip | Metal2 strap | Via1, 18 cuts along the strip | 0.934 mA (one branch) | 7.2 mA | 13 % |
+| c_m | xq_m collector | xq_cc emitter | Metal2, 7.4 um | 0.934 mA (one branch) | 14.8 mA | 6 % |
+| e_cb | xq_cb emitter | Metal3 strap | Via2, 6 x 4 | 0.934 mA (one branch) | 9.6 mA | 10 % |
+| e_cb | xq_cb emitter | xr_e top head | Metal3, 2.56 um | 0.934 mA (one branch) | 5.1 mA | 18 % |
+| e_cb | Metal3 strap | xr_e top head | Via2, 6 x 1 | 0.934 mA (one branch) | 2.4 mA | 39 % |
+| e_cb, e_d, e_m | resistor top head | Metal2 bar | Via1, 24 x 1 | 0.934 mA (one branch) | 9.6 mA | 10 % |
+| e_d, e_m | resistor top head | xq_d, xq_m emitter | Metal2, 3.81 um | 0.934 mA (one branch) | 7.6 mA | 12 % |
+| rf_in | xr_e bottom head | Metal5 | Via1 to Via4, 24 x 1 | 0.934 mA (one branch) | 9.6 mA | 10 % |
+| rf_in | xr_e bottom head | DC block bottom plate | Metal5, 9.96 um | 0.934 mA (one branch) | 19.9 mA | 5 % |
+| rf_in | DC block bottom plate | loop | Metal5, 2.0 um | 0.934 mA (one branch) | 4.0 mA | 23 % |
+| rf_in | Metal5 | loop | Via1 to Via4, 3 x 8 | 0.934 mA (one branch) | 9.6 mA | 10 % |
+| rf_in | loop | xq_d collector | Metal1, 1.17 um | 0.934 mA (one branch) | 1.17 mA | 80 % |
+| rf_in | xq_d collector strip, widened | xq_d collector contacts | Metal1, 1.17 um | 0.934 mA (one branch) | 1.17 mA | 80 % |
+| vb_cb | pin | xq_cb and xq_cc bases | Via1 and Via2, 3 x 1 | 0.093 mA (both bases) | 1.2 mA | 8 % |
+| gnd | xr_s and xr_m bottom heads | pin, either end of the strap | Metal1, 2.34 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+
+The collector strips of xq_cb, xq_cc and xq_m keep the cell's 0.44 um of Metal1, because a via row runs along their whole length and each segment carries only the current of its own length of strip (about 0.05 mA). The gnd pin is labelled on the strap, and the rails beside the devices carry only the substrate ties.
+
+## navband_quad
+
+| Net | From | To | Layer or via | Largest DC current | Capacity | Ratio |
+|---|---|---|---|---|---|---|
+| branch_a, branch_b | pin | both emitters of a pair | Metal2, 1.2 um | 0.934 mA (one branch) | 2.4 mA | 39 % |
+| if_q_p, if_q_n | each collector strip, widened | the channel | Metal1, 1.17 um | 0.934 mA (one branch, LO held) | 1.17 mA | 80 % |
+| if_q_p | xq1 collector | Metal3 riser | Via1 and Via2, 2 x 2 | 0.934 mA (one branch, LO held) | 1.6 mA | 58 % |
+| if_q_p | xq3 collector | channel | Metal1 riser, 1.17 um | 0.934 mA (one branch, LO held) | 1.17 mA | 80 % |
+| if_q_p | xq3 riser | Metal2 crossing | Via1, 2 x 2 | 0.934 mA (one branch, LO held) | 1.6 mA | 58 % |
+| if_q_p | xq3 riser | Metal3 riser | Metal2, 0.59 um | 0.934 mA (one branch, LO held) | 1.18 mA | 79 % |
+| if_q_p | Metal2 crossing | Metal3 riser | Via2, 2 x 2 | 0.934 mA (one branch, LO held) | 1.6 mA | 58 % |
+| if_q_n | xq2, xq4 collector | Metal3 riser | Via1 and Via2, 2 x 2 each | 0.934 mA (one branch, LO held) | 1.6 mA | 58 % |
+| if_q_p, if_q_n | quad | IF bar | Metal3 riser, 0.6 um | 0.934 mA (one branch) | 1.2 mA | 78 % |
+| if_q_p, if_q_n | Metal3 riser | IF bar | Via2, 2 x 2 | 0.934 mA (one branch) | 1.6 mA | 58 % |
+| if_q_p, if_q_n | riser | load, shunt and across ends | Metal2 bar, 0.59 um | 0.934 mA (one branch) | 1.18 mA | 79 % |
+| if_q_p, if_q_n | IF bar | xr_load bottom head | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
+| if_q_p, if_q_n | IF bar | xr_shunt bottom head | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
+| if_q_p, if_q_n | IF bar | xr_across bottom head | Via1, 3 x 1 | 0.01 mA (branch difference) | 1.2 mA | 1 % |
+| load_cm | xr_common top head | xr_load top heads | Metal1, 1.17 um | 0.934 mA (one load) | 1.17 mA | 80 % |
+| shunt_p, shunt_n | xr_shunt top head | Metal2 riser | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
+| shunt_p, shunt_n | xr_shunt top head | switch drain | Metal2, 0.59 um | 0.934 mA (part of one branch) | 1.18 mA | 79 % |
+| shunt_p, shunt_n | switch drain finger | Metal2 strap | Via1, 1 x 12 along the finger | 0.934 mA (part of one branch) | 4.8 mA | 19 % |
+| vcc | switch source fingers | Metal3 straps | Via1 and Via2, 1 x 12 along each finger | 0.467 mA (half of one branch) | 4.8 mA | 10 % |
+| vcc | switch sources | vcc rail | Metal3, 0.3 um each | 0.467 mA (half of one branch) | 0.6 mA | 78 % |
+| vcc | xr_common bottom head | Metal3 riser | Via1 and Via2, 3 x 2 | 1.868 mA (both branches) | 2.4 mA | 78 % |
+| vcc | xr_common | vcc rail | Metal3 riser, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| vcc | pin | switches, xr_common | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+
+The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
