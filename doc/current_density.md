@@ -9,7 +9,7 @@ Every via array and metal strap of the input stage and the quad is sized for the
 | Metal1 | 1 mA/um |
 | Metal2 to Metal5 | 2 mA/um |
 
-The largest branch current is 0.934 mA, in the low range at fast_hot (`signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at lowgain=1 -j 2`, branch_b_ma, with the input stage and quad extracted). The run gave the same figure at commits afdcd65 and 4f5a8d2, and at f_lo of 4.75, 5 and 5.75 GHz. In the low range tt reads 0.868 mA and slow_cold 0.815 mA, and the high range reads 0.579 mA at tt (conv, f_lo 5 GHz, commit 4f5a8d2). Every other current in the core is bounded by that branch current, so each layout script holds it as one constant and derives the rest as follows.
+The largest branch current is 0.934 mA, in the low range at fast_hot (`signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at lowgain=1 -j 2`, branch_b_ma, with the input stage and quad extracted). The run gave the same figure at commits afdcd65 and 4f5a8d2, and at f_lo of 4.75, 5 and 5.75 GHz. In the low range tt reads 0.868 mA and slow_cold 0.815 mA (conv, f_lo 5 GHz, commit abc8b68, which draws the same layout as 4f5a8d2), and the high range reads 0.579 mA at tt (conv, f_lo 5 GHz, commit 4f5a8d2). Every other current in the core is bounded by that branch current, so each layout script holds it as one constant and derives the rest as follows.
 
 - Each device, emitter resistor and emitter node of the input stage carries one branch, and gnd carries both.
 - A quad device carries the whole branch while the LO is held in one state. With the LO running it carries half on average.
