@@ -16,7 +16,7 @@ The largest branch current is 0.934 mA, in the low range at fast_hot (`signoff s
 - Each IF node collects one branch in either case, because it takes one device of each pair. The load, shunt and shunt switch of that node carry part of it.
 - xr_common and the vcc rail carry both branches at most, which is the whole supply current of the quad.
 - The across path carries only the difference between the two branches (0.0014 mA in the same run).
-- Base currents are bounded with a current gain of 20. The model gives about 31 at 105 C.
+- Base currents are bounded with a current gain of 20, below the 31 that the design notes give for the npn13G2 at 105 C.
 
 Each script computes the number of cuts and the width of each strap from these currents with a margin of 1.25. Every path therefore runs at 80 % of its limit or less. An array that fills a given box (a collector strip or a resistor head) keeps its fill, and the script stops if that holds fewer cuts than the current needs. The tables give each path's capacity as the number of cuts in one level times 0.4 mA, or the width times the layer's limit. Cells drawn by the kit (the npn13G2 emitter vias, the collector and resistor contacts) are not included.
 
