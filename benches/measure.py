@@ -412,6 +412,54 @@ def power_label(power):
     return f"{power:g}"
 
 
+def two_tone_intercept(time, emf, output, f_lo, offsets, source_ohm=50.0):
+    """Available power per tone, worst third-order product and input intercept of one run.
+
+    emf is the sum of the two generators behind the source resistance, output the IF voltage.
+    Returns (tone_dbm, product amplitude, iip3_dbm).
+    """
+    low, high = sorted(offsets)
+    if low <= 0 or high == low:
+        raise MeasureError("the tone offsets must be positive and apart")
+    emf_one = quadrature_amplitude(time, emf, f_lo + low)
+    emf_two = quadrature_amplitude(time, emf, f_lo + high)
+    if min(emf_one, emf_two) <= 0:
+        raise MeasureError("a tone is missing from the source")
+    if abs(20 * math.log10(emf_one / emf_two)) > 0.1:
+        raise MeasureError("the two tones differ by more than 0.1 dB")
+    tone_dbm = 10 * math.log10(emf_one * emf_two / (8 * source_ohm) / 1e-3)
+
+    fundamental = math.sqrt(quadrature_amplitude(time, output, low)
+                            * quadrature_amplitude(time, output, high))
+    products = {"lower": quadrature_amplitude(time, output, 2 * low - high),
+                "upper": quadrature_amplitude(time, output, 2 * high - low)}
+    _, product = worst(products)
+    if fundamental <= 0 or product <= 0:
+        raise MeasureError("no IF tone or no third-order product")
+    return tone_dbm, product, tone_dbm + 10 * math.log10(fundamental / product)
+
+
+def bench_twotone(folder, f_lo, levels, offsets=(140e6, 160e6), slope_tolerance=0.5):
+    """Intercept at the lowest level, and the slope of the third-order product between levels."""
+    if len(levels) < 2:
+        raise MeasureError("the slope needs two levels")
+    results = []
+    for level in levels:
+        waves = read_raw(os.path.join(folder, f"twotone_{power_label(level)}.raw"))
+        output = trace(waves, "if_p") - trace(waves, "if_n")
+        results.append(two_tone_intercept(trace(waves, "time"), trace(waves, "rf_emf"), output,
+                                          f_lo, offsets))
+    results.sort()
+    (weak_dbm, weak_product, weak_iip3), (strong_dbm, strong_product, strong_iip3) = results[0], results[-1]
+    if strong_dbm - weak_dbm < 1:
+        raise MeasureError("the levels lie less than 1 dB apart")
+    slope = 20 * math.log10(strong_product / weak_product) / (strong_dbm - weak_dbm)
+    if abs(slope - 3) > slope_tolerance:
+        raise MeasureError(f"the third-order product rises {slope:.2f} dB per dB, not 3")
+    return [("iip3_dbm", weak_iip3), ("iip3_strong_dbm", strong_iip3), ("im3_slope", slope),
+            ("tone_dbm", weak_dbm)]
+
+
 def environment_number(name, given):
     if given is not None:
         return given
@@ -424,7 +472,7 @@ def environment_number(name, given):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
-                                          "lo_buffer", "quad", "ripple"])
+                                          "lo_buffer", "quad", "ripple", "twotone"])
     parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
@@ -432,6 +480,7 @@ def main(arguments=None):
     parser.add_argument("--settle-from", type=float, default=1.5e-6)
     parser.add_argument("--powers", default="-30,-18,-14,-11,-8,-5")
     parser.add_argument("--f-ripple", type=float, default=5.15e9)
+    parser.add_argument("--levels", default="-26,-20")
     options = parser.parse_args(arguments)
     folder = options.folder or os.environ.get("SIGNOFF_DIR") or os.getcwd()
     try:
@@ -451,6 +500,9 @@ def main(arguments=None):
             figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "vce":
             figures = bench_vce(folder, options.waveform or "vce.raw")
+        elif options.bench == "twotone":
+            levels = [float(word) for word in options.levels.split(",")]
+            figures = bench_twotone(folder, environment_number("SIGNOFF_F_LO", options.f_lo), levels)
         elif options.bench == "powerup":
             figures = bench_powerup(folder, options.settle_from, options.waveform or "powerup.raw")
         else:

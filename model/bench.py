@@ -27,11 +27,15 @@ INPUT_STEPS = 800
 POWERS = {0: (-40, -36, -32, -28, -24, -20, -16, -12, -10, -8, -6),
           1: (-40, -36, -32, -28, -24, -20, -16, -12, -9, -6)}
 
-# the intercept is a small-signal figure, so its polynomials are fitted only over the lowest
-# powers, up to the last at which the cascade has compressed by less than WEAK_LIMIT_DB
-WEAK_LIMIT_DB = 0.5
-WEAK_ORDERS = (1, 3, 5)
-WEAK_TOLERANCE_DB = 0.02
+# two tones 20 MHz apart at the transistor bench's lower level; 50 ns is their common period with the lo
+TONE_OFFSETS = (140e6, 160e6)
+TONE_DBM = -26
+TONE_SETTLE = 5e-9
+TONE_PERIOD = 50e-9
+
+# lines of the branch currents that drive the conversion deck, as multiples (m, n) of m f1 + n f2;
+# the products 2 f1 - f2 and 2 f2 - f1 are left out, since the cascade carries them
+DRIVE_LINES = ((1, 0), (0, 1), (-1, 1), (2, 0), (0, 2), (1, 1))
 
 OUTPUT_SETTLE = 2e-9
 OUTPUT_STEPS = 1000
@@ -45,13 +49,39 @@ def sideband_label(order):
     return f"{'upper' if order > 0 else 'lower'}{abs(order)}"
 
 
+# every deck starts from the chain's own solution, so that a starved or odd circuit that the
+# whole chain solves still gets an operating point in a block deck
+
+QUAD_BLOCKS = ("xquad", "xif")
+QUAD_NODES = ("quad_a", "quad_b", "if_q_p", "if_q_n", "if_p", "if_n")
+DRIVE_BLOCKS = ("xbias", "xlo") + QUAD_BLOCKS
+DRIVE_NODES = QUAD_NODES + ("vb_cb", "vb_quad", "vb_lo", "lo_enable", "iref", "lo_p", "lo_n", "lo_q_p", "lo_q_n")
+CHAIN_BLOCKS = DRIVE_BLOCKS + ("xinput",)
+CHAIN_NODES = DRIVE_NODES + ("branch_a", "branch_b", "rf")
+
+
+def node_voltages(waves, index=0):
+    return {name: float(np.real(values[index])) for name, values in waves.items()
+            if "#" not in name and name not in ("time", "frequency") and np.isfinite(values[index])}
+
+
+def nodeset(voltages, blocks, nodes):
+    """.nodeset lines for every node inside the given blocks and for the given top-level nodes."""
+    lines = [f".nodeset v({name})={value:.6g}" for name, value in sorted(voltages.items())
+             if name in nodes or name.split(".")[0] in blocks]
+    if not any(name in nodes for name in voltages):
+        raise ModelError("the chain's solution holds none of the nodes to start from")
+    return "\n".join(lines)
+
+
 # lo waveform at the quad bases
 
 def lo_instants(simulator, lowgain, tag):
     period = 1 / LO_FREQUENCY
-    waves = simulator.run("lo.sp", f"lo_{tag}", [f"lo_{tag}.raw"], tag=tag, lowgain=lowgain,
-                          f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, step=LO_STEP,
-                          start=LO_SETTLE, stop=LO_SETTLE + period)[f"lo_{tag}.raw"]
+    runs = simulator.run("lo.sp", f"lo_{tag}", [f"lo_{tag}.raw", f"lo_op_{tag}.raw", f"lo_nodes_{tag}.raw"],
+                         tag=tag, lowgain=lowgain, f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, step=LO_STEP,
+                         start=LO_SETTLE, stop=LO_SETTLE + period)
+    waves = runs[f"lo_{tag}.raw"]
     time = trace(waves, "time")
     instants = LO_SETTLE + np.arange(PHASES) * period / PHASES
     base_p = np.interp(instants, time, trace(waves, "lo_q_p"))
@@ -63,12 +93,18 @@ def lo_instants(simulator, lowgain, tag):
     }
     if min(operating["branch_a"], operating["branch_b"]) <= 0:
         raise ModelError("a branch carries no current with the LO running")
-    return base_p, base_n, operating
+
+    # the chain at rest, and at each lo instant
+    nodes = runs[f"lo_nodes_{tag}.raw"]
+    node_time = trace(nodes, "time")
+    starts = {"rest": node_voltages(runs[f"lo_op_{tag}.raw"]),
+              "phases": [node_voltages(nodes, int(np.argmin(np.abs(node_time - instant)))) for instant in instants]}
+    return base_p, base_n, operating, starts
 
 
 # quad, loads and if buffer at static lo phases
 
-def static_phases(simulator, lowgain, tag, base_p, base_n, operating, with_noise):
+def static_phases(simulator, lowgain, tag, base_p, base_n, operating, starts, with_noise):
     lines = []
     outputs = []
     for index, (high, low) in enumerate(zip(base_p, base_n)):
@@ -82,7 +118,7 @@ def static_phases(simulator, lowgain, tag, base_p, base_n, operating, with_noise
             outputs.append(f"phase_noise_{tag}_{index}.raw")
     waves = simulator.run("phases.sp", f"phases_{tag}", outputs, lowgain=lowgain, f_if=IF_FREQUENCY,
                           base_p=float(base_p[0]), base_n=float(base_n[0]), phases="\n".join(lines),
-                          **operating)
+                          nodeset=nodeset(starts["phases"][0], QUAD_BLOCKS, QUAD_NODES), **operating)
     transfer = []
     densities = []
     for index in range(len(base_p)):
@@ -95,7 +131,7 @@ def static_phases(simulator, lowgain, tag, base_p, base_n, operating, with_noise
 
 # input stage with its bias, loaded by the quad at rest
 
-def input_stage(simulator, lowgain, tag, powers, with_noise):
+def input_stage(simulator, lowgain, tag, powers, starts, with_noise):
     period = 1 / RF_FREQUENCY
     span = INPUT_PERIODS * period
     lines = []
@@ -110,11 +146,15 @@ def input_stage(simulator, lowgain, tag, powers, with_noise):
             lines += [f"noise v(sense) vrf lin 1 {frequency:g} {frequency:g} 1",
                       f"write input_{tag}_noise_{label}.raw"]
             outputs.append(f"input_{tag}_noise_{label}.raw")
-    outputs += [f"input_{tag}_{power:g}.raw" for power in powers]
+    outputs += [f"input_{tag}_{power:g}.raw" for power in powers] + [f"input_{tag}_tones.raw"]
+    one, two = tone_frequencies()
     waves = simulator.run("input.sp", f"input_{tag}", outputs, tag=tag, lowgain=lowgain,
                           f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, sidebands="\n".join(lines),
                           powers=" ".join(f"{power:g}" for power in powers), step=span / INPUT_STEPS,
-                          start=INPUT_SETTLE, stop=INPUT_SETTLE + span)
+                          start=INPUT_SETTLE, stop=INPUT_SETTLE + span, f_one=one, f_two=two,
+                          tone_dbm=f"{TONE_DBM:g}", tone_start=TONE_SETTLE,
+                          tone_stop=TONE_SETTLE + TONE_PERIOD,
+                          nodeset=nodeset(starts["rest"], CHAIN_BLOCKS, CHAIN_NODES))
 
     result = {"stage_noise": {}, "source_noise": {}}
     for order in orders:
@@ -137,12 +177,75 @@ def input_stage(simulator, lowgain, tag, powers, with_noise):
         result["pin"].append(abs(phasor(tran, trace(tran, "rf"), RF_FREQUENCY)))
         result["current"].append(abs(phasor(tran, branch_a - branch_b, RF_FREQUENCY)))
         result["branch_dc"].append(float(np.mean(branch_a[:-1] + branch_b[:-1]) / 2))
+
+    tran = waves[f"input_{tag}_tones.raw"]
+    emf = trace(tran, "rf_emf")
+    branch_a = trace(tran, "vsense_a#branch")
+    branch_b = trace(tran, "vsense_b#branch")
+    result["tone_emf"] = {1: phasor(tran, emf, one), 2: phasor(tran, emf, two)}
+    result["tone_current"] = tone_phasors(tran, branch_a - branch_b, one, two, offset=0.0)
+    result["branches"] = {name: branch_lines(tran, values, one, two)
+                          for name, values in (("a", branch_a), ("b", branch_b))}
     return {key: np.array(value) if isinstance(value, list) else value for key, value in result.items()}
+
+
+# two tones
+
+def tone_frequencies(offset=LO_FREQUENCY):
+    return offset + TONE_OFFSETS[0], offset + TONE_OFFSETS[1]
+
+
+def tone_phasors(waves, values, one, two, offset):
+    """The two tones and the two third-order products of a waveform, each shifted down by offset."""
+    return {1: phasor(waves, values, one - offset), 2: phasor(waves, values, two - offset),
+            "lower": phasor(waves, values, 2 * one - two - offset),
+            "upper": phasor(waves, values, 2 * two - one - offset)}
+
+
+def branch_lines(waves, values, one, two):
+    """Mean and the drive lines of one branch current."""
+    lines = {(0, 0): complex(np.mean(values[:-1]))}
+    for m, n in DRIVE_LINES:
+        lines[(m, n)] = phasor(waves, values, m * one + n * two)
+    return lines
+
+
+def drive_sources(branches, one, two):
+    """Current sources that draw each branch's lines from the quad's emitters, cosine phasors as sines."""
+    lines = []
+    for name, branch in branches.items():
+        for (m, n), value in branch.items():
+            if (m, n) == (0, 0):
+                continue
+            lines.append(f"ibranch_{name}_{m}_{n + 1} branch_{name} 0 dc 0 sin(0 {abs(value):.6e} "
+                         f"{m * one + n * two:.10g} 0 0 {np.degrees(np.angle(value)) + 90:.6f})")
+    return "\n".join(lines)
+
+
+# quad, loads and if buffer with the lo running, driven by the input stage's branch currents
+
+def conversion_tones(simulator, lowgain, tag, emitter, branches, start):
+    one, two = tone_frequencies()
+    waves = simulator.run("conversion.sp", f"conversion_{tag}", [f"conversion_{tag}.raw"], tag=tag,
+                          lowgain=lowgain, f_lo=LO_FREQUENCY, emitter=emitter,
+                          branch_a=branches["a"][(0, 0)].real, branch_b=branches["b"][(0, 0)].real,
+                          sources=drive_sources(branches, one, two), step=LO_STEP, start=TONE_SETTLE,
+                          stop=TONE_SETTLE + TONE_PERIOD,
+                          nodeset=nodeset(start, DRIVE_BLOCKS, DRIVE_NODES))[f"conversion_{tag}.raw"]
+    drive = trace(waves, "vsense_a#branch") - trace(waves, "vsense_b#branch")
+    output = trace(waves, "if_p") - trace(waves, "if_n")
+    inputs = tone_phasors(waves, drive, one, two, offset=0.0)
+    return {1: inputs[1], 2: inputs[2]}, tone_phasors(waves, output, one, two, offset=LO_FREQUENCY)
+
+
+def at_products(linear):
+    """A stage's linear coefficient at the two products, extrapolated along the line through the tones."""
+    return {"lower": 2 * linear[1] - linear[2], "upper": 2 * linear[2] - linear[1]}
 
 
 # quad loads and if buffer, quad held switched
 
-def output_stage(simulator, lowgain, tag, base_p, base_n, emitter, branch_dc, amplitudes):
+def output_stage(simulator, lowgain, tag, base_p, base_n, emitter, branch_dc, amplitudes, start):
     period = 1 / IF_FREQUENCY
     lines = []
     outputs = []
@@ -154,7 +257,8 @@ def output_stage(simulator, lowgain, tag, base_p, base_n, emitter, branch_dc, am
                   "linearize v(if_p) v(if_n)", f"write output_{tag}_{index}.raw", "destroy all"]
         outputs.append(f"output_{tag}_{index}.raw")
     waves = simulator.run("output.sp", f"output_{tag}", outputs, lowgain=lowgain, f_if=IF_FREQUENCY,
-                          base_p=base_p, base_n=base_n, emitter=emitter, amplitudes="\n".join(lines))
+                          base_p=base_p, base_n=base_n, emitter=emitter, amplitudes="\n".join(lines),
+                          nodeset=nodeset(start, QUAD_BLOCKS, QUAD_NODES))
     voltages = []
     for index in range(len(amplitudes)):
         tran = waves[f"output_{tag}_{index}.raw"]
@@ -182,47 +286,38 @@ def check_device_noise(simulator, kelvin):
 
 # one range
 
-def fit(what, amplitudes, fundamentals):
-    if len(amplitudes) < len(WEAK_ORDERS) + 1:
-        raise ModelError(f"{what}: too few powers below {WEAK_LIMIT_DB} dB of compression for a fit")
-    try:
-        return linearity.fit_polynomial(amplitudes, fundamentals, WEAK_ORDERS, WEAK_TOLERANCE_DB)
-    except ModelError as error:
-        raise ModelError(f"{what}: {error}") from None
-
-
 def measure_range(simulator, lowgain, with_noise):
     tag = "low" if lowgain else "high"
-    base_p, base_n, operating = lo_instants(simulator, lowgain, tag)
-    transfer, quad_noise = static_phases(simulator, lowgain, tag, base_p, base_n, operating, with_noise)
+    base_p, base_n, operating, starts = lo_instants(simulator, lowgain, tag)
+    transfer, quad_noise = static_phases(simulator, lowgain, tag, base_p, base_n, operating, starts, with_noise)
     function, transimpedance = switching.switching_function(transfer)
     coefficients = {order: switching.harmonic(function, order) for order in SIDEBANDS}
     conversion = abs(coefficients[1])
     powers = np.array(POWERS[lowgain], dtype=float)
-    stage = input_stage(simulator, lowgain, tag, powers, with_noise)
+    stage = input_stage(simulator, lowgain, tag, powers, starts, with_noise)
 
     full = int(np.argmax(np.abs(transfer)))
     amplitudes = conversion * stage["current"]
     voltages = np.array(output_stage(simulator, lowgain, tag, float(base_p[full]), float(base_n[full]),
-                                     operating["emitter"], stage["branch_dc"], amplitudes))
-
-    # the cascade at each power, the output stage driven as the input stage drove it
+                                     operating["emitter"], stage["branch_dc"], amplitudes, starts["phases"][full]))
     loss_db = 20 * np.log10(voltages / stage["emf"] / (voltages[0] / stage["emf"][0]))
-    weak = linearity.weak_prefix(loss_db, WEAK_LIMIT_DB)
-    first = fit("input stage", stage["emf"][weak], stage["current"][weak])
-    second = fit("output stage", amplitudes[weak], voltages[weak])
-    linear, cubic = linearity.cascade(first, conversion, second)
-    alone = linearity.cascade({1: 1.0, 3: 0.0}, conversion * first[1], second)
+
+    # input stage, then the quad's conversion of the class-AB branch currents into the loads
+    first = linearity.two_tone_coefficients(stage["tone_emf"], stage["tone_current"])
+    drive, output = conversion_tones(simulator, lowgain, tag, operating["emitter"], stage["branches"], starts["rest"])
+    second = linearity.two_tone_coefficients(drive, output)
+    linear, cubic = linearity.two_tone_cascade(first, second, at_products(second[0]))
+    silent = {"lower": 0.0, "upper": 0.0}
+    converted_alone = linearity.two_tone_cascade((first[0], silent), second, at_products(second[0]))
 
     figures = {
         "gm_ms": 1e3 * stage["gm"],
         "switching": conversion,
         "zt_ohm": abs(transimpedance),
         "gain_db": linearity.conversion_gain_db(stage["gm"], conversion, transimpedance),
-        "input_iip3_dbm": linearity.iip3_dbm(first[1], first[3]),
-        "output_iip3_dbm": linearity.iip3_dbm(*alone),
-        "iip3_dbm": linearity.iip3_dbm(linear, cubic),
-        "fitted_to_dbm": powers[weak].max(),
+        "input_iip3_dbm": linearity.two_tone_iip3_dbm(*first),
+        "conversion_iip3_dbm": linearity.two_tone_iip3_dbm(*converted_alone),
+        "iip3_dbm": linearity.two_tone_iip3_dbm(linear, cubic),
     }
     if not lowgain:
         figures["p1db_dbm"] = linearity.compression_dbm(powers, loss_db)
@@ -263,7 +358,8 @@ def main(arguments=None):
         return 1
     figures = [("gain_high_db", high["gain_db"]), ("gain_low_db", low["gain_db"]),
                ("iip3_low_dbm", low["iip3_dbm"]), ("iip3_high_dbm", high["iip3_dbm"]),
-               ("p1db_high_dbm", high["p1db_dbm"]), ("nf_ssb_high_db", high["nf_ssb_db"])]
+               ("p1db_high_dbm", high["p1db_dbm"]), ("p1db_pin_high_dbm", high["p1db_pin_dbm"]),
+               ("nf_ssb_high_db", high["nf_ssb_db"])]
     for name, value in figures:
         if not math.isfinite(value):
             print(f"model: {name} is not finite", file=sys.stderr)

@@ -1,12 +1,12 @@
-"""Odd compression polynomials of the two stages, their cascade, IIP3 and input P1dB.
+"""Two-tone coefficients of the input stage and of the conversion, their cascade, IIP3 and P1dB.
 
-A stage is the memoryless polynomial y = a1 x + a3 x^3 + a5 x^5 of a tone's peak amplitude.
-Its single-tone fundamental is a1 X + 3/4 a3 X^3 + 5/8 a5 X^5, which is what the transients
-measure, and its two-tone third-order products are 3/4 a3 X^3 for tones of peak X each.
-Input amplitudes are peak EMF of the 50 ohm source, and powers are available power, as in
-the compression bench.
+A stage is y = a1 x + a3 x^3 of the tones' phasors. The coefficients are complex, because the
+quad converts with the LO's phase and the stages' memory turns the products. Two tones x1 and
+x2 give the products 3/4 a3 x1^2 x2* at 2 f1 - f2 and 3/4 a3 x2^2 x1* at 2 f2 - f1. Input
+amplitudes are peak EMF of the 50 ohm source, and powers are available power per tone.
 """
 
+import cmath
 import math
 
 import numpy as np
@@ -16,13 +16,6 @@ from benches import measure
 from .simulate import ModelError
 
 SOURCE_OHM = 50.0
-
-
-def fundamental_share(order):
-    """Fundamental of cos^n for odd n."""
-    if order < 1 or order % 2 == 0:
-        raise ModelError(f"order {order} is not odd")
-    return math.comb(order, (order - 1) // 2) / 2 ** (order - 1)
 
 
 def emf_from_dbm(dbm, source_ohm=SOURCE_OHM):
@@ -43,50 +36,48 @@ def conversion_gain_db(transconductance, switching, transimpedance):
     return 20 * math.log10(gain)
 
 
-def weak_prefix(loss_db, limit_db):
-    """The lowest powers, up to the last before the compression first reaches limit_db."""
-    loss_db = np.asarray(loss_db, dtype=float)
-    if not np.all(np.isfinite(loss_db)):
-        raise ModelError("a compression is not finite")
-    return np.cumprod(loss_db > -limit_db).astype(bool)
+def two_tone_coefficients(inputs, outputs):
+    """Linear and cubic coefficients of a stage from one two-tone run.
 
-
-def fit_polynomial(amplitudes, fundamentals, orders=(1, 3, 5), tolerance_db=0.05):
-    """Coefficients {order: a} fitted to the fundamental against input amplitude."""
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    fundamentals = np.asarray(fundamentals, dtype=float)
-    if amplitudes.shape != fundamentals.shape or len(amplitudes) < len(orders) + 1:
-        raise ModelError(f"a fit of {len(orders)} coefficients needs more amplitudes than that")
-    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(fundamentals))):
-        raise ModelError("an amplitude or fundamental is not finite")
-    if np.any(amplitudes <= 0) or np.any(fundamentals <= 0):
-        raise ModelError("amplitudes and fundamentals must be positive")
-    if len(np.unique(amplitudes)) != len(amplitudes):
-        raise ModelError("an amplitude is repeated")
-    gains = fundamentals / amplitudes
-
-    # fitted against amplitude over the largest one, so that the columns are of one size
-    scale = amplitudes.max()
-    basis = np.column_stack([fundamental_share(order) * (amplitudes / scale) ** (order - 1)
-                             for order in orders])
-    solution, _, rank, _ = np.linalg.lstsq(basis, gains, rcond=None)
-    if rank < len(orders):
-        raise ModelError("the amplitudes do not determine the polynomial")
-    polynomial = {order: value / scale ** (order - 1) for order, value in zip(orders, solution)}
-    error_db = np.max(np.abs(20 * np.log10(np.abs(basis @ solution / gains))))
-    if not error_db <= tolerance_db:
-        raise ModelError(f"the polynomial misses a measured gain by {error_db:.3f} dB")
-    return polynomial
-
-
-def cascade(first, conversion, second):
-    """Linear and cubic coefficient of the first stage, a linear conversion, then the second stage."""
-    for stage in (first, second):
-        if 1 not in stage or 3 not in stage:
-            raise ModelError("a stage needs a linear and a cubic coefficient")
-    linear = second[1] * conversion * first[1]
-    cubic = second[1] * conversion * first[3] + second[3] * (conversion * first[1]) ** 3
+    inputs and outputs map 1 and 2 to the phasors of the two tones, and the outputs map
+    "lower" and "upper" to those of the products at 2 f1 - f2 and 2 f2 - f1. A stage
+    y = a1 x + a3 x^3 gives 3/4 a3 x1^2 x2* at the lower product, so the cubic is read from
+    the product itself, with the fifth-order share of that level, rather than from a
+    single tone's compression. Returns ({1: a1, 2: a1}, {"lower": a3, "upper": a3}).
+    """
+    for side in (1, 2):
+        if not (inputs.get(side) and outputs.get(side)):
+            raise ModelError("a tone is missing at the input or output of a stage")
+    for side in ("lower", "upper"):
+        if not outputs.get(side):
+            raise ModelError(f"no {side} third-order product")
+    values = list(inputs.values()) + list(outputs.values())
+    if not all(cmath.isfinite(value) for value in values):
+        raise ModelError("a two-tone phasor is not finite")
+    linear = {side: outputs[side] / inputs[side] for side in (1, 2)}
+    cubic = {"lower": outputs["lower"] / (0.75 * inputs[1] ** 2 * inputs[2].conjugate()),
+             "upper": outputs["upper"] / (0.75 * inputs[2] ** 2 * inputs[1].conjugate())}
     return linear, cubic
+
+
+def two_tone_cascade(first, second, second_at_products):
+    """Linear and cubic coefficients of two stages in cascade, each side of the two tones.
+
+    first and second are (linear, cubic) of two_tone_coefficients. second_at_products maps
+    "lower" and "upper" to the second stage's linear coefficient at each product's frequency,
+    which carries the first stage's products. Returns ({1: t1, 2: t1}, {"lower": t3, "upper": t3}).
+    """
+    (a1, a3), (b1, b3) = first, second
+    linear = {side: b1[side] * a1[side] for side in (1, 2)}
+    cubic = {"lower": second_at_products["lower"] * a3["lower"] + b3["lower"] * a1[1] ** 2 * a1[2].conjugate(),
+             "upper": second_at_products["upper"] * a3["upper"] + b3["upper"] * a1[2] ** 2 * a1[1].conjugate()}
+    return linear, cubic
+
+
+def two_tone_iip3_dbm(linear, cubic, source_ohm=SOURCE_OHM):
+    """Intercept of the worse product against the mean fundamental, in dBm available per tone."""
+    fundamental = math.sqrt(abs(linear[1]) * abs(linear[2]))
+    return iip3_dbm(fundamental, max(abs(cubic["lower"]), abs(cubic["upper"])), source_ohm)
 
 
 def iip3_dbm(linear, cubic, source_ohm=SOURCE_OHM):

@@ -469,3 +469,85 @@ def test_compression_bench_fails_on_a_missing_power(tmp_path):
     compression_case(str(tmp_path), powers[:-1], [15.0, 14.9, 14.6, 14.0, 12.5])
     with pytest.raises(MeasureError):
         measure.bench_compression(str(tmp_path), 5e9, powers)
+
+
+# two-tone bench on synthetic runs
+
+def twotone_case(folder, level, intercept_dbm, gain=5.0, upper_share=1.0, lower_share=1.0, spacing=20e6):
+    """A memoryless cubic mixer: products of 3/4 a3 X^3 for tones of peak emf X."""
+    time = grid(span=50e-9) + 5e-9
+    emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (level / 10))
+    intercept_emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (intercept_dbm / 10))
+    product = gain * emf ** 3 / intercept_emf ** 2
+    one, two = 140e6, 140e6 + spacing
+    source = emf * (np.sin(2 * math.pi * (5e9 + one) * time) + np.sin(2 * math.pi * (5e9 + two) * time))
+    output = (gain * emf * (np.sin(2 * math.pi * one * time) + np.sin(2 * math.pi * two * time))
+              - lower_share * product * np.sin(2 * math.pi * (2 * one - two) * time)
+              - upper_share * product * np.sin(2 * math.pi * (2 * two - one) * time)
+              + 0.02 * np.sin(2 * math.pi * 5e9 * time))
+    write_raw(os.path.join(folder, f"twotone_{measure.power_label(level)}.raw"),
+              {"time": time, "v(rf_emf)": source, "v(if_p)": 2.0 + output / 2, "v(if_n)": 2.0 - output / 2})
+
+
+@pytest.mark.parametrize("intercept", [3.5, -0.4])
+def test_twotone_intercept_of_a_known_cubic(tmp_path, intercept):
+    for level in (-26, -20):
+        twotone_case(str(tmp_path), level, intercept)
+    figures = dict(measure.bench_twotone(str(tmp_path), 5e9, [-26, -20]))
+    assert figures["iip3_dbm"] == pytest.approx(intercept, abs=1e-3)
+    assert figures["iip3_strong_dbm"] == pytest.approx(intercept, abs=1e-3)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=1e-3)
+    assert figures["tone_dbm"] == pytest.approx(-26.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("lower, upper", [(2.0, 1.0), (1.0, 2.0)])
+def test_twotone_takes_the_larger_product(tmp_path, lower, upper):
+    for level in (-20, -26):
+        twotone_case(str(tmp_path), level, 3.0, lower_share=lower, upper_share=upper)
+    figures = dict(measure.bench_twotone(str(tmp_path), 5e9, [-20, -26]))
+    assert figures["iip3_dbm"] == pytest.approx(3.0 - 10 * math.log10(2.0), abs=1e-3)
+
+
+def test_twotone_refers_to_the_available_power_of_one_tone(tmp_path):
+    twotone_case(str(tmp_path), -26, 2.0)
+    waves = measure.read_raw(str(tmp_path / "twotone_-26.raw"))
+    time = waves["time"]
+    _, _, intercept = measure.two_tone_intercept(time, waves["rf_emf"], waves["if_p"] - waves["if_n"],
+                                                 5e9, (140e6, 160e6))
+    assert intercept == pytest.approx(2.0, abs=1e-3)
+    _, _, doubled = measure.two_tone_intercept(time, 2 * waves["rf_emf"], waves["if_p"] - waves["if_n"],
+                                               5e9, (140e6, 160e6))
+    assert doubled == pytest.approx(2.0 + 6.0206, abs=1e-3)
+
+
+def test_twotone_refuses_a_product_that_does_not_rise_three_times(tmp_path):
+    twotone_case(str(tmp_path), -26, 3.0)
+    twotone_case(str(tmp_path), -20, 3.0 + 3.0)
+    with pytest.raises(MeasureError, match="per dB"):
+        measure.bench_twotone(str(tmp_path), 5e9, [-26, -20])
+
+
+def test_twotone_refuses_unequal_tones_or_a_wrong_spacing(tmp_path):
+    twotone_case(str(tmp_path), -26, 3.0, spacing=25e6)
+    twotone_case(str(tmp_path), -20, 3.0, spacing=25e6)
+    with pytest.raises(MeasureError):
+        measure.bench_twotone(str(tmp_path), 5e9, [-26, -20])
+    waves = measure.read_raw(str(tmp_path / "twotone_-26.raw"))
+    with pytest.raises(MeasureError, match="differ"):
+        time = waves["time"]
+        source = waves["rf_emf"] + 0.1 * np.sin(2 * math.pi * 5.16e9 * time)
+        measure.two_tone_intercept(time, source, waves["if_p"], 5e9, (140e6, 160e6))
+
+
+def test_twotone_fails_on_a_missing_or_garbled_level(tmp_path, capsys):
+    twotone_case(str(tmp_path), -26, 3.0)
+    with pytest.raises(MeasureError, match="no waveform file"):
+        measure.bench_twotone(str(tmp_path), 5e9, [-26, -20])
+    assert measure.main(["twotone", "--folder", str(tmp_path), "--f-lo", "5e9"]) == 1
+    twotone_case(str(tmp_path), -20, 3.0)
+    path = tmp_path / "twotone_-20.raw"
+    path.write_bytes(path.read_bytes()[:-64])
+    with pytest.raises(MeasureError):
+        measure.bench_twotone(str(tmp_path), 5e9, [-26, -20])
+    with pytest.raises(MeasureError):
+        measure.bench_twotone(str(tmp_path), 5e9, [-26])

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 
+from benches import measure
 from model import bench, linearity, noise, simulate, switching
 from model.simulate import ModelError
 from rawfile import write_raw
@@ -99,54 +100,109 @@ def test_available_power_of_an_emf():
     assert linearity.dbm_from_emf(2 * math.sqrt(0.4)) == pytest.approx(10 * math.log10(4))
 
 
-@pytest.mark.parametrize("orders", [(1, 3), (1, 3, 5)])
-def test_iip3_of_a_memoryless_cubic(orders):
-    intercept_emf = 0.5
-    a1 = 0.02
+def two_tones(stage, emf, one=5.14e9, two=5.16e9, phases=(0.3, -1.1)):
+    """Phasors of two tones of peak emf (or of the given phasors) through a memoryless stage."""
+    tones = emf if isinstance(emf, dict) else {1: emf * np.exp(1j * phases[0]), 2: emf * np.exp(1j * phases[1])}
+    time = np.arange(5001) * 10e-12
+    source = sum(np.real(tones[side] * np.exp(2j * np.pi * frequency * time))
+                 for side, frequency in ((1, one), (2, two)))
+    output = stage(source)
+    pick = {1: one, 2: two, "lower": 2 * one - two, "upper": 2 * two - one}
+    inputs = {side: complex(measure.phasor(time, source, pick[side])) for side in (1, 2)}
+    outputs = {side: complex(measure.phasor(time, output, frequency)) for side, frequency in pick.items()}
+    return inputs, outputs
+
+
+def cubic_stage(a1, intercept_emf):
     a3 = -4 / 3 * a1 / intercept_emf ** 2
-    amplitudes = linearity.emf_from_dbm(np.array([-40.0, -30.0, -24.0, -20.0, -16.0]))
-
-    def stage(x):
-        return a1 * x + a3 * x ** 3
-
-    polynomial = linearity.fit_polynomial(amplitudes, describing(stage, amplitudes), orders)
-    assert polynomial[1] == pytest.approx(a1, rel=1e-6)
-    assert polynomial[3] == pytest.approx(a3, rel=1e-4)
-
-    # 0.5 V peak emf from 50 ohm is 0.625 mW available, -2.04 dBm (delivered would read 6 dB higher)
-    assert linearity.iip3_dbm(polynomial[1], polynomial[3]) == pytest.approx(
-        10 * math.log10(0.5 ** 2 / 400 / 1e-3), abs=0.005)
-    assert linearity.iip3_dbm(polynomial[1], polynomial[3]) == pytest.approx(-2.04, abs=0.01)
+    return lambda x: a1 * x + a3 * x ** 3
 
 
-def test_an_expanding_cubic_has_the_same_intercept():
-    assert linearity.iip3_dbm(0.02, 0.1) == pytest.approx(linearity.iip3_dbm(0.02, -0.1))
+def test_two_tone_coefficients_of_a_known_cubic():
+    inputs, outputs = two_tones(cubic_stage(0.02, 0.5), linearity.emf_from_dbm(-40.0))
+    linear, cubic = linearity.two_tone_coefficients(inputs, outputs)
+    assert linear[1] == pytest.approx(0.02, rel=1e-3)
+    assert linear[2] == pytest.approx(0.02, rel=1e-3)
+    assert cubic["lower"] == pytest.approx(-4 / 3 * 0.02 / 0.25, rel=1e-6)
+    assert cubic["upper"] == pytest.approx(-4 / 3 * 0.02 / 0.25, rel=1e-6)
+
+    # 0.5 V peak emf from 50 ohm is 0.625 mW available per tone, -2.04 dBm
+    assert linearity.two_tone_iip3_dbm(linear, cubic) == pytest.approx(-2.04, abs=0.01)
+
+
+def test_an_expanding_cubic_has_the_same_intercept_and_the_other_sign():
+    inputs, outputs = two_tones(lambda x: 0.02 * x + 4 / 3 * 0.02 / 0.25 * x ** 3, linearity.emf_from_dbm(-40.0))
+    linear, cubic = linearity.two_tone_coefficients(inputs, outputs)
+    assert cubic["lower"].real > 0
+    assert linearity.two_tone_iip3_dbm(linear, cubic) == pytest.approx(-2.04, abs=0.01)
+
+
+@pytest.mark.parametrize("lower, upper", [(2.0, 1.0), (1.0, 2.0)])
+def test_the_intercept_takes_the_larger_product(lower, upper):
+    linear = {1: 0.02, 2: 0.02}
+    cubic = {"lower": -lower * 4 / 3 * 0.02 / 0.25, "upper": -upper * 4 / 3 * 0.02 / 0.25}
+    assert linearity.two_tone_iip3_dbm(linear, cubic) == pytest.approx(-2.04 - 10 * math.log10(2), abs=0.01)
+
+
+def test_two_tone_coefficients_refuse_a_missing_tone_or_product():
+    inputs, outputs = two_tones(cubic_stage(0.02, 0.5), linearity.emf_from_dbm(-40.0))
+    for side in (1, "upper"):
+        broken = dict(outputs)
+        del broken[side]
+        with pytest.raises(ModelError):
+            linearity.two_tone_coefficients(inputs, broken)
     with pytest.raises(ModelError):
-        linearity.iip3_dbm(0.02, 0.0)
+        linearity.two_tone_coefficients({**inputs, 2: 0j}, outputs)
+    with pytest.raises(ModelError):
+        linearity.two_tone_coefficients(inputs, dict(outputs, lower=complex("nan")))
 
 
 def test_cascade_of_two_cubics_matches_the_composed_stage():
-    a = {1: 0.02, 3: -0.03}
-    b = {1: 500.0, 3: -2.0e8}
+    emf = linearity.emf_from_dbm(-46.0)
     conversion = 0.63
+    first = cubic_stage(0.02, 0.6)
+    second = cubic_stage(500.0, 2e-3)
 
-    def composed(x):
-        first = a[1] * x + a[3] * x ** 3
-        middle = conversion * first
-        return b[1] * middle + b[3] * middle ** 3
+    inputs, middle = two_tones(first, emf)
+    stage_one = linearity.two_tone_coefficients(inputs, middle)
+    tones = {side: middle[side] for side in (1, 2)}
+    stage_two = linearity.two_tone_coefficients(*two_tones(lambda x: second(conversion * x), tones))
+    linear, cubic = linearity.two_tone_cascade(stage_one, stage_two, {"lower": stage_two[0][1],
+                                                                      "upper": stage_two[0][2]})
 
-    amplitudes = linearity.emf_from_dbm(np.array([-50.0, -44.0, -40.0, -36.0, -32.0]))
-    fitted = linearity.fit_polynomial(amplitudes, describing(composed, amplitudes), (1, 3, 5))
-    linear, cubic = linearity.cascade(a, conversion, b)
-    assert linear == pytest.approx(b[1] * conversion * a[1])
-    assert cubic == pytest.approx(b[1] * conversion * a[3] + b[3] * (conversion * a[1]) ** 3)
-    assert linearity.iip3_dbm(linear, cubic) == pytest.approx(
-        linearity.iip3_dbm(fitted[1], fitted[3]), abs=0.05)
+    whole = linearity.two_tone_coefficients(*two_tones(lambda x: second(conversion * first(x)), emf))
+    assert abs(linear[1]) == pytest.approx(abs(whole[0][1]), rel=1e-3)
+    assert linearity.two_tone_iip3_dbm(linear, cubic) == pytest.approx(
+        linearity.two_tone_iip3_dbm(*whole), abs=0.02)
 
-    # the second stage alone, referred to the input through the first stage's gain
-    alone = linearity.cascade({1: 1.0, 3: 0.0}, conversion * a[1], b)
-    output_emf = math.sqrt(4 / 3 * b[1] / abs(b[3])) / (conversion * a[1])
-    assert linearity.iip3_dbm(*alone) == pytest.approx(linearity.dbm_from_emf(output_emf))
+    # the second stage alone does not reach the whole chain's figure
+    assert linearity.two_tone_iip3_dbm(*stage_one) > linearity.two_tone_iip3_dbm(*whole) + 0.5
+
+
+def test_the_quad_law_switched_off_leaves_the_input_stage_intercept():
+    first = ({1: 0.02, 2: 0.02}, {"lower": -4 / 3 * 0.02 / 0.25, "upper": -4 / 3 * 0.02 / 0.25})
+    quiet = ({1: 300.0, 2: 300.0}, {"lower": 0.0, "upper": 0.0})
+    at_products = {"lower": 300.0, "upper": 300.0}
+    alone = linearity.two_tone_iip3_dbm(*first)
+    assert linearity.two_tone_iip3_dbm(*linearity.two_tone_cascade(first, quiet, at_products)) == pytest.approx(alone)
+
+    # a compressing quad as weak as the input stage, referred to the input, takes 3.01 dB off
+    # the intercept, and an expanding one of the same size cancels the input stage's products
+    referred = -4 / 3 * 300.0 / (0.5 * 0.02) ** 2
+    compressing = ({1: 300.0, 2: 300.0}, {"lower": referred, "upper": referred})
+    both = linearity.two_tone_iip3_dbm(*linearity.two_tone_cascade(first, compressing, at_products))
+    assert both == pytest.approx(alone - 10 * math.log10(2), abs=1e-6)
+    expanding = ({1: 300.0, 2: 300.0}, {"lower": -0.5 * referred, "upper": -0.5 * referred})
+    cancelled = linearity.two_tone_iip3_dbm(*linearity.two_tone_cascade(first, expanding, at_products))
+    assert cancelled == pytest.approx(alone + 10 * math.log10(2), abs=1e-6)
+
+
+def test_a_stage_turned_by_a_quarter_period_adds_its_products_in_quadrature():
+    first = ({1: 0.02, 2: 0.02}, {"lower": -4 / 3 * 0.02 / 0.25, "upper": -4 / 3 * 0.02 / 0.25})
+    referred = 4 / 3 * 300.0 / (0.5 * 0.02) ** 2
+    turned = ({1: 300.0, 2: 300.0}, {"lower": 1j * referred, "upper": 1j * referred})
+    total = linearity.two_tone_iip3_dbm(*linearity.two_tone_cascade(first, turned, {"lower": 300.0, "upper": 300.0}))
+    assert total == pytest.approx(linearity.two_tone_iip3_dbm(*first) - 10 * math.log10(math.sqrt(2)), abs=1e-6)
 
 
 def test_p1db_of_a_cubic_lies_9_64_db_under_its_intercept():
@@ -165,29 +221,6 @@ def test_p1db_of_a_cubic_lies_9_64_db_under_its_intercept():
 def test_compression_refuses_a_stage_that_never_compresses():
     with pytest.raises(ModelError):
         linearity.compression_dbm([-30.0, -20.0, -10.0], [0.0, -0.1, -0.5])
-
-
-@pytest.mark.parametrize("loss_db, expected", [
-    ([0.0, -0.1, -0.3, -0.6, -0.2, -1.0], [True, True, True, False, False, False]),
-    ([0.0, -0.6, -0.1, -0.3, -0.2, -1.0], [True, False, False, False, False, False]),
-])
-def test_weak_prefix_stops_at_the_first_strong_power(loss_db, expected):
-    assert list(linearity.weak_prefix(loss_db, 0.5)) == expected
-
-
-def test_fit_refuses_too_few_garbled_or_clipped_gains():
-    amplitudes = np.array([0.01, 0.02, 0.05, 0.1, 0.2])
-    with pytest.raises(ModelError):
-        linearity.fit_polynomial(amplitudes[:3], 0.02 * amplitudes[:3], (1, 3, 5))
-    garbled = 0.02 * amplitudes
-    garbled[2] = np.nan
-    with pytest.raises(ModelError):
-        linearity.fit_polynomial(amplitudes, garbled, (1, 3, 5))
-    with pytest.raises(ModelError):
-        linearity.fit_polynomial(amplitudes, -0.02 * amplitudes, (1, 3, 5))
-    clipped = describing(lambda x: 0.02 * np.clip(x, -0.04, 0.04), amplitudes)
-    with pytest.raises(ModelError):
-        linearity.fit_polynomial(amplitudes, clipped, (1, 3, 5), tolerance_db=0.02)
 
 
 # noise figure
@@ -365,13 +398,13 @@ def test_a_deck_value_left_out_fails(tmp_path):
 # the command
 
 def figures_case(**changes):
-    high = {"gain_db": 15.66, "iip3_dbm": 1.2, "p1db_dbm": -9.3, "nf_ssb_db": 11.3}
+    high = {"gain_db": 15.66, "iip3_dbm": 1.2, "p1db_dbm": -9.3, "p1db_pin_dbm": -10.4, "nf_ssb_db": 11.3}
     low = {"gain_db": 6.78, "iip3_dbm": 5.5}
     high.update(changes)
     return {0: high, 1: low}
 
 
-def test_the_command_prints_its_six_figures(tmp_path, monkeypatch, capsys):
+def test_the_command_prints_its_seven_figures(tmp_path, monkeypatch, capsys):
     ranges = figures_case()
     monkeypatch.setattr(bench, "check_device_noise", lambda simulator, kelvin: {"rsil": 1.0})
     monkeypatch.setattr(bench, "measure_range", lambda simulator, lowgain, with_noise: ranges[lowgain])
@@ -381,7 +414,8 @@ def test_the_command_prints_its_six_figures(tmp_path, monkeypatch, capsys):
     assert code == 0
     lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
     assert lines == ["gain_high_db = 15.6600", "gain_low_db = 6.7800", "iip3_low_dbm = 5.5000",
-                     "iip3_high_dbm = 1.2000", "p1db_high_dbm = -9.3000", "nf_ssb_high_db = 11.3000"]
+                     "iip3_high_dbm = 1.2000", "p1db_high_dbm = -9.3000", "p1db_pin_high_dbm = -10.4000",
+                     "nf_ssb_high_db = 11.3000"]
 
 
 def test_the_command_fails_on_a_figure_that_is_not_finite(tmp_path, monkeypatch, capsys):
@@ -410,3 +444,42 @@ def test_noise_shares_add_up_to_the_whole():
     first = 2 * (2 / math.pi) ** 2
     third = 2 * (2 / (3 * math.pi)) ** 2
     assert shares["stage"] == pytest.approx(shares["source"] * (first + third) / first)
+
+
+# starting points and drive of the block decks
+
+def test_nodeset_keeps_the_named_blocks_and_nodes_only():
+    voltages = {"xquad.load_cm": 3.1, "xif.follow_c": 3.05, "xinput.e_cb": 0.2, "if_p": 2.0, "vcc": 3.3}
+    lines = bench.nodeset(voltages, bench.QUAD_BLOCKS, bench.QUAD_NODES).splitlines()
+    assert lines == [".nodeset v(if_p)=2", ".nodeset v(xif.follow_c)=3.05", ".nodeset v(xquad.load_cm)=3.1"]
+
+
+def test_nodeset_refuses_a_solution_without_the_nodes():
+    with pytest.raises(ModelError):
+        bench.nodeset({"xother.n1": 1.0}, bench.QUAD_BLOCKS, bench.QUAD_NODES)
+
+
+def test_node_voltages_leave_out_currents_and_the_sweep():
+    waves = {"time": np.array([1e-9, 2e-9]), "if_p": np.array([2.0, 2.1]), "vvcc#branch": np.array([-5e-3, -5e-3])}
+    assert bench.node_voltages(waves, 1) == {"if_p": 2.1}
+
+
+@pytest.mark.parametrize("value", [2e-4 * np.exp(0.7j), -3e-5 + 1e-5j])
+def test_drive_sources_reproduce_each_line_of_a_branch(value):
+    one, two = bench.tone_frequencies()
+    branches = {"a": {(0, 0): 5e-4 + 0j, (1, 0): value, (-1, 1): 0.1 * value}}
+    lines = bench.drive_sources(branches, one, two).splitlines()
+    assert len(lines) == 2
+    time = np.arange(5001) * 10e-12
+    total = np.zeros_like(time)
+    for line in lines:
+        words = line.replace("(", " ").replace(")", " ").split()
+        assert words[1:3] == ["branch_a", "0"]
+        amplitude, frequency, phase = float(words[7]), float(words[8]), float(words[11])
+        total += amplitude * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+    assert measure.phasor(time, total, one) == pytest.approx(value, rel=1e-6)
+    assert measure.phasor(time, total, two - one) == pytest.approx(0.1 * value, rel=1e-6)
+
+
+def test_conversion_at_the_products_lies_on_the_line_through_the_tones():
+    assert bench.at_products({1: 10.0 + 1j, 2: 9.0 + 2j}) == {"lower": 11.0 + 0j, "upper": 8.0 + 3j}

@@ -5,10 +5,11 @@ iiref ref_supply iref 200e-6
 vlowgain lowgain_drive 0 {lowgain*vdd}
 rlowgain lowgain_drive lowgain 1k
 
-* rf from 50 ohm, emf peak from available power
+* rf from 50 ohm, emf peak from available power, and a second tone in series for intermodulation
 * the source resistor is silent because the model adds its noise at 290 K
 .param rf_emf={sqrt(8*50*1e-3*pwr(10, rf_dbm/10))*(rf_dbm > -200)}
-vrf rf_emf 0 dc 0 ac 1 sin(0 {rf_emf} {f_rf})
+vrf tone_mid 0 dc 0 ac 1 sin(0 {rf_emf} {f_rf})
+vrf_two rf_emf tone_mid dc 0 sin(0 {rf_emf*two_tone} {f_two})
 rrf rf_emf rf 50 noisy=0
 
 * lo from 2 x 50 ohm
