@@ -24,8 +24,8 @@ INPUT_SETTLE = 1e-9
 INPUT_PERIODS = 4
 INPUT_STEPS = 800
 
-POWERS = {0: (-40, -36, -32, -28, -24, -20, -16, -12, -10, -8, -6),
-          1: (-40, -36, -32, -28, -24, -20, -16, -12, -9, -6)}
+# the compression bench's powers; only the high range has a P1dB row
+COMPRESSION_POWERS = (-30, -18, -14, -11, -8, -5)
 
 # two tones 20 MHz apart at the transistor bench's lower level; 50 ns is their common period with the lo
 TONE_OFFSETS = (140e6, 160e6)
@@ -35,10 +35,13 @@ TONE_PERIOD = 50e-9
 
 # lines of the branch currents that drive the conversion deck, as multiples (m, n) of m f1 + n f2;
 # the products 2 f1 - f2 and 2 f2 - f1 are left out, since the cascade carries them
-DRIVE_LINES = ((1, 0), (0, 1), (-1, 1), (2, 0), (0, 2), (1, 1))
+TONE_LINES = ((1, 0), (0, 1), (-1, 1), (2, 0), (0, 2), (1, 1))
+SINGLE_LINES = (1, 2)
 
-OUTPUT_SETTLE = 2e-9
-OUTPUT_STEPS = 1000
+# one tone at each power: 3 ns settling and the 20 ns common period of the rf, its second
+# harmonic, the lo and the if
+SINGLE_SETTLE = 3e-9
+SINGLE_PERIOD = 20e-9
 
 
 def sideband_frequency(order):
@@ -146,12 +149,18 @@ def input_stage(simulator, lowgain, tag, powers, starts, with_noise):
             lines += [f"noise v(sense) vrf lin 1 {frequency:g} {frequency:g} 1",
                       f"write input_{tag}_noise_{label}.raw"]
             outputs.append(f"input_{tag}_noise_{label}.raw")
-    outputs += [f"input_{tag}_{power:g}.raw" for power in powers] + [f"input_{tag}_tones.raw"]
+    single = []
+    for power in powers:
+        single += [f"alterparam rf_dbm = {power:g}", "reset",
+                   f"tran {span / INPUT_STEPS:.6e} {INPUT_SETTLE + span:.6e} {INPUT_SETTLE:.6e} "
+                   f"{span / INPUT_STEPS:.6e}",
+                   "linearize i(vsense_a) i(vsense_b) v(rf)", f"write input_{tag}_{power:g}.raw", "destroy all"]
+        outputs.append(f"input_{tag}_{power:g}.raw")
+    outputs.append(f"input_{tag}_tones.raw")
     one, two = tone_frequencies()
     waves = simulator.run("input.sp", f"input_{tag}", outputs, tag=tag, lowgain=lowgain,
                           f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, sidebands="\n".join(lines),
-                          powers=" ".join(f"{power:g}" for power in powers), step=span / INPUT_STEPS,
-                          start=INPUT_SETTLE, stop=INPUT_SETTLE + span, f_one=one, f_two=two,
+                          single="\n".join(single), step=LO_STEP, f_one=one, f_two=two,
                           tone_dbm=f"{TONE_DBM:g}", tone_start=TONE_SETTLE,
                           tone_stop=TONE_SETTLE + TONE_PERIOD,
                           nodeset=nodeset(starts["rest"], CHAIN_BLOCKS, CHAIN_NODES))
@@ -167,26 +176,27 @@ def input_stage(simulator, lowgain, tag, powers, starts, with_noise):
             result["stage_noise"][order] = noise_density(waves[f"input_{tag}_noise_{label}.raw"])
             result["source_noise"][order] = noise.source_density() * abs(current) ** 2
 
-    for key in ("emf", "pin", "current", "branch_dc"):
-        result[key] = []
+    result["emf"] = linearity.emf_from_dbm(powers)
+    result["pin"] = []
+    result["single"] = []
+    single_lines = [order * RF_FREQUENCY for order in SINGLE_LINES]
     for power in powers:
         tran = waves[f"input_{tag}_{power:g}.raw"]
-        branch_a = trace(tran, "vsense_a#branch")
-        branch_b = trace(tran, "vsense_b#branch")
-        result["emf"].append(linearity.emf_from_dbm(power))
         result["pin"].append(abs(phasor(tran, trace(tran, "rf"), RF_FREQUENCY)))
-        result["current"].append(abs(phasor(tran, branch_a - branch_b, RF_FREQUENCY)))
-        result["branch_dc"].append(float(np.mean(branch_a[:-1] + branch_b[:-1]) / 2))
+        result["single"].append({name: branch_lines(tran, trace(tran, f"vsense_{name}#branch"), single_lines)
+                                 for name in ("a", "b")})
+    result["pin"] = np.array(result["pin"])
 
     tran = waves[f"input_{tag}_tones.raw"]
     emf = trace(tran, "rf_emf")
     branch_a = trace(tran, "vsense_a#branch")
     branch_b = trace(tran, "vsense_b#branch")
+    tone_lines = [m * one + n * two for m, n in TONE_LINES]
     result["tone_emf"] = {1: phasor(tran, emf, one), 2: phasor(tran, emf, two)}
     result["tone_current"] = tone_phasors(tran, branch_a - branch_b, one, two, offset=0.0)
-    result["branches"] = {name: branch_lines(tran, values, one, two)
+    result["branches"] = {name: branch_lines(tran, values, tone_lines)
                           for name, values in (("a", branch_a), ("b", branch_b))}
-    return {key: np.array(value) if isinstance(value, list) else value for key, value in result.items()}
+    return result
 
 
 # two tones
@@ -202,68 +212,59 @@ def tone_phasors(waves, values, one, two, offset):
             "upper": phasor(waves, values, 2 * two - one - offset)}
 
 
-def branch_lines(waves, values, one, two):
-    """Mean and the drive lines of one branch current."""
-    lines = {(0, 0): complex(np.mean(values[:-1]))}
-    for m, n in DRIVE_LINES:
-        lines[(m, n)] = phasor(waves, values, m * one + n * two)
+def branch_lines(waves, values, frequencies):
+    """Mean and the phasors of one branch current at the given frequencies, keyed by frequency."""
+    lines = {0.0: complex(np.mean(values[:-1]))}
+    for frequency in frequencies:
+        lines[frequency] = phasor(waves, values, frequency)
     return lines
 
 
-def drive_sources(branches, one, two):
+def drive_sources(branches):
     """Current sources that draw each branch's lines from the quad's emitters, cosine phasors as sines."""
     lines = []
     for name, branch in branches.items():
-        for (m, n), value in branch.items():
-            if (m, n) == (0, 0):
+        for index, (frequency, value) in enumerate(sorted(branch.items())):
+            if frequency == 0:
                 continue
-            lines.append(f"ibranch_{name}_{m}_{n + 1} branch_{name} 0 dc 0 sin(0 {abs(value):.6e} "
-                         f"{m * one + n * two:.10g} 0 0 {np.degrees(np.angle(value)) + 90:.6f})")
+            lines.append(f"ibranch_{name}_{index} branch_{name} 0 dc 0 sin(0 {abs(value):.6e} "
+                         f"{frequency:.10g} 0 0 {np.degrees(np.angle(value)) + 90:.6f})")
     return "\n".join(lines)
 
 
 # quad, loads and if buffer with the lo running, driven by the input stage's branch currents
 
+def conversion(simulator, lowgain, name, emitter, branches, start, settle, period):
+    output = f"conversion_{name}.raw"
+    return simulator.run("conversion.sp", f"conversion_{name}", [output], run=name, lowgain=lowgain,
+                         f_lo=LO_FREQUENCY, emitter=emitter, branch_a=branches["a"][0.0].real,
+                         branch_b=branches["b"][0.0].real, sources=drive_sources(branches), step=LO_STEP,
+                         start=settle, stop=settle + period,
+                         nodeset=nodeset(start, DRIVE_BLOCKS, DRIVE_NODES))[output]
+
+
 def conversion_tones(simulator, lowgain, tag, emitter, branches, start):
     one, two = tone_frequencies()
-    waves = simulator.run("conversion.sp", f"conversion_{tag}", [f"conversion_{tag}.raw"], tag=tag,
-                          lowgain=lowgain, f_lo=LO_FREQUENCY, emitter=emitter,
-                          branch_a=branches["a"][(0, 0)].real, branch_b=branches["b"][(0, 0)].real,
-                          sources=drive_sources(branches, one, two), step=LO_STEP, start=TONE_SETTLE,
-                          stop=TONE_SETTLE + TONE_PERIOD,
-                          nodeset=nodeset(start, DRIVE_BLOCKS, DRIVE_NODES))[f"conversion_{tag}.raw"]
+    waves = conversion(simulator, lowgain, f"{tag}_tones", emitter, branches, start, TONE_SETTLE, TONE_PERIOD)
     drive = trace(waves, "vsense_a#branch") - trace(waves, "vsense_b#branch")
     output = trace(waves, "if_p") - trace(waves, "if_n")
     inputs = tone_phasors(waves, drive, one, two, offset=0.0)
     return {1: inputs[1], 2: inputs[2]}, tone_phasors(waves, output, one, two, offset=LO_FREQUENCY)
 
 
+def conversion_single(simulator, lowgain, tag, emitter, single, powers, start):
+    """IF line at each power, the quad driven by the input stage's branch currents at that power."""
+    voltages = []
+    for power, branches in zip(powers, single):
+        waves = conversion(simulator, lowgain, f"{tag}_{power:g}", emitter, branches, start, SINGLE_SETTLE,
+                           SINGLE_PERIOD)
+        voltages.append(abs(phasor(waves, trace(waves, "if_p") - trace(waves, "if_n"), IF_FREQUENCY)))
+    return np.array(voltages)
+
+
 def at_products(linear):
     """A stage's linear coefficient at the two products, extrapolated along the line through the tones."""
     return {"lower": 2 * linear[1] - linear[2], "upper": 2 * linear[2] - linear[1]}
-
-
-# quad loads and if buffer, quad held switched
-
-def output_stage(simulator, lowgain, tag, base_p, base_n, emitter, branch_dc, amplitudes, start):
-    period = 1 / IF_FREQUENCY
-    lines = []
-    outputs = []
-    for index, (current, amplitude) in enumerate(zip(branch_dc, amplitudes)):
-        lines += [f"alterparam branch_a = {current:.6e}", f"alterparam branch_b = {current:.6e}",
-                  f"alterparam if_amplitude = {amplitude:.6e}", "reset",
-                  f"tran {period / OUTPUT_STEPS:.6e} {OUTPUT_SETTLE + period:.6e} {OUTPUT_SETTLE:.6e} "
-                  f"{period / OUTPUT_STEPS:.6e}",
-                  "linearize v(if_p) v(if_n)", f"write output_{tag}_{index}.raw", "destroy all"]
-        outputs.append(f"output_{tag}_{index}.raw")
-    waves = simulator.run("output.sp", f"output_{tag}", outputs, lowgain=lowgain, f_if=IF_FREQUENCY,
-                          base_p=base_p, base_n=base_n, emitter=emitter, amplitudes="\n".join(lines),
-                          nodeset=nodeset(start, QUAD_BLOCKS, QUAD_NODES))
-    voltages = []
-    for index in range(len(amplitudes)):
-        tran = waves[f"output_{tag}_{index}.raw"]
-        voltages.append(abs(phasor(tran, trace(tran, "if_p") - trace(tran, "if_n"), IF_FREQUENCY)))
-    return voltages
 
 
 # device noise check
@@ -292,15 +293,9 @@ def measure_range(simulator, lowgain, with_noise):
     transfer, quad_noise = static_phases(simulator, lowgain, tag, base_p, base_n, operating, starts, with_noise)
     function, transimpedance = switching.switching_function(transfer)
     coefficients = {order: switching.harmonic(function, order) for order in SIDEBANDS}
-    conversion = abs(coefficients[1])
-    powers = np.array(POWERS[lowgain], dtype=float)
+    switched = abs(coefficients[1])
+    powers = np.array(() if lowgain else COMPRESSION_POWERS, dtype=float)
     stage = input_stage(simulator, lowgain, tag, powers, starts, with_noise)
-
-    full = int(np.argmax(np.abs(transfer)))
-    amplitudes = conversion * stage["current"]
-    voltages = np.array(output_stage(simulator, lowgain, tag, float(base_p[full]), float(base_n[full]),
-                                     operating["emitter"], stage["branch_dc"], amplitudes, starts["phases"][full]))
-    loss_db = 20 * np.log10(voltages / stage["emf"] / (voltages[0] / stage["emf"][0]))
 
     # input stage, then the quad's conversion of the class-AB branch currents into the loads
     first = linearity.two_tone_coefficients(stage["tone_emf"], stage["tone_current"])
@@ -312,14 +307,17 @@ def measure_range(simulator, lowgain, with_noise):
 
     figures = {
         "gm_ms": 1e3 * stage["gm"],
-        "switching": conversion,
+        "switching": switched,
         "zt_ohm": abs(transimpedance),
-        "gain_db": linearity.conversion_gain_db(stage["gm"], conversion, transimpedance),
+        "gain_db": linearity.conversion_gain_db(stage["gm"], switched, transimpedance),
         "input_iip3_dbm": linearity.two_tone_iip3_dbm(*first),
         "conversion_iip3_dbm": linearity.two_tone_iip3_dbm(*converted_alone),
         "iip3_dbm": linearity.two_tone_iip3_dbm(linear, cubic),
     }
     if not lowgain:
+        voltages = conversion_single(simulator, lowgain, tag, operating["emitter"], stage["single"], powers,
+                                     starts["rest"])
+        loss_db = 20 * np.log10(voltages / stage["emf"] / (voltages[0] / stage["emf"][0]))
         figures["p1db_dbm"] = linearity.compression_dbm(powers, loss_db)
 
         # as the compression bench reads it, against the pin voltage, whose share of the emf

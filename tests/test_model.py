@@ -467,8 +467,8 @@ def test_node_voltages_leave_out_currents_and_the_sweep():
 @pytest.mark.parametrize("value", [2e-4 * np.exp(0.7j), -3e-5 + 1e-5j])
 def test_drive_sources_reproduce_each_line_of_a_branch(value):
     one, two = bench.tone_frequencies()
-    branches = {"a": {(0, 0): 5e-4 + 0j, (1, 0): value, (-1, 1): 0.1 * value}}
-    lines = bench.drive_sources(branches, one, two).splitlines()
+    branches = {"a": {0.0: 5e-4 + 0j, one: value, two - one: 0.1 * value}}
+    lines = bench.drive_sources(branches).splitlines()
     assert len(lines) == 2
     time = np.arange(5001) * 10e-12
     total = np.zeros_like(time)
@@ -481,5 +481,38 @@ def test_drive_sources_reproduce_each_line_of_a_branch(value):
     assert measure.phasor(time, total, two - one) == pytest.approx(0.1 * value, rel=1e-6)
 
 
+def test_branch_lines_of_a_known_current():
+    time = np.arange(2001) * 10e-12
+    current = 6e-4 + 2e-4 * np.cos(2 * np.pi * 5.15e9 * time + 0.5) + 3e-5 * np.cos(2 * np.pi * 10.3e9 * time)
+    waves = {"time": time}
+    lines = bench.branch_lines(waves, current, [5.15e9, 10.3e9])
+    assert lines[0.0].real == pytest.approx(6e-4, rel=1e-9)
+    assert lines[5.15e9] == pytest.approx(2e-4 * np.exp(0.5j), rel=1e-9)
+    assert lines[10.3e9] == pytest.approx(3e-5, rel=1e-9)
+
+
 def test_conversion_at_the_products_lies_on_the_line_through_the_tones():
     assert bench.at_products({1: 10.0 + 1j, 2: 9.0 + 2j}) == {"lower": 11.0 + 0j, "upper": 8.0 + 3j}
+
+
+def test_the_conversion_deck_is_written_and_read(tmp_path, monkeypatch):
+    one, two = bench.tone_frequencies()
+    time = 5e-9 + np.arange(50001) * 1e-12
+    branches = {name: {0.0: 5e-4 + 0j, one: sign * 1e-4 + 0j, two: sign * 1e-4 + 0j} for name, sign in (("a", 1), ("b", -1))}
+
+    def raw(folder):
+        drive = 1e-4 * (np.cos(2 * np.pi * one * time) + np.cos(2 * np.pi * two * time))
+        output = 0.05 * (np.cos(2 * np.pi * 140e6 * time) + np.cos(2 * np.pi * 160e6 * time))
+        output = output + 1e-5 * np.cos(2 * np.pi * 120e6 * time)
+        write_raw(os.path.join(folder, "conversion_high_tones.raw"), {
+            "time": time, "v(if_p)": 2 + output / 2, "v(if_n)": 2 - output / 2,
+            "i(vsense_a)": 5e-4 + drive, "i(vsense_b)": 5e-4 - drive})
+    fake_ngspice(monkeypatch, raw=raw)
+    inputs, outputs = bench.conversion_tones(simulator(tmp_path), 0, "high", 0.9, branches, {"if_p": 2.0})
+    assert inputs[1] == pytest.approx(2e-4, rel=1e-6)
+    assert outputs[1] == pytest.approx(0.05, rel=1e-6)
+    assert outputs["lower"] == pytest.approx(1e-5, rel=1e-3)
+    deck = (tmp_path / "model_conversion_high_tones.sp").read_text()
+    assert deck.startswith("model_conversion")
+    assert ".nodeset v(if_p)=2" in deck
+    assert deck.count("ibranch_") == 4

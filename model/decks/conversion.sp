@@ -39,6 +39,6 @@ rsink_b branch_b sink_b 100e3
 .control
 tran @step @stop @start @step
 linearize v(if_p) v(if_n) i(vsense_a) i(vsense_b)
-write conversion_@{tag}.raw
+write conversion_@{run}.raw
 .endc
 .end

@@ -5,17 +5,10 @@ model_input: transconductance, output current noise and compression of the input
 .include @decks/chain.inc
 @nodeset
 
-* the lo stays at rest, and each amplitude settles for 1 ns before four periods of the rf
+* the lo stays at rest, and each power settles for 1 ns before four periods of the rf
 .control
 @sidebands
-foreach power @powers
-  alterparam rf_dbm = $power
-  reset
-  tran @step @stop @start @step
-  linearize i(vsense_a) i(vsense_b) v(rf)
-  write input_@{tag}_{$power}.raw
-  destroy all
-end
+@single
 
 * two tones in series at one level, 5 ns settling, then one common period of both
 alterparam f_rf = @f_one

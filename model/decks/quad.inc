@@ -12,8 +12,8 @@ vsink_a sink_a 0 {emitter - branch_a*100e3}
 rsink_a quad_a sink_a 100e3 noisy=0
 vsink_b sink_b 0 {emitter - branch_b*100e3}
 rsink_b quad_b sink_b 100e3 noisy=0
-ibranch_a quad_a 0 dc 0 ac 0.5 sin(0 {if_amplitude/2} {f_if})
-ibranch_b quad_b 0 dc 0 ac -0.5 sin(0 {-if_amplitude/2} {f_if})
+ibranch_a quad_a 0 dc 0 ac 0.5
+ibranch_b quad_b 0 dc 0 ac -0.5
 
 xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain if_q_p if_q_n navband_quad
 xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
