@@ -24,17 +24,17 @@ INPUT_SETTLE = 1e-9
 INPUT_PERIODS = 4
 INPUT_STEPS = 800
 
-# the compression bench's powers; only the high range has a P1dB row
+# the compression bench's powers, for the high range's P1dB
 COMPRESSION_POWERS = (-30, -18, -14, -11, -8, -5)
 
-# two tones 20 MHz apart at the transistor bench's lower level; 50 ns is their common period with the lo
+# two tones 20 MHz apart at the transistor bench's lower level, over their 50 ns common period with the lo
 TONE_OFFSETS = (140e6, 160e6)
 TONE_DBM = -26
 TONE_SETTLE = 5e-9
 TONE_PERIOD = 50e-9
 
-# lines of the branch currents that drive the conversion deck, as multiples (m, n) of m f1 + n f2;
-# the products 2 f1 - f2 and 2 f2 - f1 are left out, since the cascade carries them
+# lines of the branch currents that drive the conversion deck, as (m, n) of m f1 + n f2. The
+# products 2 f1 - f2 and 2 f2 - f1 are left out, because the cascade carries them
 TONE_LINES = ((1, 0), (0, 1), (-1, 1), (2, 0), (0, 2), (1, 1))
 SINGLE_LINES = (1, 2)
 
@@ -97,11 +97,10 @@ def lo_instants(simulator, lowgain, tag):
     if min(operating["branch_a"], operating["branch_b"]) <= 0:
         raise ModelError("a branch carries no current with the LO running")
 
-    # the chain at rest, and at each lo instant
+    # the chain at rest, and at the first lo instant
     nodes = runs[f"lo_nodes_{tag}.raw"]
-    node_time = trace(nodes, "time")
-    starts = {"rest": node_voltages(runs[f"lo_op_{tag}.raw"]),
-              "phases": [node_voltages(nodes, int(np.argmin(np.abs(node_time - instant)))) for instant in instants]}
+    first = int(np.argmin(np.abs(trace(nodes, "time") - instants[0])))
+    starts = {"rest": node_voltages(runs[f"lo_op_{tag}.raw"]), "phase": node_voltages(nodes, first)}
     return base_p, base_n, operating, starts
 
 
@@ -121,7 +120,7 @@ def static_phases(simulator, lowgain, tag, base_p, base_n, operating, starts, wi
             outputs.append(f"phase_noise_{tag}_{index}.raw")
     waves = simulator.run("phases.sp", f"phases_{tag}", outputs, lowgain=lowgain, f_if=IF_FREQUENCY,
                           base_p=float(base_p[0]), base_n=float(base_n[0]), phases="\n".join(lines),
-                          nodeset=nodeset(starts["phases"][0], QUAD_BLOCKS, QUAD_NODES), **operating)
+                          nodeset=nodeset(starts["phase"], QUAD_BLOCKS, QUAD_NODES), **operating)
     transfer = []
     densities = []
     for index in range(len(base_p)):
