@@ -1,6 +1,8 @@
 block_lo_buffer: lo amplitude at the quad bases, input match, vce and supply current
 .include ../spice/navband_lo_buffer.spice
-.param f_lo=4.75e9
+.param f_lo=4.75e9 lo_dbm=-5
+.param lo_drive_dbm={lo_dbm}
+.param lo_emf={0.5*sqrt(8*100*1e-3*pwr(10, lo_drive_dbm/10))}
 
 * bias references track vdd as the bias block does; vb_quad is the
 * stack-split law with the 27 c vbe of 0.83 v, so it does not follow temperature
@@ -12,9 +14,9 @@ vlo vb_lo 0 {vb_lo_dc}
 vquad vb_quad 0 {vb_quad_dc}
 venable lo_enable 0 {vdd-0.3}
 
-* lo source, 100 ohm differential, -5 dbm available
-vsrc_p emf_p 0 dc 0 sin(0 0.2515 {f_lo})
-vsrc_n emf_n 0 dc 0 sin(0 -0.2515 {f_lo})
+* lo source, 100 ohm differential, -5 dbm available unless set
+vsrc_p emf_p 0 dc 0 sin(0 {lo_emf} {f_lo})
+vsrc_n emf_n 0 dc 0 sin(0 {-lo_emf} {f_lo})
 rsrc_p emf_p lo_p 50
 rsrc_n emf_n lo_n 50
 

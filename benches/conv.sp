@@ -2,6 +2,7 @@ conv: 5.15 GHz downconversion, gain, spectrum and supply current
 .include ../spice/navband_micromixer.spice
 .include benches/mixer_bench.inc
 .param f_lo=5e9 lowgain=0 rf_dbm=-30 lo_dbm=-5 rf_ac=0
+.param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 
 * branch current reference, same rppd as the mirror emitter resistors
 ir_reference 0 r_reference 0.5m

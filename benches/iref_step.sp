@@ -2,6 +2,7 @@ iref_step: iref removed in 1 ns while the LO runs, collector-emitter stress
 .include ../spice/navband_micromixer.spice
 .include benches/mixer_bench.inc
 .param f_lo=4.75e9 lowgain=0 rf_dbm=-12 lo_dbm=-5 rf_ac=0
+.param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 .param iref_start=200e-6 t_iref_delay=10e-9 t_iref_ramp=1e-9 iref_final=0
 
 * the stress peaks 20 to 50 ns after iref goes and the bias has settled by 90 ns;

@@ -15,12 +15,14 @@ rlowgain lowgain_drive lowgain 1k
 
 * rf from 50 ohm; emf peak from available power
 .param f_rf={f_lo+150e6}
-.param rf_emf={sqrt(8*50*1e-3*pwr(10, rf_dbm/10))*(rf_dbm > -200)}
+.param rf_drive_dbm={rf_dbm}
+.param rf_emf={sqrt(8*50*1e-3*pwr(10, rf_drive_dbm/10))*(rf_drive_dbm > -200)}
 vrf rf_emf 0 dc 0 ac {rf_ac} sin(0 {rf_emf} {f_rf})
 rrf rf_emf rf 50
 
 * lo from 2 x 50 ohm, -5 dBm available
-.param lo_emf={0.5*sqrt(8*100*1e-3*pwr(10, lo_dbm/10))*(lo_dbm > -200)}
+.param lo_drive_dbm={lo_dbm}
+.param lo_emf={0.5*sqrt(8*100*1e-3*pwr(10, lo_drive_dbm/10))*(lo_drive_dbm > -200)}
 vlo_p lo_emf_p 0 sin(0 {lo_emf} {f_lo})
 vlo_n lo_emf_n 0 sin(0 {-lo_emf} {f_lo})
 rlo_p lo_emf_p lo_p 50

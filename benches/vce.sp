@@ -2,6 +2,7 @@ vce: collector-emitter stress with lo at -5 dBm and rf at -12 dBm
 .include ../spice/navband_micromixer.spice
 .include benches/mixer_bench.inc
 .param f_lo=5e9 lowgain=0 rf_dbm=-12 lo_dbm=-5 rf_ac=0 iref_on=1
+.param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 .param iref_start={200e-6*iref_on} iref_final={200e-6*iref_on}
 
 * 10 ns settling, then one 20 ns common period; every node is kept for the npn walk

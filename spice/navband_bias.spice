@@ -86,15 +86,19 @@ xm_offset_switch stack_b lowgain offset_high vcc sg13_hv_pmos w=1e-6 l=0.45e-6 n
 xr_lo_top vcc vb_lo gnd rppd w=2e-6 l=1.81e-6 b=0 ; 270 ohm charges the lo input caps within 2 ns on a supply edge
 xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V below vcc, and a divider needs no sink without iref
 
-* lo tail enable, a comparison of a mirror copy against 300 kohm buffered to cmos
-* levels, so the lo stays off until iref reaches 25 to 50 % and one decision sets
-* both the lo tail and the vb_quad pull-down
-xm_enable enable_sense pgate vcc vcc sg13_hv_pmos w=2e-6 l=2e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; 10 uA, a fifth of the unit
-xr_enable enable_sense gnd gnd rhigh w=0.5e-6 l=110e-6 b=0 ; about 300 kohm, 3 V with iref, 0.6 V at most on the trickle
-xm_absent_p absent enable_sense vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; strong pmos puts the threshold high
-xm_absent_n absent enable_sense gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; weak against the pmos, flips at 25 to 50 % of iref
-xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; drives the tail switch rail to rail
-xm_on_n lo_enable absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; only the tail switch's gate to discharge
+* lo tail enable
+* iref is sensed at its own pin by an npn copy into 40 kohm, so the decision follows iref within a
+* few ns and does not wait for the pmos mirror to collapse; the lo turns on at 25 to 50 % of iref
+xq_sense sense_c iref sense_e gnd npn13G2 Nx=1 ; 50 uA with iref, a copy of xq_pref
+xr_sense sense_e gnd gnd rppd w=1e-6 l=20.4e-6 b=0 ; 5.3 kohm, as xr_pref
+xm_sense_cascode iref_low vb_cb sense_c gnd sg13_hv_nmos w=4e-6 l=1e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; holds the npn under 1 V vce, as xm_pref_cascode
+xr_sense_load vcc iref_low gnd rppd w=0.5e-6 l=75e-6 b=0 ; 40 kohm, 2 V drop at 50 uA and a node of about 1 ns
+xm_present_p present iref_low vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; strong pmos puts the threshold about 1 V below vcc
+xm_present_n present iref_low gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; weak against the pmos
+xm_absent_p absent present vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; restores cmos levels
+xm_absent_n absent present gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; restores cmos levels
+xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; slow turn-on, since a step of the lo tail kicks the quad bases
+xm_on_n lo_enable absent gnd gnd sg13_hv_nmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; empties the tail switch's gate within 2 ns
 
 * without iref vb_quad is pulled down, since the stack offset fades and would lift it
 xm_pull pull absent gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; ron under 1 kohm, small next to xr_pull
@@ -116,5 +120,5 @@ c_wire_vb_lo vb_lo gnd 10f
 c_wire_iref iref gnd 10f
 c_wire_pgate pgate gnd 10f
 c_wire_lo_enable lo_enable gnd 10f
-c_wire_enable_sense enable_sense gnd 10f
+c_wire_iref_low iref_low gnd 10f
 .ends navband_bias
