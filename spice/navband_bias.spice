@@ -93,8 +93,8 @@ xq_sense sense_c iref sense_e gnd npn13G2 Nx=1 ; 50 uA with iref, a copy of xq_p
 xr_sense sense_e gnd gnd rppd w=1e-6 l=20.4e-6 b=0 ; 5.3 kohm, as xr_pref
 xm_sense_cascode iref_low vb_cb sense_c gnd sg13_hv_nmos w=4e-6 l=1e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; holds the npn under 1 V vce, as xm_pref_cascode
 xr_sense_load vcc iref_low gnd rppd w=0.5e-6 l=75e-6 b=0 ; 40 kohm, 2 V drop at 50 uA and a node of about 1 ns
-xm_present_p present iref_low vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; strong pmos puts the threshold about 1 V below vcc
-xm_present_n present iref_low gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; weak against the pmos
+xm_present_p present iref_low vcc vcc sg13_hv_pmos w=8e-6 l=0.45e-6 ng=1 ad=2.72e-12 as=2.72e-12 pd=16.68e-6 ps=16.68e-6 ; strong, so the threshold sits just past the pmos threshold below vcc
+xm_present_n present iref_low gnd gnd sg13_hv_nmos w=1e-6 l=2e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; weak against the pmos, still empties present within 3 ns
 xm_absent_p absent present vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; restores cmos levels
 xm_absent_n absent present gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; restores cmos levels
 xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; slow turn-on, since a step of the lo tail kicks the quad bases
