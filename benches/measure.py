@@ -421,6 +421,17 @@ def environment_number(name, given):
     return float(text)
 
 
+def lo_level_dbm(default=-5.0):
+    """LO power of the run, from SIGNOFF_LO_DBM where a row sets it, else the deck's own level."""
+    text = os.environ.get("SIGNOFF_LO_DBM")
+    if text is None:
+        return default
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LO_DBM is not a number: {text!r}") from None
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
@@ -448,7 +459,8 @@ def main(arguments=None):
         elif options.bench == "ripple":
             figures = bench_ripple(folder, options.f_ripple)
         elif options.bench == "isolation":
-            figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
+            figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
+                                      lo_level_dbm())
         elif options.bench == "vce":
             figures = bench_vce(folder, options.waveform or "vce.raw")
         elif options.bench == "powerup":

@@ -226,6 +226,32 @@ def test_isolation_of_a_known_leak(tmp_path):
     assert figures["lo_if_db"] == pytest.approx(-5 - load_dbm)
 
 
+def test_isolation_follows_the_lo_level_of_the_run(tmp_path, monkeypatch, capsys):
+    time = grid(span=4e-9)
+    leak = 0.01 * np.sin(2 * math.pi * 4.75e9 * time)
+    write_raw(str(tmp_path / "isolation.raw"), {"time": time, "v(if_p)": 2 + leak / 2, "v(if_n)": 2 - leak / 2})
+    load_dbm = 10 * math.log10(0.01 ** 2 / 2000 / 1e-3)
+    command = ["isolation", "--folder", str(tmp_path), "--f-lo", "4.75e9"]
+    monkeypatch.delenv("SIGNOFF_LO_DBM", raising=False)
+    assert measure.main(command) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(-5 - load_dbm, abs=1e-4)
+    monkeypatch.setenv("SIGNOFF_LO_DBM", "-8")
+    assert measure.main(command) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(-8 - load_dbm, abs=1e-4)
+    monkeypatch.setenv("SIGNOFF_LO_DBM", "2")
+    assert measure.main(command) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(2 - load_dbm, abs=1e-4)
+
+
+def test_isolation_refuses_a_garbled_lo_level(tmp_path, monkeypatch, capsys):
+    time = grid(span=4e-9)
+    leak = 0.01 * np.sin(2 * math.pi * 4.75e9 * time)
+    write_raw(str(tmp_path / "isolation.raw"), {"time": time, "v(if_p)": 2 + leak / 2, "v(if_n)": 2 - leak / 2})
+    monkeypatch.setenv("SIGNOFF_LO_DBM", "-5 dBm")
+    assert measure.main(["isolation", "--folder", str(tmp_path), "--f-lo", "4.75e9"]) == 1
+    assert "SIGNOFF_LO_DBM" in capsys.readouterr().err
+
+
 # collector-emitter voltages
 
 def test_netlist_walk_finds_every_npn():
