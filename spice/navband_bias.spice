@@ -97,7 +97,7 @@ xm_present_p present iref_low vcc vcc sg13_hv_pmos w=8e-6 l=0.45e-6 ng=1 ad=2.72
 xm_present_n present iref_low gnd gnd sg13_hv_nmos w=1e-6 l=2e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; weak against the pmos, still empties present within 3 ns
 xm_absent_p absent present vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; restores cmos levels
 xm_absent_n absent present gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; restores cmos levels
-xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; slow turn-on, since a step of the lo tail kicks the quad bases
+xm_on_p lo_enable absent vcc vcc sg13_hv_pmos w=1e-6 l=2e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; slow turn-on, since a step of the lo tail kicks the quad bases
 xm_on_n lo_enable absent gnd gnd sg13_hv_nmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; empties the tail switch's gate within 2 ns
 
 * without iref vb_quad is pulled down, since the stack offset fades and would lift it
