@@ -1,5 +1,6 @@
 block_quad: conversion transimpedance of the switching quad and its loads
 .include ../spice/navband_quad.spice
+.include ../spice/navband_if_buffer.spice
 .param f_lo=5e9 f_rf=5.15e9 lowgain=0
 .param branch_dc=0.5m branch_rf=20u lo_emf=0.16
 
@@ -30,11 +31,7 @@ ibranch_b emit_b 0 dc {branch_dc} sin({branch_dc} {-branch_rf} {f_rf})
 xdut vcc 0 lo_q_p lo_q_n branch_a branch_b lowgain if_q_p if_q_n navband_quad
 
 * if buffer and its load
-xfollow_p follow_c if_q_p if_p 0 npn13G2 Nx=2
-xfollow_n follow_c if_q_n if_n 0 npn13G2 Nx=2
-xr_pull_p if_p 0 0 rppd w=1e-6 l=8.3e-6 b=0
-xr_pull_n if_n 0 0 rppd w=1e-6 l=8.3e-6 b=0
-xr_collector vcc follow_c 0 rsil w=2e-6 l=48.5e-6 b=0
+xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
 xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0
 xc_load if_p if_n cap_cmim w=18.2e-6 l=18.2e-6
 
