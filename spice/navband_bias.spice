@@ -88,7 +88,7 @@ xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V be
 
 * lo tail enable
 * iref is sensed at its own pin by an npn copy into 40 kohm, so the decision follows iref within a
-* few ns and does not wait for the pmos mirror to collapse; the lo turns on at 25 to 50 % of iref
+* few ns and does not wait for the pmos mirror to collapse
 xq_sense sense_c iref sense_e gnd npn13G2 Nx=1 ; 50 uA with iref, a copy of xq_pref
 xr_sense sense_e gnd gnd rppd w=1e-6 l=20.4e-6 b=0 ; 5.3 kohm, as xr_pref
 xm_sense_cascode iref_low vb_cb sense_c gnd sg13_hv_nmos w=4e-6 l=1e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; holds the npn under 1 V vce, as xm_pref_cascode
