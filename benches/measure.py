@@ -414,19 +414,6 @@ def power_label(power):
     return f"{power:g}"
 
 
-def lo_level_dbm(text, nominal=NOMINAL_LO_DBM):
-    """The LO level that a run was given, or the decks' own when the row sets none."""
-    if text is None:
-        return nominal
-    try:
-        level = float(text)
-    except ValueError:
-        raise MeasureError(f"garbled LO level '{text}'") from None
-    if not math.isfinite(level):
-        raise MeasureError(f"garbled LO level '{text}'")
-    return level
-
-
 def two_tone_intercept(time, emf, output, f_lo, offsets, source_ohm=50.0):
     """Available power per tone, worst third-order product and input intercept of one run.
 
@@ -484,6 +471,20 @@ def environment_number(name, given):
     return float(text)
 
 
+def lo_level_dbm(default=NOMINAL_LO_DBM):
+    """LO power of the run, from SIGNOFF_LO_DBM where a row sets it, else the deck's own level."""
+    text = os.environ.get("SIGNOFF_LO_DBM")
+    if text is None:
+        return default
+    try:
+        level = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LO_DBM is not a number: {text!r}") from None
+    if not math.isfinite(level):
+        raise MeasureError(f"SIGNOFF_LO_DBM is not a number: {text!r}")
+    return level
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
@@ -513,7 +514,7 @@ def main(arguments=None):
             figures = bench_ripple(folder, options.f_ripple)
         elif options.bench == "isolation":
             figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
-                                      lo_level_dbm(os.environ.get("SIGNOFF_LO_DBM")))
+                                      lo_level_dbm())
         elif options.bench == "vce":
             figures = bench_vce(folder, options.waveform or "vce.raw")
         elif options.bench == "twotone":
