@@ -70,8 +70,10 @@ def sweep_calls(name):
     if name == "model":
         return [("model", "model", CORNERS, {}, 0)]
     if name == "overdrive":
+        # every condition of every vce row is pinned, so that the rows share one run a point
         return [("overdrive", "vce", CORNERS,
-                 {**supply_ends, "lo_dbm": [OVERDRIVE_LO_DBM], "rf_dbm": list(OVERDRIVE_POWERS), **ranges}, 0)]
+                 {**supply_ends, "f_lo": [5e9], "iref_on": [1], "lo_dbm": [OVERDRIVE_LO_DBM],
+                  "rf_dbm": list(OVERDRIVE_POWERS), **ranges}, 0)]
     if name == "lo_power":
         return [("lo_power_gain", "conv", CORNERS, {"f_lo": [5e9], "lo_dbm": list(LO_POWERS), **ranges}, 0),
                 ("lo_power_isolation", "isolation", CORNERS,
