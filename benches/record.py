@@ -62,9 +62,9 @@ def sweep_calls(name):
     if name == "sequencing":
         return [("powerup", "powerup", CORNERS, {**supply_ends, "iref_on": [1], **ranges}, 0),
                 ("powerup_no_iref", "powerup", CORNERS, {**supply_ends, "iref_on": [0], **ranges}, 0),
-                ("vce_no_iref", "vce", CORNERS, {**supply_ends, "iref_on": [0, 0.15, 0.3], "f_lo": [4.75e9], **ranges},
-                 0),
-                ("iref_step", "iref_step", CORNERS, {**supply_ends, **ranges}, 0),
+                ("vce_no_iref", "vce", CORNERS,
+                 {**supply_ends, "iref_on": [0, 0.15, 0.3], "f_lo": [4.75e9], "lo_dbm": [-5, 0], **ranges}, 0),
+                ("iref_step", "iref_step", CORNERS, {**supply_ends, "lo_dbm": [-5, 0], **ranges}, 0),
                 ("range_switch", "range_switch", CORNERS, {**supply_ends, **ranges}, 0),
                 ("startup", "startup", CORNERS, {**supply_ends, **ranges}, 0)]
     if name == "model":
@@ -319,7 +319,8 @@ def commit_text():
 
     try:
         head = git("rev-parse", "--short", "HEAD")
-        state = git("status", "--porcelain", "--untracked-files=no")
+        # the tables that the sweeps write themselves do not change what a sweep simulates
+        state = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)runs")
     except OSError:
         return "an unknown commit"
     if head.returncode != 0:
@@ -480,9 +481,11 @@ def tabulate_sequencing(record, figures):
             values = dict(values)
             peak = found.get("vce_peak_v", found.get("vce_max_v"))
             rows.append([call, corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values.get('iref_on', 1):g}",
-                         cell(peak, 4), cell(found.get("settle_ns"), 1), reason])
+                         f"{values.get('lo_dbm', measure.NOMINAL_LO_DBM):g}", cell(peak, 4),
+                         cell(found.get("settle_ns"), 1), reason])
     write_table(os.path.join(RUNS, "sequencing.csv"), record,
-                ["case", "corner", "temp", "lowgain", "iref_fraction", "vce_peak_v", "settle_ns", "failure"], rows)
+                ["case", "corner", "temp", "lowgain", "iref_fraction", "lo_dbm", "vce_peak_v", "settle_ns", "failure"],
+                rows)
     return failures(rows)
 
 
