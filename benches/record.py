@@ -485,22 +485,30 @@ def tabulate_sequencing(record, figures):
 
 
 def safe_rf_dbm(rows, limit=VCE_LIMIT_V):
-    """Highest RF power up to which every point of every case holds the limit, and the first that fails."""
+    """Highest RF power up to which every point of every case holds the limit, and the first that fails.
+
+    A point without a figure fails the call unless a lower power already passed the limit.
+    """
     by_power = {}
     for row in rows:
-        power = float(row["rf_dbm"])
-        if row["failure"] or row["vce_max_v"] in ("", None):
-            raise MeasureError(f"no figure at {power:g} dBm ({row['corner']}, {row['temp']} C): {row['failure']}")
-        value = float(row["vce_max_v"])
-        if not math.isfinite(value):
-            raise MeasureError(f"a collector-emitter voltage at {power:g} dBm is not finite")
-        by_power[power] = max(value, by_power.get(power, -math.inf))
+        by_power.setdefault(float(row["rf_dbm"]), []).append(row)
     if not by_power:
         raise MeasureError("no overdrive points")
     safe = None
     for power in sorted(by_power):
-        if by_power[power] > limit:
+        values, missing = [], []
+        for row in by_power[power]:
+            if row["failure"] or row["vce_max_v"] in ("", None):
+                missing.append(f"{row['corner']}, {row['temp']} C: {row['failure']}")
+                continue
+            value = float(row["vce_max_v"])
+            if not math.isfinite(value):
+                raise MeasureError(f"a collector-emitter voltage at {power:g} dBm is not finite")
+            values.append(value)
+        if values and max(values) > limit:
             return safe, power
+        if missing:
+            raise MeasureError(f"no figure at {power:g} dBm ({'; '.join(missing)})")
         safe = power
     return safe, None
 

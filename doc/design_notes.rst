@@ -79,7 +79,8 @@ A slow enable let iref at a fraction of 200 uA overstress the cascode.
    removed in 1 ns (iref_step), and 1.456 V with iref absent and the LO off (powerup). The LO tail
    turning on in one step pulls the quad bases down through the coupling caps for a few
    nanoseconds, which puts 1.47 V on the quad when iref arrives late (powerup, fast_hot at 3.6 V
-   and -40 C).
+   and -40 C). This enable was later replaced by a sense at the iref pin (entry "iref removed
+   with the LO above nominal reached 1.501 V" below).
 
 A 20 ns supply edge put 2.82 V on the LO pair.
    The bias followed the 1 us ramps of powerup quasi-statically, so its settling read 0 ns. On a
@@ -141,7 +142,10 @@ High-range input P1dB is -12.31 dBm at slow_cold.
       base-collector junction was 0.57 V forward at -12 dBm against 0.02 V on the common-base
       device: -12.50 dBm (schematic).
    3. Both, with the IF followers' collector resistor at 220 ohm: -12.27 dBm on the schematic and
-      -12.31 dBm extracted. This is the design as it stands, and the row stays pending.
+      -12.31 dBm extracted.
+
+   A fourth attempt, after the overdrive and gain-tracking repairs below, met the row (entry
+   "High-range input P1dB reaches -11.76 dBm at slow_cold").
 
    A further step needs more bias current when cold or a larger share of 1/gm in the branch
    resistance, and the second works against the S11 fix above.
@@ -150,7 +154,8 @@ The IF followers reached 1.52 V.
    The branch current rise of attempt 1 lowered the IF nodes, and with wcs loads at 105 C the
    IF swing at -12 dBm adds on top. The followers' shared collector resistor is now 220 ohm, and
    the worst collector-emitter voltage with signal is 1.40 V (vce, slow_cold at 3.6 V and 105 C)
-   and 1.47 V while the range toggles (range_switch).
+   and 1.47 V while the range toggles (range_switch). The followers' own cascodes (entry "RF at
+   -10 dBm put 1.54 V on the IF followers" below) later replaced the shared resistor.
 
 The LO amplitude leaves its window at two crossings.
    The amplitude follows the tail current, which is set by vb_lo less a VBE over an rsil tail, so
@@ -158,29 +163,246 @@ The LO amplitude leaves its window at two crossings.
    -40 C) to 0.354 V (ff transistors, wcs passives, 3.6 V, 105 C) against the plan's 0.25 to
    0.35 V (block_lo_buffer, doc/crossings.md), a spread of 1.49 against a window of 1.4, so no
    centring fits both ends. Gain, IF margin and collector-emitter voltage hold at both crossings.
-   This case is listed in signoff/pending.
+   This case is listed in signoff/pending. The limiting preamplifier added later (entry "The LO
+   drive at the quad followed the LO level") narrowed the span to 0.248 to 0.348 V.
+
+Overdrive, LO level and gain tracking
+-------------------------------------
+
+Figures below come from ``signoff sim signoff/navband_micromixer.toml BENCH`` (or
+``benches/crossings.toml`` where a crossing is named) with the input stage and quad extracted and
+the other three blocks as schematics.
+
+RF at -10 dBm put 1.54 V on the IF followers.
+   The followers' collectors shared one 220 ohm drop below vcc, while the IF nodes swung from 2.24
+   to 3.14 V (vce, slow_cold at 3.6 V and 105 C, high range, RF at -10 dBm). Each follower now
+   has its own npn13G2 cascode with its base on vcc, matched to the follower, so the follower's
+   collector-emitter voltage is vcc less its own base and does not take the IF swing on top of a
+   fixed drop. The same case reads 1.346 V, and the overdrive row (RF at -10 dBm, LO at -5 and
+   0 dBm, both ranges, -40 and 105 C) reads 1.333 V at slow_cold, on the quad.
+
+The followers still reach 1.86 V at -5 dBm.
+   At RF -5 dBm the class-AB branch currents rectify, so the mean IF node falls 0.85 V below the
+   load common mode and swings another 0.67 V on top (vce, slow_cold at 3.6 V and 105 C, high
+   range). With its collector one VBE below vcc the follower then sees 1.86 V in the trough and
+   about 0.5 V at the crest, and no fixed collector level serves both. A collector that follows
+   the IF node (a level-shifted cascode base) or a clamp on the IF swing would be the next step.
+   The absolute maximum RF input is therefore not yet -5 dBm.
+
+iref removed with the LO above nominal reached 1.501 V.
+   The LO tail was enabled by a 10 uA mirror copy into 300 kohm, which followed the pmos mirror's
+   slow collapse, so the LO ran on for about 25 ns while vb_cb fell and vb_quad rose (iref_step,
+   slow_cold at 3.6 V and -40 C, LO at 0 dBm). iref is now sensed at its own pin by an npn13G2
+   copy of the pmos reference sink into 40 kohm, held under 1 V by an sg13_hv_nmos cascode on
+   vb_cb, and three inverters drive lo_enable and the vb_quad pull-down. The LO tail opens 2 ns
+   after iref starts to fall. The same case reads 1.318 V at LO 0 dBm and 1.321 V at -5 dBm, which
+   is the stress with the signal running before the step. With 50 fF more on the sense node (a
+   local edit, not kept) the -5 dBm case reads 1.376 V, on the quad. That difference comes from
+   the IF phase at the moment the LO stops, because the IF node steps up by up to 0.17 V when the
+   quad stops commutating, and 1.5 ns later falls on another part of the 6.7 ns IF period.
+
+The first sensing inverter sat mid-rail at ff and 105 C.
+   With a 4 um pmos against a 1 um nmos its threshold was 1.9 V at ff, 3.6 V and 105 C, where the
+   sense node sat at 1.92 V with iref present. The inverter's output stood at 1.40 V, lo_enable was
+   low and the conversion gain read -56 dB (conv, fast_hot). The sensing inverter now has an 8 um
+   pmos against a 1 um by 2 um nmos, so it switches just past the pmos threshold below vcc, and
+   its output is at least 2.97 V with iref present at both supply and temperature ends at ss and
+   ff.
+
+The preamplifier reached 1.48 V on a 20 ns supply edge.
+   Its tail follows vb_lo, which lags a fast edge, while its collectors follow vcc through 300 ohm
+   (startup, slow_cold at 3.6 V and -40 C). A shared 150 ohm rsil now takes 0.15 V of common mode
+   off the two loads, and the output tail is 1.16 kohm to keep 0.30 V at the quad (block_lo_buffer,
+   tt). The case still reads 1.489 V on the preamplifier with the enable below, and 1.402 V with
+   an enable ten times slower, so the stress comes from the tail turning on while vb_lo lags.
+
+The LO tail switched on in one step when iref came late.
+   The 2 um pmos that drives lo_enable turned the 80 um tail switch on within about a nanosecond,
+   and the step of the LO pair's common mode pulled the quad bases down through the coupling caps,
+   which put 1.473 V on the quad (powerup, fast_hot at 3.6 V and -40 C). With a 1 um by 8 um pmos
+   the quad read 1.375 V, but the common-base device then reached 1.525 V on a 20 ns edge with
+   iref present (startup, fast_hot at 3.6 V and 105 C), where the faster kick had held vb_quad down
+   while vb_cb lagged. A 1 um by 2 um pmos gives 1.402 V and 1.460 V in these two cases.
+
+The LO drive at the quad followed the LO level.
+   The single LO pair did not limit hard at -5 dBm, and the amplitude at the quad grew 12 % from
+   -8 to 0 dBm (block_lo_buffer, tt, 4.75 GHz). A preamplifier pair with 300 ohm rsil loads and a
+   1 mA tail now drives the output pair, which switches fully from -8 dBm up. The amplitude is
+   0.30 V at tt as before, and from -8 to 0 dBm it is 0.252 to 0.260 V at slow_cold and 0.336 to
+   0.350 V at fast_hot (4.75 and 5.75 GHz). At the crossings it spans 0.248 V (ss, bcs passives,
+   3.0 V, -40 C, 5.75 GHz) to 0.348 V (ff, wcs passives, 3.6 V, 105 C, 4.75 GHz), so the lower end
+   is still 2 mV outside the plan's window. The buffer draws about 0.9 mA more.
+
+   Over the LO range of -8 to -2 dBm the high-range gain is 13.91 dB at slow_cold with -8 dBm and
+   14.95 dB at fast_hot with -2 dBm, and the low-range gain 6.21 and 7.07 dB (conv, 4.75 and
+   5.75 GHz). LO-to-IF isolation at tt, worst of 10 samples, is 50.96 dB at -8 dBm and 56.95 dB at
+   -2 dBm (isolation, 4.75 GHz), because the LO line at the load no longer grows with the LO
+   level.
+
+The low range's sum product came within 17.4 dB of the IF line.
+   The low-range shunts cut the differential load to about 275 ohm and moved the 0.2 pF pole of
+   the quad to about 2.9 GHz, so the 9.65 GHz sum product reached the load (conv, ff, 3.0 V,
+   -40 C, bcs passives, low range, f_LO 4.75 GHz). The IF buffer now carries 0.3 pF across the IF
+   nodes, as two antiparallel halves. The margin at that crossing is 24.0 dB (51.4 dB at 5.75 GHz),
+   and 28.6 dB at fast_hot with the LO at -2 dBm.
+
+The high-range gain spread 3.6 dB over the crossings.
+   Since the emitter resistors became rppd, the gain follows rsil's corner and its temperature
+   coefficient, and the crossings that pair slow transistors with bcs passives and fast with wcs
+   spread it from 13.58 to 17.13 dB (conv, high range, 5.15 GHz). Two attempts were recorded
+   (conv at the three corners and the five crossings, 5.15 GHz, high range):
+
+   1. The pmos reference sink degenerated with 5.3 kohm of rsil in place of rppd, so the branch
+      current follows the inverse of the loads: 14.39 to 16.41 dB over the three corners and the
+      two extreme crossings, but S11 at ss, wcs, 3.0 V and 105 C rose to -13.49 dB (s11) because
+      the branch current falls 19 % when hot. Not kept.
+   2. The 0.3 pF across the IF nodes above. The pole at the IF then lies at about 270 MHz at tt
+      and moves with the rsil load, so the loss at 150 MHz grows where the load grows. The gain
+      spans 13.09 dB (ss, 3.0 V, -40 C, bcs passives) to 15.00 dB (ff, 3.6 V, 105 C, wcs
+      passives), 1.92 dB over the three corners and five crossings, at 1.1 dB less gain. S11 at
+      ss, wcs, 3.0 V and 105 C stays at -14.91 dB. This is the design.
+
+High-range input P1dB reaches -11.76 dBm at slow_cold.
+   A fourth attempt on the stretch row, after the three recorded under the P1dB entry: with the IF followers cascoded and
+   0.3 pF across the IF nodes the compression bench reads -11.76 dBm at slow_cold, -10.43 dBm at
+   tt and -8.72 dBm at fast_hot, against -12 dBm, so the row is met at the three corners. No run
+   separated the share of each change.
+
+Three collector-emitter rows stay above 1.45 V.
+   The rows were run at slow_cold and fast_hot, each with its own supply, temperature, range, LO
+   and RF cases. The worst figures are below. Every row holds 1.5 V, and three do not reach the
+   1.45 V that the later drawing of the remaining blocks needs. The supply-edge cases sit between
+   two opposite needs of the LO enable's turn-on speed (entries above), and the iref-absent case is
+   the static stack split without iref, where a stronger vb_quad pull-down moves the stress onto
+   the common-base device.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Worst
+        - Where
+      * - vce_max
+        - 1.376 V
+        - fast_hot, -40 C, high range, quad
+      * - overdrive_vce
+        - 1.388 V
+        - fast_hot, -40 C, high range, LO at -5 dBm, quad
+      * - range_switch_vce
+        - 1.376 V
+        - fast_hot, -40 C, into the high range
+      * - no_iref_lo_vce
+        - 1.443 V
+        - fast_hot, 105 C, low range, iref absent, LO at 0 dBm
+      * - iref_step_vce
+        - 1.443 V
+        - fast_hot, 105 C, low range, quad
+      * - powerup_vce
+        - 1.402 V
+        - fast_hot, -40 C
+      * - no_iref_vce
+        - 1.456 V
+        - fast_hot, 105 C, quad
+      * - startup_vce
+        - 1.489 V
+        - slow_cold, -40 C, LO preamplifier (1.460 V at fast_hot, 105 C, common-base device)
+
+RF overdrive beyond -10 dBm.
+   The largest collector-emitter voltage at 3.6 V, high range, LO at -5 dBm, is on the IF
+   followers above -8 dBm (vce with RF raised). At slow_cold it is 1.459 V at -8 dBm, 1.819 V at
+   -5 dBm and 2.538 V at 0 dBm (105 C), at fast_hot 1.392, 1.681 and 2.282 V, and at tt 1.419,
+   1.769 and 2.423 V. The slow_cold run at 0 dBm and -40 C stopped with a time step too small in
+   the pmos reference sink and gave no figure.
 
 Model
 -----
-
-The model's P1dB lies 1.5 to 2.3 dB above the compression bench's.
-   The model prints -9.34, -9.97 and -8.07 dBm at tt, slow_cold and fast_hot (model) against
-   -10.88, -12.31 and -9.66 dBm from transistors (compression). The compression bench takes its
-   gain from the pin voltage, which rises as the input stage compresses, while the model refers
-   its input to the available power of the source. The rest of the gap is the output side: a
-   transient with the LO running compressed 0.25 dB more at -12 dBm than the model's output stage,
-   whose quad is held switched. The P1dB row is therefore judged on transistors, and the model is
-   held to the transistors on gain, where it agrees within 0.01 dB at every corner.
 
 The suggested model fault did not move a model row.
    A low-range bias leg that never switches out moved iip3_low only from 5.6 to 2.7 dBm at tt,
    above the -3 dBm limit. The planted circuit fault for the model is instead the IF followers'
    pull-downs drawn ten times too long, which leaves the followers near 0.09 mA and fails iip3_low
-   at tt (-4.8 dBm) and slow_cold (-6.0 dBm). Since the LO enable was buffered, the model's
-   static-phase deck finds no operating point at fast_hot with that fault, so signoff reads an
-   error there and counts no catch. Pull-downs five and six times too long converge but keep
-   iip3_low above the limit (-0.7 and -2.0 dBm at slow_cold), and one starved follower gives
-   -0.4 dBm. The fault stays in with its miss listed in signoff/pending.
+   at tt (-4.8 dBm) and slow_cold (-6.0 dBm). Pull-downs five and six times too long
+   keep iip3_low above the limit (-0.7 and -2.0 dBm at slow_cold), and one starved follower gives
+   -0.4 dBm. At fast_hot the fault first went uncaught (entry below).
+
+The model's IIP3 lay 1.1 to 2.3 dB above a transistor two-tone.
+   At tt the model printed 1.19 dBm (high range) and 5.49 dBm (low range) against -0.18 and
+   3.69 dBm from the transistor two-tone (twotone, two tones at -26 dBm each, 140 and 160 MHz
+   above a 5 GHz LO, extracted core). Two block runs at tt located the gap. The input stage's
+   differential branch current, with tones through one 50 ohm source, gives an intercept of
+   2.35 dBm with the LO at rest and 2.31 dBm with the LO running, against 2.42 dBm from the single
+   tone fit, so the input stage was not the cause. The whole chain fitted from single tones at
+   rising power gives 0.63 dBm against -0.18 dBm from two tones, so a single-tone fit reads this
+   chain's intercept about 0.8 dB high. The quad held
+   switched without the LO, driven by a constant branch current, read the output side's
+   intercept at 7.28 dBm (referred to the input), where 4.3 dBm was needed to reach the
+   transistors. The model now takes both stages from two-tone runs at the transistor bench's
+   level. The input stage gives its complex linear and cubic coefficients from its products, and
+   the quad, loads and IF buffer, with the LO running through the LO buffer, are driven by every
+   line of the input stage's branch currents up to second order (the class-AB mean, the 20 MHz
+   beat and the second harmonics), so the quad's conversion follows the branch current as in the
+   mixer. The cascade adds the two stages' products with their phases. The table gives the
+   result (model, and twotone at -26 dBm a tone, extracted core).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - High range, model
+        - High range, twotone
+        - Low range, model
+        - Low range, twotone
+      * - tt
+        - 0.28 dBm
+        - -0.18 dBm
+        - 3.88 dBm
+        - 3.69 dBm
+      * - slow_cold
+        - -0.72 dBm
+        - -1.32 dBm
+        - 3.16 dBm
+        - 2.93 dBm
+      * - fast_hot
+        - 1.62 dBm
+        - 1.29 dBm
+        - 4.88 dBm
+        - 4.77 dBm
+
+   The quad's running conversion is what closed the gap. With the quad held switched the high
+   range read 1.19 dBm at tt, and with the LO running it reads 0.28 dBm. Removing the class-AB
+   mean, beat and second harmonics from the conversion deck's drive moved the conversion side's
+   own intercept at tt from 4.59 to 4.06 dBm and turned its products by 27 degrees, but moved
+   the cascade by less than 0.01 dB there. The transistor bench's third-order product rose 2.98
+   to 3.16 dB per dB between -26 and -20 dBm at every corner and range, and 10 ns of settling in
+   place of 5 ns moved its tt high-range figure by 0.05 dB.
+
+The model's P1dB lay 1.5 to 2.3 dB above the compression bench's.
+   The model printed -9.34, -9.97 and -8.07 dBm at tt, slow_cold and fast_hot against -10.88,
+   -12.31 and -9.66 dBm from the compression bench. Its output stage was the quad held switched, with the class-AB mean as a constant branch
+   current and the IF swing as an ideal current. The model now drives the quad, loads and IF
+   buffer with the LO running, at the compression bench's six powers, by the mean, fundamental
+   and second harmonic of each branch current that the input stage gives at that power. Read
+   against the pin voltage as the compression bench reads it, the model gives -10.81, -12.16 and
+   -9.60 dBm at tt, slow_cold and fast_hot against -10.88, -12.31 and -9.66 dBm from the
+   compression bench (model, and compression with the core extracted). Against the available
+   power the model reads -10.68 dBm there, because the pin's share of the EMF rises as the input
+   stage compresses.
+
+The model found no operating point for the planted IF pull-down fault at fast_hot.
+   With the followers starved near 0.09 mA, the static-phase deck's operating point failed at
+   one LO phase through gmin and source stepping, and the transient operating point stopped on
+   a time step too small, so the model exited with an error and the fault's row read no value.
+   The LO deck, which solves the whole chain, converged. It now writes its operating point and
+   every node over its LO period, and each block deck starts from them through .nodeset: the
+   static phases from the LO instant of the first phase, the input stage and the conversion deck
+   from the chain at rest. A deck that still fails stops the model as before. With the fault,
+   iip3_low now reads -6.14, -7.52 and -4.85 dBm at tt, slow_cold and fast_hot (model), so the
+   fault's row fails at every corner.
+
+The model bench now takes 6.5 to 7.2 minutes a corner on one thread, against 71 s before.
+   Each range adds a two-tone input-stage run and a two-tone conversion run of 55 ns each at
+   1 ps, and the high range six single-tone conversion runs of 23 ns. The twotone bench takes
+   2.0 to 2.3 minutes a run on one thread (tt, both ranges).
 
 Layout and extraction
 ---------------------
@@ -192,6 +414,44 @@ The quad's transimpedance falls to 252 ohm at the cold crossings with bcs passiv
    13.5 dB (conv). Before the row landed its limit was set from the gain budget instead: 10 dB
    with 16 mS of transconductance and 0.9 in the IF buffer needs about 220 ohm, so the row holds
    250 ohm.
+
+The quad's transimpedance falls below 250 ohm at the cold crossings with bcs passives.
+   The quad bench had stood in for the IF buffer with followers on a shared collector resistor
+   and no IF filter. It now loads the quad with the IF buffer itself, and the 0.3 pF across the IF
+   nodes takes the transimpedance at 150 MHz to 238.6 ohm (ss, bcs passives, 3.0 V, -40 C) and
+   239.9 ohm (ff, bcs passives, 3.0 V, -40 C), against 250 ohm (block_quad). It is 287.8 ohm at
+   slow_cold and 315.1 ohm at tt. The mixer's high-range gain at the first crossing is 13.09 dB
+   (conv), so the gain budget from which the 250 ohm came still holds there.
+
+Vias and straps of the drawn core ran over the kit's DC current limits.
+   The first drawing sized its wiring by geometry alone. Against the limits of the kit's technology
+   LEF (0.4 mA a Via1 to Via4 cut, 1 mA/um of Metal1, 2 mA/um of Metal2 to Metal5), each IF node
+   passed one Via2 cut, the xr_common feed passed two cuts, xq1, xq2 and xq4 collected through
+   single via stacks and xq_d's collector strip was the npn13G2 cell's 0.44 um of Metal1. The
+   largest branch current is 0.934 mA, in the low range at fast_hot (conv, branch_b_ma, extracted).
+   A quad device carries a whole branch while the LO is held, and xr_common carries up to both,
+   which put those paths at 210 to 235 % of the limit. Checking every path at the same bounding
+   currents turned up more: the input stage's gnd strap was 0.5 um of Metal1 (374 % with both
+   branches), the load_cm strap was 0.26 um of Metal1 (360 % with one branch), the xr_common riser
+   and the vcc rail were 0.6 um of Metal3 (156 % with both branches), and each shunt switch's 0.16
+   um drain finger was tapped at one point 1.2 um from its end (440 % in its upper segment). Both
+   layout scripts now hold the branch current as a constant, bound every other current by it (one
+   branch for a device, an IF node, a load or a shunt, two for xr_common, vcc and gnd), and compute
+   each via count and strap width from it with a margin of 1.25, so every path runs at 80 % of its
+   limit or less. The quad's collector strips and xq_d's are widened to 1.17 um over their whole
+   length, the gnd strap to 2.34 um with the gnd pin on it, the switch fingers carry a via column
+   along their whole length, and the switch sources rise to the vcc rail on Metal3. The wiring
+   capacitance rose from 107.3 to 108.2 fF on the input stage and from 256.3 to 261.7 fF on the
+   quad (pex, navband_core), mostly on vcc, the shunt nodes and load_cm. rf_in gained 1.1 fF and
+   the IF nodes 0.6 fF each.
+
+The latch-up measurement counted the npn13G2 rings as substrate ties.
+   layout/rules.py took every Activ area under pSD as a tie, which includes the uncontacted Activ
+   ring that each kit npn13G2 cell carries. LU.b then read 2.1 um in both cells and would have
+   passed with every ptap1 removed. A tie now counts only where a contact lies under Metal1 that
+   reaches the gnd label of the top cell through the via stack. LU.b reads 13.7 um on the input
+   stage and 9.98 um on the quad against the 20 um limit, and a test case with an uncontacted ring
+   alone fails the measurement.
 
 Resistor body capacitance sits on floating nodes in the extraction.
    Magic puts the substrate capacitance of each rsil and rppd body on a node of its own

@@ -198,3 +198,98 @@ hysteresis, iref applied while the LO runs (1.432 V), the low supply when cold (
 emitter resistors' mismatch (isolation 46.0 dB worst of 10 at tt, unchanged), the extra 1 mA of the
 vb_lo divider against the 16 mA limit, the IF followers with 220 ohm at slow_cold, supply ripple at
 the IF and at the LO frequency, and the 20 ns edge at the five crossings (1.496 V).
+
+Review of the drawn core
+------------------------
+
+The drawn input stage and quad, the model and the recorded runs were reviewed in the same way, by
+one reviewer on the circuit and its modes and one on the layout and its extraction, with short
+decks at the worst corners and a transistor two-tone beside the model. Each case was reproduced
+before it was written down. A further case on the quad's pin placement belongs to the drawing of
+the whole mixer and is taken up there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - RF at -10 dBm instead of -12 dBm (slow_cold at 3.6 V and 105 C, high range) puts 1.541 V on
+       an IF follower, and -5 dBm puts 2.05 V on the worst device, because the followers'
+       collectors sit one fixed 220 ohm drop below vcc while the IF nodes swing. No absolute
+       maximum RF input was stated.
+     - serious
+     - Each follower has its own npn13G2 cascode with its base on vcc, so it sees only the load
+       drop. Above -8 dBm the class-AB rectification of the branch currents pulls the IF nodes
+       down and limits the followers again. The absolute maximum RF input is stated from the
+       recorded sweep, short of the -5 dBm aimed at (design notes).
+     - the project's row overdrive_vce (RF at -10 dBm, LO at -5 and 0 dBm, 3.6 V, -40 and 105 C,
+       both ranges); make sweep-overdrive (runs/overdrive.csv) and the datasheet's absolute
+       maximum ratings
+   * - 20
+     - iref removed in 1 ns with the LO above nominal (slow_cold, 3.6 V, -40 C): the cascode
+       reaches 1.501 V at LO 0 dBm, and 50 fF more on the 300 kohm enable node gives 1.545 V at
+       -5 dBm, because the LO runs on while vb_cb falls.
+     - serious
+     - iref is sensed at its own pin by an npn13G2 copy of the pmos reference sink into 40 kohm,
+       and three inverters drive lo_enable and the vb_quad pull-down, so the LO tail opens about
+       2 ns after iref starts to fall. A limiting preamplifier makes the LO drive at the quad
+       independent of the LO level from -8 dBm up.
+     - iref_step_vce and no_iref_lo_vce at LO -5 and 0 dBm; the 50 fF case in the design notes
+   * - 21
+     - The low range's sum product at the IF load is 17.4 dB below the IF line at ff, 3.0 V,
+       -40 C, bcs passives and f_LO 4.75 GHz, because the shunts move the 0.2 pF pole to about
+       2.9 GHz.
+     - serious
+     - 0.3 pF across the IF nodes in the IF buffer, as two antiparallel halves.
+     - the project's row downconverts_low (low range, f_LO 4.75 and 5.75 GHz, every corner), the
+       same row at the crossings (make crossings)
+   * - 22
+     - The model's IIP3 is 1.1 to 2.3 dB above a transistor two-tone in both ranges, and its
+       high-range P1dB 2.3 dB above the compression bench at slow_cold, because it holds the quad
+       linear and switched and fits the input stage from single tones.
+     - serious
+     - The model takes the input stage's cubic term from a two-tone run, and the quad, loads and
+       IF buffer convert every line of the class-AB branch currents with the LO running. No
+       constant comes from the transistor result.
+     - the bench twotone in both ranges at every corner and the project's goals holding the
+       model's IIP3 within 1 dB of it; the model's P1dB against the compression bench at
+       slow_cold, also a goal
+   * - 23
+     - The planted IF pull-down fault is not caught at fast_hot, because the model's static-phase
+       deck finds no operating point for the starved followers.
+     - serious
+     - Every block deck of the model starts from the operating point and waveforms of its LO
+       deck, which solves the whole chain.
+     - the fault if_pull_down_length, caught at all three corners
+   * - 24
+     - Vias and straps of the drawn core at 114 to 125 % of the kit's DC current limits in the
+       high range and about 190 % in the low range (one Via2 cut for each IF node, two cuts for
+       the 1.0 mA feed of xr_common, single via stacks on three quad collectors, 0.44 um of
+       Metal1 on xq_d's collector).
+     - serious
+     - Each layout script holds the largest branch current (low range, fast_hot) and computes
+       every via count and strap width from it with a margin of 1.25, and stops if a fixed fill
+       holds fewer cuts than needed.
+     - doc/current_density.md, which gives each path's current and capacity; the build of both
+       cells. The project's rule measurement does not check current density.
+   * - 25
+     - The latch-up measurement counts the npn13G2 cells' uncontacted Activ rings as substrate
+       ties, so LU.b would pass with every ptap1 removed.
+     - moderate
+     - Only a tie with a contact under Metal1 that reaches the gnd label counts.
+     - the test of the rule measurement with an uncontacted ring alone, which fails
+   * - 27
+     - The high-range gain spans 13.50 to 17.11 dB over the crossings (3.61 dB), because the
+       emitter resistors became rppd while the loads stayed rsil, and the sign-off corners pair
+       slow transistors with wcs passives so that the two effects cancel there.
+     - serious
+     - The 0.3 pF of case 21 puts a pole near 270 MHz that moves with the rsil load, so the loss
+       at 150 MHz grows where the load grows. The loads stay rsil and S11 at 3.0 V and 105 C is
+       unchanged.
+     - the project's goal on the gain spread over the corners and crossings together, 3 dB, in
+       make crossings (doc/crossings.md)

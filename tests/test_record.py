@@ -413,9 +413,16 @@ def test_safe_rf_power_with_every_point_held_or_none():
     assert record.safe_rf_dbm(over) == (None, -10.0)
 
 
-def test_safe_rf_power_refuses_a_failed_or_garbled_point():
+def test_safe_rf_power_refuses_a_failed_point_below_the_first_overstress():
     with pytest.raises(MeasureError):
         record.safe_rf_dbm([overdrive_row("tt", -10, 1.2), overdrive_row("tt", -5, None, "timestep too small")])
+    beyond = [overdrive_row("tt", -10, 1.2), overdrive_row("fast_hot", -5, 1.7),
+              overdrive_row("tt", 0, None, "timestep too small")]
+    for order in (beyond, beyond[::-1]):
+        assert record.safe_rf_dbm(order) == (-10.0, -5.0)
+
+
+def test_safe_rf_power_refuses_a_garbled_point():
     with pytest.raises(MeasureError):
         record.safe_rf_dbm([overdrive_row("tt", -10, float("nan"))])
     with pytest.raises(ValueError):
