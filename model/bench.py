@@ -22,16 +22,21 @@ NOISE_EVERY = 2
 
 INPUT_SETTLE = 1e-9
 INPUT_PERIODS = 4
-INPUT_STEPS = 800
+INPUT_STEPS = 400
 
-# the compression bench's powers, for the high range's P1dB
-COMPRESSION_POWERS = (-30, -18, -14, -11, -8, -5)
+# the compression bench's powers that bracket P1dB at every corner (-12.2 to -9.6 dBm against the
+# pin), under -30 dBm for the small-signal gain
+COMPRESSION_POWERS = (-30, -14, -11, -8, -5)
 
 # two tones 20 MHz apart at the transistor bench's lower level, over their 50 ns common period with the lo
 TONE_OFFSETS = (140e6, 160e6)
 TONE_DBM = -26
 TONE_SETTLE = 5e-9
 TONE_PERIOD = 50e-9
+
+# the products are the step's most sensitive figure: they move by about 0.02 dB from 1 ps to
+# 2 ps and would move four times as far at 4 ps
+TONE_STEP = 2e-12
 
 # lines of the branch currents that drive the conversion deck, as (m, n) of m f1 + n f2. The
 # products 2 f1 - f2 and 2 f2 - f1 are left out, because the cascade carries them
@@ -42,6 +47,9 @@ SINGLE_LINES = (1, 2)
 # harmonic, the lo and the if
 SINGLE_SETTLE = 3e-9
 SINGLE_PERIOD = 20e-9
+
+# compression is a ratio of if lines at one step, so a coarser step cancels in it
+SINGLE_STEP = 4e-12
 
 
 def sideband_frequency(order):
@@ -148,9 +156,11 @@ def input_stage(simulator, lowgain, tag, powers, starts, with_noise):
             lines += [f"noise v(sense) vrf lin 1 {frequency:g} {frequency:g} 1",
                       f"write input_{tag}_noise_{label}.raw"]
             outputs.append(f"input_{tag}_noise_{label}.raw")
+
+    # ngspice's reset drops every save, so each run names its vectors again after it
     single = []
     for power in powers:
-        single += [f"alterparam rf_dbm = {power:g}", "reset",
+        single += [f"alterparam rf_dbm = {power:g}", "reset", "save i(vsense_a) i(vsense_b) v(rf)",
                    f"tran {span / INPUT_STEPS:.6e} {INPUT_SETTLE + span:.6e} {INPUT_SETTLE:.6e} "
                    f"{span / INPUT_STEPS:.6e}",
                    "linearize i(vsense_a) i(vsense_b) v(rf)", f"write input_{tag}_{power:g}.raw", "destroy all"]
@@ -159,7 +169,7 @@ def input_stage(simulator, lowgain, tag, powers, starts, with_noise):
     one, two = tone_frequencies()
     waves = simulator.run("input.sp", f"input_{tag}", outputs, tag=tag, lowgain=lowgain,
                           f_lo=LO_FREQUENCY, f_rf=RF_FREQUENCY, sidebands="\n".join(lines),
-                          single="\n".join(single), step=LO_STEP, f_one=one, f_two=two,
+                          single="\n".join(single), step=TONE_STEP, f_one=one, f_two=two,
                           tone_dbm=f"{TONE_DBM:g}", tone_start=TONE_SETTLE,
                           tone_stop=TONE_SETTLE + TONE_PERIOD,
                           nodeset=nodeset(starts["rest"], CHAIN_BLOCKS, CHAIN_NODES))
@@ -233,18 +243,19 @@ def drive_sources(branches):
 
 # quad, loads and if buffer with the lo running, driven by the input stage's branch currents
 
-def conversion(simulator, lowgain, name, emitter, branches, start, settle, period):
+def conversion(simulator, lowgain, name, emitter, branches, start, settle, period, step):
     output = f"conversion_{name}.raw"
     return simulator.run("conversion.sp", f"conversion_{name}", [output], run=name, lowgain=lowgain,
                          f_lo=LO_FREQUENCY, emitter=emitter, branch_a=branches["a"][0.0].real,
-                         branch_b=branches["b"][0.0].real, sources=drive_sources(branches), step=LO_STEP,
+                         branch_b=branches["b"][0.0].real, sources=drive_sources(branches), step=step,
                          start=settle, stop=settle + period,
                          nodeset=nodeset(start, DRIVE_BLOCKS, DRIVE_NODES))[output]
 
 
 def conversion_tones(simulator, lowgain, tag, emitter, branches, start):
     one, two = tone_frequencies()
-    waves = conversion(simulator, lowgain, f"{tag}_tones", emitter, branches, start, TONE_SETTLE, TONE_PERIOD)
+    waves = conversion(simulator, lowgain, f"{tag}_tones", emitter, branches, start, TONE_SETTLE, TONE_PERIOD,
+                       TONE_STEP)
     drive = trace(waves, "vsense_a#branch") - trace(waves, "vsense_b#branch")
     output = trace(waves, "if_p") - trace(waves, "if_n")
     inputs = tone_phasors(waves, drive, one, two, offset=0.0)
@@ -256,7 +267,7 @@ def conversion_single(simulator, lowgain, tag, emitter, single, powers, start):
     voltages = []
     for power, branches in zip(powers, single):
         waves = conversion(simulator, lowgain, f"{tag}_{power:g}", emitter, branches, start, SINGLE_SETTLE,
-                           SINGLE_PERIOD)
+                           SINGLE_PERIOD, SINGLE_STEP)
         voltages.append(abs(phasor(waves, trace(waves, "if_p") - trace(waves, "if_n"), IF_FREQUENCY)))
     return np.array(voltages)
 

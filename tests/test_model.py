@@ -516,3 +516,47 @@ def test_the_conversion_deck_is_written_and_read(tmp_path, monkeypatch):
     assert deck.startswith("model_conversion")
     assert ".nodeset v(if_p)=2" in deck
     assert deck.count("ibranch_") == 4
+
+
+def test_the_if_line_of_each_compression_power(tmp_path, monkeypatch):
+    time = 3e-9 + np.arange(10001) * 2e-12
+    levels = {-30: 0.01, -11: 0.2}
+    branches = {name: {0.0: 5e-4 + 0j, bench.RF_FREQUENCY: sign * 1e-4 + 0j} for name, sign in (("a", 1), ("b", -1))}
+
+    def raw(folder):
+        for power, level in levels.items():
+            output = level * np.cos(2 * np.pi * bench.IF_FREQUENCY * time + 0.3)
+            output = output + 0.5 * level * np.cos(2 * np.pi * bench.LO_FREQUENCY * time)
+            write_raw(os.path.join(folder, f"conversion_high_{power}.raw"), {
+                "time": time, "v(if_p)": 2 + output / 2, "v(if_n)": 2 - output / 2,
+                "i(vsense_a)": np.full_like(time, 5e-4), "i(vsense_b)": np.full_like(time, 5e-4)})
+    fake_ngspice(monkeypatch, raw=raw)
+    voltages = bench.conversion_single(simulator(tmp_path), 0, "high", 0.9, [branches, branches], [-30, -11],
+                                       {"if_p": 2.0})
+    assert voltages == pytest.approx([0.01, 0.2], rel=1e-6)
+    for power in levels:
+        deck = (tmp_path / f"model_conversion_high_{power}.sp").read_text()
+        assert "save v(if_p) v(if_n) i(vsense_a) i(vsense_b)" in deck
+
+
+def test_the_compression_powers_bracket_every_corner():
+    powers = sorted(bench.COMPRESSION_POWERS)
+    assert powers[0] <= -25
+    for point in (-12.2, -9.6, -8.7):
+        assert any(power < point - 1 for power in powers[1:]) and any(power > point + 1 for power in powers)
+
+
+def test_every_input_transient_saves_what_it_reads_after_its_reset(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch)
+    with pytest.raises(ModelError, match="no waveform file"):
+        bench.input_stage(simulator(tmp_path), 0, "high", np.array([-30.0, -11.0]), {"rest": {"if_p": 2.0}},
+                          with_noise=False)
+    deck = (tmp_path / "model_input_high.sp").read_text()
+    control = deck.split(".control")[1].splitlines()
+    transients = [index for index, line in enumerate(control) if line.startswith("tran ")]
+    assert len(transients) == 3
+    for index in transients:
+        since = control[max(i for i in range(index) if control[i] == "reset"):index]
+        saved = [line.split()[1:] for line in since if line.startswith("save ")]
+        read = control[index + 1].split()[1:]
+        assert control[index + 1].startswith("linearize ") and saved == [read]

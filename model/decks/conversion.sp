@@ -37,6 +37,7 @@ rsink_b branch_b sink_b 100e3
 @nodeset
 
 .control
+save v(if_p) v(if_n) i(vsense_a) i(vsense_b)
 tran @step @stop @start @step
 linearize v(if_p) v(if_n) i(vsense_a) i(vsense_b)
 write conversion_@{run}.raw

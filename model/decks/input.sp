@@ -16,6 +16,7 @@ alterparam f_two = @f_two
 alterparam two_tone = 1
 alterparam rf_dbm = @tone_dbm
 reset
+save i(vsense_a) i(vsense_b) v(rf_emf)
 tran @step @tone_stop @tone_start @step
 linearize i(vsense_a) i(vsense_b) v(rf_emf)
 write input_@{tag}_tones.raw
