@@ -34,8 +34,7 @@ TONE_DBM = -26
 TONE_SETTLE = 5e-9
 TONE_PERIOD = 50e-9
 
-# the products are the step's most sensitive figure: they move by about 0.02 dB from 1 ps to
-# 2 ps and would move four times as far at 4 ps
+# the intercept is the figure that the step moves most, by about 0.02 dB from 1 ps to 2 ps
 TONE_STEP = 2e-12
 
 # lines of the branch currents that drive the conversion deck, as (m, n) of m f1 + n f2. The
