@@ -399,10 +399,20 @@ The model found no operating point for the planted IF pull-down fault at fast_ho
    iip3_low now reads -6.14, -7.52 and -4.85 dBm at tt, slow_cold and fast_hot (model), so the
    fault's row fails at every corner.
 
-The model bench now takes 6.5 to 7.2 minutes a corner on one thread, against 71 s before.
-   Each range adds a two-tone input-stage run and a two-tone conversion run of 55 ns each at
-   1 ps, and the high range six single-tone conversion runs of 23 ns. The twotone bench takes
-   2.0 to 2.3 minutes a run on one thread (tt, both ranges).
+The model took 7 minutes a corner on one thread.
+   Each range added a two-tone input-stage run and a two-tone conversion run of 55 ns each, and
+   the high range six single-tone conversion runs of 23 ns, all at a 1 ps maximum step with every
+   node of the chain stored (394 to 451 s, ``signoff sim signoff/navband_micromixer.toml model
+   --corner C -j 1``). The tone decks now run at 2 ps, the compression decks at 4 ps and the
+   input stage's single-tone runs at 400 points over four RF periods, each transient saves only
+   the vectors it reads, and the -18 dBm compression power was dropped because P1dB lies between
+   -14 and -5 dBm at every corner. A corner takes 160 to 175 s, and no figure moved by more than
+   0.03 dB at tt, slow_cold or fast_hot. The twotone bench takes 2.0 to 2.3 minutes a run.
+
+A save before reset is lost.
+   ngspice's ``reset`` clears the save list, so a ``save`` placed ahead of it leaves every node
+   stored in the next transient. The input deck names its vectors after each ``reset``, and a
+   test holds each transient's saves to what its ``linearize`` reads.
 
 Layout and extraction
 ---------------------
