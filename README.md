@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd,
  rf --------------------------------------------------------- 8 pF DC block
 ```
 
-The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. The LO buffer's tail returns through a switch driven by lo_enable, a copy of the bias block's iref mirror, so the LO drive collapses when iref is absent and no npn13G2 is overstressed in that state.
+The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the bias block derives from a sense of the current at the iref pin, so the LO stops about 2 ns after iref is removed and no npn13G2 is overstressed in that state.
 
 ## Required tools
 
@@ -34,7 +34,7 @@ make setup main
 make test
 ```
 
-`make sweeps` records the long sweeps into runs/ (about an hour on 6 cores) and `make datasheet` rewrites doc/datasheet.md from runs/ and the last `make signoff`. `make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives and rewrites doc/crossings.md. `make png` redraws the layout pictures in doc/.
+`make sweeps` records the long sweeps into runs/ (about an hour and a half on 6 cores) and `make datasheet` rewrites doc/datasheet.md from runs/ and the last `make signoff`. `make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives, holds the high-range gain within 3 dB over the corners and crossings together (a goal of the project's own), and rewrites doc/crossings.md. `make png` redraws the layout pictures in doc/.
 
 ## Results
 
@@ -96,7 +96,7 @@ The whole of `.ci/run` took 13 minutes on a clean clone on 8 cores of this machi
 | vcc | supply | 3.0 to 3.6 V, rising in 20 ns or more | supply |
 | gnd | supply | 0 V | ground and substrate |
 | rf | input | 50 ohm, AC-coupled on chip | RF input, 4.9 to 5.9 GHz |
-| lo_p, lo_n | input | 100 ohm differential, AC-coupled on chip | LO, -5 dBm, 4.75 to 5.75 GHz |
+| lo_p, lo_n | input | 100 ohm differential, AC-coupled on chip | LO, -8 to -2 dBm (nominal -5 dBm, absolute maximum 0 dBm), 4.75 to 5.75 GHz |
 | if_p, if_n | output | DC-coupled, common mode 1.94 V at tt (1.66 V slow_cold, 2.23 V fast_hot, conv) | IF into 1 kohm with 0.5 pF, differential |
 | iref | input | 200 uA into the pin | bias reference |
 | lowgain | input | CMOS, 0 or vcc | 0 selects the high-gain range, vcc the low-gain range |
@@ -112,7 +112,7 @@ The whole of `.ci/run` took 13 minutes on a clean clone on 8 cores of this machi
 | benches/ | the ngspice decks, their shared sources and load, the measurement code and the crossing configuration |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the rule measurement, their cases and the planted faults |
-| doc/ | datasheet and its generator, design review table, design notes, crossings and layout pictures |
+| doc/ | datasheet and its generator, design review table, design notes, crossings, current density of the drawn core and layout pictures |
 
 ## Benches
 
@@ -121,16 +121,17 @@ The whole of `.ci/run` took 13 minutes on a clean clone on 8 cores of this machi
 | conv | gain_db, if_margin_db, idd_ma, branch_a_ma, branch_b_ma | transient, RF at -30 dBm and f_lo + 150 MHz, 10 ns settling, then one 20 ns common period at 1 ps |
 | s11 | s11_db | .ac of the RF pin from a 50 ohm port, worst over 4.9 to 5.9 GHz |
 | isolation | lo_if_db | transient, LO only, LO line in the 1 kohm load against -5 dBm |
-| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm, largest collector-emitter voltage of every npn13G2, iref present or absent |
+| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), largest collector-emitter voltage of every npn13G2, iref present or absent |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
-| iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz and RF at -12 dBm, 120 ns at 5 ps steps |
+| iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 120 ns at 5 ps steps |
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
-| model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, nf_ssb_high_db | block decks through the simulated netlist: Fourier coefficient of the quad's static transfer over the LO period, odd compression polynomials of the input stage and of the loads with the IF buffer, .noise at the LO sidebands and at 16 static LO phases |
+| model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, p1db_pin_high_dbm, nf_ssb_high_db | block decks through the simulated netlist, each started from the whole chain's solution: the input stage's linear and cubic terms from a two-tone run, the quad, loads and IF buffer with the LO running driven by every line of the input stage's branch currents, .noise at the LO sidebands and at 32 static LO phases |
+| twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, IM3 slope printed |
 | compression | p1db_dbm | six transients from -30 to -5 dBm, high range |
 | block_input_stage | s11_db, gm_ms | the input stage alone with the quad at rest, both ranges |
-| block_quad | zt_ohm, lo_amp_v | the quad alone, branch currents with a 5.15 GHz part, LO through the buffer's coupling network, IF buffer load |
+| block_quad | zt_ohm, lo_amp_v | the quad alone, branch currents with a 5.15 GHz part, LO through the buffer's coupling network, the IF buffer as load |
 | block_bias, block_lo_buffer | block figures | block benches for design, with the next stage as load |
 
 ## Layout
