@@ -136,7 +136,7 @@ The whole of `.ci/run` took 13 minutes on a clean clone on 8 cores of this machi
 
 ## Layout
 
-The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. `layout/rules.py` measures LU.b and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
+The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. Every via array and strap is sized in the script for its largest DC current (low range, fast_hot) against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
 
 ![input stage](doc/navband_input_stage.png)
 ![quad](doc/navband_quad.png)
