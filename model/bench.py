@@ -101,6 +101,8 @@ def lo_instants(simulator, lowgain, tag):
         "branch_b": float(np.mean(trace(waves, "vsense_b#branch")[:-1])),
         "emitter": float(np.mean(trace(waves, "quad_a")[:-1] + trace(waves, "quad_b")[:-1]) / 2),
     }
+    rest = runs[f"lo_op_{tag}.raw"]
+    operating["rest"] = {name: float(np.real(trace(rest, f"vsense_{name}#branch")[0])) for name in ("a", "b")}
     if min(operating["branch_a"], operating["branch_b"]) <= 0:
         raise ModelError("a branch carries no current with the LO running")
 
@@ -242,18 +244,18 @@ def drive_sources(branches):
 
 # quad, loads and if buffer with the lo running, driven by the input stage's branch currents
 
-def conversion(simulator, lowgain, name, emitter, branches, start, settle, period, step):
+def conversion(simulator, lowgain, name, rest, branches, start, settle, period, step):
     output = f"conversion_{name}.raw"
     return simulator.run("conversion.sp", f"conversion_{name}", [output], run=name, lowgain=lowgain,
-                         f_lo=LO_FREQUENCY, emitter=emitter, branch_a=branches["a"][0.0].real,
-                         branch_b=branches["b"][0.0].real, sources=drive_sources(branches), step=step,
+                         f_lo=LO_FREQUENCY, shift_a=branches["a"][0.0].real - rest["a"],
+                         shift_b=branches["b"][0.0].real - rest["b"], sources=drive_sources(branches), step=step,
                          start=settle, stop=settle + period,
-                         nodeset=nodeset(start, DRIVE_BLOCKS, DRIVE_NODES))[output]
+                         nodeset=nodeset(start, CHAIN_BLOCKS, CHAIN_NODES))[output]
 
 
-def conversion_tones(simulator, lowgain, tag, emitter, branches, start):
+def conversion_tones(simulator, lowgain, tag, rest, branches, start):
     one, two = tone_frequencies()
-    waves = conversion(simulator, lowgain, f"{tag}_tones", emitter, branches, start, TONE_SETTLE, TONE_PERIOD,
+    waves = conversion(simulator, lowgain, f"{tag}_tones", rest, branches, start, TONE_SETTLE, TONE_PERIOD,
                        TONE_STEP)
     drive = trace(waves, "vsense_a#branch") - trace(waves, "vsense_b#branch")
     output = trace(waves, "if_p") - trace(waves, "if_n")
@@ -261,11 +263,11 @@ def conversion_tones(simulator, lowgain, tag, emitter, branches, start):
     return {1: inputs[1], 2: inputs[2]}, tone_phasors(waves, output, one, two, offset=LO_FREQUENCY)
 
 
-def conversion_single(simulator, lowgain, tag, emitter, single, powers, start):
+def conversion_single(simulator, lowgain, tag, rest, single, powers, start):
     """IF line at each power, the quad driven by the input stage's branch currents at that power."""
     voltages = []
     for power, branches in zip(powers, single):
-        waves = conversion(simulator, lowgain, f"{tag}_{power:g}", emitter, branches, start, SINGLE_SETTLE,
+        waves = conversion(simulator, lowgain, f"{tag}_{power:g}", rest, branches, start, SINGLE_SETTLE,
                            SINGLE_PERIOD, SINGLE_STEP)
         voltages.append(abs(phasor(waves, trace(waves, "if_p") - trace(waves, "if_n"), IF_FREQUENCY)))
     return np.array(voltages)
@@ -308,7 +310,7 @@ def measure_range(simulator, lowgain, with_noise):
 
     # input stage, then the quad's conversion of the class-AB branch currents into the loads
     first = linearity.two_tone_coefficients(stage["tone_emf"], stage["tone_current"])
-    drive, output = conversion_tones(simulator, lowgain, tag, operating["emitter"], stage["branches"], starts["rest"])
+    drive, output = conversion_tones(simulator, lowgain, tag, operating["rest"], stage["branches"], starts["rest"])
     second = linearity.two_tone_coefficients(drive, output)
     linear, cubic = linearity.two_tone_cascade(first, second, at_products(second[0]))
     silent = {"lower": 0.0, "upper": 0.0}
@@ -324,7 +326,7 @@ def measure_range(simulator, lowgain, with_noise):
         "iip3_dbm": linearity.two_tone_iip3_dbm(linear, cubic),
     }
     if not lowgain:
-        voltages = conversion_single(simulator, lowgain, tag, operating["emitter"], stage["single"], powers,
+        voltages = conversion_single(simulator, lowgain, tag, operating["rest"], stage["single"], powers,
                                      starts["rest"])
         loss_db = 20 * np.log10(voltages / stage["emf"] / (voltages[0] / stage["emf"][0]))
         figures["p1db_dbm"] = linearity.compression_dbm(powers, loss_db)

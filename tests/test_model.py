@@ -508,7 +508,8 @@ def test_the_conversion_deck_is_written_and_read(tmp_path, monkeypatch):
             "time": time, "v(if_p)": 2 + output / 2, "v(if_n)": 2 - output / 2,
             "i(vsense_a)": 5e-4 + drive, "i(vsense_b)": 5e-4 - drive})
     fake_ngspice(monkeypatch, raw=raw)
-    inputs, outputs = bench.conversion_tones(simulator(tmp_path), 0, "high", 0.9, branches, {"if_p": 2.0})
+    inputs, outputs = bench.conversion_tones(simulator(tmp_path), 0, "high", {"a": 4e-4, "b": 4.5e-4}, branches,
+                                             {"if_p": 2.0})
     assert inputs[1] == pytest.approx(2e-4, rel=1e-6)
     assert outputs[1] == pytest.approx(0.05, rel=1e-6)
     assert outputs["lower"] == pytest.approx(1e-5, rel=1e-3)
@@ -516,6 +517,7 @@ def test_the_conversion_deck_is_written_and_read(tmp_path, monkeypatch):
     assert deck.startswith("model_conversion")
     assert ".nodeset v(if_p)=2" in deck
     assert deck.count("ibranch_") == 4
+    assert "ishift_a branch_a 0 dc 0.0001" in deck and "ishift_b branch_b 0 dc 5e-05" in deck
 
 
 def test_the_if_line_of_each_compression_power(tmp_path, monkeypatch):
@@ -531,7 +533,7 @@ def test_the_if_line_of_each_compression_power(tmp_path, monkeypatch):
                 "time": time, "v(if_p)": 2 + output / 2, "v(if_n)": 2 - output / 2,
                 "i(vsense_a)": np.full_like(time, 5e-4), "i(vsense_b)": np.full_like(time, 5e-4)})
     fake_ngspice(monkeypatch, raw=raw)
-    voltages = bench.conversion_single(simulator(tmp_path), 0, "high", 0.9, [branches, branches], [-30, -11],
+    voltages = bench.conversion_single(simulator(tmp_path), 0, "high", {"a": 5e-4, "b": 5e-4}, [branches, branches], [-30, -11],
                                        {"if_p": 2.0})
     assert voltages == pytest.approx([0.01, 0.2], rel=1e-6)
     for power in levels:
