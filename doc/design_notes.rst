@@ -399,6 +399,19 @@ The model found no operating point for the planted IF pull-down fault at fast_ho
    iip3_low now reads -6.14, -7.52 and -4.85 dBm at tt, slow_cold and fast_hot (model), so the
    fault's row fails at every corner.
 
+The conversion deck found no operating point at fast_hot in the low range.
+   After the LO preamplifier and the IF followers' cascodes were added, the low range's two-tone
+   conversion deck failed its operating point at fast_hot through gmin and source stepping and
+   the transient operating point, with or without the chain's node voltages as a start, and with
+   an ideal sink in place of the 100 kohm feed of the branch currents. The deck held the bias
+   block, LO buffer, quad and IF buffer without the input stage, while the whole chain with the
+   input stage solves there. The deck now holds the whole chain with the input stage at rest as
+   the quad's source, and draws the lines of the branch currents, and the shift of their mean
+   from rest, from the quad's emitters beside it. The model then reads every figure at the three
+   corners (model): high-range IIP3 -0.45, -1.71 and 1.08 dBm at tt, slow_cold and fast_hot, and
+   low-range IIP3 3.62, 2.82 and 4.76 dBm, against -1.56 and 1.23 dBm (high) and 3.05 and
+   4.94 dBm (low) from twotone at slow_cold and fast_hot.
+
 The model took 7 minutes a corner on one thread.
    Each range added a two-tone input-stage run and a two-tone conversion run of 55 ns each, and
    the high range six single-tone conversion runs of 23 ns, all at a 1 ps maximum step with every
