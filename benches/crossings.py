@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
 import argparse
-import csv
 import math
 import os
 import subprocess
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import record
+
 CONFIG = "benches/crossings.toml"
 MAIN_CONFIG = "signoff/navband_micromixer.toml"
 OUT = "build/signoff/crossings"
 PAGE = "doc/crossings.md"
 CORNERS = ("tt", "slow_cold", "fast_hot")
-GAIN_ROW = "gain_high"
 GAIN_POINT = {"f_lo": 5e9, "lowgain": 0}
 # the specification holds the high-range gain within 3 dB over the corners; the project holds it
 # there over the crossings as well
@@ -74,28 +75,20 @@ def simulate(corner, benches, jobs, out):
 
 # high-range gain over the corners and crossings together
 
-def point_gains(path, row=GAIN_ROW, point=GAIN_POINT):
-    """The figure of one row at one point of every corner in a values.csv of signoff sim."""
-    if not os.path.isfile(path):
-        raise CrossingError(f"no table {path}")
+def point_gains(path, figures, point=GAIN_POINT, figure="gain_db"):
+    """One figure of conv at one point of every corner, from a values.csv of signoff sim."""
+    try:
+        points = record.read_values(path, figures, "conv")
+    except (record.RecordError, ValueError) as error:
+        raise CrossingError(str(error)) from None
     gains = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise CrossingError(f"{path} has no row, where and value columns")
-        for line in reader:
-            if line["row"] != row:
-                continue
-            words = line["where"].split()
-            try:
-                conditions = {key: float(value) for key, value in (word.split("=", 1) for word in words[1:])}
-                value = float(line["value"])
-            except ValueError:
-                raise CrossingError(f"{path}: garbled point '{line['where']}' or value '{line['value']}'") from None
-            if not math.isfinite(value):
-                raise CrossingError(f"{path}: {row} at {line['where']} is not finite")
-            if all(math.isclose(conditions.get(key, math.nan), wanted) for key, wanted in point.items()):
-                gains[words[0]] = value
+    for (corner, conditions, _), entry in points.items():
+        conditions = dict(conditions)
+        if all(math.isclose(conditions.get(key, math.nan), wanted) for key, wanted in point.items()):
+            value = entry["figures"].get(figure)
+            if value is None or not math.isfinite(value):
+                raise CrossingError(f"{path}: no finite {figure} at {entry['where']}")
+            gains[corner] = value
     return gains
 
 
@@ -119,7 +112,7 @@ def corner_gains(jobs, out):
         handle.write(result.stdout + result.stderr)
     if result.returncode not in (0, 1):
         raise CrossingError(f"signoff sim at the corners failed (exit {result.returncode}), see {out}/corners.log")
-    gains = point_gains(os.path.join(folder, "spec", "values.csv"))
+    gains = point_gains(os.path.join(folder, "spec", "values.csv"), record.row_figures(MAIN_CONFIG))
     missing = [corner for corner in CORNERS if corner not in gains]
     if missing:
         raise CrossingError(f"no high-range gain at {', '.join(missing)}, see {out}/corners.log")
@@ -198,7 +191,7 @@ def main(argv=None):
             tables.append((name, table))
             if not held:
                 missed.append(name)
-            found = point_gains(os.path.join(arguments.out, name, "spec", "values.csv"))
+            found = point_gains(os.path.join(arguments.out, name, "spec", "values.csv"), record.row_figures(CONFIG))
             if name not in found:
                 raise CrossingError(f"no high-range gain at {name}")
             gains[name] = found[name]
