@@ -270,7 +270,8 @@ High-range input P1dB reaches -11.76 dBm at slow_cold.
 
 Three collector-emitter rows stay above 1.45 V.
    The rows were run at slow_cold and fast_hot, each with its own supply, temperature, range, LO
-   and RF cases. The worst figures are below. Every row holds 1.5 V, and three do not reach the
+   and RF cases, and the sequencing cases again at the three corners in both ranges (make
+   sweep-sequencing, runs/sequencing.csv). The worst figures are below. Every row holds 1.5 V, and three do not reach the
    1.45 V that the later drawing of the remaining blocks needs. The supply-edge cases sit between
    two opposite needs of the LO enable's turn-on speed (entries above), and the iref-absent case is
    the static stack split without iref, where a stronger vb_quad pull-down moves the stress onto
@@ -301,11 +302,12 @@ Three collector-emitter rows stay above 1.45 V.
         - 1.402 V
         - fast_hot, -40 C
       * - no_iref_vce
-        - 1.456 V
-        - fast_hot, 105 C, quad
+        - 1.472 V
+        - fast_hot, 105 C, low range (1.456 V in the high range), quad
       * - startup_vce
-        - 1.489 V
-        - slow_cold, -40 C, LO preamplifier (1.460 V at fast_hot, 105 C, common-base device)
+        - 1.495 V
+        - slow_cold, -40 C, low range, LO preamplifier (1.489 V in the high range, 1.460 V at
+          fast_hot, 105 C, on the common-base device)
 
 RF overdrive beyond -10 dBm.
    The largest collector-emitter voltage at 3.6 V, high range, LO at -5 dBm, is on the IF
