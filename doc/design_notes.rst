@@ -310,11 +310,12 @@ Three collector-emitter rows stay above 1.45 V.
           fast_hot, 105 C, on the common-base device)
 
 RF overdrive beyond -10 dBm.
-   The largest collector-emitter voltage at 3.6 V, high range, LO at -5 dBm, is on the IF
-   followers above -8 dBm (vce with RF raised). At slow_cold it is 1.459 V at -8 dBm, 1.819 V at
-   -5 dBm and 2.538 V at 0 dBm (105 C), at fast_hot 1.392, 1.681 and 2.282 V, and at tt 1.419,
-   1.769 and 2.423 V. The slow_cold run at 0 dBm and -40 C stopped with a time step too small in
-   the pmos reference sink and gave no figure.
+   The largest collector-emitter voltage at 3.6 V is on the IF followers above -8 dBm of RF. With
+   the LO at -2 dBm it is 1.459 V at -8 dBm, 1.692 V at -6 dBm, 1.819 V at -5 dBm and 2.540 V at
+   0 dBm, each at slow_cold, 105 C, high range (make sweep-overdrive, runs/overdrive.csv, every
+   corner, both ranges, -40 and 105 C). The absolute maximum RF input is therefore -8 dBm, and the
+   -5 dBm aimed at is not reached. A follower collector that follows its IF node, split between
+   the follower and its cascode, or a clamp on the IF swing would be the next step.
 
 Model
 -----
