@@ -517,3 +517,21 @@ The timings below are wall-clock times on 8 cores of this machine.
      - 7 min
    * - the five crossings of ``make crossings`` (``-j 6``)
      - 8 min
+   * - one vce run (30 ns at 1 ps steps, every node kept), in CI
+     - about 39 s
+   * - the model at one corner, one thread
+     - 160 to 200 s
+   * - one twotone run, both levels, one thread
+     - 2.0 to 2.4 min
+   * - the sweeps of ``make sweeps`` (``-j 6``), with the crossings
+     - about 80 min
+   * - ``.ci/run`` on a clean clone (commit d40aa31)
+     - 23.5 min
+
+CI is over the 20 minutes aimed at.
+   The models configuration spends 19.3 minutes on its rows and 3.9 minutes on its planted
+   faults. The rows add up to about 8800 s of one thread, of which the vce bench's 108 runs
+   (vce_max, overdrive_vce and no_iref_lo_vce at LO -5 and 0 dBm) take 4240 s, and the runs are
+   spread over the 8 cores to within 5 %. A 2 ps step in the vce bench saved 44 % of its time
+   but read the largest collector-emitter voltage up to 4 mV low (fast_hot, 3.6 V, -40 C), so
+   it was not taken.

@@ -38,46 +38,52 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in CI, at the corners of the table that follows. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit d40aa31, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
-| High-range conversion gain | at least 10 dB | 14.98 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| Low-range conversion gain | at least 2 dB | 6.30 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| High-range gain spread over corners | within 3 dB | 0.97 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
-| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.54 dB | fast_hot, high range | extracted core |
-| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.92 dB | ss, high range | extracted core |
-| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 50.6 dB | tt, f_lo 4.75 GHz | extracted core |
-| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.40 V | slow_cold, 105 C, high range (more cases below) | extracted core |
-| Supply current at 3.3 V, 27 C | at most 16 mA | 7.28 mA | tt, low range (6.70 mA high) | extracted core |
-| IF line over every other line, 5.15 GHz tone | at least 20 dB | 43.8 dB | fast_hot | extracted core |
+| High-range conversion gain | at least 10 dB | 13.91 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| Low-range conversion gain | at least 2 dB | 6.22 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| High-range gain spread over corners | within 3 dB | 1.03 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
+| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.91 dB | 13.08 dB with ss, bcs, 3.0 V, -40 C to 14.99 dB with ff, wcs, 3.6 V, 105 C | extracted core |
+| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.47 dB | fast_hot, high range | extracted core |
+| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.87 dB | ss, high range | extracted core |
+| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 54.2 dB | tt, f_lo 4.75 GHz | extracted core |
+| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.38 V | fast_hot, -40 C, high range (more cases below) | extracted core |
+| Supply current at 3.3 V, 27 C | at most 16 mA | 8.17 mA | tt, low range (7.59 mA high) | extracted core |
+| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 48.9 dB | fast_hot | extracted core |
+| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.6 dB | fast_hot, f_lo 4.75 GHz | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
 | Bias settling after a 20 ns supply edge | at most 1000 ns | 45 ns | slow_cold, 3.0 V, 105 C | extracted core |
-| Low-range IIP3 | at least -3 dBm | 4.81 dBm | slow_cold | model |
-| High-range input P1dB (stretch) | at least -12 dBm | -12.31 dBm | slow_cold (missed) | extracted core |
-| Single-sideband noise figure (stretch) | at most 14 dB | 11.91 dB | fast_hot, an estimate from .noise | model |
-| Model against transistors, high-range gain at tt | within 1 dB | 0.002 dB | 15.66 dB both | model and extracted core |
-| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -19.6 dB | tt | extracted core |
-| LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 41.4 dB | tt, f_lo 4.75 GHz | extracted core |
+| Low-range IIP3 | at least -3 dBm | 2.82 dBm | slow_cold | model |
+| High-range input P1dB (stretch) | at least -12 dBm | -11.75 dBm | slow_cold | extracted core |
+| Single-sideband noise figure (stretch) | at most 14 dB | 12.14 dB | fast_hot, an estimate from .noise | model |
+| Model against transistors, high-range gain at tt | within 1 dB | 0.01 dB | 14.60 dB against 14.59 dB | model and extracted core |
+| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.23 dB | slow_cold, low range (2.82 against 3.05 dBm) | model and extracted core |
+| Model against the compression bench, high-range P1dB at slow_cold | within 1 dB, a goal of the project's own | 0.18 dB | -11.93 against -11.75 dBm | model and extracted core |
+| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -20.6 dB | tt | extracted core |
+| LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz | extracted core |
+| Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm | extracted core |
 
-The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop.
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.31 dBm in the high range and 3.82 dBm in the low range at tt, and 3.05 dBm at slow_cold in the low range.
 
-| Collector-emitter voltage at 3.6 V | Worst | Where |
-|---|---|---|
-| LO at -5 dBm, RF at -12 dBm, both ranges, -40 and 105 C | 1.40 V | slow_cold, 105 C, high range |
-| lowgain toggled either way under signal, -40 and 105 C | 1.47 V | slow_cold, 105 C |
-| iref absent or at 15 or 30 %, LO running at 4.75 GHz, RF at -12 dBm | 1.45 V | slow_cold, -40 C, 30 % |
-| iref removed in 1 ns with the LO and RF running | 1.49 V | slow_cold, -40 C |
-| iref absent, LO off, 1 us supply ramp | 1.46 V | fast_hot, 105 C |
-| iref 0.5 us behind a 1 us supply ramp | 1.47 V | fast_hot, -40 C |
-| 20 ns supply edge, iref present | 1.50 V | slow_cold, -40 C |
+| Collector-emitter voltage at 3.6 V, every corner, both ranges, -40 and 105 C | Worst | Where | Source |
+|---|---|---|---|
+| LO at -5 dBm, RF at -12 dBm | 1.38 V | fast_hot, -40 C, high range | vce_max |
+| LO at -5 and 0 dBm, RF at -10 dBm | 1.39 V | fast_hot, -40 C, high range | overdrive_vce |
+| lowgain toggled either way under signal | 1.38 V | fast_hot, -40 C | range_switch_vce |
+| iref absent or at 15 or 30 %, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 1.44 V | fast_hot, 105 C, iref absent, low range | no_iref_lo_vce |
+| iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.44 V | fast_hot, 105 C, low range | iref_step_vce |
+| iref absent, LO off, 1 us supply ramp | 1.47 V | fast_hot, 105 C, low range | runs/sequencing.csv |
+| iref 0.5 us behind a 1 us supply ramp | 1.40 V | fast_hot, -40 C | powerup_vce |
+| 20 ns supply edge, iref present | 1.495 V | slow_cold, -40 C, low range | runs/sequencing.csv |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
 |---|---|---|---|---|
-| navband_input_stage | 7104 um2 | 107 fF | S11 of the stage alone at most -10 dB | -15.8 dB, fast_hot |
-| navband_quad | 5733 um2 | 256 fF | transimpedance at least 250 ohm | 327 ohm, slow_cold |
+| navband_input_stage | 7240 um2 | 108 fF | S11 of the stage alone at most -10 dB | -15.7 dB, fast_hot |
+| navband_quad | 5733 um2 | 262 fF | transimpedance at least 250 ohm | 288 ohm, slow_cold |
 
-Both cells pass the kit's DRC with zero errors and match their schematics in LVS. Of the figures that moved by more than 0.5 dB from the schematic, only S11 did: -23.7 dB on the schematic against -18.1 dB extracted at tt, and -17.3 dB against -14.9 dB at ss, 3.0 V and 105 C, from the DC block's bottom plate (53 fF) and the pin wiring. The gain moved 0.1 dB. The resistor bodies' substrate capacitance lands on floating nodes in the extraction, and the kit's resistor models carry the same capacitance at their terminals (doc/design_notes.rst).
+Both cells pass the kit's DRC with zero errors and match their schematics in LVS. Of the figures that moved by more than 0.5 dB from the schematic, only S11 did: -23.7 dB on the schematic against -18.1 dB extracted at tt, and -17.3 dB against -14.9 dB at ss, 3.0 V and 105 C, from the DC block's bottom plate (53 fF) and the pin wiring. The gain moved 0.1 dB. Sizing the vias and straps for their currents added 1 fF on the input stage and 5 fF on the quad, and moved S11 and gain at tt by under 0.1 dB. The quad's row is judged with the IF buffer, and its 0.3 pF, as load. The resistor bodies' substrate capacitance lands on floating nodes in the extraction, and the kit's resistor models carry the same capacitance at their terminals (doc/design_notes.rst).
 
 | Corner | Process | vcc | Temperature | Resistors, capacitors, HBT |
 |---|---|---|---|---|
@@ -87,7 +93,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 13 minutes on a clean clone on 8 cores of this machine; the sign-off of the models configuration is most of it.
+The whole of `.ci/run` took 23.5 minutes (1413 s) on a clean clone on 8 cores of this machine. The sign-off of the models configuration is most of it: 19.3 minutes of rows, most of them the 108 runs of the vce bench, and 3.9 minutes of planted faults, most of them the model at three corners.
 
 ## Ports
 
