@@ -468,21 +468,20 @@ def environment_number(name, given):
     text = os.environ.get(name)
     if text is None:
         raise MeasureError(f"{name} is not set and no value was given")
-    return float(text)
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not a number: {text!r}")
+    return value
 
 
 def lo_level_dbm(default=NOMINAL_LO_DBM):
     """LO power of the run, from SIGNOFF_LO_DBM where a row sets it, else the deck's own level."""
-    text = os.environ.get("SIGNOFF_LO_DBM")
-    if text is None:
+    if "SIGNOFF_LO_DBM" not in os.environ:
         return default
-    try:
-        level = float(text)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_LO_DBM is not a number: {text!r}") from None
-    if not math.isfinite(level):
-        raise MeasureError(f"SIGNOFF_LO_DBM is not a number: {text!r}")
-    return level
+    return environment_number("SIGNOFF_LO_DBM", None)
 
 
 def main(arguments=None):

@@ -13,11 +13,15 @@ iiref ref_supply iref pwl(0 {iref_start} {t_iref_delay} {iref_start} {t_iref_del
 vlowgain lowgain_drive 0 pwl(0 {lowgain_start*vdd} {t_lowgain_switch} {lowgain_start*vdd} {t_lowgain_switch+t_lowgain_edge} {lowgain*vdd})
 rlowgain lowgain_drive lowgain 1k
 
-* rf from 50 ohm; emf peak from available power
-.param f_rf={f_lo+150e6}
+* rf from 50 ohm; emf peak from available power, with a second tone of the same level in
+* series behind the same resistor for intermodulation, silent unless two_tone is set
+* every deck repeats the rf_drive_dbm and lo_drive_dbm lines, because signoff sets rf_dbm and
+* lo_dbm only in a deck that names {rf_dbm} and {lo_dbm} itself
+.param f_rf={f_lo+150e6} f_two={f_lo+160e6} two_tone=0
 .param rf_drive_dbm={rf_dbm}
 .param rf_emf={sqrt(8*50*1e-3*pwr(10, rf_drive_dbm/10))*(rf_drive_dbm > -200)}
-vrf rf_emf 0 dc 0 ac {rf_ac} sin(0 {rf_emf} {f_rf})
+vrf tone_mid 0 dc 0 ac {rf_ac} sin(0 {rf_emf} {f_rf})
+vrf_two rf_emf tone_mid dc 0 sin(0 {rf_emf*two_tone} {f_two})
 rrf rf_emf rf 50
 
 * lo from 2 x 50 ohm, -5 dBm available

@@ -501,6 +501,36 @@ Every operating point of the HBT blocks converges only through gmin stepping, wi
 "temperature limiting function received NaN" note from self-heating, and the r3_cmc resistors warn
 of vmax during the stepping. The converged points agree with hand values at every corner.
 
+Benches and records
+-------------------
+
+A row could not set the RF or LO level of a deck.
+   signoff refused rf_dbm and lo_dbm in a row's conditions ("never uses {lo_dbm}"), because the
+   level appeared only inside expressions of benches/mixer_bench.inc. Each deck that takes a level
+   now names it in a line of its own (rf_drive_dbm and lo_drive_dbm), which the include repeats
+   for the decks that set none.
+
+The recorded tables said they were made with uncommitted changes.
+   The recorder took the state of the whole tree, so the tables that earlier sweeps of the same
+   run had just rewritten in runs/ counted as changes (sweeps at 1446c37 and c4e3ed1). The
+   recorder now leaves runs/ out of that state. Those records had no other change, and their
+   tables were rewritten from the same runs with the plain commit.
+
+The sequencing sweep found no run for iref_step.
+   Since iref_step_vce runs at LO -5 and 0 dBm, every run that signoff made names lo_dbm, while
+   the sweep looked for points without it. The sweep names both LO levels for iref_step and the
+   iref-absent stress, and the table, rewritten from the same runs, gives the LO level of each
+   line.
+
+The overdrive sweep would have run every vce row at each RF level.
+   A condition that the sweep does not name keeps each row's own values, so iref_on and f_lo of
+   no_iref_lo_vce multiplied the runs about fourfold. The sweep pins every condition of the vce
+   rows, so that they share one run a point.
+
+The two-tone bench held its own copy of the bench sources.
+   It is now benches/mixer_bench.inc with the second tone in series turned on, and reads the same
+   IIP3 as before at tt (twotone).
+
 Run times
 ---------
 

@@ -580,3 +580,13 @@ def test_twotone_fails_on_a_missing_or_garbled_level(tmp_path, capsys):
         measure.bench_twotone(str(tmp_path), 5e9, [-26, -20])
     with pytest.raises(MeasureError):
         measure.bench_twotone(str(tmp_path), 5e9, [-26])
+
+
+def test_a_garbled_run_frequency_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_F_LO", "5 GHz")
+    assert measure.main(["conv", "--folder", str(tmp_path)]) == 1
+    assert "SIGNOFF_F_LO is not a number" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_F_LO", "inf")
+    with pytest.raises(measure.MeasureError):
+        measure.environment_number("SIGNOFF_F_LO", None)
+    assert measure.environment_number("SIGNOFF_F_LO", 4.75e9) == 4.75e9

@@ -441,3 +441,42 @@ def test_overdrive_and_lo_power_sweeps_reach_their_ends():
     assert isolation[1] == "isolation" and isolation[4] == 10 and isolation[3]["lo_dbm"] == gain[3]["lo_dbm"]
     command = " ".join(record.sim_command(*isolation[1:], "out", 2))
     assert "--at lo_dbm=-8,-6,-5,-4,-2,0" in command and "--samples 10" in command
+
+
+def fake_outcomes(monkeypatch, points):
+    """call_outcomes answering from a list of (bench, corner, conditions, sample, figures, reason)."""
+    def outcomes(call, bench, corners, conditions, samples, figures):
+        return [((corner, tuple(sorted(values.items())), sample), "", found, reason)
+                for kind, corner, values, sample, found, reason in points if kind == bench]
+    monkeypatch.setattr(record, "call_outcomes", outcomes)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lo_power_tables_take_the_worst_sample_of_each_corner_and_level(tmp_path, monkeypatch, reverse):
+    points = [("conv", "tt", {"lo_dbm": -8.0, "lowgain": 0.0, "f_lo": 5e9}, None,
+               {"gain_db": 14.5, "if_margin_db": 40.0, "idd_ma": 7.6}, "")]
+    for sample, (tt, hot) in enumerate(((55.0, 48.0), (52.5, 51.0), (60.0, 47.5)), start=1):
+        points += [("isolation", "tt", {"lo_dbm": -8.0, "lowgain": 0.0, "f_lo": 4.75e9}, sample,
+                    {"lo_if_db": tt}, ""),
+                   ("isolation", "fast_hot", {"lo_dbm": -8.0, "lowgain": 0.0, "f_lo": 4.75e9}, sample,
+                    {"lo_if_db": hot}, "")]
+    fake_outcomes(monkeypatch, points[::-1] if reverse else points)
+    monkeypatch.setattr(record, "RUNS", str(tmp_path))
+    assert record.tabulate_lo_power({"command": "test", "commit": "commit 0000000", "calls": []}, {}) == 0
+    _, rows = datasheet.read_table(str(tmp_path / "lo_power_isolation.csv"), ["corner", "worst_db"])
+    assert {row["corner"]: row["worst_db"] for row in rows} == {"tt": "52.50", "fast_hot": "47.50"}
+    _, rows = datasheet.read_table(str(tmp_path / "lo_power_gain.csv"), ["corner", "gain_db"])
+    assert rows[0]["lo_dbm"] == "-8" and rows[0]["gain_db"] == "14.500"
+
+
+def test_overdrive_table_keeps_a_failed_point_with_its_reason(tmp_path, monkeypatch):
+    conditions = {"vdd": 3.6, "temp": 105.0, "lowgain": 0.0, "lo_dbm": -2.0, "f_lo": 5e9, "iref_on": 1.0}
+    fake_outcomes(monkeypatch, [("vce", "slow_cold", dict(conditions, rf_dbm=-8.0), None, {"vce_max_v": 1.459}, ""),
+                                ("vce", "slow_cold", dict(conditions, rf_dbm=0.0), None, {}, "timestep too small")])
+    monkeypatch.setattr(record, "RUNS", str(tmp_path))
+    assert record.tabulate_overdrive({"command": "test", "commit": "commit 0000000", "calls": []}, {}) == 1
+    _, rows = datasheet.read_table(str(tmp_path / "overdrive.csv"), ["rf_dbm", "vce_max_v", "failure"])
+    assert [(row["rf_dbm"], row["vce_max_v"], row["failure"]) for row in rows] == \
+        [("-8", "1.4590", ""), ("0", "", "timestep too small")]
+    with pytest.raises(MeasureError):
+        record.safe_rf_dbm([dict(rows[1], corner="slow_cold", temp="105")])
