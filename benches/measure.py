@@ -462,12 +462,8 @@ def bench_twotone(folder, f_lo, levels, offsets=(140e6, 160e6), slope_tolerance=
             ("tone_dbm", weak_dbm)]
 
 
-def environment_number(name, given):
-    if given is not None:
-        return given
-    text = os.environ.get(name)
-    if text is None:
-        raise MeasureError(f"{name} is not set and no value was given")
+def finite_number(text, name):
+    """A finite number from its text, or an error that names it."""
     try:
         value = float(text)
     except ValueError:
@@ -475,6 +471,15 @@ def environment_number(name, given):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a number: {text!r}")
     return value
+
+
+def environment_number(name, given):
+    if given is not None:
+        return given
+    text = os.environ.get(name)
+    if text is None:
+        raise MeasureError(f"{name} is not set and no value was given")
+    return finite_number(text, name)
 
 
 def lo_level_dbm(default=NOMINAL_LO_DBM):

@@ -87,12 +87,9 @@ def number(row, column):
     if not text:
         return None
     try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"garbled {column} '{text}'") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{column} is not finite")
-    return value
+        return record.measure.finite_number(text, column)
+    except record.MeasureError as error:
+        raise DatasheetError(f"garbled {error}") from None
 
 
 def read_report(path):
