@@ -555,12 +555,12 @@ The timings below are wall-clock times on 8 cores of this machine.
      - 2.0 to 2.4 min
    * - the sweeps of ``make sweeps`` (``-j 6``), with the crossings
      - about 80 min
-   * - ``.ci/run`` on a clean clone (commit d40aa31)
-     - 23.5 min
+   * - ``.ci/run`` on a clean clone (commits d40aa31 and 7c66580)
+     - 23.5 and 26.7 min
 
 CI is over the 20 minutes aimed at.
-   The models configuration spends 19.3 minutes on its rows and 3.9 minutes on its planted
-   faults. The rows add up to about 8800 s of one thread, of which the vce bench's 108 runs
+   The models configuration spends 19 to 22 minutes on its rows and 3.9 minutes on its planted
+   faults (two clean-clone runs of the same benches). The rows add up to about 8800 s of one thread, of which the vce bench's 108 runs
    (vce_max, overdrive_vce and no_iref_lo_vce at LO -5 and 0 dBm) take 4240 s, and the runs are
    spread over the 8 cores to within 5 %. A 2 ps step in the vce bench saved 44 % of its time
    but read the largest collector-emitter voltage up to 4 mV low (fast_hot, 3.6 V, -40 C), so

@@ -38,7 +38,7 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit d40aa31, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 7c66580, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | Single-sideband noise figure (stretch) | at most 14 dB | 12.14 dB | fast_hot, an estimate from .noise | model |
 | Model against transistors, high-range gain at tt | within 1 dB | 0.01 dB | 14.60 dB against 14.59 dB | model and extracted core |
 | Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.23 dB | slow_cold, low range (2.82 against 3.05 dBm) | model and extracted core |
-| Model against the compression bench, high-range P1dB at slow_cold | within 1 dB, a goal of the project's own | 0.18 dB | -11.93 against -11.75 dBm | model and extracted core |
+| Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.21 dB | fast_hot (0.18 dB at slow_cold, -11.93 against -11.75 dBm) | model and extracted core |
 | Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -20.6 dB | tt | extracted core |
 | LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz | extracted core |
 | Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm | extracted core |
@@ -93,7 +93,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 23.5 minutes (1413 s) on a clean clone on 8 cores of this machine. The sign-off of the models configuration is most of it: 19.3 minutes of rows, most of them the 108 runs of the vce bench, and 3.9 minutes of planted faults, most of them the model at three corners.
+The whole of `.ci/run` took 26.7 minutes (1600 s) on a clean clone of 7c66580 on 8 cores of this machine, and 23.5 minutes (1413 s) on one of d40aa31, which ran the same benches. The sign-off of the models configuration is most of it: 19 to 22 minutes of rows, most of them the 108 runs of the vce bench, and 3.9 minutes of planted faults, most of them the model at three corners.
 
 ## Ports
 

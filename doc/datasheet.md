@@ -153,7 +153,7 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | reference | n/a |  |  |  |
 | spec | pass | 20 of 20 | pass | 3 of 3 |
 | rebuilt | n/a |  | n/a |  |
-| goals | pass | 9 of 9 | n/a |  |
+| goals | pass | 11 of 11 | n/a |  |
 | faults | pass | 2 of 2 | pass | 1 of 1 |
 | drc |  |  | pass | 2 of 2 |
 | lvs |  |  | pass | 2 of 2 |
@@ -191,27 +191,33 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | mixer | supply_ripple_to_if | measured on the schematic (stretch) | -20.6069 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
 | mixer | model_p1db_high_slow_cold | measured on the schematic (stretch) | -11.9293 dBm (no limit) at slow_cold |
 | mixer | p1db_high_slow_cold | measured on the schematic (stretch) | -11.7542 dBm (no limit) at slow_cold |
-| mixer | iip3_high_twotone_tt | measured on the schematic (stretch) | -0.305676 dBm (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | model_p1db_high_tt | measured on the schematic (stretch) | -10.5581 dBm (no limit) at tt |
+| mixer | p1db_high_tt | measured on the schematic (stretch) | -10.4301 dBm (no limit) at tt |
+| mixer | model_p1db_high_fast_hot | measured on the schematic (stretch) | -8.9339 dBm (no limit) at fast_hot |
+| mixer | p1db_high_fast_hot | measured on the schematic (stretch) | -8.71915 dBm (no limit) at fast_hot |
+| mixer | iip3_high_twotone_tt | measured on the schematic (stretch) | -0.305824 dBm (no limit) at tt f_lo=5000000000.0 lowgain=0 |
 | mixer | model_iip3_high_tt | measured on the schematic (stretch) | -0.4523 dBm (no limit) at tt |
-| mixer | iip3_high_twotone_slow_cold | measured on the schematic (stretch) | -1.56077 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
+| mixer | iip3_high_twotone_slow_cold | measured on the schematic (stretch) | -1.56079 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
 | mixer | model_iip3_high_slow_cold | measured on the schematic (stretch) | -1.7147 dBm (no limit) at slow_cold |
-| mixer | iip3_high_twotone_fast_hot | measured on the schematic (stretch) | 1.23103 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
+| mixer | iip3_high_twotone_fast_hot | measured on the schematic (stretch) | 1.23082 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
 | mixer | model_iip3_high_fast_hot | measured on the schematic (stretch) | 1.0828 dBm (no limit) at fast_hot |
-| mixer | iip3_low_twotone_tt | measured on the schematic (stretch) | 3.81523 dBm (no limit) at tt f_lo=5000000000.0 lowgain=1 |
+| mixer | iip3_low_twotone_tt | measured on the schematic (stretch) | 3.81489 dBm (no limit) at tt f_lo=5000000000.0 lowgain=1 |
 | mixer | model_iip3_low_tt | measured on the schematic (stretch) | 3.6188 dBm (no limit) at tt |
-| mixer | iip3_low_twotone_slow_cold | measured on the schematic (stretch) | 3.04945 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=1 |
+| mixer | iip3_low_twotone_slow_cold | measured on the schematic (stretch) | 3.04926 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=1 |
 | mixer | model_iip3_low_slow_cold | measured on the schematic (stretch) | 2.821 dBm (no limit) at slow_cold |
-| mixer | iip3_low_twotone_fast_hot | measured on the schematic (stretch) | 4.9374 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=1 |
+| mixer | iip3_low_twotone_fast_hot | measured on the schematic (stretch) | 4.93695 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=1 |
 | mixer | model_iip3_low_fast_hot | measured on the schematic (stretch) | 4.7618 dBm (no limit) at fast_hot |
 | mixer | gain_high_spread_db | pass | 1.0264 (at most 3) |
 | mixer | model_gain_error_db | pass | 0.0123 (at most 1) |
 | mixer | model_p1db_error_slow_cold_db | pass | 0.1751 (at most 1) |
-| mixer | model_iip3_high_error_tt_db | pass | 0.14662 (at most 1) |
-| mixer | model_iip3_high_error_slow_cold_db | pass | 0.15393 (at most 1) |
-| mixer | model_iip3_high_error_fast_hot_db | pass | 0.14823 (at most 1) |
-| mixer | model_iip3_low_error_tt_db | pass | 0.19643 (at most 1) |
-| mixer | model_iip3_low_error_slow_cold_db | pass | 0.22845 (at most 1) |
-| mixer | model_iip3_low_error_fast_hot_db | pass | 0.1756 (at most 1) |
+| mixer | model_p1db_error_tt_db | pass | 0.128 (at most 1) |
+| mixer | model_p1db_error_fast_hot_db | pass | 0.21475 (at most 1) |
+| mixer | model_iip3_high_error_tt_db | pass | 0.14648 (at most 1) |
+| mixer | model_iip3_high_error_slow_cold_db | pass | 0.15391 (at most 1) |
+| mixer | model_iip3_high_error_fast_hot_db | pass | 0.14802 (at most 1) |
+| mixer | model_iip3_low_error_tt_db | pass | 0.19609 (at most 1) |
+| mixer | model_iip3_low_error_slow_cold_db | pass | 0.22826 (at most 1) |
+| mixer | model_iip3_low_error_fast_hot_db | pass | 0.17515 (at most 1) |
 | drawn cells | input_stage_s11 | pass | -15.72742 dB (at most -10) at fast_hot; 3 values from -18.164 to -15.727 |
 | drawn cells | quad_transimpedance | pass | 287.691 ohm (at least 250) at slow_cold; 3 values from 287.69 to 336.45 |
 
