@@ -8,9 +8,10 @@ conv: 5.15 GHz downconversion, gain, spectrum and supply current
 ir_reference 0 r_reference 0.5m
 xr_reference r_reference 0 0 rppd w=10e-6 l=1.6e-6 b=0
 
-* 10 ns settling, then one 20 ns common period of lo, rf and if: 30001 points at 1 ps
+* 5 ns settling, then one 20 ns common period of lo, rf and if: 10001 points at 2 ps, which read
+* the gain within 0.006 dB and the line margin within 0.08 dB of 10 ns settling at 1 ps
 .control
-tran 1p 30n 10n 1p
+tran 2p 25n 5n 2p
 linearize v(if_p) v(if_n) v(rf) i(vvcc) v(r_reference) v(xdut.xinput.e_d) v(xdut.xinput.e_m)
 write conv.raw
 .endc

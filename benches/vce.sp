@@ -5,9 +5,10 @@ vce: collector-emitter stress with lo at -5 dBm and rf at -12 dBm
 .param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 .param iref_start={200e-6*iref_on} iref_final={200e-6*iref_on}
 
-* 10 ns settling, then one 20 ns common period; every node is kept for the npn walk
+* 5 ns settling, then one 20 ns common period; every node is kept for the npn walk
+* peaks stay at 1 ps: a 2 ps step read them up to 4 mV low
 .control
-tran 1p 30n 10n 1p
+tran 1p 25n 5n 1p
 write vce.raw
 .endc
 .end

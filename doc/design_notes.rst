@@ -534,34 +534,52 @@ The two-tone bench held its own copy of the bench sources.
 Run times
 ---------
 
-The timings below are wall-clock times on 8 cores of this machine.
+The timings below are wall-clock times on 8 cores of this machine. The per-run times are means
+over the runs of one ``signoff sim`` with ``-j 8``.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Time
-   * - one conv run at tt, 5.15 GHz, high range (30 ns at 1 ps steps, extracted core)
-     - about 30 s
-   * - conv, s11, isolation and compression at their rows' corners (``-j 8``)
-     - 7 min
+   * - one conv run (25 ns at 2 ps steps, extracted core)
+     - about 16 s
+   * - one vce run (25 ns at 1 ps steps, every node kept)
+     - about 31 s
+   * - one iref_step run (120 ns at 5 ps steps, every node kept)
+     - about 40 s
+   * - the model at one corner, one thread
+     - 160 to 210 s
+   * - one twotone run, both levels at 2 ps
+     - about 64 s
+   * - one compression run, six powers at 2 ps
+     - about 103 s
    * - the five crossings of ``make crossings`` (``-j 6``)
      - 8 min
-   * - one vce run (30 ns at 1 ps steps, every node kept), in CI
-     - about 39 s
-   * - the model at one corner, one thread
-     - 160 to 200 s
-   * - one twotone run, both levels, one thread
-     - 2.0 to 2.4 min
    * - the sweeps of ``make sweeps`` (``-j 6``), with the crossings
      - about 80 min
-   * - ``.ci/run`` on a clean clone (commits d40aa31 and 7c66580)
-     - 23.5 and 26.7 min
 
-CI is over the 20 minutes aimed at.
-   The models configuration spends 19 to 22 minutes on its rows and 3.9 minutes on its planted
-   faults (two clean-clone runs of the same benches). The rows add up to about 8800 s of one thread, of which the vce bench's 108 runs
-   (vce_max, overdrive_vce and no_iref_lo_vce at LO -5 and 0 dBm) take 4240 s, and the runs are
-   spread over the 8 cores to within 5 %. A 2 ps step in the vce bench saved 44 % of its time
-   but read the largest collector-emitter voltage up to 4 mV low (fast_hot, 3.6 V, -40 C), so
-   it was not taken.
+CI ran over the 20 minutes aimed at.
+   Two clean-clone runs of d40aa31 and 7c66580 took 23.5 and 26.7 min, and the models
+   configuration of 431c1a9 alone took 22.1 min (1129 s of rows, 195 s of planted faults). Its
+   rows added up to 8690 s of one thread: the vce bench's 108 runs 4279 s, iref_step 960 s,
+   twotone 793 s, conv 628 s, the model 628 s, compression 532 s and range_switch 525 s. The
+   runs start in the order of the rows, and the six twotone runs, the longest after the model's,
+   started last and ran 135 s past the others. Four steps took 1943 s off without moving a
+   figure that a row judges by more than the noted amounts. Each was compared with the run of
+   431c1a9 over every run of its bench:
+
+   - vce settles 5 ns before its 20 ns window instead of 10 ns (-962 s). Single runs moved by
+     -1.3 to +3.1 mV, and the largest figure of each row by at most +0.2 mV, so 10 ns had not
+     settled further than 5 ns at the mV level. The step stays at 1 ps.
+   - twotone runs at 2 ps (-412 s): the intercept moved by +0.05 to +0.06 dB in the high range
+     and by -0.02 to 0 dB in the low range, against the 1 dB goals on the model.
+   - compression runs at 2 ps (-222 s): P1dB moved by at most 0.001 dB, since it is a ratio of
+     IF lines taken at one step.
+   - conv settles 5 ns and runs at 2 ps (-347 s): the gain moved by +0.002 to +0.006 dB, the
+     line margin by at most 0.08 dB and the supply current by 0.04 uA.
+
+   The two-tone rows now come first among the project's rows, so that their runs start early.
+   Two more steps were tried and not taken: the model's two-tone decks at 4 ps raised its IIP3
+   by 0.05 to 0.11 dB at tt and fast_hot, in the optimistic direction on iip3_low, and ngspice's
+   KLU solver took 10 % off a vce run but failed the operating point of 32 of the 108 vce runs.
