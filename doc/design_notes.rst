@@ -581,5 +581,5 @@ CI ran over the 20 minutes aimed at.
 
    The two-tone rows now come first among the project's rows, so that their runs start early.
    Two more steps were tried and not taken: the model's two-tone decks at 4 ps raised its IIP3
-   by 0.05 to 0.11 dB at tt and fast_hot, in the optimistic direction on iip3_low, and ngspice's
+   by 0.005 to 0.11 dB at tt and fast_hot, in the optimistic direction on iip3_low, and ngspice's
    KLU solver took 10 % off a vce run but failed the operating point of 32 of the 108 vce runs.

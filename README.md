@@ -124,18 +124,18 @@ The whole of `.ci/run` took 26.7 minutes (1600 s) on a clean clone of 7c66580 on
 
 | Bench | Figures | Method |
 |---|---|---|
-| conv | gain_db, if_margin_db, idd_ma, branch_a_ma, branch_b_ma | transient, RF at -30 dBm and f_lo + 150 MHz, 10 ns settling, then one 20 ns common period at 1 ps |
+| conv | gain_db, if_margin_db, idd_ma, branch_a_ma, branch_b_ma | transient, RF at -30 dBm and f_lo + 150 MHz, 5 ns settling, then one 20 ns common period at 2 ps |
 | s11 | s11_db | .ac of the RF pin from a 50 ohm port, worst over 4.9 to 5.9 GHz |
 | isolation | lo_if_db | transient, LO only, LO line in the 1 kohm load against -5 dBm |
-| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), largest collector-emitter voltage of every npn13G2, iref present or absent |
+| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 20 ns common period at 1 ps, largest collector-emitter voltage of every npn13G2, iref present or absent |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
 | iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 120 ns at 5 ps steps |
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
 | model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, p1db_pin_high_dbm, nf_ssb_high_db | block decks through the simulated netlist, each started from the whole chain's solution: the input stage's linear and cubic terms from a two-tone run, the quad, loads and IF buffer with the LO running driven by every line of the input stage's branch currents, .noise at the LO sidebands and at 32 static LO phases |
-| twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, IM3 slope printed |
-| compression | p1db_dbm | six transients from -30 to -5 dBm, high range |
+| twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, 2 ps steps, IM3 slope printed |
+| compression | p1db_dbm | six transients from -30 to -5 dBm at 2 ps steps, high range |
 | block_input_stage | s11_db, gm_ms | the input stage alone with the quad at rest, both ranges |
 | block_quad | zt_ohm, lo_amp_v | the quad alone, branch currents with a 5.15 GHz part, LO through the buffer's coupling network, the IF buffer as load |
 | block_bias, block_lo_buffer | block figures | block benches for design, with the next stage as load |
