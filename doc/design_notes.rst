@@ -580,6 +580,8 @@ CI ran over the 20 minutes aimed at.
      line margin by at most 0.08 dB and the supply current by 0.04 uA.
 
    The two-tone rows now come first among the project's rows, so that their runs start early.
+   The clean-clone run of ``.ci/run`` at f6e1dd1 then took 16.8 min: 810 s of rows and 178 s of
+   planted faults.
    Two more steps were tried and not taken: the model's two-tone decks at 4 ps raised its IIP3
    by 0.005 to 0.11 dB at tt and fast_hot, in the optimistic direction on iip3_low, and ngspice's
    KLU solver took 10 % off a vce run but failed the operating point of 32 of the 108 vce runs.

@@ -38,7 +38,7 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 7c66580, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit f6e1dd1, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -51,21 +51,21 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 54.2 dB | tt, f_lo 4.75 GHz | extracted core |
 | npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.38 V | fast_hot, -40 C, high range (more cases below) | extracted core |
 | Supply current at 3.3 V, 27 C | at most 16 mA | 8.17 mA | tt, low range (7.59 mA high) | extracted core |
-| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 48.9 dB | fast_hot | extracted core |
-| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.6 dB | fast_hot, f_lo 4.75 GHz | extracted core |
+| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 49.0 dB | fast_hot | extracted core |
+| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.7 dB | fast_hot, f_lo 4.75 GHz | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
 | Bias settling after a 20 ns supply edge | at most 1000 ns | 45 ns | slow_cold, 3.0 V, 105 C | extracted core |
 | Low-range IIP3 | at least -3 dBm | 2.82 dBm | slow_cold | model |
 | High-range input P1dB (stretch) | at least -12 dBm | -11.75 dBm | slow_cold | extracted core |
 | Single-sideband noise figure (stretch) | at most 14 dB | 12.14 dB | fast_hot, an estimate from .noise | model |
 | Model against transistors, high-range gain at tt | within 1 dB | 0.01 dB | 14.60 dB against 14.59 dB | model and extracted core |
-| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.23 dB | slow_cold, low range (2.82 against 3.05 dBm) | model and extracted core |
+| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.22 dB | slow_cold, high range (-1.71 against -1.50 dBm) | model and extracted core |
 | Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.21 dB | fast_hot (0.18 dB at slow_cold, -11.93 against -11.75 dBm) | model and extracted core |
 | Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -20.6 dB | tt | extracted core |
 | LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz | extracted core |
 | Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm | extracted core |
 
-The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.31 dBm in the high range and 3.82 dBm in the low range at tt, and 3.05 dBm at slow_cold in the low range.
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.26 dBm in the high range and 3.81 dBm in the low range at tt, and 3.03 dBm at slow_cold in the low range.
 
 | Collector-emitter voltage at 3.6 V, every corner, both ranges, -40 and 105 C | Worst | Where | Source |
 |---|---|---|---|
@@ -93,7 +93,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 26.7 minutes (1600 s) on a clean clone of 7c66580 on 8 cores of this machine, and 23.5 minutes (1413 s) on one of d40aa31, which ran the same benches. The sign-off of the models configuration is most of it: 19 to 22 minutes of rows, most of them the 108 runs of the vce bench, and 3.9 minutes of planted faults, most of them the model at three corners.
+The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on 8 cores of this machine. The sign-off of the models configuration is most of it: 13.5 minutes (810 s) of rows, the largest share the 108 runs of the vce bench, and 3.0 minutes (178 s) of planted faults, most of them the model at three corners. The runs write about 15 GB of waveforms under build/. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen for this time and what each moved.
 
 ## Ports
 
