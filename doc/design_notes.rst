@@ -566,8 +566,9 @@ CI ran over the 20 minutes aimed at.
    twotone 793 s, conv 628 s, the model 628 s, compression 532 s and range_switch 525 s. The
    runs start in the order of the rows, and the six twotone runs, the longest after the model's,
    started last and ran 135 s past the others. Four steps took 1943 s off without moving a
-   figure that a row judges by more than the noted amounts. Each was compared with the run of
-   431c1a9 over every run of its bench:
+   figure that a row judges by more than the noted amounts. Each was compared, run by run, between
+   that run of 431c1a9 and ``signoff sim`` runs of the changed decks of 8e375b7 (``-j 8``, before
+   the commit). The clean-clone run of f6e1dd1 gave the same row figures as those runs:
 
    - vce settles 5 ns before its 20 ns window instead of 10 ns (-962 s). Single runs moved by
      -1.3 to +3.1 mV, and the largest figure of each row by at most +0.2 mV, so 10 ns had not
@@ -583,5 +584,35 @@ CI ran over the 20 minutes aimed at.
    The clean-clone run of ``.ci/run`` at f6e1dd1 then took 16.8 min: 810 s of rows and 178 s of
    planted faults.
    Two more steps were tried and not taken: the model's two-tone decks at 4 ps raised its IIP3
-   by 0.005 to 0.11 dB at tt and fast_hot, in the optimistic direction on iip3_low, and ngspice's
-   KLU solver took 10 % off a vce run but failed the operating point of 32 of the 108 vce runs.
+   by 0.005 to 0.11 dB at tt and fast_hot, in the optimistic direction on iip3_low (a working
+   tree of 431c1a9 with TONE_STEP at 4 ps, ``signoff sim ... model --corner tt,fast_hot``), and
+   ngspice's KLU solver took 10 % of the user time off one vce run but failed the operating point
+   of 32 of the 108 vce runs.
+
+The disk filled while the benches were compared.
+   A vce run keeps every node at 20001 points, 138 MB of waveforms, so the 108 vce runs of one
+   run of the models configuration write about 15 GB under its output folder. Three such folders
+   kept side by side, with the clean-clone run, filled the free space of this machine after the
+   clean-clone run had ended. The comparison folders were deleted, and the README gives the size
+   of a run.
+
+Standby, first schematic cut (not in this tree)
+-----------------------------------------------
+
+With iref absent the IF loads carry no current, so the IF nodes sit at vcc and the common-base
+emitter one microamp vbe above ground (0.45 V at 105 C). The quad and the common base then share
+about 3.1 V at 3.6 V, and both cannot stay under 1.5 V, whatever the split. The loads therefore
+need a switch: in a first cut a pmos (36 to 84 ohm) takes the loads' common resistor off vcc in
+standby, and a pmos diode holds the IF nodes about a threshold (0.58 to 0.84 V) below vcc. That
+cut was run in plain ngspice decks only: operating points at 3.6 V (tt, ss/wcs and ff/bcs at -40
+and 105 C) and a wake-up transient with the LO off, none of them a signoff row.
+
+The operating point failed at 85 and 105 C.
+   A switch under the stack's last junction left that junction's emitter and the offset
+   resistor's foot without a DC path in standby. The switch moved to the top of the stack,
+   between vb_quad and the stack's resistor, so that the stack keeps its path to ground.
+
+The operating point still failed at ss/wcs and 105 C.
+   2 Mohm rhigh bleeds from if_p and if_n to ground, meant to give the followers a defined
+   microamp, left it without a solution. Without them every corner solved, with the followers at
+   1.04 V at most, 17 to 30 uA of standby current, and 34 ns of wake-up. The bleeds were left out.

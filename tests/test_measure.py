@@ -590,3 +590,11 @@ def test_a_garbled_run_frequency_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(measure.MeasureError):
         measure.environment_number("SIGNOFF_F_LO", None)
     assert measure.environment_number("SIGNOFF_F_LO", 4.75e9) == 4.75e9
+
+
+def test_finite_number_reads_a_number_and_refuses_the_rest():
+    assert measure.finite_number("4.75e9", "f_lo") == 4.75e9
+    assert measure.finite_number(" -5 ", "lo_dbm") == -5.0
+    for text in ("", "nan", "-inf", "5 GHz", "1,5"):
+        with pytest.raises(MeasureError):
+            measure.finite_number(text, "x")

@@ -93,7 +93,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on 8 cores of this machine. The sign-off of the models configuration is most of it: 13.5 minutes (810 s) of rows, the largest share the 108 runs of the vce bench, and 3.0 minutes (178 s) of planted faults, most of them the model at three corners. The runs write about 15 GB of waveforms under build/. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen for this time and what each moved.
+The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on 8 cores of this machine. The sign-off of the models configuration is most of it: 13.5 minutes (810 s) of rows, the largest share the 108 runs of the vce bench, and 3.0 minutes (178 s) of planted faults, most of them the model at three corners. A vce run keeps every node, 138 MB of waveforms, so the 108 vce runs alone write about 15 GB under build/. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen for this time and what each moved.
 
 ## Ports
 
