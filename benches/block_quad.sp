@@ -28,7 +28,7 @@ vsense_b branch_b emit_b 0
 ibranch_a emit_a 0 dc {branch_dc} sin({branch_dc} {branch_rf} {f_rf})
 ibranch_b emit_b 0 dc {branch_dc} sin({branch_dc} {-branch_rf} {f_rf})
 
-xdut vcc 0 lo_q_p lo_q_n branch_a branch_b lowgain if_q_p if_q_n navband_quad
+xdut vcc 0 lo_q_p lo_q_n branch_a branch_b lowgain 0 if_q_p if_q_n navband_quad
 
 * if buffer and its load
 xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer

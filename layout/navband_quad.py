@@ -5,7 +5,7 @@ import sys
 # device sizes in um, as in spice/navband_quad.spice
 QUAD_NX = 2
 LOAD = (2.0, 172.0)
-COMMON = (2.0, 42.5)
+COMMON = (2.0, 29.0)
 SHUNT = (1.0, 170.0)
 ACROSS = (2.0, 59.8)
 CAP = (11.5, 11.5)
@@ -13,11 +13,12 @@ SHUNT_SWITCH = (10.0, 0.45, 2)
 ACROSS_SWITCH = (40.0, 0.45, 8)
 INVERTER_P = (2.0, 0.45, 1)
 INVERTER_N = (1.0, 0.45, 1)
+LOAD_SWITCH = (160.0, 0.45, 8)
 
 # largest dc current of one branch in mA: conv at fast_hot, lowgain=1, f_lo 5 GHz,
-# extracted core (branch_b_ma 0.934). a device carries up to one branch while the lo
+# extracted core (branch_b_ma 0.934 at 105 C, 0.891 at -40 C). a device carries up to one branch while the lo
 # is held, an if node collects one branch, the loads, shunts and shunt switches carry
-# part of that, and xr_common and vcc carry both branches at most
+# part of that, and xr_common, the load switch and vcc carry both branches at most
 BRANCH_CURRENT = 0.934
 SUPPLY_CURRENT = 2 * BRANCH_CURRENT
 # the across path sees only the difference of the two branches (0.0014 mA in that run)
@@ -239,7 +240,44 @@ common_foot = load_top - COMMON[1] - 0.2
 # the feed's further rows of cuts sit below the resistor head, away from its body
 common_columns = 3
 common_rows = math.ceil(cuts_for(SUPPLY_CURRENT) / common_columns)
-via(0.0, common_foot - (common_rows - 1) * CUT_PITCH / 2, "Metal1", "Metal3", common_columns, common_rows)
+via(0.0, common_foot - (common_rows - 1) * CUT_PITCH / 2, "Metal1", "Metal2", common_columns, common_rows)
+
+# load switch below xr_common
+# drains rise to the resistor on Metal2, sources drop to a Metal3 strap that the vcc riser reaches
+switch_top = common_foot - 6.0
+switch_columns, switch_gates, switch_finger = mos(LOAD_SWITCH, 0.0, switch_top - LOAD_SWITCH[0] / LOAD_SWITCH[2])
+switch_y = switch_top - switch_finger
+assert across_x - 0.2 > switch_columns[-1] + 0.4, "the across risers run into the load switch"
+finger_current = SUPPLY_CURRENT * 2 / LOAD_SWITCH[2]
+finger_half = max(0.105, width_for(finger_current, "Metal2") / 2)
+feed_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal2") / 2)
+feed_y = switch_top + 2.7 + feed_half
+for drain in switch_columns[1::2]:
+    finger_column(drain, switch_y, switch_finger, "Metal1", "Metal2", finger_current)
+    rect("Metal2", drain - finger_half, switch_y + 0.1, drain + finger_half, feed_y)
+rect("Metal2", switch_columns[1] - finger_half, feed_y - feed_half, switch_columns[-2] + finger_half,
+     feed_y + feed_half)
+rect("Metal2", -feed_half, feed_y, feed_half, common_foot)
+source_y = switch_y - 1.0
+source_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal3") / 2)
+for source in switch_columns[0::2]:
+    finger_column(source, switch_y, switch_finger, "Metal1", "Metal3", finger_current)
+    rect("Metal3", source - finger_half, source_y, source + finger_half, switch_top - 0.1)
+rect("Metal3", switch_columns[0] - finger_half, source_y - source_half, switch_columns[-1] + finger_half,
+     source_y + source_half)
+
+# standby gate, taken up to Metal4
+standby_y = gate_strap(switch_gates, switch_top)
+standby_x = switch_columns[0] + 0.07
+rect("Metal1", standby_x, standby_y - 0.15, switch_gates[0], standby_y + 0.15)
+via(standby_x, standby_y, "Metal1", "Metal4")
+
+# well ties at both ends, since one leaves the far end of the fingers over 20 um away (LU.a)
+tap_y = source_y - source_half - 1.5
+for y in (tap_y, switch_top + 1.8):
+    place(pcell("ntap1", w=um(1.0), l=um(1.0)), -0.5, y - 0.5)
+    via(0.0, y, "Metal1", "Metal3", 2, 2)
+rect("NWell", switch_columns[0] - 0.9, tap_y - 1.0, switch_columns[-1] + 0.9, switch_top + 2.8)
 
 # across switch, fed from the across resistors by two risers
 row_y = max(load_top, resistor_bottom + SHUNT[1]) + 2.5
@@ -282,7 +320,7 @@ for side in (-1, 1):
 rect("Metal4", -shunt_x, gate_y - 0.25, shunt_x, gate_y + 0.25)
 rail_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal3") / 2)
 rect("Metal3", -shunt_x - 1.0, vcc_y - rail_half, shunt_x + 1.0, vcc_y + rail_half)
-rect("Metal3", -rail_half, common_foot, rail_half, vcc_y)
+rect("Metal3", -rail_half, tap_y, rail_half, vcc_y)
 label("Metal3", "vcc", 0, vcc_y)
 
 # range inverter, one gate line across the well edge
@@ -319,6 +357,10 @@ for side in (-1, 1):
     for y in tie_rows:
         ptap(side * rail_x, y)
 label("Metal1", "gnd", -rail_x, channel)
+
+# standby line from edge to edge, so that both if sides see it alike
+rect("Metal4", -rail_x - 0.5, standby_y - 0.2, rail_x + 0.5, standby_y + 0.2)
+label("Metal4", "standby", -rail_x, standby_y)
 
 if __name__ == "__main__":
     output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/navband_quad.gds"

@@ -25,7 +25,7 @@ xinput 0 rf vb_cb branch_a branch_b navband_input_stage
 vsense_a quad_a branch_a 0
 vsense_b quad_b branch_b 0
 xlo vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer
-xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain if_q_p if_q_n navband_quad
+xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain 0 if_q_p if_q_n navband_quad
 xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
 
 * if load

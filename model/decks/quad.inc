@@ -15,7 +15,7 @@ rsink_b quad_b sink_b 100e3 noisy=0
 ibranch_a quad_a 0 dc 0 ac 0.5
 ibranch_b quad_b 0 dc 0 ac -0.5
 
-xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain if_q_p if_q_n navband_quad
+xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain 0 if_q_p if_q_n navband_quad
 xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
 
 * if load
