@@ -142,7 +142,7 @@ The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on
 
 ## Layout
 
-The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. Every via array and strap is sized in the script for its largest DC current (low range, fast_hot) against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
+The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. The load switch, which opens the loads while the quad's standby pin is high, sits on the axis below the shared resistor in a well of its own with a tie at each end of its fingers, and its gate line runs on Metal4 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground for now. Every via array and strap is sized in the script for its largest DC current (low range, fast_hot) against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
 
 ![input stage](doc/navband_input_stage.png)
 ![quad](doc/navband_quad.png)

@@ -9,12 +9,20 @@ Every via array and metal strap of the input stage and the quad is sized for the
 | Metal1 | 1 mA/um |
 | Metal2 to Metal5 | 2 mA/um |
 
-The largest branch current is 0.934 mA, in the low range at fast_hot (`signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at lowgain=1 -j 2`, branch_b_ma, with the input stage and quad extracted). The run gave the same figure at commits afdcd65 and 4f5a8d2, and at f_lo of 4.75, 5 and 5.75 GHz. In the low range tt reads 0.868 mA and slow_cold 0.815 mA (conv, f_lo 5 GHz, commit abc8b68, which draws the same layout as 4f5a8d2), and the high range reads 0.579 mA at tt (conv, f_lo 5 GHz, commit 4f5a8d2). Every other current in the core is bounded by that branch current, so each layout script holds it as one constant and derives the rest as follows.
+The largest branch current is 0.934 mA, in the low range at fast_hot (`signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at lowgain=1 -j 2`, branch_b_ma, with the input stage and quad extracted). The run gave the same figure at commits afdcd65 and 4f5a8d2, and at f_lo of 4.75, 5 and 5.75 GHz. In the low range tt reads 0.868 mA and slow_cold 0.815 mA (conv, f_lo 5 GHz, commit abc8b68, which draws the same layout as 4f5a8d2), and the high range reads 0.579 mA at tt (conv, f_lo 5 GHz, commit 4f5a8d2). With the load switch in the quad, the low range was run again at both ends of the temperature range at every corner (`signoff sim signoff/navband_micromixer.toml conv --corner C --at f_lo=5e9 --at lowgain=1 --at temp=T -j 2`, extracted core, commit 5af035c).
+
+| Corner | Branch current at -40 C | Branch current at 105 C |
+|---|---|---|
+| tt | 0.850 mA | 0.882 mA |
+| slow_cold | 0.815 mA | 0.827 mA |
+| fast_hot | 0.891 mA | 0.934 mA |
+
+The branch currents follow the bias block and the rppd emitter resistors, not the rsil loads, so they peak hot, and 0.934 mA stays the bound. Every other current in the core is bounded by that branch current, so each layout script holds it as one constant and derives the rest as follows.
 
 - Each device, emitter resistor and emitter node of the input stage carries one branch, and gnd carries both.
 - A quad device carries the whole branch while the LO is held in one state. With the LO running it carries half on average.
 - Each IF node collects one branch in either case, because it takes one device of each pair. The load, shunt and shunt switch of that node carry part of it.
-- xr_common and the vcc rail carry both branches at most, which is the whole supply current of the quad.
+- xr_common, the load switch and the vcc rail carry both branches at most, which is the whole supply current of the quad. Each of the switch's four drain fingers and three inner source fingers carries a quarter of it, and each outer source finger an eighth.
 - The across path carries only the difference between the two branches (0.0014 mA in the same run).
 - Base currents are bounded with a current gain of 20, below the 31 that the design notes give for the npn13G2 at 105 C.
 
@@ -69,8 +77,14 @@ The collector strips of xq_cb, xq_cc and xq_m keep the cell's 0.44 um of Metal1,
 | shunt_p, shunt_n | switch drain finger | Metal2 strap | Via1, 1 x 12 along the finger | 0.934 mA (part of one branch) | 4.8 mA | 19 % |
 | vcc | switch source fingers | Metal3 straps | Via1 and Via2, 1 x 12 along each finger | 0.467 mA (half of one branch) | 4.8 mA | 10 % |
 | vcc | switch sources | vcc rail | Metal3, 0.3 um each | 0.467 mA (half of one branch) | 0.6 mA | 78 % |
-| vcc | xr_common bottom head | Metal3 riser | Via1 and Via2, 3 x 2 | 1.868 mA (both branches) | 2.4 mA | 78 % |
-| vcc | xr_common | vcc rail | Metal3 riser, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
-| vcc | pin | switches, xr_common | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| load_feed | xr_common bottom head | Metal2 feed | Via1, 3 x 2 | 1.868 mA (both branches) | 2.4 mA | 78 % |
+| load_feed | Metal2 feed | load switch drain strap | Metal2, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| load_feed | drain strap | each drain finger | Metal2, 0.3 um | 0.467 mA (a quarter of both branches) | 0.6 mA | 78 % |
+| load_feed | each drain finger | Metal2 strip | Via1, 1 x 48 along the finger | 0.467 mA (a quarter of both branches) | 19.2 mA | 2 % |
+| vcc | each source finger | Metal3 strip | Via1 and Via2, 1 x 48 along the finger | 0.467 mA (a quarter of both branches) | 19.2 mA | 2 % |
+| vcc | each source finger | source strap | Metal3, 0.3 um | 0.467 mA (a quarter of both branches) | 0.6 mA | 78 % |
+| vcc | source strap | Metal3 riser | Metal3, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| vcc | load switch | vcc rail | Metal3 riser, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| vcc | pin | shunt switches, load switch | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
 
-The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
+The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The load switch's 20 um fingers have the same cut pitch, so each segment carries at most 0.012 mA of the 0.467 mA of a finger (7 % of 0.16 mA). The load switch's gate (standby), the across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
