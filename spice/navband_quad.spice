@@ -9,7 +9,7 @@ xq4 if_q_n lo_q_p branch_b gnd npn13G2 Nx=2 ; matched to xq1
 * loads
 xr_load_p if_q_p load_cm gnd rsil w=2e-6 l=172e-6 b=0 ; 600 ohm sets the high-range gain, 2 um for matching
 xr_load_n if_q_n load_cm gnd rsil w=2e-6 l=172e-6 b=0 ; matched to xr_load_p
-xr_common load_feed load_cm gnd rsil w=2e-6 l=29e-6 b=0 ; 105 ohm with the switch keeps the 150 ohm common-mode drop at tt, no more at slow_cold
+xr_common load_feed load_cm gnd rsil w=2e-6 l=29e-6 b=0 ; 105 ohm, with the switch no more drop than the former 150 ohm at slow_cold (136 against 137 ohm)
 
 * load switch, open in standby
 xm_load load_feed standby vcc vcc sg13_hv_pmos w=160e-6 l=0.45e-6 ng=8 ad=30.4e-12 as=36.4e-12 pd=163e-6 ps=203.6e-6 ; 34 ohm at tt, 41 ohm at slow_cold with the gate at 0 V
