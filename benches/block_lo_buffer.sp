@@ -39,6 +39,9 @@ op
 echo "op_tail_v = $&v(xdut.tail)"
 echo "op_collector_v = $&v(xdut.collector_p)"
 echo "op_quad_base_v = $&v(lo_q_p)"
+shell python3 $ROOT/benches/save_list.py lo_buffer
+source save_list.ngs
+save $post_nodes
 tran 1p 7n 3n 1p
 linearize
 write lo_buffer.raw

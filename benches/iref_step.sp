@@ -8,6 +8,9 @@ iref_step: iref removed in 1 ns while the LO runs, collector-emitter stress
 * the stress peaks 20 to 50 ns after iref goes and the bias has settled by 90 ns;
 * 120 ns at 5 ps steps keeps 40 points an LO period for the peaks
 .control
+shell python3 $ROOT/benches/save_list.py vce
+source save_list.ngs
+save $post_nodes
 tran 5p 120n 0 5p
 write iref_step.raw
 .endc

@@ -239,10 +239,13 @@ def read_netlist(paths):
     subcircuits = {}
     top = []
     current = None
+    control = False
     for line in lines:
         words = line.split()
         head = words[0].lower()
-        if head == ".subckt":
+        if control or head == ".control":
+            control = head != ".endc"
+        elif head == ".subckt":
             current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
             subcircuits[current[0]] = current
         elif head == ".ends":
@@ -307,6 +310,26 @@ def conversion_gain_db(waves, f_lo):
 def run_npns(folder):
     return npn_terminals(*read_netlist([os.path.join(folder, "run.sp"),
                                         os.path.join(folder, "cells.spice")]))
+
+
+# nodes that each walking post reads beside the npn terminals, as ngspice's save names them
+POST_NODES = {
+    "vce": (),
+    "powerup": ("i(vvcc)", "xdut.vb_cb", "xdut.vb_quad"),
+    "lo_buffer": ("lo_q_p", "lo_q_n", "lo_p", "lo_n", "i(vsrc_n)", "i(vcc)"),
+}
+
+
+def save_list(folder, post):
+    """Every node that a walking post reads from the run in folder: its own and the npn terminals."""
+    if post not in POST_NODES:
+        raise MeasureError(f"no node list for the post {post}")
+    nodes = list(POST_NODES[post])
+    for collector, emitter in sorted(run_npns(folder).values()):
+        for node in (collector, emitter):
+            if node != "0" and node not in nodes:
+                nodes.append(node)
+    return nodes
 
 
 def bench_conv(folder, f_lo, reference_current):

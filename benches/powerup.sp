@@ -7,6 +7,9 @@ powerup: bias start-up from a 1 us supply ramp, iref 0.5 us behind
 
 * 4 us at 1 ns steps, at least 4000 points
 .control
+shell python3 $ROOT/benches/save_list.py powerup
+source save_list.ngs
+save $post_nodes
 tran 1n 4u 0 1n
 write powerup.raw
 .endc

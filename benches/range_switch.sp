@@ -8,6 +8,9 @@ range_switch: collector-emitter stress while the gain range changes under signal
 * the pin settles in the other range, then switches at 5 ns; 30 ns at 1 ps covers
 * the first vb_cb transient and more than one if period
 .control
+shell python3 $ROOT/benches/save_list.py vce
+source save_list.ngs
+save $post_nodes
 tran 1p 35n 4n 1p
 write range_switch.raw
 .endc

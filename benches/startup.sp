@@ -9,6 +9,9 @@ startup: bias start-up from a 20 ns supply edge with iref present
 * uic starts every node at zero, as a dead chip does, because an operating point
 * with iref flowing and no supply often fails to converge
 .control
+shell python3 $ROOT/benches/save_list.py powerup
+source save_list.ngs
+save $post_nodes
 tran 0.5n 2u 0 0.5n uic
 write startup.raw
 .endc
