@@ -405,6 +405,35 @@ def bench_isolation(folder, f_lo, lo_dbm=NOMINAL_LO_DBM):
     return [("lo_if_db", lo_dbm - load_dbm)]
 
 
+def line_dbm(amplitude, ohm):
+    """Power of a line of peak amplitude in ohm, in dBm."""
+    if not amplitude > 0:
+        raise MeasureError("a line is empty")
+    return 10 * math.log10(amplitude ** 2 / (2 * ohm) / 1e-3)
+
+
+def available_dbm(emf_amplitude, ohm):
+    """Available power of a generator of peak EMF behind ohm, in dBm."""
+    if not emf_amplitude > 0:
+        raise MeasureError("a generator is silent")
+    return 10 * math.log10(emf_amplitude ** 2 / (8 * ohm) / 1e-3)
+
+
+def bench_leakage(folder, f_lo, rf_source_ohm=50.0, lo_source_ohm=100.0, load_ohm=1000.0):
+    """LO line into the RF source resistor and RF line in the IF load, each against its available power."""
+    waves = read_raw(os.path.join(folder, "leakage.raw"))
+    time = trace(waves, "time")
+    f_rf = f_lo + IF_FREQUENCY
+    rf_emf = trace(waves, "rf_emf")
+    lo_available = available_dbm(
+        quadrature_amplitude(time, trace(waves, "lo_emf_p") - trace(waves, "lo_emf_n"), f_lo), lo_source_ohm)
+    rf_available = available_dbm(quadrature_amplitude(time, rf_emf, f_rf), rf_source_ohm)
+    lo_at_rf = quadrature_amplitude(time, trace(waves, "rf") - rf_emf, f_lo)
+    rf_at_if = quadrature_amplitude(time, trace(waves, "if_p") - trace(waves, "if_n"), f_rf)
+    return [("lo_rf_db", lo_available - line_dbm(lo_at_rf, rf_source_ohm)),
+            ("rf_if_db", rf_available - line_dbm(rf_at_if, load_ohm))]
+
+
 def bench_vce(folder, waveform="vce.raw"):
     waves = read_raw(os.path.join(folder, waveform))
     _, value = largest_vce(waves, run_npns(folder), report=4)
@@ -514,8 +543,8 @@ def lo_level_dbm(default=NOMINAL_LO_DBM):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["conv", "s11", "isolation", "vce", "powerup", "compression",
-                                          "lo_buffer", "quad", "ripple", "twotone"])
+    parser.add_argument("bench", choices=["conv", "s11", "isolation", "leakage", "vce", "powerup",
+                                          "compression", "lo_buffer", "quad", "ripple", "twotone"])
     parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
@@ -542,6 +571,8 @@ def main(arguments=None):
         elif options.bench == "isolation":
             figures = bench_isolation(folder, environment_number("SIGNOFF_F_LO", options.f_lo),
                                       lo_level_dbm())
+        elif options.bench == "leakage":
+            figures = bench_leakage(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "vce":
             figures = bench_vce(folder, options.waveform or "vce.raw")
         elif options.bench == "twotone":

@@ -253,6 +253,76 @@ def test_isolation_refuses_a_garbled_lo_level(tmp_path, monkeypatch, capsys):
         assert "SIGNOFF_LO_DBM" in capsys.readouterr().err
 
 
+# leakage bench on synthetic runs
+
+def leakage_case(folder, lo_dbm=-5.0, lo_at_rf=1e-4, rf_at_if=math.sqrt(2e-8), f_lo=4.75e9, span=20e-9):
+    time = grid(span=span, step=2e-12) + 5e-9
+    f_rf = f_lo + 150e6
+    lo_emf = 0.5 * math.sqrt(8 * 100 * 1e-3 * 10 ** (lo_dbm / 10))
+    rf_emf = math.sqrt(8 * 50 * 1e-3 * 10 ** (-30 / 10)) * np.sin(2 * math.pi * f_rf * time)
+    lo = np.sin(2 * math.pi * f_lo * time)
+    rf = 0.5 * rf_emf + lo_at_rf * np.cos(2 * math.pi * f_lo * time + 0.4)
+    output = (0.05 * np.sin(2 * math.pi * 150e6 * time) + 3e-3 * lo
+              + rf_at_if * np.sin(2 * math.pi * f_rf * time - 1.1))
+    write_raw(os.path.join(folder, "leakage.raw"), {
+        "time": time, "v(rf)": rf, "v(rf_emf)": rf_emf,
+        "v(lo_emf_p)": lo_emf * lo, "v(lo_emf_n)": -lo_emf * lo,
+        "v(if_p)": 1.9 + output / 2, "v(if_n)": 1.9 - output / 2})
+
+
+def test_leakage_of_known_lines(tmp_path):
+    # 1e-4 V into 50 ohm is -70 dBm against -5 dBm; 1.414e-4 V across 1 kohm is -80 dBm against -30 dBm
+    leakage_case(str(tmp_path))
+    figures = dict(measure.bench_leakage(str(tmp_path), 4.75e9))
+    assert figures["lo_rf_db"] == pytest.approx(65.0, abs=1e-3)
+    assert figures["rf_if_db"] == pytest.approx(50.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("lo_at_rf, rf_at_if, lo_rf_db, rf_if_db",
+                         [(2e-4, math.sqrt(2e-8), 58.9794, 50.0), (1e-4, 2 * math.sqrt(2e-8), 65.0, 43.9794)])
+def test_leakage_follows_each_line_alone(tmp_path, lo_at_rf, rf_at_if, lo_rf_db, rf_if_db):
+    leakage_case(str(tmp_path), lo_at_rf=lo_at_rf, rf_at_if=rf_at_if, f_lo=5.75e9)
+    figures = dict(measure.bench_leakage(str(tmp_path), 5.75e9))
+    assert figures["lo_rf_db"] == pytest.approx(lo_rf_db, abs=1e-3)
+    assert figures["rf_if_db"] == pytest.approx(rf_if_db, abs=1e-3)
+
+
+def test_leakage_refers_to_the_lo_level_of_the_run(tmp_path, capsys):
+    leakage_case(str(tmp_path), lo_dbm=-8.0)
+    assert measure.main(["leakage", "--folder", str(tmp_path), "--f-lo", "4.75e9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(printed["lo_rf_db"]) == pytest.approx(62.0, abs=1e-3)
+    assert float(printed["rf_if_db"]) == pytest.approx(50.0, abs=1e-3)
+
+
+def test_leakage_refuses_a_window_of_broken_periods(tmp_path):
+    leakage_case(str(tmp_path), span=4e-9)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.bench_leakage(str(tmp_path), 4.75e9)
+
+
+def test_leakage_refuses_a_silent_generator(tmp_path):
+    leakage_case(str(tmp_path))
+    waves = measure.read_raw(str(tmp_path / "leakage.raw"))
+    waves["rf_emf"] = np.zeros_like(waves["time"])
+    write_raw(str(tmp_path / "leakage.raw"), {name if name == "time" else f"v({name})": value
+                                              for name, value in waves.items()})
+    with pytest.raises(MeasureError, match="silent"):
+        measure.bench_leakage(str(tmp_path), 4.75e9)
+
+
+def test_leakage_fails_without_its_file_or_a_node(tmp_path, capsys):
+    assert measure.main(["leakage", "--folder", str(tmp_path), "--f-lo", "4.75e9"]) == 1
+    assert "no waveform file" in capsys.readouterr().err
+    leakage_case(str(tmp_path))
+    waves = measure.read_raw(str(tmp_path / "leakage.raw"))
+    for missing in ("rf", "rf_emf", "lo_emf_p", "lo_emf_n", "if_p", "if_n"):
+        write_raw(str(tmp_path / "leakage.raw"), {name if name == "time" else f"v({name})": value
+                                                  for name, value in waves.items() if name != missing})
+        with pytest.raises(MeasureError, match="missing"):
+            measure.bench_leakage(str(tmp_path), 4.75e9)
+
+
 # collector-emitter voltages
 
 def test_netlist_walk_finds_every_npn():
