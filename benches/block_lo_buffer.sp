@@ -1,6 +1,7 @@
 block_lo_buffer: lo amplitude at the quad bases, input match, vce and supply current
 .include ../spice/navband_lo_buffer.spice
 .param f_lo=4.75e9 lo_dbm=-5
+.param route_lo_q=0 route_collector=0
 .param lo_drive_dbm={lo_dbm}
 .param lo_emf={0.5*sqrt(8*100*1e-3*pwr(10, lo_drive_dbm/10))}
 
@@ -20,7 +21,11 @@ vsrc_n emf_n 0 dc 0 sin(0 {-lo_emf} {f_lo})
 rsrc_p emf_p lo_p 50
 rsrc_n emf_n lo_n 50
 
-xdut vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer
+xdut vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer route_collector={route_collector}
+
+* route capacitance beyond the estimated wire loads
+c_route_lo_q_p lo_q_p 0 {route_lo_q}
+c_route_lo_q_n lo_q_n 0 {route_lo_q}
 
 * switching quad stand-in
 xq1 if_a lo_q_p emit_a 0 npn13G2 Nx=2
