@@ -30,6 +30,10 @@ OVERDRIVE_POWERS = (-15, -10, -8, -6, -5, -2, 0)
 OVERDRIVE_LO_DBM = -2
 LO_POWERS = (-8, -6, -5, -4, -2, 0)
 VCE_LIMIT_V = 1.5
+# route capacitance that drawing the LO buffer may add on each quad LO pin and each LO collector
+ROUTE_LO_Q_F = 20e-15
+ROUTE_COLLECTOR_F = 30e-15
+LO_ROUTE_FIGURES = ("lo_amp_v", "idd_ma", "vce_max_v")
 
 
 class RecordError(Exception):
@@ -78,6 +82,9 @@ def sweep_calls(name):
         return [("lo_power_gain", "conv", CORNERS, {"f_lo": [5e9], "lo_dbm": list(LO_POWERS), **ranges}, 0),
                 ("lo_power_isolation", "isolation", CORNERS,
                  {"f_lo": [4.75e9], "lo_dbm": list(LO_POWERS), "lowgain": [0]}, 10)]
+    if name == "lo_route":
+        return [("lo_route", "block_lo_buffer", ("slow_cold",),
+                 {"f_lo": [5.75e9], "route_lo_q": [0, ROUTE_LO_Q_F], "route_collector": [0, ROUTE_COLLECTOR_F]}, 0)]
     raise RecordError(f"there is no sweep {name}")
 
 
@@ -207,6 +214,23 @@ def read_summaries(path, bench):
                 corner, conditions, _ = parse_where(match.group(1))
                 summaries[(corner, conditions)] = (match.group(1), match.group(3))
     return summaries
+
+
+def summary_figures(text, names):
+    """Figures of a bench that no row reads, from the 'name=number, ...' line that signoff sim printed."""
+    found = {}
+    for item in text.split(","):
+        match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)
+        if not match:
+            raise RecordError(f"garbled figure '{item.strip()}'")
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise RecordError(f"garbled value of {match.group(1)}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"no {', '.join(missing)} in '{text.strip()}'")
+    return {name: found[name] for name in names}
 
 
 def post_reason(folder):
@@ -562,6 +586,30 @@ def tabulate_lo_power(record, figures):
     return failures(gain_rows) + sum(int(row[3]) > 0 or bool(row[-1]) for row in isolation_rows)
 
 
+def tabulate_lo_route(record, figures):
+    rows = []
+    for call, bench, corners, conditions, samples in sweep_calls("lo_route"):
+        summaries = read_summaries(os.path.join(SCRATCH, f"{call}.log"), bench)
+        for corner, values, _ in expected_points(corners, conditions, samples):
+            named = dict(values)
+            row = [corner, f"{named['f_lo']:.0f}", f"{named['route_lo_q'] * 1e15:g}",
+                   f"{named['route_collector'] * 1e15:g}"]
+            summary = summaries.get((corner, values))
+            if summary is None:
+                rows.append(row + [""] * len(LO_ROUTE_FIGURES) + ["signoff ran no such point"])
+                continue
+            try:
+                found = summary_figures(summary[1], LO_ROUTE_FIGURES)
+            except RecordError as error:
+                reason = post_reason(run_folder(os.path.join(OUT, call), bench, summary[0]))
+                rows.append(row + [""] * len(LO_ROUTE_FIGURES) + [one_line(reason or f"{summary[1]} ({error})")])
+                continue
+            rows.append(row + [cell(found["lo_amp_v"], 4), cell(found["idd_ma"], 3), cell(found["vce_max_v"], 4), ""])
+    write_table(os.path.join(RUNS, "lo_route.csv"), record,
+                ["corner", "f_lo_hz", "route_lo_q_ff", "route_collector_ff", *LO_ROUTE_FIGURES, "failure"], rows)
+    return failures(rows)
+
+
 MODEL_FIGURES = ("gain_high_db", "gain_low_db", "iip3_low_dbm", "iip3_high_dbm", "p1db_high_dbm", "nf_ssb_high_db")
 
 
@@ -602,7 +650,8 @@ def tabulate_model(record, figures):
 
 TABULATE = {"gain": tabulate_gain, "s11": tabulate_s11, "compression": tabulate_compression,
             "isolation": tabulate_isolation, "sequencing": tabulate_sequencing,
-            "model": tabulate_model, "overdrive": tabulate_overdrive, "lo_power": tabulate_lo_power}
+            "model": tabulate_model, "overdrive": tabulate_overdrive, "lo_power": tabulate_lo_power,
+            "lo_route": tabulate_lo_route}
 
 
 def main(argv=None):

@@ -480,3 +480,48 @@ def test_overdrive_table_keeps_a_failed_point_with_its_reason(tmp_path, monkeypa
         [("-8", "1.4590", ""), ("0", "", "timestep too small")]
     with pytest.raises(MeasureError):
         record.safe_rf_dbm([dict(rows[1], corner="slow_cold", temp="105")])
+
+
+# lo route sweep
+
+SUMMARY = "op_tail_v=1.8251, lo_amp_v=0.3058, zin_re_ohm=106.27, idd_ma=4.425, vce_max_v=1.1431"
+
+
+def test_summary_figures_of_a_known_line():
+    found = record.summary_figures(SUMMARY, record.LO_ROUTE_FIGURES)
+    assert found == {"lo_amp_v": 0.3058, "idd_ma": 4.425, "vce_max_v": 1.1431}
+
+
+@pytest.mark.parametrize("text", [SUMMARY.replace("0.3058", "0.30.58"), SUMMARY.replace("lo_amp_v=0.3058, ", ""),
+                                  "ngspice: timestep too small; see run.log", ""])
+def test_summary_figures_fail_on_a_garbled_or_short_line(text):
+    with pytest.raises(record.RecordError):
+        record.summary_figures(text, record.LO_ROUTE_FIGURES)
+
+
+def test_lo_route_sweep_adds_the_route_budget_at_slow_cold():
+    (call, bench, corners, conditions, samples), = record.sweep_calls("lo_route")
+    assert bench == "block_lo_buffer" and corners == ("slow_cold",) and samples == 0
+    assert conditions == {"f_lo": [5.75e9], "route_lo_q": [0, 20e-15], "route_collector": [0, 30e-15]}
+    command = " ".join(record.sim_command(*record.sweep_calls("lo_route")[0][1:], "out", 2))
+    assert "--at route_lo_q=0,2e-14" in command and "--at route_collector=0,3e-14" in command
+
+
+def test_lo_route_table_keeps_every_point_and_its_failure(tmp_path, monkeypatch):
+    scratch = tmp_path / "scratch"
+    scratch.mkdir()
+    shutil.copy(os.path.join(CASES, "lo_route.log"), scratch / "lo_route.log")
+    monkeypatch.setattr(record, "SCRATCH", str(scratch))
+    monkeypatch.setattr(record, "OUT", str(tmp_path / "out"))
+    monkeypatch.setattr(record, "RUNS", str(tmp_path))
+    assert record.tabulate_lo_route({"command": "test", "commit": "commit 0000000", "calls": []}, {}) == 2
+    _, rows = datasheet.read_table(str(tmp_path / "lo_route.csv"),
+                                   ["route_lo_q_ff", "route_collector_ff", "lo_amp_v", "failure"])
+    found = {(row["route_lo_q_ff"], row["route_collector_ff"]): (row["lo_amp_v"], row["failure"]) for row in rows}
+    assert found[("0", "0")] == ("0.3058", "")
+    assert found[("20", "30")] == ("0.2875", "")
+    assert found[("20", "0")][0] == "" and found[("20", "0")][1].startswith("ngspice: timestep too small")
+    assert found[("0", "30")] == ("", "signoff ran no such point")
+    with pytest.raises(record.RecordError):
+        monkeypatch.setattr(record, "SCRATCH", str(tmp_path / "absent"))
+        record.tabulate_lo_route({"command": "test", "commit": "commit 0000000", "calls": []}, {})
