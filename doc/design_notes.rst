@@ -616,3 +616,123 @@ The operating point still failed at ss/wcs and 105 C.
    2 Mohm rhigh bleeds from if_p and if_n to ground, meant to give the followers a defined
    microamp, left it without a solution. Without them every corner solved, with the followers at
    1.04 V at most, 17 to 30 uA of standby current, and 34 ns of wake-up. The bleeds were left out.
+
+Standby, second schematic cut (not in this tree)
+------------------------------------------------
+
+The second cut followed the standby table of the plan. A sense npn at the iref pin, cascoded from
+a bias that needs no iref (an nmos diode on an npn diode and a resistor drop), fed a 64 kohm rhigh
+load and a strong-pmos inverter, so the decision tripped near 7 % of iref. The decision opened the
+pmos mirror's reference, the split divider at both ends, the offset and start-up resistors, the LO
+bias divider and the IF pull-downs, forced the high range, and switched a pmos diode clamp and a
+rhigh bleed onto each IF node. A rhigh ladder of about 1 Mohm held vb_quad near 0.6 vcc and vb_cb
+one pmos threshold below it, through a class-AB pair of followers whose replicas sit in the ladder.
+The trickle was removed and xr_pref shortened to keep the mirror current. Operating points
+(plain ngspice, schematics, iref absent) read 8 to 42 uA from 3.0 to 3.6 V, with every npn13G2 at
+1.25 V or less. It did not land, for the reasons below, and the tree keeps the design without a
+standby state.
+
+Hysteresis in the sense broke the operating point.
+   A pmos that shorted part of the sense load in standby, and in a second attempt a pmos that
+   lifted the sense node by 5 uA, 1.5 uA and 0.5 uA, each left ngspice without an operating
+   point at some corners, with iref present or absent. Without hysteresis every corner solved.
+
+A pmos holding the mirror's gate at vcc broke the operating point.
+   With the pmos mirror's gate pulled to vcc by the decision, the active operating point failed at
+   most corners. Opening the mirror's reference branch with an nmos in series with its cascode
+   solved every corner on the schematics.
+
+The LO buffer's tail reference has no state when its switch is open.
+   With the current-source tail of the LO buffer, the reference chain hangs from vcc through
+   7 kohm and returns only through the tail switch. Whenever the decision reads standby, during
+   the homotopy of an operating point too, every junction of that chain sits at zero current near
+   vcc, the kit's self-heating limiter reports NaN, and the vce and iref_step benches found no
+   operating point with the core extracted (fast_hot at -40 C, slow_cold at 105 C). With the tail
+   switch held on, or with the former resistive tail, the same decks solved. The tail reference
+   needs a defined standby path before the standby state can land.
+
+The slow decision let iref removal reach 1.65 V on the cascode.
+   iref removed in 1 ns with the LO at 0 dBm and 4.75 GHz (iref_step, fast_hot, 3.6 V, 105 C):
+   the sense node, loaded by two 40 um clamp diodes, rose in about 5 ns, and the weak inverter
+   then drove every switch gate, so the LO ran on for about 8 ns while the stack offset faded and
+   vb_quad rose to 2.85 V. xinput.xq_cc read 1.649 V. Buffering the decision and a clamp on
+   vb_quad brought every iref_step case to 1.41 V or less with the former LO buffer.
+
+Opening the loads leaves the IF nodes high on the way out.
+   With the loads open and the quad's current dying, nothing pulls the IF nodes down except their
+   bleeds, so they stay within a few tenths of vcc for microseconds while vb_quad falls to its
+   standby level. A lower standby vb_quad, which the supply edge below asks for, then overstresses
+   the quad on iref removal (1.53 to 1.62 V on iref_step). The IF nodes need a standby level that
+   is driven both ways, for example from the loads' common node, before the two cases can hold
+   together.
+
+A 20 ns supply edge in standby drags the IF nodes down.
+   The decision reads standby until the sense has supply, about 35 ns into a 20 ns edge. During
+   the edge the vcc share of vb_cb's decoupling lifted vb_cb while rf_in stayed low behind the
+   8 pF DC block, so the input stage drew milliamperes through the quad into the IF nodes, which
+   only their clamps held up. The IF followers read 2.4 to 2.95 V (startup, every corner). With
+   vb_cb's decoupling to vcc reduced to a quarter the input stage still conducted when hot.
+
+LO buffer
+---------
+
+The LO swing followed the supply.
+   The resistive tail hung from a bias that tracks vcc, so the amplitude at the quad rose by about
+   a third from 3.0 to 3.6 V and reached 0.348 V at ff, wcs passives, 3.6 V, 105 C. The tail is
+   now a current set by a vbe across a resistor (block_lo_buffer).
+
+An rppd reference resistor did not track the rsil loads.
+   With an all-rppd reference the swing rose 19 % from cold to hot, and bcs passives read 7.7 %
+   below wcs. 55 % of that resistor is now rsil, so the swing follows the loads over process and
+   temperature.
+
+Route capacitance cost more swing when hot.
+   With 145 ohm loads, 20 fF on each quad LO pin and 30 fF on each LO collector took about 10 % of
+   the swing cold and 17 % hot. The loads are now 88 ohm and the pair Nx=2, and the coupling caps
+   put their bottom plates on the collectors. At slow_cold and 5.75 GHz the amplitude is 0.3058 V,
+   and 0.2875 V with that capacitance (runs/lo_route.csv).
+
+A soft-start cap overstressed the new tail devices.
+   A cap from the tail reference's base to the tail switch undershot when lo_enable closed on a
+   20 ns supply edge, and the source device reached 1.73 V and the sense device 1.76 V. The cap is
+   gone, a diode sits in the sense device's collector, and a 170 ohm resistor above the source
+   device takes the rest (1.79 V at 3.6 V and 105 C without it).
+
+Larger coupling caps hurt the start-up.
+   1 pF coupling caps with 2.9 kohm bias resistors pushed twice the supply-edge charge into
+   vb_quad, and the input stage reached 1.53 V on the startup bench. The caps stay 0.5 pF with
+   5 kohm.
+
+Quad load switch
+----------------
+
+The kit's hv pmos needs 160 um for tens of ohm.
+   It reads about 5.4 kohm um at tt with its gate at 0 V, and its resistance rises more than
+   rsil's at ss and 3.0 V. xr_common is shortened from 42.5 to 29 um so that the switch and the
+   resistor drop no more than the old 150 ohm at slow_cold (136 against 137 ohm). At the fast
+   corners the path then drops 9 to 20 ohm less, which raised the largest collector-emitter
+   voltage at fast_hot and 3.6 V by 12 to 28 mV, to 1.39 V (vce, extracted).
+
+The first drawing of the switch failed LU.a.
+   One ntap1 below the switch left the far end of its 20 um fingers more than 20 um from a tie.
+   An ntap1 now sits at each end of the fingers.
+
+The range switches are weaker than their comments said.
+   A DC deck of the kit's models gives xm_across about 160 ohm at tt (146 to 185 ohm over the
+   corners), not 5 % of 420 ohm, and xm_shunt_p and xm_shunt_n about 520 ohm (467 to 635 ohm),
+   not under 1 % of 1.2 kohm. The low-range gain rows are simulated on the transistors, so no
+   row moves, but the low-range load plan is to be rechecked with these values.
+
+Waveforms and the leakage bench
+-------------------------------
+
+A save inside a sourced script is ignored.
+   ngspice 45 runs a sourced script's echo lines but drops its save lines, so every node was still
+   written. benches/save_list.py only sets post_nodes, and the deck itself runs save on it. A save
+   of a node that does not exist is silent in ngspice, and the post's check for a missing
+   waveform catches it.
+
+The LO line on the RF pin settles slowly.
+   After 5 ns a start-up part at f_lo was still 6 uV on the RF pin (1.8 uV at 10 ns, 0.9 uV at
+   15 ns), which read single mismatch samples of the leakage bench up to 10 dB low and the worst
+   0.2 dB low. The bench settles 15 ns.

@@ -293,3 +293,81 @@ the whole mixer and is taken up there.
        unchanged.
      - the project's goal on the gain spread over the corners and crossings together, 3 dB, in
        make crossings (doc/crossings.md)
+
+Review of the standby plan and the drawing budgets
+--------------------------------------------------
+
+The standby section of the plan and the budgets of drawing the LO buffer, the IF buffer and the
+bias block were reviewed with the project's benches and short decks at the corners named. Cases
+36 and 37 belong to the drawing of those cells and are not listed here. The standby state has not
+landed (doc/design_notes.rst, Standby), so its cases stay open and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A bias that follows iref in proportion runs ahead of a threshold decision. At 30 % of iref
+       (LO 0 dBm, RF -12 dBm, ff, 3.6 V, 105 C) a first cut drew 0.5 mA into open loads and put
+       2.80 V on an IF follower.
+     - serious
+     - The decision gates the bias, with hysteresis and a threshold near 10 % of iref. Open: a
+       second cut gated the mirror's reference branch, but hysteresis broke the operating point.
+     - open, signoff/pending (standby, standby_vce)
+   * - 29
+     - The sense cascode took its gate from vb_cb, so with the bias gated the mixer never woke.
+     - serious
+     - Bias the sense from something that exists without the bias. The second cut used an nmos
+       diode on an npn diode and a resistor drop, which woke at every corner on the schematics.
+     - open, signoff/pending (standby_wake_up)
+   * - 30
+     - The low-range shunts bypass an open load switch in standby and put 1.9 V on the quad.
+     - serious
+     - Force the high range with the decision.
+     - open, signoff/pending (standby)
+   * - 31
+     - iref removed in 1 ns: vb_quad, cut from the split, rose to 3.08 V while vb_cb collapsed,
+       and the common-base device read 1.66 V.
+     - serious
+     - Pull vb_quad down to its standby level as vb_cb falls. The second cut's replica-matched
+       clamp read 1.41 V at worst over iref_step on the extracted core, with the former LO buffer.
+     - open, signoff/pending (standby_vce); row iref_step_vce on the landed design
+   * - 32
+     - With the RF running in standby the unbiased input stage rectifies the pin voltage and draws
+       147 uA at -12 dBm.
+     - moderate
+     - A standby current row with RF and LO off and a printed row with RF at -12 dBm and LO at
+       0 dBm.
+     - open, signoff/pending (standby_current)
+   * - 33
+     - Removing the trickle and the offset resistor moved vb_quad 99 mV at ff and 105 C.
+     - moderate
+     - Switch them rather than remove them, or re-centre the mirror. The second cut removed the
+       trickle and shortened xr_pref to keep the mirror current (0.6 % at tt).
+     - open, signoff/pending (standby)
+   * - 34
+     - startup_vce read 1.4953 V at slow_cold, 3.6 V, -40 C in the low range, and 1.520 V with
+       150 fF more on vb_cb.
+     - serious
+     - Mend the start-up at its cause and hold 1.5 V with 50 fF more on vb_cb, vb_quad and
+       lo_enable. Open.
+     - row startup_vce; signoff/pending (startup_margin, low_range_sequencing_rows)
+   * - 35
+     - The LO amplitude at the quad was 0.2551 V at slow_cold and 5.75 GHz and lost 0.70 mV/fF on
+       the quad's LO pins.
+     - moderate
+     - A tail current set by a vbe across a resistor that is 55 % rsil, 88 ohm loads, an Nx=2
+       pair and bottom plates on the collectors. 0.3058 V at slow_cold and 5.75 GHz, 0.2875 V with
+       20 fF more on each LO pin and 30 fF more on each LO collector.
+     - runs/lo_route.csv; block_lo_buffer at the corners and crossings
+   * - 38
+     - A vce run wrote 138 MB of waveforms because its deck kept every node.
+     - moderate
+     - Each bench that walks the npn13G2 saves only their collectors and emitters, listed from the
+       simulated netlist by benches/save_list.py, and the nodes its other figures read.
+     - tests/test_save_list.py; 6.4 MB a vce run

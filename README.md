@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd,
  rf --------------------------------------------------------- 8 pF DC block
 ```
 
-The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the bias block derives from a sense of the current at the iref pin, so the LO stops about 2 ns after iref is removed and no npn13G2 is overstressed in that state.
+The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the bias block derives from a sense of the current at the iref pin, so the LO stops about 2 ns after iref is removed and no npn13G2 is overstressed in that state.
 
 ## Required tools
 
@@ -38,50 +38,54 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit f6e1dd1, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit d2bbf1c, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
-| High-range conversion gain | at least 10 dB | 13.91 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| Low-range conversion gain | at least 2 dB | 6.22 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| High-range gain spread over corners | within 3 dB | 1.03 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
-| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.91 dB | 13.08 dB with ss, bcs, 3.0 V, -40 C to 14.99 dB with ff, wcs, 3.6 V, 105 C | extracted core |
+| High-range conversion gain | at least 10 dB | 13.93 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| Low-range conversion gain | at least 2 dB | 6.25 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| High-range gain spread over corners | within 3 dB | 1.02 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
+| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.92 dB | 13.09 dB with ss, bcs, 3.0 V, -40 C to 15.01 dB with ff, wcs, 3.6 V, 105 C | extracted core |
 | RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.47 dB | fast_hot, high range | extracted core |
 | RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.87 dB | ss, high range | extracted core |
-| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 54.2 dB | tt, f_lo 4.75 GHz | extracted core |
-| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.38 V | fast_hot, -40 C, high range (more cases below) | extracted core |
-| Supply current at 3.3 V, 27 C | at most 16 mA | 8.17 mA | tt, low range (7.59 mA high) | extracted core |
-| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 49.0 dB | fast_hot | extracted core |
-| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.7 dB | fast_hot, f_lo 4.75 GHz | extracted core |
+| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 53.8 dB | tt, f_lo 4.75 GHz | extracted core |
+| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.39 V | fast_hot, -40 C, high range (more cases below) | extracted core |
+| Supply current at 3.3 V, 27 C | at most 16 mA | 9.65 mA | tt, low range (9.07 mA high) | extracted core |
+| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 48.8 dB | fast_hot | extracted core |
+| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.6 dB | fast_hot, f_lo 4.75 GHz | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
 | Bias settling after a 20 ns supply edge | at most 1000 ns | 45 ns | slow_cold, 3.0 V, 105 C | extracted core |
-| Low-range IIP3 | at least -3 dBm | 2.82 dBm | slow_cold | model |
+| Low-range IIP3 | at least -3 dBm | 2.38 dBm | slow_cold | model |
 | High-range input P1dB (stretch) | at least -12 dBm | -11.75 dBm | slow_cold | extracted core |
-| Single-sideband noise figure (stretch) | at most 14 dB | 12.14 dB | fast_hot, an estimate from .noise | model |
-| Model against transistors, high-range gain at tt | within 1 dB | 0.01 dB | 14.60 dB against 14.59 dB | model and extracted core |
-| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.22 dB | slow_cold, high range (-1.71 against -1.50 dBm) | model and extracted core |
-| Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.21 dB | fast_hot (0.18 dB at slow_cold, -11.93 against -11.75 dBm) | model and extracted core |
-| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -20.6 dB | tt | extracted core |
+| Single-sideband noise figure (stretch) | at most 14 dB | 12.39 dB | fast_hot, an estimate from .noise | model |
+| Model against transistors, high-range gain at tt | within 1 dB | 0.003 dB | 14.604 dB against 14.601 dB | model and extracted core |
+| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.21 dB | slow_cold, high range (-1.95 against -1.74 dBm) | model and extracted core |
+| Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.24 dB | fast_hot, -8.78 against -8.54 dBm (0.18 dB at slow_cold, -11.93 against -11.75 dBm) | model and extracted core |
+| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -20.7 dB | tt | extracted core |
+| LO-to-RF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 78.5 dB | tt, f_lo 5.75 GHz | extracted core |
+| RF-to-IF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 55.9 dB | tt, f_lo 4.75 GHz | extracted core |
 | LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz | extracted core |
 | Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm | extracted core |
 
-The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.26 dBm in the high range and 3.81 dBm in the low range at tt, and 3.03 dBm at slow_cold in the low range.
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.19 dBm in the high range and 3.73 dBm in the low range at tt, and 2.59 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail and the quad its load switch, on the commits that their tables name, and have not been recorded again.
 
 | Collector-emitter voltage at 3.6 V, every corner, both ranges, -40 and 105 C | Worst | Where | Source |
 |---|---|---|---|
-| LO at -5 dBm, RF at -12 dBm | 1.38 V | fast_hot, -40 C, high range | vce_max |
-| LO at -5 and 0 dBm, RF at -10 dBm | 1.39 V | fast_hot, -40 C, high range | overdrive_vce |
-| lowgain toggled either way under signal | 1.38 V | fast_hot, -40 C | range_switch_vce |
-| iref absent or at 15 or 30 %, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 1.44 V | fast_hot, 105 C, iref absent, low range | no_iref_lo_vce |
-| iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.44 V | fast_hot, 105 C, low range | iref_step_vce |
+| LO at -5 dBm, RF at -12 dBm | 1.39 V | fast_hot, -40 C, high range | vce_max |
+| LO at -5 and 0 dBm, RF at -10 dBm | 1.40 V | fast_hot, -40 C, high range | overdrive_vce |
+| lowgain toggled either way under signal | 1.39 V | fast_hot, -40 C | range_switch_vce |
+| iref absent or at 15 or 30 %, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 1.45 V | fast_hot, 105 C, iref absent, low range | no_iref_lo_vce |
+| iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.45 V | fast_hot, 105 C, low range | iref_step_vce |
 | iref absent, LO off, 1 us supply ramp | 1.47 V | fast_hot, 105 C, low range | runs/sequencing.csv |
-| iref 0.5 us behind a 1 us supply ramp | 1.40 V | fast_hot, -40 C | powerup_vce |
+| iref 0.5 us behind a 1 us supply ramp | 1.42 V | fast_hot, -40 C | powerup_vce |
+| iref absent, 1 us supply ramp, high range | 1.46 V | fast_hot, 105 C | no_iref_vce |
+| 20 ns supply edge, iref present, high range | 1.493 V | slow_cold, -40 C | startup_vce |
 | 20 ns supply edge, iref present | 1.495 V | slow_cold, -40 C, low range | runs/sequencing.csv |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
 |---|---|---|---|---|
 | navband_input_stage | 7240 um2 | 108 fF | S11 of the stage alone at most -10 dB | -15.7 dB, fast_hot |
-| navband_quad | 5733 um2 | 262 fF | transimpedance at least 250 ohm | 288 ohm, slow_cold |
+| navband_quad | 5733 um2 | 304 fF | transimpedance at least 250 ohm | 288 ohm, slow_cold |
 
 Both cells pass the kit's DRC with zero errors and match their schematics in LVS. Of the figures that moved by more than 0.5 dB from the schematic, only S11 did: -23.7 dB on the schematic against -18.1 dB extracted at tt, and -17.3 dB against -14.9 dB at ss, 3.0 V and 105 C, from the DC block's bottom plate (53 fF) and the pin wiring. The gain moved 0.1 dB. Sizing the vias and straps for their currents added 1 fF on the input stage and 5 fF on the quad, and moved S11 and gain at tt by under 0.1 dB. The quad's row is judged with the IF buffer, and its 0.3 pF, as load. The resistor bodies' substrate capacitance lands on floating nodes in the extraction, and the kit's resistor models carry the same capacitance at their terminals (doc/design_notes.rst).
 
@@ -127,12 +131,15 @@ The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on
 | conv | gain_db, if_margin_db, idd_ma, branch_a_ma, branch_b_ma | transient, RF at -30 dBm and f_lo + 150 MHz, 5 ns settling, then one 20 ns common period at 2 ps |
 | s11 | s11_db | .ac of the RF pin from a 50 ohm port, worst over 4.9 to 5.9 GHz |
 | isolation | lo_if_db | transient, LO only, LO line in the 1 kohm load against -5 dBm |
+| leakage | lo_rf_db, rf_if_db | transient, LO at -5 dBm and RF at -30 dBm at f_lo + 150 MHz, 15 ns settling, then one 20 ns common period at 2 ps; the LO line in the RF source's 50 ohm and the RF line in the 1 kohm load, each against its generator's available power |
 | vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 20 ns common period at 1 ps, largest collector-emitter voltage of every npn13G2, iref present or absent |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
 | iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 120 ns at 5 ps steps |
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
+
+The benches that walk every npn13G2 (vce, range_switch, iref_step, powerup, startup and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
 | model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, p1db_pin_high_dbm, nf_ssb_high_db | block decks through the simulated netlist, each started from the whole chain's solution: the input stage's linear and cubic terms from a two-tone run, the quad, loads and IF buffer with the LO running driven by every line of the input stage's branch currents, .noise at the LO sidebands and at 32 static LO phases |
 | twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, 2 ps steps, IM3 slope printed |
 | compression | p1db_dbm | six transients from -30 to -5 dBm at 2 ps steps, high range |
@@ -142,7 +149,7 @@ The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on
 
 ## Layout
 
-The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. The load switch, which opens the loads while the quad's standby pin is high, sits on the axis below the shared resistor in a well of its own with a tie at each end of its fingers, and its gate line runs on Metal4 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground for now. Every via array and strap is sized in the script for its largest DC current (low range, fast_hot) against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
+The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. The load switch, which opens the loads while the quad's standby pin is high, sits on the axis below the shared resistor in a well of its own with a tie at each end of its fingers, and its gate line runs on Metal4 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground, because the mixer has no standby state yet (signoff/pending). Every via array and strap is sized in the script for its largest DC current (low range, fast_hot) against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
 
 ![input stage](doc/navband_input_stage.png)
 ![quad](doc/navband_quad.png)

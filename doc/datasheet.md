@@ -85,7 +85,7 @@ Conditions are those above, with the RF at -30 dBm and f_lo + 150 MHz. Worst is 
 | High-range IIP3 | 5.15 GHz |  | -1.72 dBm | slow_cold | -0.45 dBm | model | runs/model.csv |
 | High-range input P1dB | 5.15 GHz | at least -12 dBm (stretch) | -10.28 dBm | slow_cold | -9.20 dBm | model | runs/model.csv |
 | High-range single-sideband NF (stretch, an estimate from .noise) | 5.15 GHz | at most 14 dB | 12.14 dB | fast_hot | 11.63 dB | model | runs/model.csv |
-| Supply ripple to IF line | 10 mV at 5.15 GHz on vcc, high range |  | -20.6 dB | tt |  | extracted | sign-off row supply_ripple_to_if |
+| Supply ripple to IF line | 10 mV at 5.15 GHz on vcc, high range |  | -20.7 dB | tt |  | extracted | sign-off row supply_ripple_to_if |
 | Largest npn13G2 collector-emitter voltage | 3.6 V, -40 and 105 C, every sequencing case | at most 1.5 V | 1.495 V | startup, slow_cold, -40 C, low range | 1.451 V | extracted | runs/sequencing.csv |
 | Bias settling | 1 us ramp and 20 ns supply edge, 3.6 V | at most 1000 ns | 40 ns | startup, slow_cold, 105 C | 32 ns | extracted | runs/sequencing.csv |
 
@@ -162,69 +162,71 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 
 | Configuration | Row | Status | Result |
 |---|---|---|---|
-| mixer | downconverts_tt | pass | 50.4342 dB (at least 20) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | downconverts | pass | 48.9849 dB (at least 20) at fast_hot f_lo=5000000000.0 lowgain=0; 3 values from 48.985 to 51.726 |
-| mixer | gain_high | pass | 13.9136 dB (at least 10) at slow_cold f_lo=5750000000.0 lowgain=0; 9 values from 13.914 to 14.962 |
-| mixer | gain_low | pass | 6.22305 dB (at least 2) at slow_cold f_lo=5750000000.0 lowgain=1; 9 values from 6.223 to 7.071 |
-| mixer | iip3_low | pass | 2.821 dBm (at least -3) at slow_cold; 3 values from 2.821 to 4.7618 |
-| mixer | s11 | pass | -17.4737 dB (at most -10) at fast_hot lowgain=0; 6 values from -18.489 to -17.474 |
-| mixer | lo_if_isolation | pass | 54.1801 dB (at least 30) at tt f_lo=4750000000.0 lowgain=0 sample 6; 20 values from 54.18 to 79.3 |
-| mixer | vce_max | pass | 1.37585 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1579 to 1.3759 |
-| mixer | supply_current | pass | 8.16687 mA (at most 16) at tt f_lo=5000000000.0 lowgain=1; 2 values from 7.5894 to 8.1669 |
+| mixer | downconverts_tt | pass | 50.2695 dB (at least 20) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | downconverts | pass | 48.8308 dB (at least 20) at fast_hot f_lo=5000000000.0 lowgain=0; 3 values from 48.831 to 51.611 |
+| mixer | gain_high | pass | 13.9257 dB (at least 10) at slow_cold f_lo=5750000000.0 lowgain=0; 9 values from 13.926 to 14.956 |
+| mixer | gain_low | pass | 6.25057 dB (at least 2) at slow_cold f_lo=5750000000.0 lowgain=1; 9 values from 6.2506 to 7.0522 |
+| mixer | iip3_low | pass | 2.3824 dBm (at least -3) at slow_cold; 3 values from 2.3824 to 4.8573 |
+| mixer | s11 | pass | -17.4732 dB (at most -10) at fast_hot lowgain=0; 6 values from -18.488 to -17.473 |
+| mixer | lo_if_isolation | pass | 53.7759 dB (at least 30) at tt f_lo=4750000000.0 lowgain=0 sample 6; 20 values from 53.776 to 79.974 |
+| mixer | vce_max | pass | 1.38559 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1829 to 1.3856 |
+| mixer | supply_current | pass | 9.64678 mA (at most 16) at tt f_lo=5000000000.0 lowgain=1; 2 values from 9.0739 to 9.6468 |
 | mixer | bias_settles | pass | 0 ns (at most 1000) at tt; 3 values from 0 to 0 |
-| mixer | powerup_vce | pass | 1.40195 V (at most 1.5) at fast_hot temp=-40 vdd=3.6; 6 values from 1.2635 to 1.402 |
-| mixer | no_iref_vce | pass | 1.45565 V (at most 1.5) at fast_hot iref_on=0 temp=105 vdd=3.6; 6 values from 1.4028 to 1.4557 |
-| mixer | range_switch_vce | pass | 1.37512 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2416 to 1.3751 |
-| mixer | downconverts_low | pass | 28.6676 dB (at least 20) at fast_hot f_lo=4750000000.0 lowgain=1; 6 values from 28.668 to 55.118 |
-| mixer | overdrive_vce | pass | 1.38749 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-10 temp=-40 vdd=3.6; 24 values from 1.1617 to 1.3875 |
-| mixer | no_iref_lo_vce | pass | 1.44315 V (at most 1.5) at fast_hot f_lo=4750000000.0 iref_on=0 lo_dbm=-5 lowgain=1 temp=105 vdd=3.6; 72 values from 1.2494 to 1.4431 |
-| mixer | iref_step_vce | pass | 1.44306 V (at most 1.5) at fast_hot lo_dbm=0 lowgain=1 temp=105 vdd=3.6; 24 values from 1.3187 to 1.4431 |
-| mixer | s11_hot_low_supply | pass | -14.8698 dB (at most -10) at slow_cold lowgain=0 temp=105 vdd=3.0; 6 values from -18.384 to -14.87 |
-| mixer | startup_settles | pass | 44.6894 ns (at most 1000) at slow_cold temp=105 vdd=3.0; 12 values from 19.618 to 44.689 |
-| mixer | startup_vce | pass | 1.48944 V (at most 1.5) at slow_cold temp=-40 vdd=3.6; 6 values from 1.3503 to 1.4894 |
-| mixer | p1db_high | met on the schematic (stretch) | -11.7538 dBm (at least -12) at slow_cold; 3 values from -11.754 to -8.7198 |
-| mixer | nf_ssb_high | met on the schematic (stretch) | 12.1416 dB (at most 14) at fast_hot; 3 values from 11.322 to 12.142 |
-| mixer | gain_high_tt | measured on the schematic (stretch) | 14.5885 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | gain_high_slow_cold | measured on the schematic (stretch) | 13.9286 dB (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
-| mixer | gain_high_fast_hot | measured on the schematic (stretch) | 14.9582 dB (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
-| mixer | model_gain_high_tt | measured on the schematic (stretch) | 14.5987 dB (no limit) at tt |
-| mixer | model_p1db_high_slow_cold | measured on the schematic (stretch) | -11.9293 dBm (no limit) at slow_cold |
-| mixer | p1db_high_slow_cold | measured on the schematic (stretch) | -11.7538 dBm (no limit) at slow_cold |
-| mixer | model_p1db_high_tt | measured on the schematic (stretch) | -10.5581 dBm (no limit) at tt |
-| mixer | p1db_high_tt | measured on the schematic (stretch) | -10.4292 dBm (no limit) at tt |
-| mixer | model_p1db_high_fast_hot | measured on the schematic (stretch) | -8.9339 dBm (no limit) at fast_hot |
-| mixer | p1db_high_fast_hot | measured on the schematic (stretch) | -8.71978 dBm (no limit) at fast_hot |
-| mixer | iip3_high_twotone_tt | measured on the schematic (stretch) | -0.256069 dBm (no limit) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | model_iip3_high_tt | measured on the schematic (stretch) | -0.4523 dBm (no limit) at tt |
-| mixer | iip3_high_twotone_slow_cold | measured on the schematic (stretch) | -1.49965 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
-| mixer | model_iip3_high_slow_cold | measured on the schematic (stretch) | -1.7147 dBm (no limit) at slow_cold |
-| mixer | iip3_high_twotone_fast_hot | measured on the schematic (stretch) | 1.27706 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
-| mixer | model_iip3_high_fast_hot | measured on the schematic (stretch) | 1.0828 dBm (no limit) at fast_hot |
-| mixer | iip3_low_twotone_tt | measured on the schematic (stretch) | 3.81485 dBm (no limit) at tt f_lo=5000000000.0 lowgain=1 |
-| mixer | model_iip3_low_tt | measured on the schematic (stretch) | 3.6188 dBm (no limit) at tt |
-| mixer | iip3_low_twotone_slow_cold | measured on the schematic (stretch) | 3.03163 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=1 |
-| mixer | model_iip3_low_slow_cold | measured on the schematic (stretch) | 2.821 dBm (no limit) at slow_cold |
-| mixer | iip3_low_twotone_fast_hot | measured on the schematic (stretch) | 4.93454 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=1 |
-| mixer | model_iip3_low_fast_hot | measured on the schematic (stretch) | 4.7618 dBm (no limit) at fast_hot |
-| mixer | supply_ripple_to_if | measured on the schematic (stretch) | -20.6069 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | gain_high_spread_db | pass | 1.0296 (at most 3) |
-| mixer | model_gain_error_db | pass | 0.0102 (at most 1) |
-| mixer | model_p1db_error_slow_cold_db | pass | 0.1755 (at most 1) |
-| mixer | model_p1db_error_tt_db | pass | 0.1289 (at most 1) |
-| mixer | model_p1db_error_fast_hot_db | pass | 0.21412 (at most 1) |
-| mixer | model_iip3_high_error_tt_db | pass | 0.19623 (at most 1) |
-| mixer | model_iip3_high_error_slow_cold_db | pass | 0.21505 (at most 1) |
-| mixer | model_iip3_high_error_fast_hot_db | pass | 0.19426 (at most 1) |
-| mixer | model_iip3_low_error_tt_db | pass | 0.19605 (at most 1) |
-| mixer | model_iip3_low_error_slow_cold_db | pass | 0.21063 (at most 1) |
-| mixer | model_iip3_low_error_fast_hot_db | pass | 0.17274 (at most 1) |
+| mixer | powerup_vce | pass | 1.42069 V (at most 1.5) at fast_hot temp=-40 vdd=3.6; 6 values from 1.2646 to 1.4207 |
+| mixer | no_iref_vce | pass | 1.46088 V (at most 1.5) at fast_hot iref_on=0 temp=105 vdd=3.6; 6 values from 1.4035 to 1.4609 |
+| mixer | range_switch_vce | pass | 1.38509 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2315 to 1.3851 |
+| mixer | downconverts_low | pass | 28.6295 dB (at least 20) at fast_hot f_lo=4750000000.0 lowgain=1; 6 values from 28.63 to 53.844 |
+| mixer | overdrive_vce | pass | 1.39894 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-10 temp=-40 vdd=3.6; 24 values from 1.1829 to 1.3989 |
+| mixer | no_iref_lo_vce | pass | 1.44819 V (at most 1.5) at fast_hot f_lo=4750000000.0 iref_on=0 lo_dbm=-5 lowgain=1 temp=105 vdd=3.6; 72 values from 1.2483 to 1.4482 |
+| mixer | iref_step_vce | pass | 1.44823 V (at most 1.5) at fast_hot lo_dbm=0 lowgain=1 temp=105 vdd=3.6; 24 values from 1.3189 to 1.4482 |
+| mixer | s11_hot_low_supply | pass | -14.8691 dB (at most -10) at slow_cold lowgain=0 temp=105 vdd=3.0; 6 values from -18.383 to -14.869 |
+| mixer | startup_settles | pass | 44.5481 ns (at most 1000) at slow_cold temp=105 vdd=3.0; 12 values from 19.887 to 44.548 |
+| mixer | startup_vce | pass | 1.49333 V (at most 1.5) at slow_cold temp=-40 vdd=3.6; 6 values from 1.3457 to 1.4933 |
+| mixer | p1db_high | met on the schematic (stretch) | -11.7497 dBm (at least -12) at slow_cold; 3 values from -11.75 to -8.5427 |
+| mixer | nf_ssb_high | met on the schematic (stretch) | 12.3883 dB (at most 14) at fast_hot; 3 values from 11.522 to 12.388 |
+| mixer | gain_high_tt | measured on the schematic (stretch) | 14.601 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | gain_high_slow_cold | measured on the schematic (stretch) | 13.9378 dB (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
+| mixer | gain_high_fast_hot | measured on the schematic (stretch) | 14.953 dB (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
+| mixer | model_gain_high_tt | measured on the schematic (stretch) | 14.6037 dB (no limit) at tt |
+| mixer | model_p1db_high_slow_cold | measured on the schematic (stretch) | -11.9314 dBm (no limit) at slow_cold |
+| mixer | p1db_high_slow_cold | measured on the schematic (stretch) | -11.7497 dBm (no limit) at slow_cold |
+| mixer | model_p1db_high_tt | measured on the schematic (stretch) | -10.51 dBm (no limit) at tt |
+| mixer | p1db_high_tt | measured on the schematic (stretch) | -10.367 dBm (no limit) at tt |
+| mixer | model_p1db_high_fast_hot | measured on the schematic (stretch) | -8.7784 dBm (no limit) at fast_hot |
+| mixer | p1db_high_fast_hot | measured on the schematic (stretch) | -8.54271 dBm (no limit) at fast_hot |
+| mixer | iip3_high_twotone_tt | measured on the schematic (stretch) | -0.18906 dBm (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | model_iip3_high_tt | measured on the schematic (stretch) | -0.3889 dBm (no limit) at tt |
+| mixer | iip3_high_twotone_slow_cold | measured on the schematic (stretch) | -1.73938 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
+| mixer | model_iip3_high_slow_cold | measured on the schematic (stretch) | -1.9538 dBm (no limit) at slow_cold |
+| mixer | iip3_high_twotone_fast_hot | measured on the schematic (stretch) | 1.51966 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
+| mixer | model_iip3_high_fast_hot | measured on the schematic (stretch) | 1.3207 dBm (no limit) at fast_hot |
+| mixer | iip3_low_twotone_tt | measured on the schematic (stretch) | 3.72565 dBm (no limit) at tt f_lo=5000000000.0 lowgain=1 |
+| mixer | model_iip3_low_tt | measured on the schematic (stretch) | 3.5292 dBm (no limit) at tt |
+| mixer | iip3_low_twotone_slow_cold | measured on the schematic (stretch) | 2.59456 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=1 |
+| mixer | model_iip3_low_slow_cold | measured on the schematic (stretch) | 2.3824 dBm (no limit) at slow_cold |
+| mixer | iip3_low_twotone_fast_hot | measured on the schematic (stretch) | 5.0291 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=1 |
+| mixer | model_iip3_low_fast_hot | measured on the schematic (stretch) | 4.8573 dBm (no limit) at fast_hot |
+| mixer | supply_ripple_to_if | measured on the schematic (stretch) | -20.6575 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | lo_rf_isolation | measured on the schematic (stretch) | 78.5167 dB (no limit) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 78.469 to 92.235 |
+| mixer | rf_if_isolation | measured on the schematic (stretch) | 58.9333 dB (no limit) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 55.897 to 80.15 |
+| mixer | gain_high_spread_db | pass | 1.0152 (at most 3) |
+| mixer | model_gain_error_db | pass | 0.0027 (at most 1) |
+| mixer | model_p1db_error_slow_cold_db | pass | 0.1817 (at most 1) |
+| mixer | model_p1db_error_tt_db | pass | 0.143 (at most 1) |
+| mixer | model_p1db_error_fast_hot_db | pass | 0.23569 (at most 1) |
+| mixer | model_iip3_high_error_tt_db | pass | 0.19984 (at most 1) |
+| mixer | model_iip3_high_error_slow_cold_db | pass | 0.21442 (at most 1) |
+| mixer | model_iip3_high_error_fast_hot_db | pass | 0.19896 (at most 1) |
+| mixer | model_iip3_low_error_tt_db | pass | 0.19645 (at most 1) |
+| mixer | model_iip3_low_error_slow_cold_db | pass | 0.21216 (at most 1) |
+| mixer | model_iip3_low_error_fast_hot_db | pass | 0.1718 (at most 1) |
 | drawn cells | input_stage_s11 | pass | -15.72742 dB (at most -10) at fast_hot; 3 values from -18.164 to -15.727 |
-| drawn cells | quad_transimpedance | pass | 287.691 ohm (at least 250) at slow_cold; 3 values from 287.69 to 336.45 |
+| drawn cells | quad_transimpedance | pass | 287.548 ohm (at least 250) at slow_cold; 3 values from 287.55 to 336.24 |
 
 | Drawn cell | Area | Wiring capacitance |
 |---|---|---|
 | navband_input_stage | 7240 um2 | 108 fF |
-| navband_quad | 5733 um2 | 262 fF |
+| navband_quad | 5733 um2 | 304 fF |
 
 ![input stage](navband_input_stage.png)
 ![quad](navband_quad.png)
