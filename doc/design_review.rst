@@ -356,7 +356,8 @@ landed (doc/design_notes.rst, Standby), so its cases stay open and are listed in
      - serious
      - Mend the start-up at its cause and hold 1.5 V with 50 fF more on vb_cb, vb_quad and
        lo_enable. Open.
-     - row startup_vce; signoff/pending (startup_margin, low_range_sequencing_rows)
+     - rows startup_vce, powerup_vce and no_iref_vce, now in both ranges; signoff/pending
+       (startup_margin)
    * - 35
      - The LO amplitude at the quad was 0.2551 V at slow_cold and 5.75 GHz and lost 0.70 mV/fF on
        the quad's LO pins.
