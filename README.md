@@ -38,7 +38,7 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit d2bbf1c, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit f7e5091, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -78,8 +78,8 @@ The bias follows a 1 us ramp quasi-statically, so every judged quantity is alrea
 | iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.45 V | fast_hot, 105 C, low range | iref_step_vce |
 | iref absent, LO off, 1 us supply ramp | 1.47 V | fast_hot, 105 C, low range | runs/sequencing.csv |
 | iref 0.5 us behind a 1 us supply ramp | 1.42 V | fast_hot, -40 C | powerup_vce |
-| iref absent, 1 us supply ramp, high range | 1.46 V | fast_hot, 105 C | no_iref_vce |
-| 20 ns supply edge, iref present, high range | 1.493 V | slow_cold, -40 C | startup_vce |
+| iref absent, 1 us supply ramp | 1.475 V | fast_hot, 105 C, low range | no_iref_vce |
+| 20 ns supply edge, iref present | 1.493 V | slow_cold, -40 C, both ranges | startup_vce |
 | 20 ns supply edge, iref present | 1.495 V | slow_cold, -40 C, low range | runs/sequencing.csv |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
@@ -97,7 +97,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 16.8 minutes (1010 s) on a clean clone of f6e1dd1 on 8 cores of this machine. The sign-off of the models configuration is most of it: 13.5 minutes (810 s) of rows, the largest share the 108 runs of the vce bench, and 3.0 minutes (178 s) of planted faults, most of them the model at three corners. A vce run keeps every node, 138 MB of waveforms, so the 108 vce runs alone write about 15 GB under build/. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen for this time and what each moved.
+The whole of `.ci/run` took 30.1 minutes (1805 s) on a clean clone of f7e5091 on 8 cores of this machine, while other simulations shared the machine, so that time is an upper bound. The sign-off of the models configuration is most of it: 25.5 minutes (1528 s) of rows, the largest share the 108 runs of the vce bench, and 4.2 minutes (251 s) of planted faults, most of them the model at three corners. The benches that walk every npn13G2 keep only the nodes that their figures read, 6.4 MB a vce run, so the whole build/ of that run held 1.3 GB (749 MB of it the vce runs). doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
 
 ## Ports
 

@@ -172,8 +172,8 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | mixer | vce_max | pass | 1.38559 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1829 to 1.3856 |
 | mixer | supply_current | pass | 9.64678 mA (at most 16) at tt f_lo=5000000000.0 lowgain=1; 2 values from 9.0739 to 9.6468 |
 | mixer | bias_settles | pass | 0 ns (at most 1000) at tt; 3 values from 0 to 0 |
-| mixer | powerup_vce | pass | 1.42069 V (at most 1.5) at fast_hot temp=-40 vdd=3.6; 6 values from 1.2646 to 1.4207 |
-| mixer | no_iref_vce | pass | 1.46088 V (at most 1.5) at fast_hot iref_on=0 temp=105 vdd=3.6; 6 values from 1.4035 to 1.4609 |
+| mixer | powerup_vce | pass | 1.42069 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2356 to 1.4207 |
+| mixer | no_iref_vce | pass | 1.47504 V (at most 1.5) at fast_hot iref_on=0 lowgain=1 temp=105 vdd=3.6; 12 values from 1.4035 to 1.475 |
 | mixer | range_switch_vce | pass | 1.38509 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2315 to 1.3851 |
 | mixer | downconverts_low | pass | 28.6295 dB (at least 20) at fast_hot f_lo=4750000000.0 lowgain=1; 6 values from 28.63 to 53.844 |
 | mixer | overdrive_vce | pass | 1.39894 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-10 temp=-40 vdd=3.6; 24 values from 1.1829 to 1.3989 |
@@ -181,7 +181,7 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | mixer | iref_step_vce | pass | 1.44823 V (at most 1.5) at fast_hot lo_dbm=0 lowgain=1 temp=105 vdd=3.6; 24 values from 1.3189 to 1.4482 |
 | mixer | s11_hot_low_supply | pass | -14.8691 dB (at most -10) at slow_cold lowgain=0 temp=105 vdd=3.0; 6 values from -18.383 to -14.869 |
 | mixer | startup_settles | pass | 44.5481 ns (at most 1000) at slow_cold temp=105 vdd=3.0; 12 values from 19.887 to 44.548 |
-| mixer | startup_vce | pass | 1.49333 V (at most 1.5) at slow_cold temp=-40 vdd=3.6; 6 values from 1.3457 to 1.4933 |
+| mixer | startup_vce | pass | 1.49333 V (at most 1.5) at slow_cold lowgain=0 temp=-40 vdd=3.6; 12 values from 1.3457 to 1.4933 |
 | mixer | p1db_high | met on the schematic (stretch) | -11.7497 dBm (at least -12) at slow_cold; 3 values from -11.75 to -8.5427 |
 | mixer | nf_ssb_high | met on the schematic (stretch) | 12.3883 dB (at most 14) at fast_hot; 3 values from 11.522 to 12.388 |
 | mixer | gain_high_tt | measured on the schematic (stretch) | 14.601 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
