@@ -315,6 +315,7 @@ def run_npns(folder):
 # nodes that each walking post reads beside the npn terminals, as ngspice's save names them
 POST_NODES = {
     "vce": (),
+    "vce_supply": ("i(vvcc)",),
     "powerup": ("i(vvcc)", "xdut.vb_cb", "xdut.vb_quad"),
     "lo_buffer": ("lo_q_p", "lo_q_n", "lo_p", "lo_n", "i(vsrc_n)", "i(vcc)"),
 }
@@ -434,10 +435,16 @@ def bench_leakage(folder, f_lo, rf_source_ohm=50.0, lo_source_ohm=100.0, load_oh
             ("rf_if_db", rf_available - line_dbm(rf_at_if, load_ohm))]
 
 
-def bench_vce(folder, waveform="vce.raw"):
+def bench_vce(folder, waveform="vce.raw", supply=False):
+    """Largest collector-emitter voltage, and with supply the mean supply current of the run."""
     waves = read_raw(os.path.join(folder, waveform))
     _, value = largest_vce(waves, run_npns(folder), report=4)
-    return [("vce_max_v", value)]
+    figures = [("vce_max_v", value)]
+    if supply:
+        time = trace(waves, "time")
+        current = window_mean(time, -trace(waves, "vvcc#branch"), time[0], time[-1])
+        figures.append(("idd_ma", 1e3 * current))
+    return figures
 
 
 def bench_powerup(folder, settle_from, waveform="powerup.raw"):
@@ -452,6 +459,27 @@ def bench_powerup(folder, settle_from, waveform="powerup.raw"):
     _, slowest = worst(times)
     _, peak = largest_vce(waves, run_npns(folder), report=4)
     return [("settle_ns", 1e9 * slowest), ("vce_peak_v", peak)]
+
+
+def window_mean(time, values, start, stop):
+    """Mean of values over start to stop, which must lie inside the run and hold points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("the window holds fewer than two points")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def bench_standby(folder, standby_until, settle_from, window=200e-9, waveform="standby.raw"):
+    """Supply current over the window before iref steps on, then the wake-up time and stress."""
+    if settle_from < standby_until:
+        raise MeasureError("the wake-up is timed from before the end of standby")
+    waves = read_raw(os.path.join(folder, waveform))
+    time = trace(waves, "time")
+    current = window_mean(time, -trace(waves, "vvcc#branch"), standby_until - window, standby_until)
+    wake = bench_powerup(folder, settle_from, waveform)
+    return [("standby_ua", 1e6 * current)] + wake
 
 
 def bench_compression(folder, f_lo, powers):
@@ -544,12 +572,14 @@ def lo_level_dbm(default=NOMINAL_LO_DBM):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "leakage", "vce", "powerup",
-                                          "compression", "lo_buffer", "quad", "ripple", "twotone"])
+                                          "compression", "lo_buffer", "quad", "ripple", "twotone", "standby"])
     parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
     parser.add_argument("--reference-current", type=float, default=0.5e-3)
     parser.add_argument("--settle-from", type=float, default=1.5e-6)
+    parser.add_argument("--standby-until", type=float, default=3e-6)
+    parser.add_argument("--supply", action="store_true")
     parser.add_argument("--powers", default="-30,-18,-14,-11,-8,-5")
     parser.add_argument("--f-ripple", type=float, default=5.15e9)
     parser.add_argument("--levels", default="-26,-20")
@@ -574,10 +604,13 @@ def main(arguments=None):
         elif options.bench == "leakage":
             figures = bench_leakage(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
         elif options.bench == "vce":
-            figures = bench_vce(folder, options.waveform or "vce.raw")
+            figures = bench_vce(folder, options.waveform or "vce.raw", options.supply)
         elif options.bench == "twotone":
             levels = [float(word) for word in options.levels.split(",")]
             figures = bench_twotone(folder, environment_number("SIGNOFF_F_LO", options.f_lo), levels)
+        elif options.bench == "standby":
+            figures = bench_standby(folder, options.standby_until, options.settle_from,
+                                    waveform=options.waveform or "standby.raw")
         elif options.bench == "powerup":
             figures = bench_powerup(folder, options.settle_from, options.waveform or "powerup.raw")
         else:

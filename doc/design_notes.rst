@@ -673,6 +673,36 @@ A 20 ns supply edge in standby drags the IF nodes down.
    only their clamps held up. The IF followers read 2.4 to 2.95 V (startup, every corner). With
    vb_cb's decoupling to vcc reduced to a quarter the input stage still conducted when hot.
 
+Standby, third schematic cut (not in this tree)
+-----------------------------------------------
+
+The third cut went back to the second cut's standby levels with the former resistive LO tail, a
+600 kohm rhigh keeper in place of the long pmos, and 0.2 pF from vcc onto the sense cascode's gate.
+With the core extracted it read 10 to 27 uA in standby (standby bench, slow_cold and fast_hot,
+3.6 V, -40 and 105 C), 10 to 43 uA with the LO at 0 dBm and RF at -12 dBm, a wake-up of 25 to 35
+ns, 1.41 V at most on iref_step (both ranges) and 1.47 V at most on the startup bench. It did not
+land, for the reasons below.
+
+The operating point of the standby cuts was fragile.
+   With the current-source LO tail, one iref_step deck (fast_hot, -40 C, core extracted) found no
+   operating point with a 0.4 x 10 um pmos keeper into the iref pin or a 600 kohm rhigh keeper,
+   and found one with an 820 kohm rhigh keeper. With the resistive LO tail and the 600 kohm keeper
+   every schematic corner and every iref_step deck solved, but two wake decks (iref absent, LO at
+   0 dBm, 105 C) did not. A standby design needs decks that solve with margin, not by chance.
+
+The decision read standby through a 20 ns supply edge.
+   The sense cascode's gate hangs from 1 Mohm, so it rose about 30 ns behind the supply, and the
+   mixer spent the edge in standby with its loads open. 0.2 pF from vcc onto that gate lets the
+   decision read present within a few ns, and the edge then behaves as in the landed design.
+
+Closing the loads on an unbiased quad put 2.06 V on it.
+   On wake-up the decision closes the loads at once, while vb_quad and vb_cb are still at their
+   standby levels (the pmos mirror's gate takes about 25 ns to come down from vcc at 46 uA), so
+   the IF nodes jump to vcc with the quad emitters near 1.5 V (wake and standby benches, 1.93 to
+   2.06 V on the quad, every corner). Closing the loads and the split divider over about 30 ns
+   made it worse (2.03 to 2.15 V) and two wake decks lost their operating point. The way in must
+   raise vb_quad and vb_cb together before the loads carry the IF nodes to vcc.
+
 LO buffer
 ---------
 

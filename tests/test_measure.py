@@ -668,3 +668,71 @@ def test_finite_number_reads_a_number_and_refuses_the_rest():
     for text in ("", "nan", "-inf", "5 GHz", "1,5"):
         with pytest.raises(MeasureError):
             measure.finite_number(text, "x")
+
+
+# standby bench on synthetic runs
+
+def standby_case(folder, standby_ua, late_ns, supply_sign=1.0):
+    netlist_folder(folder)
+    time = np.arange(0, 5e-6, 1e-9)
+    after = np.clip(time - 3.01e-6, 0, None)
+    supply = np.where(time < 3.005e-6, standby_ua * 1e-6, 6e-3 * (1.0 - 0.2 * np.exp(-after / 10e-9)))
+    slow = 1.0 - 0.2 * np.exp(-after / (late_ns * 1e-9 / math.log(20)))
+    slow[time < 3.01e-6] = 0.5
+    ones = np.ones_like(time)
+    write_raw(os.path.join(folder, "standby.raw"), {
+        "time": time, "i(vvcc)": -supply_sign * supply, "v(xdut.vb_cb)": 1.65 * slow,
+        "v(xdut.vb_quad)": 2.7 * ones, "v(vcc)": 1.4 * ones, "v(na)": 2.0 * ones, "v(nb)": 1.2 * ones,
+        "v(xdut.xleft.mid)": 2.3 * ones, "v(xdut.xright.mid)": 2.2 * ones})
+
+
+@pytest.mark.parametrize("standby_ua, late_ns", [(12.0, 300), (80.0, 40)])
+def test_standby_current_and_wake_up_of_a_known_run(tmp_path, standby_ua, late_ns):
+    standby_case(str(tmp_path), standby_ua, late_ns)
+    figures = dict(measure.bench_standby(str(tmp_path), 3e-6, 3.01e-6))
+    assert figures["standby_ua"] == pytest.approx(standby_ua, rel=1e-3)
+    assert figures["settle_ns"] == pytest.approx(late_ns, abs=2.0)
+    assert figures["vce_peak_v"] == pytest.approx(2.0)
+
+
+def test_standby_current_keeps_the_supply_sign(tmp_path):
+    standby_case(str(tmp_path), 12.0, 300, supply_sign=-1.0)
+    figures = dict(measure.bench_standby(str(tmp_path), 3e-6, 3.01e-6))
+    assert figures["standby_ua"] == pytest.approx(-12.0, rel=1e-3)
+
+
+def test_standby_window_outside_the_run_fails(tmp_path):
+    standby_case(str(tmp_path), 12.0, 300)
+    with pytest.raises(MeasureError):
+        measure.bench_standby(str(tmp_path), 6e-6, 6.01e-6)
+
+
+def test_standby_wake_up_timed_before_standby_ends_fails(tmp_path):
+    standby_case(str(tmp_path), 12.0, 300)
+    with pytest.raises(MeasureError):
+        measure.bench_standby(str(tmp_path), 3e-6, 2e-6)
+
+
+def test_standby_without_its_waveform_fails(tmp_path):
+    netlist_folder(str(tmp_path))
+    with pytest.raises(MeasureError):
+        measure.bench_standby(str(tmp_path), 3e-6, 3.01e-6)
+
+
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.window_mean(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("supply_ma", [0.15, 0.3])
+def test_vce_supply_current_of_a_known_run(tmp_path, supply_ma):
+    netlist_folder(str(tmp_path))
+    time = np.arange(0, 20e-9, 2e-12)
+    ones = np.ones_like(time)
+    ripple = 0.1e-3 * np.sin(2 * math.pi * 4.75e9 * time)
+    write_raw(str(tmp_path / "vce.raw"), {
+        "time": time, "i(vvcc)": -(supply_ma * 1e-3 + ripple), "v(vcc)": 1.4 * ones, "v(na)": 2.0 * ones,
+        "v(nb)": 1.2 * ones, "v(xdut.xleft.mid)": 2.3 * ones, "v(xdut.xright.mid)": 2.2 * ones})
+    figures = dict(measure.bench_vce(str(tmp_path), supply=True))
+    assert figures["idd_ma"] == pytest.approx(supply_ma, rel=1e-2)
+    assert figures["vce_max_v"] == pytest.approx(2.0)

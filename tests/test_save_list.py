@@ -80,6 +80,8 @@ def saved_waves(folder, post):
 def run_post(folder, post):
     if post == "vce":
         return measure.bench_vce(folder)
+    if post == "vce_supply":
+        return measure.bench_vce(folder, supply=True)
     if post == "powerup":
         return measure.bench_powerup(folder, 1e-9, "vce.raw")
     return measure.bench_lo_buffer(folder, 4.75e9) + measure.bench_vce(folder, "lo_buffer.raw")
