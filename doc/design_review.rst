@@ -318,13 +318,14 @@ landed (doc/design_notes.rst, Standby), so its cases stay open and are listed in
      - serious
      - The decision gates the bias, with hysteresis and a threshold near 10 % of iref. Open: a
        second cut gated the mirror's reference branch, but hysteresis broke the operating point.
-     - open, signoff/pending (standby, standby_vce)
+     - open, signoff/pending (standby, iref_ramp_vce)
    * - 29
      - The sense cascode took its gate from vb_cb, so with the bias gated the mixer never woke.
      - serious
      - Bias the sense from something that exists without the bias. The second cut used an nmos
        diode on an npn diode and a resistor drop, which woke at every corner on the schematics.
-     - open, signoff/pending (standby_wake_up)
+     - row standby_wake_up on the landed design; the standby state itself is open,
+       signoff/pending (standby)
    * - 30
      - The low-range shunts bypass an open load switch in standby and put 1.9 V on the quad.
      - serious
@@ -336,14 +337,15 @@ landed (doc/design_notes.rst, Standby), so its cases stay open and are listed in
      - serious
      - Pull vb_quad down to its standby level as vb_cb falls. The second cut's replica-matched
        clamp read 1.41 V at worst over iref_step on the extracted core, with the former LO buffer.
-     - open, signoff/pending (standby_vce); row iref_step_vce on the landed design
+     - open, signoff/pending (standby); rows iref_step_vce and wake_vce on the landed design
    * - 32
      - With the RF running in standby the unbiased input stage rectifies the pin voltage and draws
        147 uA at -12 dBm.
      - moderate
      - A standby current row with RF and LO off and a printed row with RF at -12 dBm and LO at
        0 dBm.
-     - open, signoff/pending (standby_current)
+     - rows standby_current (missed without the standby state) and standby_current_signals
+       (printed), signoff/pending
    * - 33
      - Removing the trickle and the offset resistor moved vb_quad 99 mV at ff and 105 C.
      - moderate

@@ -38,7 +38,7 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit f7e5091, at the corners of the table that follows. Both ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 8aeb55a, at the corners of the table that follows. The drawn cells ended SIGNOFF PASS and the mixer SIGNOFF OPEN, with the two rows on iref absent below listed in signoff/pending. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -66,6 +66,9 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | RF-to-IF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 55.9 dB | tt, f_lo 4.75 GHz | extracted core |
 | LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz | extracted core |
 | Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm | extracted core |
+| Supply current with iref absent, RF and LO off, 3.6 V | at most 100 uA, a row of the project's own | 4.71 mA, missed | fast_hot, 105 C, low range | extracted core |
+| Supply current with iref absent, LO at 0 dBm and RF at -12 dBm, 3.6 V | no limit, a row of the project's own | 5.00 mA | fast_hot, -40 C, low range | extracted core |
+| Wake-up after iref steps on from absent | at most 1000 ns, a row of the project's own | 29 ns | slow_cold, 3.0 V, 105 C | extracted core |
 
 The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.19 dBm in the high range and 3.73 dBm in the low range at tt, and 2.59 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail and the quad its load switch, on the commits that their tables name, and have not been recorded again.
 
@@ -80,6 +83,9 @@ The bias follows a 1 us ramp quasi-statically, so every judged quantity is alrea
 | iref 0.5 us behind a 1 us supply ramp | 1.42 V | fast_hot, -40 C | powerup_vce |
 | iref absent, 1 us supply ramp | 1.475 V | fast_hot, 105 C, low range | no_iref_vce |
 | 20 ns supply edge, iref present | 1.493 V | slow_cold, -40 C, both ranges | startup_vce |
+| iref absent, 1 us supply ramp, then iref stepped on | 1.48 V | fast_hot, 105 C, low range | standby_vce |
+| iref absent with the LO at 0 dBm and RF at -12 dBm | 1.45 V | fast_hot, 105 C, low range | standby_signals_vce |
+| iref stepped on from absent with the LO at 0 dBm and RF at -12 dBm | 1.510 V, missed | fast_hot, 105 C, low range (1.503 V high range) | wake_vce |
 | 20 ns supply edge, iref present | 1.495 V | slow_cold, -40 C, low range | runs/sequencing.csv |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
@@ -97,7 +103,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 30.1 minutes (1805 s) on a clean clone of f7e5091 on 8 cores of this machine, while other simulations shared the machine, so that time is an upper bound. The sign-off of the models configuration is most of it: 25.5 minutes (1528 s) of rows, the largest share the 108 runs of the vce bench, and 4.2 minutes (251 s) of planted faults, most of them the model at three corners. The benches that walk every npn13G2 keep only the nodes that their figures read, 6.4 MB a vce run, so the whole build/ of that run held 1.3 GB (749 MB of it the vce runs). doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
+The whole of `.ci/run` took 23.5 minutes (1407 s) on a clean clone of 8aeb55a on 8 cores of this machine. The sign-off of the models configuration is most of it: 19.1 minutes (1148 s) of rows, the largest share the 108 runs of the vce bench, and 3.9 minutes (234 s) of planted faults, most of them the model at three corners. The benches that walk every npn13G2 keep only the nodes that their figures read, 6.4 MB a vce run, so the whole build/ of that run held 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
 
 ## Ports
 
@@ -138,8 +144,11 @@ The whole of `.ci/run` took 30.1 minutes (1805 s) on a clean clone of f7e5091 on
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
 | iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 120 ns at 5 ps steps |
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
+| standby | standby_ua, settle_ns, vce_peak_v | vcc ramp over 1 us with iref absent, supply current averaged over 200 ns before iref steps on in 10 ns at 3 us, then the wake-up time until supply current (4 ns average), vb_cb and vb_quad stay within 1 %, 1 ns steps |
+| wake | vce_max_v | iref stepped on in 10 ns from absent with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 120 ns at 5 ps steps |
+| standby_signals | vce_max_v, idd_ma | iref absent with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 5 ns settling, then one 20 ns common period at 2 ps |
 
-The benches that walk every npn13G2 (vce, range_switch, iref_step, powerup, startup and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
+The benches that walk every npn13G2 (vce, range_switch, iref_step, powerup, startup, standby, wake, standby_signals and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
 | model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, p1db_pin_high_dbm, nf_ssb_high_db | block decks through the simulated netlist, each started from the whole chain's solution: the input stage's linear and cubic terms from a two-tone run, the quad, loads and IF buffer with the LO running driven by every line of the input stage's branch currents, .noise at the LO sidebands and at 32 static LO phases |
 | twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, 2 ps steps, IM3 slope printed |
 | compression | p1db_dbm | six transients from -30 to -5 dBm at 2 ps steps, high range |
