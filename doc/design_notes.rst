@@ -751,7 +751,8 @@ The range switches are weaker than their comments said.
    A DC deck of the kit's models gives xm_across about 160 ohm at tt (146 to 185 ohm over the
    corners), not 5 % of 420 ohm, and xm_shunt_p and xm_shunt_n about 520 ohm (467 to 635 ohm),
    not under 1 % of 1.2 kohm. The low-range gain rows are simulated on the transistors, so no
-   row moves, but the low-range load plan is to be rechecked with these values.
+   row moves. The netlist's comments now give these values, and the low-range load plan is to be
+   rechecked with them.
 
 Waveforms and the leakage bench
 -------------------------------

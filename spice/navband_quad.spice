@@ -20,11 +20,11 @@ xc_if if_q_p if_q_n cap_cmim w=11.5e-6 l=11.5e-6 ; 0.2 pF puts the pole near 660
 * low-range shunts
 xr_shunt_p if_q_p shunt_p gnd rsil w=1e-6 l=170e-6 b=0 ; 1.2 kohm to vcc holds the load drop near 0.45 V at 0.75 mA
 xr_shunt_n if_q_n shunt_n gnd rsil w=1e-6 l=170e-6 b=0 ; matched to xr_shunt_p
-xm_shunt_p shunt_p range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; ron well under 1% of 1.2 kohm
+xm_shunt_p shunt_p range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; about 520 ohm at tt (467 to 635 ohm over the corners) in series with the 1.2 kohm shunt, which the low-range gain rows are met with
 xm_shunt_n shunt_n range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; matched to xm_shunt_p
 xr_across_p if_q_p across_p gnd rsil w=2e-6 l=59.8e-6 b=0 ; two 210 ohm halves make the 420 ohm differential shunt
 xr_across_n if_q_n across_n gnd rsil w=2e-6 l=59.8e-6 b=0 ; other half, keeps the two IF nodes symmetric
-xm_across across_p range_b across_n vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=8 ad=6.8e-12 as=8.5e-12 pd=47e-6 ps=58e-6 ; ron about 5% of 420 ohm, fixed and included in the sizing
+xm_across across_p range_b across_n vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=8 ad=6.8e-12 as=8.5e-12 pd=47e-6 ps=58e-6 ; about 160 ohm at tt (146 to 185 ohm over the corners) between the two 210 ohm halves
 
 * range inverter
 xm_inv_p range_b lowgain vcc vcc sg13_hv_pmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-12 as=0.68e-12 pd=4.68e-6 ps=4.68e-6 ; static gate drive only
