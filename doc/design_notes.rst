@@ -544,10 +544,12 @@ over the runs of one ``signoff sim`` with ``-j 8``.
      - Time
    * - one conv run (25 ns at 2 ps steps, extracted core)
      - about 16 s
-   * - one vce run (25 ns at 1 ps steps, every node kept)
+   * - one vce run (25 ns at 1 ps steps)
      - about 31 s
-   * - one iref_step run (120 ns at 5 ps steps, every node kept)
+   * - one iref_step run (120 ns at 5 ps steps)
      - about 40 s
+   * - one leakage run (35 ns at 2 ps steps, extracted core)
+     - about 11 s alone, 35 s with eight runs on the machine
    * - the model at one corner, one thread
      - 160 to 210 s
    * - one twotone run, both levels at 2 ps
@@ -593,8 +595,9 @@ The disk filled while the benches were compared.
    A vce run keeps every node at 20001 points, 138 MB of waveforms, so the 108 vce runs of one
    run of the models configuration write about 15 GB under its output folder. Three such folders
    kept side by side, with the clean-clone run, filled the free space of this machine after the
-   clean-clone run had ended. The comparison folders were deleted, and the README gives the size
-   of a run.
+   clean-clone run had ended. The comparison folders were deleted. The benches that walk the
+   npn13G2 now save only their terminals, 6.4 MB a vce run, and a clean-clone run's build/ holds
+   about 1.5 GB.
 
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------
