@@ -218,18 +218,27 @@ def read_summaries(path, bench):
 
 def summary_figures(text, names):
     """Figures of a bench that no row reads, from the 'name=number, ...' line that signoff sim printed."""
-    found = {}
+    pairs = []
     for item in text.split(","):
         match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)
         if not match:
             raise RecordError(f"garbled figure '{item.strip()}'")
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            raise RecordError(f"garbled value of {match.group(1)}") from None
+        pairs.append(match.groups())
+    return named_numbers(pairs, names, f"'{text.strip()}'", every=True)
+
+
+def named_numbers(pairs, names, where, every=False):
+    """The numbers of names among (name, text) pairs, all present; with every, each pair must parse."""
+    found = {}
+    for name, text in pairs:
+        if every or name in names:
+            try:
+                found[name] = float(text)
+            except ValueError:
+                raise RecordError(f"{where}: garbled value of {name}") from None
     missing = [name for name in names if name not in found]
     if missing:
-        raise RecordError(f"no {', '.join(missing)} in '{text.strip()}'")
+        raise RecordError(f"{where}: no {', '.join(missing)}")
     return {name: found[name] for name in names}
 
 
@@ -617,19 +626,13 @@ def printed_figures(path, names):
     """The figures that a command bench printed as 'name = number' lines in its log."""
     if not os.path.isfile(path):
         raise RecordError(f"no log {path}")
-    found = {}
+    pairs = []
     with open(path, errors="replace") as handle:
         for line in handle:
             match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-            if match and match.group(1) in names:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise RecordError(f"{path}: garbled value of {match.group(1)}") from None
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise RecordError(f"{path} prints no {', '.join(missing)}")
-    return found
+            if match:
+                pairs.append(match.groups())
+    return named_numbers(pairs, names, path)
 
 
 def tabulate_model(record, figures):

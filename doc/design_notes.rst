@@ -706,6 +706,15 @@ Closing the loads on an unbiased quad put 2.06 V on it.
    made it worse (2.03 to 2.15 V) and two wake decks lost their operating point. The way in must
    raise vb_quad and vb_cb together before the loads carry the IF nodes to vcc.
 
+The wake row found 1.51 V on the quad before iref steps on.
+   The wake bench keeps its run from the operating point on, and at fast_hot, 3.6 V, 105 C its
+   largest collector-emitter voltage, 1.510 V on xquad.xq3 and xq4 in the low range (1.503 V in
+   the high range), sits in the first picoseconds, at the operating point with iref absent and the
+   LO not yet built up. The vce bench settles 5 ns before its window, so no_iref_lo_vce (1.448 V)
+   never sees that point, and no_iref_vce, after a 1 us ramp, reads 1.475 V. The cause is the
+   iref-absent state of the landed bias, which the standby state is to replace; the row stays
+   listed as missed until then.
+
 LO buffer
 ---------
 

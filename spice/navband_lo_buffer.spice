@@ -21,7 +21,7 @@ xrload_p vcc collector_p gnd rsil w=4e-6 l=49e-6 b=0 ; 88 ohm, low so that route
 xrload_n vcc collector_n gnd rsil w=4e-6 l=49e-6 b=0 ; 88 ohm, low so that route capacitance on the collectors costs little swing
 
 * tail current from the vbe of xqref across xrref and xrref_sil
-* the tail no longer follows vcc, so the swing holds from 3.0 to 3.6 V. The rsil share of the
+* the tail does not follow vcc, so the swing holds from 3.0 to 3.6 V. The rsil share of the
 * vbe resistor tracks the rsil loads over process and sets the temperature trend of the swing.
 xrdrop tail source gnd rsil w=4e-6 l=97e-6 b=0 ; 170 ohm takes 0.53 V off xqsource, which read 1.79 V without it at 3.6 V and 105 C
 xqsource source ref_base ref_emitter gnd npn13G2 Nx=2 ; 2.2 to 4.3 mA, Nx=2 for a low current density
