@@ -8,7 +8,7 @@ vsense_idd vcc vcc_bias 0
 iiref vcc iref dc {200e-6*iref_on}
 vlowgain lowgain 0 {lowgain*vdd}
 
-xbias vcc_bias 0 iref lowgain vb_cb vb_quad vb_lo lo_enable navband_bias
+xbias vcc_bias 0 iref lowgain vb_cb vb_quad vb_lo vcc_on standby navband_bias
 
 * copy of the input branch, quad on top with its loads
 xq_cb cb_c vb_cb cb_e 0 npn13G2 Nx=4
@@ -30,7 +30,7 @@ xq_quad3 if_a base3 quad_b 0 npn13G2 Nx=2
 xq_quad4 if_b base4 quad_b 0 npn13G2 Nx=2
 xr_load_a if_a load_cm 0 rsil w=2e-6 l=172e-6 b=0
 xr_load_b if_b load_cm 0 rsil w=2e-6 l=172e-6 b=0
-xr_common vcc load_cm 0 rsil w=2e-6 l=42.5e-6 b=0
+xr_common vcc_on load_cm 0 rsil w=2e-6 l=42.5e-6 b=0
 
 * lo pair base current and vbe reference
 ilo_base vb_lo 0 dc 20e-6
@@ -43,7 +43,7 @@ op
 let vbcb = v(vb_cb)
 let vbquad = v(vb_quad)
 let vbe = v(vbe_ref)
-let law = (v(vcc) - 0.45 + vbcb - vbe)/2 + vbe - 0.02
+let law = (v(vcc_on) - 0.45 + vbcb - vbe)/2 + vbe - 0.02
 let err = vbquad - law
 let vblo = v(vb_lo)
 let branch = i(vsense_a)*1000
@@ -66,7 +66,7 @@ op
 let vbcb = v(vb_cb)
 let vbquad = v(vb_quad)
 let vbe = v(vbe_ref)
-let law = (v(vcc) - 0.45 + vbcb - vbe)/2 + vbe - 0.02
+let law = (v(vcc_on) - 0.45 + vbcb - vbe)/2 + vbe - 0.02
 let err = vbquad - law
 let vblo = v(vb_lo)
 let branch = i(vsense_a)*1000
@@ -82,28 +82,14 @@ echo "idd_low_ma = $&idd"
 echo "vce_quad_low_v = $&vce_quad"
 echo "vce_cb_low_v = $&vce_cb"
 
-* reference absent, high range
+* reference absent: standby, high range
 alterparam lowgain=0
 alterparam iref_on=0
 reset
 op
-let vbcb = v(vb_cb)
-let vbquad = v(vb_quad)
-let vbe = v(vbe_ref)
-let law = (v(vcc) - 0.45 + vbcb - vbe)/2 + vbe - 0.02
-let err = vbquad - law
-let vblo = v(vb_lo)
-let branch = i(vsense_a)*1000
-let idd = i(vsense_idd)*1000
-let vce_quad = v(if_a) - v(quad_a)
-let vce_cb = v(quad_a) - v(cb_e)
-echo "vb_cb_noref_v = $&vbcb"
-echo "vb_quad_noref_v = $&vbquad"
-echo "vb_quad_law_err_noref_v = $&err"
-echo "vb_lo_noref_v = $&vblo"
-echo "branch_noref_ma = $&branch"
-echo "idd_noref_ma = $&idd"
-echo "vce_quad_noref_v = $&vce_quad"
-echo "vce_cb_noref_v = $&vce_cb"
+let von = v(vcc_on)
+let idd = i(vsense_idd)*1e6
+echo "vcc_on_standby_v = $&von"
+echo "idd_standby_ua = $&idd"
 .endc
 .end

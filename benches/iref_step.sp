@@ -5,13 +5,14 @@ iref_step: iref removed in 1 ns while the LO runs, collector-emitter stress
 .param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 .param iref_start=200e-6 t_iref_delay=10e-9 t_iref_ramp=1e-9 iref_final=0
 
-* the stress peaks 20 to 50 ns after iref goes and the bias has settled by 90 ns;
-* 120 ns at 5 ps steps keeps 40 points an LO period for the peaks
+* the stress peaks 4 to 10 ns after iref goes, the decision opens the header within about 10 ns
+* and the core supply is below 0.3 V by 60 ns; 80 ns at 5 ps steps keeps 40 points an LO period
+* for the peaks
 .control
 shell python3 $ROOT/benches/save_list.py vce
 source save_list.ngs
 save $post_nodes
-tran 5p 120n 0 5p
+tran 5p 80n 0 5p
 write iref_step.raw
 .endc
 .end

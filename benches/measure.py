@@ -436,14 +436,14 @@ def bench_leakage(folder, f_lo, rf_source_ohm=50.0, lo_source_ohm=100.0, load_oh
 
 
 def bench_vce(folder, waveform="vce.raw", supply=False):
-    """Largest collector-emitter voltage, and with supply the mean supply current of the run."""
+    """Largest collector-emitter voltage, and with supply the mean supply current of the run in uA."""
     waves = read_raw(os.path.join(folder, waveform))
     _, value = largest_vce(waves, run_npns(folder), report=4)
     figures = [("vce_max_v", value)]
     if supply:
         time = trace(waves, "time")
         current = window_mean(time, -trace(waves, "vvcc#branch"), time[0], time[-1])
-        figures.append(("idd_ma", 1e3 * current))
+        figures.append(("idd_ua", 1e6 * current))
     return figures
 
 

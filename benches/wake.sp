@@ -7,6 +7,11 @@ wake: iref stepped on from standby while the LO and RF run, collector-emitter st
 
 * the operating point has iref absent; iref rises in 10 ns at 10 ns and the bias and the LO
 * come up within about 60 ns; 120 ns at 5 ps steps keeps 40 points an LO period for the peaks
+
+* ngspice's homotopy from zero does not reach the standby state at 105 C, so the deck starts
+* it from that state: header gate at vcc, core supply at gnd, the decision at absent
+.nodeset v(xdut.standby)={vdd} v(xdut.vcc_on)=0 v(xdut.xbias.sense_x)={vdd} v(xdut.xbias.absent)={vdd} v(xdut.xbias.present)=0 v(xdut.xbias.sensed)=0
+
 .control
 shell python3 $ROOT/benches/save_list.py vce
 source save_list.ngs

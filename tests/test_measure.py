@@ -724,15 +724,15 @@ def test_window_mean_of_a_ramp():
     assert measure.window_mean(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("supply_ma", [0.15, 0.3])
-def test_vce_supply_current_of_a_known_run(tmp_path, supply_ma):
+@pytest.mark.parametrize("supply_ua", [0.15, 3.0])
+def test_vce_supply_current_of_a_known_run(tmp_path, supply_ua):
     netlist_folder(str(tmp_path))
     time = np.arange(0, 20e-9, 2e-12)
     ones = np.ones_like(time)
-    ripple = 0.1e-3 * np.sin(2 * math.pi * 4.75e9 * time)
+    ripple = 0.1e-6 * np.sin(2 * math.pi * 4.75e9 * time)
     write_raw(str(tmp_path / "vce.raw"), {
-        "time": time, "i(vvcc)": -(supply_ma * 1e-3 + ripple), "v(vcc)": 1.4 * ones, "v(na)": 2.0 * ones,
+        "time": time, "i(vvcc)": -(supply_ua * 1e-6 + ripple), "v(vcc)": 1.4 * ones, "v(na)": 2.0 * ones,
         "v(nb)": 1.2 * ones, "v(xdut.xleft.mid)": 2.3 * ones, "v(xdut.xright.mid)": 2.2 * ones})
     figures = dict(measure.bench_vce(str(tmp_path), supply=True))
-    assert figures["idd_ma"] == pytest.approx(supply_ma, rel=1e-2)
+    assert figures["idd_ua"] == pytest.approx(supply_ua, rel=1e-2)
     assert figures["vce_max_v"] == pytest.approx(2.0)
