@@ -317,6 +317,7 @@ POST_NODES = {
     "vce": (),
     "vce_supply": ("i(vvcc)",),
     "powerup": ("i(vvcc)", "xdut.vb_cb", "xdut.vb_quad"),
+    "standby": ("i(vvcc)", "xdut.vb_cb", "xdut.vb_quad", "if_p", "if_n"),
     "lo_buffer": ("lo_q_p", "lo_q_n", "lo_p", "lo_n", "i(vsrc_n)", "i(vcc)"),
 }
 
@@ -472,14 +473,49 @@ def window_mean(time, values, start, stop):
 
 
 def bench_standby(folder, standby_until, settle_from, window=200e-9, waveform="standby.raw"):
-    """Supply current over the window before iref steps on, then the wake-up time and stress."""
+    """Supply current and IF output level over the window before iref steps on, then the wake-up time and stress."""
     if settle_from < standby_until:
         raise MeasureError("the wake-up is timed from before the end of standby")
     waves = read_raw(os.path.join(folder, waveform))
     time = trace(waves, "time")
     current = window_mean(time, -trace(waves, "vvcc#branch"), standby_until - window, standby_until)
+    # the IF outputs' level in standby: the higher of the two, averaged over the same window
+    outputs = np.maximum(trace(waves, "if_p"), trace(waves, "if_n"))
+    level = window_mean(time, outputs, standby_until - window, standby_until)
     wake = bench_powerup(folder, settle_from, waveform)
-    return [("standby_ua", 1e6 * current)] + wake
+    return [("standby_ua", 1e6 * current), ("if_standby_v", level)] + wake
+
+
+def decision_thresholds(time, iref, standby, full_scale=200e-6):
+    """iref at which the standby decision reads present on the way up and absent on the way down.
+
+    iref must rise to one peak and fall again; standby is the header gate, high in standby. The
+    first fall of standby through half its swing on the rising side is the turn-on, the last rise
+    through it on the falling side the fall-back. Returns both in % of full_scale.
+    """
+    peak = int(np.argmax(iref))
+    if not 0 < peak < len(iref) - 1:
+        raise MeasureError("iref does not rise to a peak and fall again")
+    high, low = float(np.max(standby)), float(np.min(standby))
+    if high - low < 1.0:
+        raise MeasureError("the standby signal does not swing")
+    half = 0.5 * (high + low)
+    rising = np.nonzero(standby[:peak + 1] < half)[0]
+    falling = np.nonzero(standby[peak:] < half)[0]
+    if len(rising) == 0 or standby[0] < half or standby[-1] < half or len(falling) == 0:
+        raise MeasureError("the decision does not read present on the way up and absent at the end")
+    on = np.interp(half, [standby[rising[0]], standby[rising[0] - 1]],
+                   [iref[rising[0]], iref[rising[0] - 1]])
+    last = peak + falling[-1]
+    off = np.interp(half, [standby[last], standby[last + 1]], [iref[last], iref[last + 1]])
+    return 100 * on / full_scale, 100 * off / full_scale
+
+
+def bench_decision(folder, waveform="decision.raw"):
+    waves = read_raw(os.path.join(folder, waveform))
+    on, off = decision_thresholds(trace(waves, "time"), trace(waves, "viref_meter#branch"),
+                                  trace(waves, "standby"))
+    return [("on_pct", on), ("off_pct", off)]
 
 
 def bench_compression(folder, f_lo, powers):
@@ -572,7 +608,8 @@ def lo_level_dbm(default=NOMINAL_LO_DBM):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "leakage", "vce", "powerup",
-                                          "compression", "lo_buffer", "quad", "ripple", "twotone", "standby"])
+                                          "compression", "lo_buffer", "quad", "ripple", "twotone", "standby",
+                                          "decision"])
     parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
@@ -611,6 +648,8 @@ def main(arguments=None):
         elif options.bench == "standby":
             figures = bench_standby(folder, options.standby_until, options.settle_from,
                                     waveform=options.waveform or "standby.raw")
+        elif options.bench == "decision":
+            figures = bench_decision(folder, options.waveform or "decision.raw")
         elif options.bench == "powerup":
             figures = bench_powerup(folder, options.settle_from, options.waveform or "powerup.raw")
         else:

@@ -9,7 +9,7 @@ standby: supply current with iref absent, then the wake-up when iref steps on
 * operating point with iref absent does not always converge; iref then steps on in 10 ns
 * at 3 us, and 2 us more at 1 ns steps cover the wake-up
 .control
-shell python3 $ROOT/benches/save_list.py powerup
+shell python3 $ROOT/benches/save_list.py standby
 source save_list.ngs
 save $post_nodes
 tran 1n 5u 0 1n uic

@@ -709,11 +709,90 @@ Closing the loads on an unbiased quad put 2.06 V on it.
 The wake row found 1.51 V on the quad before iref steps on.
    The wake bench keeps its run from the operating point on, and at fast_hot, 3.6 V, 105 C its
    largest collector-emitter voltage, 1.510 V on xquad.xq3 and xq4 in the low range (1.503 V in
-   the high range), sits in the first picoseconds, at the operating point with iref absent and the
-   LO not yet built up. The vce bench settles 5 ns before its window, so no_iref_lo_vce (1.448 V)
-   never sees that point, and no_iref_vce, after a 1 us ramp, reads 1.475 V. The cause is the
-   iref-absent state of the landed bias, which the standby state is to replace; the row stays
-   listed as missed until then.
+   the high range), sat in the first picoseconds, at the operating point with iref absent and the
+   LO not yet built up, in the design without a standby state. With the header below, that
+   operating point has the core unpowered, and wake_vce reads the wake-up itself.
+
+Standby: a header on the core supply
+------------------------------------
+
+The standby state in this tree gates the supply rather than each path. A pmos header (2000 um,
+3.2 ohm at tt, 3.8 ohm at slow_cold, 27 to 34 mV at 9 mA) sits between vcc and vcc_on, and vcc_on
+supplies the bias core, the LO buffer, the quad and the IF buffer. With iref absent the header is
+open and all four sit near 0 V, so no npn13G2 of the core carries current or voltage and nothing
+can be half on (finding 28). The sense, the decision and the header's gate drive run from vcc. The
+sense takes its cascode bias from the iref pin itself, through an nmos diode in series with the
+reference diode, so it needs no bias of its own (finding 29) and draws nothing in standby. The
+trickle is removed and xr_pref re-centred; the start-up, offset, split and vb_lo resistors hang
+from vcc_on and are switched with it (finding 33). The low-range switches lose their supply with
+the rest (finding 30), and vb_quad falls with vcc_on (finding 31). The plan's per-path switch
+table is not followed, for the reasons of the three cuts above and the entries below. The figures
+below are from plain decks of the bias block and from ``signoff sim`` runs of the models
+configuration (input stage and quad extracted) on the way to commit ef7e80a; the rows themselves
+are in the README.
+
+Closing the quad's load switch from the header's gate put 2.46 V on the IF followers.
+   With the load switch on the same slow gate as the header, vcc_on and the followers' collectors
+   rose while the IF nodes stayed low behind the still-open loads (standby, fast_hot, 3.0 V,
+   105 C). The top level ties the quad's standby pin to gnd, so the loads follow vcc_on. The
+   switch is now a closed 34 to 41 ohm in the load path, which the drawing of the remaining cells
+   can take out of the quad.
+
+The pmos mirror's sink held the mixer in standby with iref present.
+   With its cascode gate on an always-on bias, xq_pref's collector followed the unpowered vcc_on
+   down, its base-collector junction took most of iref, and the sense read too little to wake the
+   core: a second stable state, found by stepping ngspice's shunt conductance. The cascode's gate
+   is back on vb_cb, off in standby, and a 2 Mohm resistor holds the collector at gnd.
+
+ngspice stopped on a 10 ns iref step from standby.
+   "Timestep too small" at fast_hot when iref rose (standby bench), first at xq_pref and then at
+   the sense device. A 1 kohm base resistor on each of the two devices whose base is on the
+   reference diode lets every corner run.
+
+A decision with high-impedance nodes broke the operating point.
+   The homotopy from zero ties every node to gnd through a conductance that it then lowers. A
+   sense cascode biased by a 1 Mohm chain from vcc and a pmos-mirror sense read as present at
+   1e-5 S and flipped back at 1e-7 S, and ngspice found no operating point for s11 at half of its
+   cases, with a Schmitt trigger or without. Biasing the sense cascode from the iref pin and
+   loading the sense with 16 kohm to vcc (no mirror) gave an operating point for every s11 case.
+   With iref absent the homotopy still fails at 105 C, so the decks that start in standby (wake,
+   standby_signals, iref_ramp, decision, and vce below full iref) give ngspice the standby state
+   with .nodeset; the standby bench starts from zero with uic as before.
+
+A threshold near 10 % of iref let the weak bias overstress the input stage.
+   Below about half of iref vb_cb has fallen with iref while vb_quad, set mostly by the split
+   from vcc_on, has not, and the common-base pair takes the difference: 1.572 V at 15 % and
+   1.490 V at 30 % of iref (vce, fast_hot, 3.6 V, 105 C, LO at 0 dBm, high range), and 1.53 V on
+   the iref ramp with the decision at 35 to 48 %. The decision now reads present at 48 to 66 % of
+   iref and falls back at 42 to 59 % (decision rows), against the plan's 10 %. A sense load of
+   rppd alone put the turn-on at 65 to 73 % when cold; half of it is now rhigh, whose falling
+   resistance tracks the detector's falling threshold, and the turn-on at tt moves 0.2 % from
+   -40 to 105 C. Mending the law at low iref, so that vb_quad follows vb_cb, would let the
+   threshold come down; it is not done.
+
+The first decision took 28 ns and iref removal reached 1.58 V.
+   A pmos-mirror sense into 68 kohm discharged slowly, so the core ran on for 28 ns after iref
+   left while vb_cb collapsed and vb_quad rose with its fading offset current (iref_step,
+   slow_cold, 3.6 V, 105 C). The low-impedance sense node and a pmos detector read absent within
+   about 10 ns of the step.
+
+iref removal put 1.54 V on the quad, and stays 2 mV over the limit.
+   With iref gone the bias and the quad's current die at once, the IF nodes rise toward vcc_on
+   behind their loads, and when the header opens the quad emitters fall with the collapsing
+   supply faster than the IF nodes (iref_step, fast_hot, 3.6 V, 105 C, high range: 3.14 V on the
+   IF node against 1.96 V on the emitters just before the supply falls). How fast the header's
+   gate is pulled up sets the balance between the common-base pair, which wants the supply gone
+   early, and the quad, which wants it to fall slowly: with a pull-up of 2, 20, 40 and 60 um the
+   worst of the 24 cases read 1.595, 1.543, 1.515 and 1.502 V, the last on xquad.xq3 at fast_hot,
+   -40 C (signoff sim runs of iref_step on the way to the landed tree, not recorded in runs/).
+   The 60 um pull-up stays and the row is listed as missed. Holding the IF nodes down as the
+   quad's current dies, for example from the loads' common node, is the next thing to try.
+
+The header mended the start-up margin at its cause.
+   On a 20 ns supply edge with iref present the decision closes the header only once the sense
+   has supply, and the weak pull-down on its gate then brings vcc_on up in 20 to 45 ns, so the
+   core starts as from a ramp: startup_vce reads 1.335 V (slow_cold, 3.6 V, 105 C), against
+   1.493 V before (finding 34).
 
 LO buffer
 ---------

@@ -299,8 +299,9 @@ Review of the standby plan and the drawing budgets
 
 The standby section of the plan and the budgets of drawing the LO buffer, the IF buffer and the
 bias block were reviewed with the project's benches and short decks at the corners named. Cases
-36 and 37 belong to the drawing of those cells and are not listed here. The standby state has not
-landed (doc/design_notes.rst, Standby), so its cases stay open and are listed in signoff/pending.
+36 and 37 belong to the drawing of those cells and are not listed here. The standby state landed
+as a pmos header on the core supply, driven by one decision on the iref pin, in place of the plan's
+per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
 
 .. list-table::
    :header-rows: 1
@@ -316,48 +317,51 @@ landed (doc/design_notes.rst, Standby), so its cases stay open and are listed in
        (LO 0 dBm, RF -12 dBm, ff, 3.6 V, 105 C) a first cut drew 0.5 mA into open loads and put
        2.80 V on an IF follower.
      - serious
-     - The decision gates the bias, with hysteresis and a threshold near 10 % of iref. Open: a
-       second cut gated the mirror's reference branch, but hysteresis broke the operating point.
-     - open, signoff/pending (standby, iref_ramp_vce)
+     - One decision with hysteresis opens a header on the supply of the whole core, so the mixer
+       is either unpowered or fully biased. The threshold sits at 48 to 66 % of iref, not 10 %,
+       because the weak bias below it overstressed the input stage (1.572 V at 15 %).
+     - rows iref_ramp_vce, no_iref_lo_vce (iref at 15 and 30 %), standby_decision_on and
+       standby_decision_off
    * - 29
      - The sense cascode took its gate from vb_cb, so with the bias gated the mixer never woke.
      - serious
-     - Bias the sense from something that exists without the bias. The second cut used an nmos
-       diode on an npn diode and a resistor drop, which woke at every corner on the schematics.
-     - row standby_wake_up on the landed design; the standby state itself is open,
-       signoff/pending (standby)
+     - The sense cascode's gate is the iref pin, one nmos vgs above the reference diode, so the
+       sense runs on iref alone.
+     - rows standby_wake_up and wake_vce
    * - 30
      - The low-range shunts bypass an open load switch in standby and put 1.9 V on the quad.
      - serious
-     - Force the high range with the decision.
-     - open, signoff/pending (standby)
+     - The shunts and their switches hang from the header's output, so in standby they have no
+       supply; the quad's load switch stays closed.
+     - rows standby_vce and standby_signals_vce, both ranges
    * - 31
      - iref removed in 1 ns: vb_quad, cut from the split, rose to 3.08 V while vb_cb collapsed,
        and the common-base device read 1.66 V.
      - serious
-     - Pull vb_quad down to its standby level as vb_cb falls. The second cut's replica-matched
-       clamp read 1.41 V at worst over iref_step on the extracted core, with the former LO buffer.
-     - open, signoff/pending (standby); rows iref_step_vce and wake_vce on the landed design
+     - The split hangs from the header's output and falls with it, and the decision reads absent
+       within about 10 ns of the step.
+     - row iref_step_vce
    * - 32
      - With the RF running in standby the unbiased input stage rectifies the pin voltage and draws
        147 uA at -12 dBm.
      - moderate
      - A standby current row with RF and LO off and a printed row with RF at -12 dBm and LO at
-       0 dBm.
-     - rows standby_current (missed without the standby state) and standby_current_signals
-       (printed), signoff/pending
+       0 dBm. With the core unpowered the rectified current returns to the RF source and not
+       through vcc.
+     - rows standby_current and standby_current_signals
    * - 33
      - Removing the trickle and the offset resistor moved vb_quad 99 mV at ff and 105 C.
      - moderate
-     - Switch them rather than remove them, or re-centre the mirror. The second cut removed the
-       trickle and shortened xr_pref to keep the mirror current (0.6 % at tt).
-     - open, signoff/pending (standby)
+     - The offset and start-up resistors stay and hang from the header's output; the trickle is
+       removed and xr_pref shortened to keep the mirror current.
+     - block_bias at the corners (vb_quad_law_err_v); make crossings not rerun, signoff/pending
+       (crossing_bias_law)
    * - 34
      - startup_vce read 1.4953 V at slow_cold, 3.6 V, -40 C in the low range, and 1.520 V with
        150 fF more on vb_cb.
      - serious
      - Mend the start-up at its cause and hold 1.5 V with 50 fF more on vb_cb, vb_quad and
-       lo_enable. Open.
+       lo_enable (now tied to the core supply). Open.
      - rows startup_vce, powerup_vce and no_iref_vce, now in both ranges; signoff/pending
        (startup_margin)
    * - 35

@@ -37,7 +37,7 @@ xm_hyst hyst present gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0
 xr_hyst sense_x hyst gnd rhigh w=0.5e-6 l=184e-6 b=0 ; 500 kohm adds about 4 uA, so the decision falls back only at 42 to 59 % of iref
 
 * header gate: opened at once, closed slowly so that vcc_on rises in 20 to 45 ns (10 to 90 %)
-xm_open standby present vcc vcc sg13_hv_pmos w=20e-6 l=0.45e-6 ng=2 ad=3.8e-12 as=6.8e-12 pd=21.6e-6 ps=43.2e-6 ; strong, so the core loses its supply within a few ns of the decision
+xm_open standby present vcc vcc sg13_hv_pmos w=60e-6 l=0.45e-6 ng=6 ad=11.4e-12 as=13.6e-12 pd=64.8e-6 ps=86.4e-6 ; strong, so the core loses its supply within a few ns of the decision
 xm_close standby present gnd gnd sg13_hv_nmos w=0.5e-6 l=3e-6 ng=1 ad=0.17e-12 as=0.17e-12 pd=1.68e-6 ps=1.68e-6 ; weak, so the header turns on slowly and the core wakes as from a supply ramp
 
 * reference mirror input

@@ -672,7 +672,7 @@ def test_finite_number_reads_a_number_and_refuses_the_rest():
 
 # standby bench on synthetic runs
 
-def standby_case(folder, standby_ua, late_ns, supply_sign=1.0):
+def standby_case(folder, standby_ua, late_ns, supply_sign=1.0, if_level=0.02):
     netlist_folder(folder)
     time = np.arange(0, 5e-6, 1e-9)
     after = np.clip(time - 3.01e-6, 0, None)
@@ -683,7 +683,15 @@ def standby_case(folder, standby_ua, late_ns, supply_sign=1.0):
     write_raw(os.path.join(folder, "standby.raw"), {
         "time": time, "i(vvcc)": -supply_sign * supply, "v(xdut.vb_cb)": 1.65 * slow,
         "v(xdut.vb_quad)": 2.7 * ones, "v(vcc)": 1.4 * ones, "v(na)": 2.0 * ones, "v(nb)": 1.2 * ones,
-        "v(xdut.xleft.mid)": 2.3 * ones, "v(xdut.xright.mid)": 2.2 * ones})
+        "v(xdut.xleft.mid)": 2.3 * ones, "v(xdut.xright.mid)": 2.2 * ones,
+        "v(if_p)": np.where(time < 3.005e-6, if_level, 1.9), "v(if_n)": np.where(time < 3.005e-6, 0.5 * if_level, 1.9)})
+
+
+@pytest.mark.parametrize("if_level", [0.02, 1.2])
+def test_standby_if_level_of_a_known_run(tmp_path, if_level):
+    standby_case(str(tmp_path), 12.0, 300, if_level=if_level)
+    figures = dict(measure.bench_standby(str(tmp_path), 3e-6, 3.01e-6))
+    assert figures["if_standby_v"] == pytest.approx(if_level, rel=1e-3)
 
 
 @pytest.mark.parametrize("standby_ua, late_ns", [(12.0, 300), (80.0, 40)])
@@ -736,3 +744,52 @@ def test_vce_supply_current_of_a_known_run(tmp_path, supply_ua):
     figures = dict(measure.bench_vce(str(tmp_path), supply=True))
     assert figures["idd_ua"] == pytest.approx(supply_ua, rel=1e-2)
     assert figures["vce_max_v"] == pytest.approx(2.0)
+
+
+def hysteretic_standby(iref, on_pct, off_pct, high=3.3, full_scale=200e-6):
+    """Header gate of an ideal decision: low from the turn-on on the way up to the fall-back."""
+    state, out = False, []
+    for value in iref:
+        if not state and value >= on_pct / 100 * full_scale:
+            state = True
+        elif state and value < off_pct / 100 * full_scale:
+            state = False
+        out.append(0.0 if state else high)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("on_pct, off_pct", [(60.0, 40.0), (52.0, 48.0)])
+def test_decision_thresholds_of_a_known_hysteresis(on_pct, off_pct):
+    time = np.linspace(0, 20e-6, 40001)
+    iref = np.where(time < 10e-6, time / 10e-6, (20e-6 - time) / 10e-6) * 200e-6
+    standby = hysteretic_standby(iref, on_pct, off_pct)
+    on, off = measure.decision_thresholds(time, iref, standby)
+    assert on == pytest.approx(on_pct, abs=0.05)
+    assert off == pytest.approx(off_pct, abs=0.05)
+
+
+def test_decision_thresholds_without_a_turn_on_fail():
+    time = np.linspace(0, 20e-6, 2001)
+    iref = np.where(time < 10e-6, time / 10e-6, (20e-6 - time) / 10e-6) * 200e-6
+    with pytest.raises(MeasureError):
+        measure.decision_thresholds(time, iref, 3.3 * np.ones_like(time) - 1e-3 * iref / 200e-6)
+
+
+def test_decision_thresholds_that_stay_present_fail():
+    time = np.linspace(0, 20e-6, 2001)
+    iref = np.where(time < 10e-6, time / 10e-6, (20e-6 - time) / 10e-6) * 200e-6
+    standby = hysteretic_standby(iref, 50.0, -1.0)
+    with pytest.raises(MeasureError):
+        measure.decision_thresholds(time, iref, standby)
+
+
+def test_decision_thresholds_of_a_rising_ramp_alone_fail():
+    time = np.linspace(0, 10e-6, 1001)
+    iref = time / 10e-6 * 200e-6
+    with pytest.raises(MeasureError):
+        measure.decision_thresholds(time, iref, hysteretic_standby(iref, 50.0, 40.0))
+
+
+def test_decision_without_its_waveform_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_decision(str(tmp_path))

@@ -84,6 +84,8 @@ def run_post(folder, post):
         return measure.bench_vce(folder, supply=True)
     if post == "powerup":
         return measure.bench_powerup(folder, 1e-9, "vce.raw")
+    if post == "standby":
+        return measure.bench_standby(folder, 4e-9, 4e-9, window=2e-9, waveform="vce.raw")
     return measure.bench_lo_buffer(folder, 4.75e9) + measure.bench_vce(folder, "lo_buffer.raw")
 
 
