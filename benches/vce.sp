@@ -6,7 +6,9 @@ vce: collector-emitter stress with lo at -5 dBm and rf at -12 dBm
 
 * 5 ns settling, then one 20 ns common period
 * peaks stay at 1 ps: a 2 ps step read them up to 4 mV low. Runs that start from standby, where
-* every npn13G2 of the core is unpowered and the largest stress is near 0.7 V, take 2 ps steps
+* every npn13G2 of the core is unpowered and the largest stress is under 0.9 V, take 5 ps steps,
+* 42 points an LO period at 4.75 GHz
+* the supply current is kept too, for the standby current with the signals running
 * only the terminals of every npn13G2 in the netlist simulated are kept, listed from run.sp and cells.spice
 
 * with iref below full scale the run starts from standby, the state that the decision holds there
@@ -15,11 +17,11 @@ vce: collector-emitter stress with lo at -5 dBm and rf at -12 dBm
 * rises to its level in 1 ns at the start, 5 ns before the window
 .param standby_start={iref_on < 0.9}
 .param iref_start={200e-6*iref_on*(1-standby_start)} iref_final={200e-6*iref_on}
-.csparam vce_step={1e-12*(1+standby_start)}
+.csparam vce_step={1e-12*(1+4*standby_start)}
 .nodeset v(xdut.standby)={vdd*standby_start} v(xdut.vcc_on)={vdd*(1-standby_start)} v(xdut.xbias.sense_x)={vdd*standby_start} v(xdut.xbias.absent)={vdd*standby_start} v(xdut.xbias.present)={vdd*(1-standby_start)}
 
 .control
-shell python3 $ROOT/benches/save_list.py vce
+shell python3 $ROOT/benches/save_list.py vce_supply
 source save_list.ngs
 save $post_nodes
 echo "time step $&vce_step s"

@@ -546,8 +546,10 @@ over the runs of one ``signoff sim`` with ``-j 8``.
      - about 16 s
    * - one vce run (25 ns at 1 ps steps)
      - about 31 s
-   * - one iref_step run (120 ns at 5 ps steps)
-     - about 40 s
+   * - one iref_step run (80 ns at 5 ps steps; 120 ns before the standby state)
+     - about 40 s at 120 ns
+   * - one iref_ramp run (300 ns at 10 ps steps)
+     - about 120 s
    * - one leakage run (35 ns at 2 ps steps, extracted core)
      - about 11 s alone, 35 s with eight runs on the machine
    * - the model at one corner, one thread
@@ -598,6 +600,18 @@ The disk filled while the benches were compared.
    clean-clone run had ended. The comparison folders were deleted. The benches that walk the
    npn13G2 now save only their terminals, 6.4 MB a vce run, and a clean-clone run's build/ holds
    about 1.5 GB.
+
+The standby rows took the CI over 25 minutes.
+   With the header the models configuration's rows took 1478 s on 8 cores (a ``signoff run``
+   at ef7e80a before the commit), against 1148 s at 8aeb55a: the iref ramp's 12 runs added
+   1445 s of one thread, about 120 s each, and they started last. Three steps took time off.
+   The iref ramp's row comes first among the project's rows, so its runs start early.
+   iref_step runs 80 ns instead of 120 ns, since with the header its stress peaks within 10 ns
+   of the step and the core supply is below 0.3 V by 60 ns. The vce runs that start in standby
+   (iref absent or at 15 and 30 %, 72 of the bench's 108) take 5 ps steps, since their largest
+   stress is under 0.9 V; the runs at full iref keep 1 ps. The rows on the standby with the
+   signals running take those vce runs in place of a bench of their own. In a first clean-clone
+   run of e01985b, with 2 ps steps and that bench, the rows took 1299 s.
 
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------
@@ -744,6 +758,12 @@ The pmos mirror's sink held the mixer in standby with iref present.
    core: a second stable state, found by stepping ngspice's shunt conductance. The cascode's gate
    is back on vb_cb, off in standby, and a 2 Mohm resistor holds the collector at gnd.
 
+The operating point of one s11 case failed with the strong gate pull-up.
+   With the header gate's pull-up at 60 um, ngspice found no operating point for s11 at
+   slow_cold, 3.0 V, 105 C in the low range (clean-clone run of e01985b), where the 20 um pull-up
+   had found one. The s11 deck gives ngspice the active state with .nodeset, and every s11 case
+   solves.
+
 ngspice stopped on a 10 ns iref step from standby.
    "Timestep too small" at fast_hot when iref rose (standby bench), first at xq_pref and then at
    the sense device. A 1 kohm base resistor on each of the two devices whose base is on the
@@ -756,7 +776,7 @@ A decision with high-impedance nodes broke the operating point.
    cases, with a Schmitt trigger or without. Biasing the sense cascode from the iref pin and
    loading the sense with 16 kohm to vcc (no mirror) gave an operating point for every s11 case.
    With iref absent the homotopy still fails at 105 C, so the decks that start in standby (wake,
-   standby_signals, iref_ramp, decision, and vce below full iref) give ngspice the standby state
+   iref_ramp, decision, and vce below full iref) give ngspice the standby state
    with .nodeset; the standby bench starts from zero with uic as before.
 
 A threshold near 10 % of iref let the weak bias overstress the input stage.

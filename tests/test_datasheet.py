@@ -109,3 +109,25 @@ def test_lo_power_rows_take_the_worst_corner():
         assert rows[1][0] == "-2 dBm"
     with pytest.raises(DatasheetError):
         datasheet.lo_power_rows(gain, isolation[:2])
+
+
+def standby_report():
+    return {"checks": {"spec": {
+        "items": [{"name": "standby_current", "status": "pass",
+                   "text": "0.12366 uA (at most 100) at fast_hot lowgain=0 temp=105 vdd=3.6; 12 values from 5.6797e-06 to 0.12366"},
+                  {"name": "standby_wake_up", "status": "pass", "text": "142.692 ns (at most 1000) at slow_cold"}],
+        "notes": ["stretch row standby_decision_on, measured on the schematic: 48.1 % (no limit) at slow_cold "
+                  "temp=-40 vdd=3.0; 12 values from 48.142 to 66.202"]}}}
+
+
+def test_standby_rows_take_each_rows_span_or_value():
+    rows = {row[3]: row[2] for row in datasheet.standby_rows(standby_report())}
+    assert rows["sign-off row standby_current"] == "5.68e-06 to 0.124 uA"
+    assert rows["sign-off row standby_wake_up"] == "143 ns"
+    assert rows["sign-off row standby_decision_on"] == "48.1 to 66.2 % of 200 uA"
+    assert rows["sign-off row standby_if_level"] == "not in the sign-off report"
+
+
+def test_a_garbled_row_result_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.result_span("about ten microamperes", "uA")

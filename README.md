@@ -138,7 +138,7 @@ The whole of `.ci/run` took 23.5 minutes (1407 s) on a clean clone of 8aeb55a on
 | s11 | s11_db | .ac of the RF pin from a 50 ohm port, worst over 4.9 to 5.9 GHz |
 | isolation | lo_if_db | transient, LO only, LO line in the 1 kohm load against -5 dBm |
 | leakage | lo_rf_db, rf_if_db | transient, LO at -5 dBm and RF at -30 dBm at f_lo + 150 MHz, 15 ns settling, then one 20 ns common period at 2 ps; the LO line in the RF source's 50 ohm and the RF line in the 1 kohm load, each against its generator's available power |
-| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 20 ns common period at 1 ps, largest collector-emitter voltage of every npn13G2; with iref below full scale the run starts in standby, iref reaches its level in 1 ns and the steps are 2 ps |
+| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 20 ns common period at 1 ps, largest collector-emitter voltage of every npn13G2; with iref below full scale the run starts in standby, iref reaches its level in 1 ns and the steps are 5 ps; the mean supply current of the window (idd_ua) is printed too |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
@@ -146,11 +146,10 @@ The whole of `.ci/run` took 23.5 minutes (1407 s) on a clean clone of 8aeb55a on
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
 | standby | standby_ua, if_standby_v, settle_ns, vce_peak_v | vcc ramp over 1 us with iref absent, supply current and the higher IF output averaged over 200 ns before iref steps on in 10 ns at 3 us, then the wake-up time until supply current (4 ns average), vb_cb and vb_quad stay within 1 %, 1 ns steps |
 | wake | vce_max_v | iref stepped on in 10 ns from absent with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 120 ns at 5 ps steps |
-| standby_signals | vce_max_v, idd_ua | iref absent with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 5 ns settling, then one 20 ns common period at 2 ps |
 | iref_ramp | vce_max_v | iref stepped from absent to 48 % in 1 ns, then ramped at 200 uA/us (0 to 200 uA over 1 us) through the decision, with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 300 ns at 10 ps steps |
 | decision | on_pct, off_pct | bias block alone into a resistive load, iref ramped to 200 uA over 10 us and back, 5 ns steps; iref where the header gate crosses half its swing on the way up and on the way down |
 
-The benches that walk every npn13G2 (vce, range_switch, iref_step, iref_ramp, powerup, startup, standby, wake, standby_signals and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
+The benches that walk every npn13G2 (vce, range_switch, iref_step, iref_ramp, powerup, startup, standby, wake and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
 | model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, p1db_pin_high_dbm, nf_ssb_high_db | block decks through the simulated netlist, each started from the whole chain's solution: the input stage's linear and cubic terms from a two-tone run, the quad, loads and IF buffer with the LO running driven by every line of the input stage's branch currents, .noise at the LO sidebands and at 32 static LO phases |
 | twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, 2 ps steps, IM3 slope printed |
 | compression | p1db_dbm | six transients from -30 to -5 dBm at 2 ps steps, high range |
