@@ -786,8 +786,8 @@ A threshold near 10 % of iref let the weak bias overstress the input stage.
    the iref ramp with the decision at 35 to 48 %. The decision now reads present at 48 to 66 % of
    iref and falls back at 42 to 59 % (decision rows), against the plan's 10 %. A sense load of
    rppd alone put the turn-on at 65 to 73 % when cold; half of it is now rhigh, whose falling
-   resistance tracks the detector's falling threshold, and the turn-on at tt moves 0.2 % from
-   -40 to 105 C. Mending the law at low iref, so that vb_quad follows vb_cb, would let the
+   resistance tracks the detector's falling threshold, and the turn-on at tt and 3.6 V moves from
+   57.1 to 57.4 % of iref between -40 and 105 C (plain deck of the bias block). Mending the law at low iref, so that vb_quad follows vb_cb, would let the
    threshold come down; it is not done.
 
 The first decision took 28 ns and iref removal reached 1.58 V.

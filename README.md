@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd,
  rf --------------------------------------------------------- 8 pF DC block
 ```
 
-The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the bias block derives from a sense of the current at the iref pin, so the LO stops about 2 ns after iref is removed and no npn13G2 is overstressed in that state.
+The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the bias block derives from a sense of the current at the iref pin, so the LO stops about 2 ns after iref is removed and no npn13G2 is overstressed in that state. iref absent is a standby state: one decision, a sense of the current at the iref pin with hysteresis, opens a 2000 um pmos header between vcc and vcc_on, the supply of the bias core, the LO buffer, the quad and the IF buffer, so in standby the core is unpowered and the mixer draws well under a microampere. The header's gate closes slowly, so the core wakes as from a supply ramp. The decision reads present at about half of iref (48 to 66 % over the corners), not at the plan's 10 %, because below that the weak bias overstresses the input stage (signoff/pending, standby_threshold).
 
 ## Required tools
 
@@ -113,8 +113,8 @@ The whole of `.ci/run` took 23.5 minutes (1407 s) on a clean clone of 8aeb55a on
 | gnd | supply | 0 V | ground and substrate |
 | rf | input | 50 ohm, AC-coupled on chip | RF input, 4.9 to 5.9 GHz |
 | lo_p, lo_n | input | 100 ohm differential, AC-coupled on chip | LO, -8 to -2 dBm (nominal -5 dBm, absolute maximum 0 dBm), 4.75 to 5.75 GHz |
-| if_p, if_n | output | DC-coupled, common mode 1.94 V at tt (1.66 V slow_cold, 2.23 V fast_hot, conv) | IF into 1 kohm with 0.5 pF, differential |
-| iref | input | 200 uA into the pin | bias reference |
+| if_p, if_n | output | DC-coupled, common mode 1.94 V at tt (1.66 V slow_cold, 2.23 V fast_hot, conv), near 0 V in standby | IF into 1 kohm with 0.5 pF, differential |
+| iref | input | 200 uA into the pin, which sits at 1.8 to 2.2 V; absent is standby | bias reference and standby control |
 | lowgain | input | CMOS, 0 or vcc | 0 selects the high-gain range, vcc the low-gain range |
 
 ## Files
