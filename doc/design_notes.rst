@@ -611,7 +611,12 @@ The standby rows took the CI over 25 minutes.
    (iref absent or at 15 and 30 %, 72 of the bench's 108) take 5 ps steps, since their largest
    stress is under 0.9 V; the runs at full iref keep 1 ps. The rows on the standby with the
    signals running take those vce runs in place of a bench of their own. In a first clean-clone
-   run of e01985b, with 2 ps steps and that bench, the rows took 1299 s.
+   run of e01985b, with 2 ps steps and that bench, the rows took 1299 s. The clean-clone run of
+   ff2b26e took 1552 s in all, 1266 s of rows and 258 s of planted faults, and its wake runs,
+   whose rows stood last, started when the others were ending and ran 108 s on; their rows now
+   follow the iref ramp's.
+   The clean-clone run of 72baa70 then took 1513 s (1228 s of rows, 258 s of planted faults),
+   13 s over the 25 minutes aimed at.
 
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------

@@ -361,7 +361,9 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
        150 fF more on vb_cb.
      - serious
      - Mend the start-up at its cause and hold 1.5 V with 50 fF more on vb_cb, vb_quad and
-       lo_enable (now tied to the core supply). Open.
+       lo_enable. The standby header now brings the core up as from a ramp on a supply edge, and
+       startup_vce reads 1.335 V (lo_enable is tied to the core supply). The run with 50 fF more
+       is open.
      - rows startup_vce, powerup_vce and no_iref_vce, now in both ranges; signoff/pending
        (startup_margin)
    * - 35

@@ -38,55 +38,56 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 8aeb55a, at the corners of the table that follows. The drawn cells ended SIGNOFF PASS and the mixer SIGNOFF OPEN, with the two rows on iref absent below listed in signoff/pending. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit ff2b26e, at the corners of the table that follows; the commit after it changes only the order in which the sign-off starts its runs. The drawn cells ended SIGNOFF PASS and the mixer SIGNOFF OPEN, with iref_step_vce listed in signoff/pending. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage and the quad are their extracted layouts and the bias block, the LO buffer and the IF buffer are schematics. IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
-| High-range conversion gain | at least 10 dB | 13.93 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| Low-range conversion gain | at least 2 dB | 6.25 dB | slow_cold, f_lo 5.75 GHz | extracted core |
-| High-range gain spread over corners | within 3 dB | 1.02 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
-| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.92 dB | 13.09 dB with ss, bcs, 3.0 V, -40 C to 15.01 dB with ff, wcs, 3.6 V, 105 C | extracted core |
-| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.47 dB | fast_hot, high range | extracted core |
-| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -14.87 dB | ss, high range | extracted core |
-| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 53.8 dB | tt, f_lo 4.75 GHz | extracted core |
-| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.39 V | fast_hot, -40 C, high range (more cases below) | extracted core |
-| Supply current at 3.3 V, 27 C | at most 16 mA | 9.65 mA | tt, low range (9.07 mA high) | extracted core |
-| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 48.8 dB | fast_hot | extracted core |
-| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.6 dB | fast_hot, f_lo 4.75 GHz | extracted core |
+| High-range conversion gain | at least 10 dB | 13.97 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| Low-range conversion gain | at least 2 dB | 6.31 dB | slow_cold, f_lo 5.75 GHz | extracted core |
+| High-range gain spread over corners | within 3 dB | 0.87 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
+| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.92 dB | 13.09 dB with ss, bcs, 3.0 V, -40 C to 15.01 dB with ff, wcs, 3.6 V, 105 C, recorded before the standby state | extracted core |
+| RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.33 dB | fast_hot, high range | extracted core |
+| RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -15.14 dB | ss, high range | extracted core |
+| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 58.4 dB | tt, f_lo 4.75 GHz | extracted core |
+| npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.37 V | fast_hot, -40 C, high range (more cases below) | extracted core |
+| Supply current at 3.3 V, 27 C | at most 16 mA | 9.63 mA | tt, low range (9.06 mA high) | extracted core |
+| IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 48.9 dB | fast_hot | extracted core |
+| IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.7 dB | fast_hot, f_lo 4.75 GHz | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
-| Bias settling after a 20 ns supply edge | at most 1000 ns | 45 ns | slow_cold, 3.0 V, 105 C | extracted core |
-| Low-range IIP3 | at least -3 dBm | 2.38 dBm | slow_cold | model |
+| Bias settling after a 20 ns supply edge | at most 1000 ns | 104 ns | slow_cold, 3.0 V, 105 C | extracted core |
+| Low-range IIP3 | at least -3 dBm | 2.58 dBm | slow_cold | model |
 | High-range input P1dB (stretch) | at least -12 dBm | -11.75 dBm | slow_cold | extracted core |
-| Single-sideband noise figure (stretch) | at most 14 dB | 12.39 dB | fast_hot, an estimate from .noise | model |
-| Model against transistors, high-range gain at tt | within 1 dB | 0.003 dB | 14.604 dB against 14.601 dB | model and extracted core |
-| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.21 dB | slow_cold, high range (-1.95 against -1.74 dBm) | model and extracted core |
-| Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.24 dB | fast_hot, -8.78 against -8.54 dBm (0.18 dB at slow_cold, -11.93 against -11.75 dBm) | model and extracted core |
-| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -20.7 dB | tt | extracted core |
-| LO-to-RF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 78.5 dB | tt, f_lo 5.75 GHz | extracted core |
-| RF-to-IF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 55.9 dB | tt, f_lo 4.75 GHz | extracted core |
-| LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz | extracted core |
-| Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm | extracted core |
-| Supply current with iref absent, RF and LO off, 3.6 V | at most 100 uA, a row of the project's own | 4.71 mA, missed | fast_hot, 105 C, low range | extracted core |
-| Supply current with iref absent, LO at 0 dBm and RF at -12 dBm, 3.6 V | no limit, a row of the project's own | 5.00 mA | fast_hot, -40 C, low range | extracted core |
-| Wake-up after iref steps on from absent | at most 1000 ns, a row of the project's own | 29 ns | slow_cold, 3.0 V, 105 C | extracted core |
+| Single-sideband noise figure (stretch) | at most 14 dB | 12.37 dB | fast_hot, an estimate from .noise | model |
+| Model against transistors, high-range gain at tt | within 1 dB | 0.010 dB | 14.597 dB against 14.586 dB | model and extracted core |
+| Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.21 dB | slow_cold, low range (2.58 against 2.79 dBm) | model and extracted core |
+| Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.25 dB | fast_hot, -8.78 against -8.53 dBm (0.18 dB at slow_cold, -11.93 against -11.75 dBm) | model and extracted core |
+| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -21.6 dB | tt | extracted core |
+| LO-to-RF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 80.2 dB | tt | extracted core |
+| RF-to-IF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 57.5 dB | tt | extracted core |
+| LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz, recorded before the standby state | extracted core |
+| Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm, recorded before the standby state | extracted core |
+| Supply current in standby (iref absent), RF and LO off, 3.6 V | at most 100 uA, a row of the project's own | 0.124 uA | fast_hot, 105 C | extracted core |
+| Supply current in standby, LO at 0 dBm and RF at -12 dBm, 3.6 V | no limit, a row of the project's own | 0.097 uA | every corner, -40 and 105 C | extracted core |
+| IF outputs in standby, into 1 kohm with 0.5 pF | no limit, a row of the project's own | under 1 nV from 0 V | every corner | extracted core |
+| Wake-up after iref steps on from standby | at most 1000 ns, a row of the project's own | 145 ns | slow_cold, 3.0 V, 105 C, low range | extracted core |
+| Decision turn-on and fall-back, in % of 200 uA | no limit, rows of the project's own; the plan's threshold is near 10 % (signoff/pending, standby_threshold) | on at 48.2 to 66.3 %, off at 42.1 to 58.6 % | every corner, 3.0 and 3.6 V, -40 and 105 C | bias block schematic |
 
-The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. The 20 ns edge shows the start-up of the bias block's pmos mirror loop. The transistor two-tone (twotone) reads an IIP3 of -0.19 dBm in the high range and 3.73 dBm in the low range at tt, and 2.59 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail and the quad its load switch, on the commits that their tables name, and have not been recorded again.
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. On the 20 ns edge the header brings the core up 20 to 45 ns after the decision reads present, so the bias settles later than before the standby state (45 ns) and stresses the devices less. The transistor two-tone (twotone) reads an IIP3 of -0.22 dBm in the high range and 3.71 dBm in the low range at tt, and 2.79 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail, the quad its load switch and the core its standby header, on the commits that their tables name, and have not been recorded again.
 
 | Collector-emitter voltage at 3.6 V, every corner, both ranges, -40 and 105 C | Worst | Where | Source |
 |---|---|---|---|
-| LO at -5 dBm, RF at -12 dBm | 1.39 V | fast_hot, -40 C, high range | vce_max |
-| LO at -5 and 0 dBm, RF at -10 dBm | 1.40 V | fast_hot, -40 C, high range | overdrive_vce |
-| lowgain toggled either way under signal | 1.39 V | fast_hot, -40 C | range_switch_vce |
-| iref absent or at 15 or 30 %, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 1.45 V | fast_hot, 105 C, iref absent, low range | no_iref_lo_vce |
-| iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.45 V | fast_hot, 105 C, low range | iref_step_vce |
-| iref absent, LO off, 1 us supply ramp | 1.47 V | fast_hot, 105 C, low range | runs/sequencing.csv |
-| iref 0.5 us behind a 1 us supply ramp | 1.42 V | fast_hot, -40 C | powerup_vce |
-| iref absent, 1 us supply ramp | 1.475 V | fast_hot, 105 C, low range | no_iref_vce |
-| 20 ns supply edge, iref present | 1.493 V | slow_cold, -40 C, both ranges | startup_vce |
-| iref absent, 1 us supply ramp, then iref stepped on | 1.48 V | fast_hot, 105 C, low range | standby_vce |
-| iref absent with the LO at 0 dBm and RF at -12 dBm | 1.45 V | fast_hot, 105 C, low range | standby_signals_vce |
-| iref stepped on from absent with the LO at 0 dBm and RF at -12 dBm | 1.510 V, missed | fast_hot, 105 C, low range (1.503 V high range) | wake_vce |
-| 20 ns supply edge, iref present | 1.495 V | slow_cold, -40 C, low range | runs/sequencing.csv |
+| LO at -5 dBm, RF at -12 dBm | 1.37 V | fast_hot, -40 C, high range | vce_max |
+| LO at -5 and 0 dBm, RF at -10 dBm | 1.39 V | fast_hot, -40 C, high range | overdrive_vce |
+| lowgain toggled either way under signal | 1.37 V | fast_hot, -40 C | range_switch_vce |
+| iref absent or at 15 or 30 % (standby), LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 0.85 V | slow_cold, -40 C, iref at 30 % | no_iref_lo_vce |
+| iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.502 V, missed | fast_hot, -40 C, high range, LO at -5 dBm | iref_step_vce |
+| iref ramped at 200 uA/us through the decision from standby, LO at 0 dBm, RF at -12 dBm | 1.49 V | slow_cold, 105 C, high range | iref_ramp_vce |
+| iref stepped on from standby with the LO at 0 dBm and RF at -12 dBm | 1.48 V | slow_cold, 105 C, high range | wake_vce |
+| iref 0.5 us behind a 1 us supply ramp | 1.36 V | slow_cold, 105 C | powerup_vce |
+| iref absent, 1 us supply ramp | 0.16 V | fast_hot, 105 C | no_iref_vce |
+| 20 ns supply edge, iref present | 1.33 V | slow_cold, 105 C | startup_vce |
+| iref absent, 1 us supply ramp, then iref stepped on | 1.33 V | slow_cold, 105 C | standby_vce |
+| standby with the LO at 0 dBm and RF at -12 dBm | 0.15 V | every corner | standby_signals_vce |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
 |---|---|---|---|---|
@@ -103,7 +104,7 @@ Both cells pass the kit's DRC with zero errors and match their schematics in LVS
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 23.5 minutes (1407 s) on a clean clone of 8aeb55a on 8 cores of this machine. The sign-off of the models configuration is most of it: 19.1 minutes (1148 s) of rows, the largest share the 108 runs of the vce bench, and 3.9 minutes (234 s) of planted faults, most of them the model at three corners. The benches that walk every npn13G2 keep only the nodes that their figures read, 6.4 MB a vce run, so the whole build/ of that run held 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
+The whole of `.ci/run` took 25.2 minutes (1513 s) on a clean clone of 72baa70 on 8 cores of this machine, 13 s over the 25 minutes aimed at, with the same verdicts and row figures as the run of ff2b26e above. The sign-off of the models configuration is most of it: 20.5 minutes (1228 s) of rows, the largest shares the iref ramp's 12 runs (about 120 s each) and the 108 runs of the vce bench, and 4.3 minutes (258 s) of planted faults, most of them the model at three corners. The benches that walk every npn13G2 keep only the nodes that their figures read, so the whole build/ of a run holds about 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
 
 ## Ports
 
