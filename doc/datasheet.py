@@ -403,11 +403,16 @@ def characteristics(tables, model, report):
                  "at most 1.5 V", f"{value:.3f} V",
                  f"{row['case']}, {row['corner']}, {row['temp']} C, {RANGE_NAMES[int(row['lowgain'])]} range",
                  typical(sequencing, "vce_peak_v", "V", 3, True), "extracted", RUN_TABLES["sequencing"]])
-    value, row = extreme(sequencing, "settle_ns", True)
+    biased = [one for one in sequencing if one["case"] not in UNBIASED_CASES]
+    value, row = extreme(biased, "settle_ns", True)
     rows.append(["Bias settling", "1 us ramp and 20 ns supply edge, 3.6 V", "at most 1000 ns", f"{value:.0f} ns",
-                 f"{row['case']}, {row['corner']}, {row['temp']} C", typical(sequencing, "settle_ns", "ns", 0, True),
+                 f"{row['case']}, {row['corner']}, {row['temp']} C", typical(biased, "settle_ns", "ns", 0, True),
                  "extracted", RUN_TABLES["sequencing"]])
     return rows
+
+
+# sequencing cases that run with iref absent, where the core stays in standby
+UNBIASED_CASES = ("powerup_no_iref",)
 
 
 def sequencing_rows(rows):
@@ -431,9 +436,14 @@ def sequencing_rows(rows):
         value, row = extreme(chosen, "vce_peak_v", True)
         settle = [number(one, "settle_ns") for one in chosen]
         settle = [one for one in settle if one is not None]
+        if case in UNBIASED_CASES:
+            # with iref absent the core stays in standby, so there is no bias to settle
+            settling = "none, standby"
+        else:
+            settling = f"{max(settle):.0f} ns" if settle else "not printed"
         found.append([case, description, f"{value:.3f} V",
                       f"{row['corner']}, {row['temp']} C, {RANGE_NAMES[int(row['lowgain'])]} range",
-                      f"{max(settle):.0f} ns" if settle else "not printed", len(failed(chosen))])
+                      settling, len(failed(chosen))])
     missing = [case for case in SEQUENCING_CASES if case not in levels and case != "iref_step"]
     if missing:
         raise DatasheetError(f"{RUN_TABLES['sequencing']} has no case {', '.join(missing)}")

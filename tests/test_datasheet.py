@@ -131,3 +131,14 @@ def test_standby_rows_take_each_rows_span_or_value():
 def test_a_garbled_row_result_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.result_span("about ten microamperes", "uA")
+
+
+def test_a_case_with_iref_absent_has_no_settling():
+    rows = [{"case": case, "corner": "tt", "temp": "27", "lowgain": "0", "iref_fraction": fraction,
+             "vce_peak_v": "1.2", "settle_ns": settle, "failure": ""}
+            for case, fraction, settle in (("powerup", "1", "30"), ("powerup_no_iref", "0", "2500"),
+                                           ("vce_no_iref", "0", ""), ("range_switch", "1", ""),
+                                           ("startup", "1", "75"))]
+    found = {row[0]: row[4] for row in datasheet.sequencing_rows(rows)}
+    assert found["powerup_no_iref"] == "none, standby"
+    assert found["startup"] == "75 ns"

@@ -57,7 +57,7 @@ Figures are given at the three corners below. Where a row names 3.6 V or a tempe
 | Rating | Value | Note |
 |---|---|---|
 | Supply voltage (vcc to gnd) | 3.6 V | operating range 3.0 to 3.6 V |
-| Collector-emitter voltage of every npn13G2 | 1.5 V | largest recorded 1.495 V (startup, slow_cold, -40 C) |
+| Collector-emitter voltage of every npn13G2 | 1.5 V | largest recorded 1.502 V (iref_step, fast_hot, -40 C) |
 | RF input power | -8 dBm available | from runs/overdrive.csv: largest collector-emitter voltage 1.459 V up to -8 dBm (slow_cold, 105 C, high range, LO at -2 dBm, 3.6 V); 1.692 V at -6 dBm (slow_cold, 105 C) |
 | LO input power | 0 dBm available | the collector-emitter rows overdrive_vce, iref_step_vce and no_iref_lo_vce run at 0 dBm |
 
@@ -86,8 +86,8 @@ Conditions are those above, with the RF at -30 dBm and f_lo + 150 MHz. Worst is 
 | High-range input P1dB | 5.15 GHz | at least -12 dBm (stretch) | -10.28 dBm | slow_cold | -9.20 dBm | model | runs/model.csv |
 | High-range single-sideband NF (stretch, an estimate from .noise) | 5.15 GHz | at most 14 dB | 12.14 dB | fast_hot | 11.63 dB | model | runs/model.csv |
 | Supply ripple to IF line | 10 mV at 5.15 GHz on vcc, high range |  | -21.6 dB | tt |  | extracted | sign-off row supply_ripple_to_if |
-| Largest npn13G2 collector-emitter voltage | 3.6 V, -40 and 105 C, every sequencing case | at most 1.5 V | 1.495 V | startup, slow_cold, -40 C, low range | 1.451 V | extracted | runs/sequencing.csv |
-| Bias settling | 1 us ramp and 20 ns supply edge, 3.6 V | at most 1000 ns | 40 ns | startup, slow_cold, 105 C | 32 ns | extracted | runs/sequencing.csv |
+| Largest npn13G2 collector-emitter voltage | 3.6 V, -40 and 105 C, every sequencing case | at most 1.5 V | 1.502 V | iref_step, fast_hot, -40 C, high range | 1.499 V | extracted | runs/sequencing.csv |
+| Bias settling | 1 us ramp and 20 ns supply edge, 3.6 V | at most 1000 ns | 75 ns | startup, slow_cold, 105 C | 68 ns | extracted | runs/sequencing.csv |
 
 ![conversion gain](datasheet_gain.png)
 
@@ -111,14 +111,14 @@ Every case runs at 3.6 V, at -40 and 105 C, at the three corners and in both ran
 
 | Case | Sequence | Largest collector-emitter voltage | Where | Slowest settling | Failed runs |
 |---|---|---|---|---|---|
-| powerup | iref 0.5 us behind a 1 us supply ramp | 1.402 V | fast_hot, -40 C, high range | 0 ns | 0 |
-| powerup_no_iref | iref absent, LO off, 1 us supply ramp | 1.472 V | fast_hot, 105 C, low range | 0 ns | 0 |
-| vce_no_iref | iref absent, LO running at 4.75 GHz, RF at -12 dBm | 1.443 V | fast_hot, 105 C, low range | not printed | 0 |
-| vce_no_iref | iref at 15% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm | 1.404 V | fast_hot, 105 C, low range | not printed | 0 |
-| vce_no_iref | iref at 30% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm | 1.382 V | fast_hot, -40 C, low range | not printed | 0 |
-| iref_step | iref removed in 1 ns, LO running at 4.75 GHz, RF at -12 dBm | 1.443 V | fast_hot, 105 C, low range | not printed | 0 |
-| range_switch | lowgain toggled into the range given, LO at -5 dBm, RF at -12 dBm | 1.375 V | fast_hot, -40 C, high range | not printed | 0 |
-| startup | 20 ns supply edge with iref present | 1.495 V | slow_cold, -40 C, low range | 40 ns | 0 |
+| powerup | iref 0.5 us behind a 1 us supply ramp | 1.364 V | slow_cold, 105 C, high range | 0 ns | 0 |
+| powerup_no_iref | iref absent, LO off, 1 us supply ramp | 0.155 V | fast_hot, 105 C, high range | none, standby | 0 |
+| vce_no_iref | iref absent, LO running at 4.75 GHz, RF at -12 dBm | 0.154 V | fast_hot, -40 C, high range | not printed | 0 |
+| vce_no_iref | iref at 15% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm | 0.846 V | slow_cold, -40 C, high range | not printed | 0 |
+| vce_no_iref | iref at 30% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm | 0.855 V | slow_cold, -40 C, high range | not printed | 0 |
+| iref_step | iref removed in 1 ns, LO running at 4.75 GHz, RF at -12 dBm | 1.502 V | fast_hot, -40 C, high range | not printed | 0 |
+| range_switch | lowgain toggled into the range given, LO at -5 dBm, RF at -12 dBm | 1.374 V | fast_hot, -40 C, high range | not printed | 0 |
+| startup | 20 ns supply edge with iref present | 1.334 V | slow_cold, 105 C, high range | 75 ns | 0 |
 
 ## Standby
 
@@ -264,7 +264,7 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | runs/p1db.csv | 4 | 0 | `python3 benches/record.py compression -j 6` | commit 1446c37 |
 | runs/isolation_samples.csv | 400 | 0 | `python3 benches/record.py isolation -j 6` | commit 1446c37 |
 | runs/isolation_summary.csv | 2 | 0 | `python3 benches/record.py isolation -j 6` | commit 1446c37 |
-| runs/sequencing.csv | 144 | 0 | `python3 benches/record.py sequencing -j 6` | commit 1446c37 |
+| runs/sequencing.csv | 144 | 0 | `python3 benches/record.py sequencing -j 6` | commit 7f6972f |
 | runs/overdrive.csv | 84 | 0 | `python3 benches/record.py overdrive -j 6` | commit c4e3ed1 |
 | runs/lo_power_gain.csv | 36 | 0 | `python3 benches/record.py lo_power -j 6` | commit d9f30f2 |
 | runs/lo_power_isolation.csv | 18 | 0 | `python3 benches/record.py lo_power -j 6` | commit d9f30f2 |
