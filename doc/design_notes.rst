@@ -795,6 +795,13 @@ A threshold near 10 % of iref let the weak bias overstress the input stage.
    57.1 to 57.4 % of iref between -40 and 105 C (plain deck of the bias block). Mending the law at low iref, so that vb_quad follows vb_cb, would let the
    threshold come down; it is not done.
 
+Two attempts did not hold and are not in the tree.
+   A 200 kohm hold from the LO tail's switch node to gnd, meant to give the tail reference a
+   path with the switch open, cost the operating point of two more s11 cases (fast_hot, 3.0 V,
+   105 C), and was taken out with the LO tail switch tied to vcc_on. A sense load of rhigh alone
+   over-corrected the threshold's temperature drift (36.6 % cold against 43.8 % hot at ss) and
+   widened its spread over process to 37 to 62 %; half rppd and half rhigh stays.
+
 The first decision took 28 ns and iref removal reached 1.58 V.
    A pmos-mirror sense into 68 kohm discharged slowly, so the core ran on for 28 ns after iref
    left while vb_cb collapsed and vb_quad rose with its fading offset current (iref_step,

@@ -30,7 +30,7 @@ xrref_sil ref_mid tail_switch gnd rsil w=4e-6 l=80e-6 b=0 ; 142 ohm, 55 % rsil h
 xqref ref_collector ref_emitter tail_switch gnd npn13G2 Nx=1 ; 0.13 to 0.3 mA from xrref_top
 xrref_top vcc ref_base gnd rppd w=1e-6 l=27e-6 b=0 ; 7 kohm, so the tail current moves with vcc only through the log of this one
 xqclamp ref_base ref_base ref_collector gnd npn13G2 Nx=1 ; diode holds xqref near one vbe, since wired to ref_base it carries two (1.86 V at -40 C)
-xmtail tail_switch lo_enable gnd gnd sg13_hv_nmos w=80e-6 l=0.45e-6 ng=8 ad=13.6e-12 as=17e-12 pd=85.4e-6 ps=106.8e-6 ; opens both tails without iref, and its drop is common to xqref and xrref_sil
+xmtail tail_switch lo_enable gnd gnd sg13_hv_nmos w=80e-6 l=0.45e-6 ng=8 ad=13.6e-12 as=17e-12 pd=85.4e-6 ps=106.8e-6 ; the top level ties its gate to vcc_on, so it is on whenever the buffer has supply; its drop is common to xqref and xrref_sil
 
 * coupling to the quad bases, bottom plates on the collectors
 xcout_p lo_q_p collector_p cap_cmim w=18.3e-6 l=18.3e-6 ; 0.5 pF, since 1 pF coupled twice the charge of a supply edge into vb_quad and took the input stage to 1.53 V
