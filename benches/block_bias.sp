@@ -8,7 +8,7 @@ vsense_idd vcc vcc_bias 0
 iiref vcc iref dc {200e-6*iref_on}
 vlowgain lowgain 0 {lowgain*vdd}
 
-xbias vcc_bias 0 iref lowgain vb_cb vb_quad vb_lo vcc_on standby navband_bias
+xbias vcc_bias 0 iref lowgain vb_cb vb_quad vb_lo vcc_on standby absent navband_bias
 
 * copy of the input branch, quad on top with its loads
 xq_cb cb_c vb_cb cb_e 0 npn13G2 Nx=4

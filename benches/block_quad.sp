@@ -31,7 +31,7 @@ ibranch_b emit_b 0 dc {branch_dc} sin({branch_dc} {-branch_rf} {f_rf})
 xdut vcc 0 lo_q_p lo_q_n branch_a branch_b lowgain 0 if_q_p if_q_n navband_quad
 
 * if buffer and its load
-xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
+xif vcc 0 if_q_p if_q_n if_p if_n 0 navband_if_buffer
 xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0
 xc_load if_p if_n cap_cmim w=18.2e-6 l=18.2e-6
 

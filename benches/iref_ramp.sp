@@ -10,7 +10,7 @@ iiref_step ref_supply iref pwl(0 0 1n 96u)
 
 * ngspice's homotopy from zero does not reach the standby state at 105 C, so the deck starts
 * it from that state: header gate at vcc, core supply at gnd, the decision at absent
-.nodeset v(xdut.standby)={vdd} v(xdut.vcc_on)=0 v(xdut.xbias.sense_x)={vdd} v(xdut.xbias.absent)={vdd} v(xdut.xbias.present)=0 v(xdut.xbias.sensed)=0
+.nodeset v(xdut.standby)={vdd} v(xdut.vcc_on)=0 v(xdut.xbias.sense_x)={vdd} v(xdut.absent)={vdd} v(xdut.xbias.present)=0 v(xdut.xbias.sensed)=0
 
 * iref rises at 200 uA/us, the rate of a ramp from 0 to 200 uA over 1 us. Below the decision's
 * threshold (48 to 66 % of iref) the mixer stays in standby, so iref steps to 48 % in 1 ns and

@@ -5,7 +5,7 @@ s11: RF-pin return loss over 4.9 to 5.9 GHz
 
 * ngspice's homotopy from zero missed the active state once (ss, wcs, 3.0 V, 105 C, low range), so
 * the deck gives it: header gate at gnd, core supply at vcc, the decision at present
-.nodeset v(xdut.standby)=0 v(xdut.vcc_on)={vdd} v(xdut.xbias.absent)=0 v(xdut.xbias.present)={vdd} v(xdut.xbias.sensed)={vdd}
+.nodeset v(xdut.standby)=0 v(xdut.vcc_on)={vdd} v(xdut.absent)=0 v(xdut.xbias.present)={vdd} v(xdut.xbias.sensed)={vdd}
 
 * 101 points across the band, lo held at its dc point
 .control

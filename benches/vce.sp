@@ -18,7 +18,7 @@ vce: collector-emitter stress with lo at -5 dBm and rf at -12 dBm
 .param standby_start={iref_on < 0.9}
 .param iref_start={200e-6*iref_on*(1-standby_start)} iref_final={200e-6*iref_on}
 .csparam vce_step={1e-12*(1+4*standby_start)}
-.nodeset v(xdut.standby)={vdd*standby_start} v(xdut.vcc_on)={vdd*(1-standby_start)} v(xdut.xbias.sense_x)={vdd*standby_start} v(xdut.xbias.absent)={vdd*standby_start} v(xdut.xbias.present)={vdd*(1-standby_start)}
+.nodeset v(xdut.standby)={vdd*standby_start} v(xdut.vcc_on)={vdd*(1-standby_start)} v(xdut.xbias.sense_x)={vdd*standby_start} v(xdut.absent)={vdd*standby_start} v(xdut.xbias.present)={vdd*(1-standby_start)}
 
 .control
 shell python3 $ROOT/benches/save_list.py vce_supply

@@ -10,7 +10,7 @@ wake: iref stepped on from standby while the LO and RF run, collector-emitter st
 
 * ngspice's homotopy from zero does not reach the standby state at 105 C, so the deck starts
 * it from that state: header gate at vcc, core supply at gnd, the decision at absent
-.nodeset v(xdut.standby)={vdd} v(xdut.vcc_on)=0 v(xdut.xbias.sense_x)={vdd} v(xdut.xbias.absent)={vdd} v(xdut.xbias.present)=0 v(xdut.xbias.sensed)=0
+.nodeset v(xdut.standby)={vdd} v(xdut.vcc_on)=0 v(xdut.xbias.sense_x)={vdd} v(xdut.absent)={vdd} v(xdut.xbias.present)=0 v(xdut.xbias.sensed)=0
 
 .control
 shell python3 $ROOT/benches/save_list.py vce

@@ -792,8 +792,37 @@ A threshold near 10 % of iref let the weak bias overstress the input stage.
    iref and falls back at 42 to 59 % (decision rows), against the plan's 10 %. A sense load of
    rppd alone put the turn-on at 65 to 73 % when cold; half of it is now rhigh, whose falling
    resistance tracks the detector's falling threshold, and the turn-on at tt and 3.6 V moves from
-   57.1 to 57.4 % of iref between -40 and 105 C (plain deck of the bias block). Mending the law at low iref, so that vb_quad follows vb_cb, would let the
-   threshold come down; it is not done.
+   57.1 to 57.4 % of iref between -40 and 105 C (plain deck of the bias block).
+   Three attempts at a threshold near 10 % are recorded in the next entry; none holds.
+
+A threshold near 10 % of iref does not fit under 1.5 V at 3.6 V and 105 C.
+   Three attempts were run with ``signoff sim`` of the vce bench (fast_hot and slow_cold, 3.6 V,
+   LO at 0 dBm and 4.75 GHz, RF at -12 dBm, the run started in the active state with
+   ``--at standby_start=0``) on working trees of 316ac85, none of them committed:
+
+   1. The sense load's rhigh half lengthened from 3.05 to 28 um (85 kohm in all) and the
+      hysteresis resistor from 184 to 370 um: the decision reads present at 8.4 to 14.1 % of iref
+      and falls back at 5.9 to 8.7 % (decision, tt, slow_cold, fast_hot). With the law as it is,
+      15 % of iref put 1.582 V on the common-base pair (slow_cold, 105 C, high range) and 30 %
+      1.491 V: vb_quad rises by about 150 mV as iref falls from 100 to 15 %, because two thirds
+      of the stack's offset current (xm_offset, 19.5 uA) is a copy of iref.
+   2. As 1, with xm_offset cut to a third (1.3 um), the rest of the offset current from vcc_on
+      through a new rppd (321 um at 0.5 um) and xr_offset (164 um), and the split's top resistor
+      at 0.90 of its length, fitted by least squares so that vb_quad at full iref stays within
+      -27 to +28 mV of the present law over the 24 DC cases (three corners, -40 and 105 C, 3.0
+      and 3.6 V, both ranges). 15 % of iref then put 1.510 V on the quad (fast_hot, 105 C), 10 %
+      1.519 V, and 30 % 1.482 V.
+   3. As 2 with half of the offset current from iref (xm_offset at 1.95 um, the rppd 430 um,
+      xr_offset 173 um, the split's top at 0.93): 15 % put 1.509 V on the common-base pair
+      (slow_cold, 105 C), 10 % 1.542 V and 7 % 1.566 V.
+
+   The two attempts that re-laid the law only move the stress between the quad and the
+   common-base pair. At 10 to 15 % of iref the IF loads carry a tenth of their current, the IF
+   nodes sit within about 0.15 V of the supply, and the quad and the common-base pair share about
+   3.0 V at their peaks, so no split holds both under 1.5 V; with a threshold near 10 % the
+   hysteresis keeps the core on down to 6 to 9 % of iref, where it is worse. The decision stays
+   at 48 to 66 % (present) and 42 to 59 % (absent), and standby_threshold stays in
+   signoff/pending with these figures.
 
 Two attempts did not hold and are not in the tree.
    A 200 kohm hold from the LO tail's switch node to gnd, meant to give the tail reference a
@@ -808,7 +837,7 @@ The first decision took 28 ns and iref removal reached 1.58 V.
    slow_cold, 3.6 V, 105 C). The low-impedance sense node and a pmos detector read absent within
    about 10 ns of the step.
 
-iref removal put 1.54 V on the quad, and stays 2 mV over the limit.
+iref removal put 1.54 V on the quad; an IF node hold mended it.
    With iref gone the bias and the quad's current die at once, the IF nodes rise toward vcc_on
    behind their loads, and when the header opens the quad emitters fall with the collapsing
    supply faster than the IF nodes (iref_step, fast_hot, 3.6 V, 105 C, high range: 3.14 V on the
@@ -816,9 +845,20 @@ iref removal put 1.54 V on the quad, and stays 2 mV over the limit.
    gate is pulled up sets the balance between the common-base pair, which wants the supply gone
    early, and the quad, which wants it to fall slowly: with a pull-up of 2, 20, 40 and 60 um the
    worst of the 24 cases read 1.595, 1.543, 1.515 and 1.502 V, the last on xquad.xq3 at fast_hot,
-   -40 C (signoff sim runs of iref_step on the way to the landed tree, not recorded in runs/).
-   The 60 um pull-up stays and the row is listed as missed. Holding the IF nodes down as the
-   quad's current dies, for example from the loads' common node, is the next thing to try.
+   -40 C (signoff sim runs of iref_step on the way to commit ff1079a, not recorded in runs/).
+   The waveforms of that last case (iref_step saving the decision, vcc_on, vb_quad, the IF nodes
+   and the quad emitters) put the peak at 13.7 ns, 2.7 ns after iref went and while vcc_on was
+   falling through 2.97 V: the LO buffer's collectors fall with vcc_on and pull the quad bases
+   down through the 0.5 pF coupling caps, the quad stops conducting, the common-base pair pulls
+   the quad emitters down to 1.49 V, and the IF node, with no current in its load, lags at 3.00 V.
+   A 1 um nmos from each IF node to gnd, gated by the decision's absent (high in standby, at gnd
+   while the core runs), now pulls the IF nodes below the falling supply. A 4 um hold put 1.63 V
+   on the IF follower, whose emitter followed its base down while its collector stayed one vbe
+   below the supply. Gated by the header's gate instead of absent, the hold stayed on while the
+   header closed slowly and the wake-up took 221 ns instead of 135 ns (standby, fast_hot);
+   absent turns it off as soon as the decision reads present. iref_step_vce reads 1.372 V at
+   most over its 24 cases (tt, 3.6 V, 105 C, LO at 0 dBm, high range; signoff sim of iref_step
+   at tt, slow_cold and fast_hot on the working tree of the commit that added the hold).
 
 The header mended the start-up margin at its cause.
    On a 20 ns supply edge with iref present the decision closes the header only once the sense

@@ -1,4 +1,4 @@
-.subckt navband_bias vcc gnd iref lowgain vb_cb vb_quad vb_lo vcc_on standby
+.subckt navband_bias vcc gnd iref lowgain vb_cb vb_quad vb_lo vcc_on standby absent
 
 * standby: iref absent is standby. One decision, a sense of the current at the iref pin, opens a
 * pmos header between vcc and vcc_on, the supply of the bias core, the LO buffer, the quad and the

@@ -1,4 +1,4 @@
-.subckt navband_if_buffer vcc gnd if_q_p if_q_n if_p if_n
+.subckt navband_if_buffer vcc gnd if_q_p if_q_n if_p if_n absent
 
 * emitter followers
 xq_p follow_p if_q_p if_p gnd npn13G2 Nx=2 ; 1 mA, Nx=2 keeps rb noise and drop low
@@ -16,6 +16,14 @@ xc_filter_n if_q_n if_q_p cap_cmim w=10e-6 l=10e-6 ; 0.15 pF
 * follows the load drop instead of the IF swing
 xq_cascode_p vcc vcc follow_p gnd npn13G2 Nx=2 ; matched to xq_p, so the two vbe cancel
 xq_cascode_n vcc vcc follow_n gnd npn13G2 Nx=2 ; matched to xq_n
+
+* IF node hold on the way into standby: standby is the header gate, at gnd while the core runs, so
+* these are off then. When iref goes, the header opens and the core supply falls in about a
+* nanosecond; the LO buffer's collectors pull the quad bases down through the coupling caps, the
+* quad stops conducting, and without a hold the IF nodes lag the falling supply while the quad
+* emitters fall with the bases (1.502 V on the quad, fast_hot, 3.6 V, -40 C)
+xm_hold_p if_q_p absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; a few hundred uA pulls the IF node below the falling supply; 4 um pulled it so far that the follower took 1.63 V
+xm_hold_n if_q_n absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; matched to xm_hold_p
 
 * estimated wire loads
 c_wire_if_p if_p gnd 10f

@@ -20,13 +20,13 @@ rlo_p lo_emf_p lo_p 50
 rlo_n lo_emf_n lo_n 50
 
 * the five blocks wired as in navband_micromixer, branch currents sensed
-xbias vcc 0 iref lowgain vb_cb vb_quad vb_lo vcc_on standby navband_bias
+xbias vcc 0 iref lowgain vb_cb vb_quad vb_lo vcc_on standby absent navband_bias
 xinput 0 rf vb_cb branch_a branch_b navband_input_stage
 vsense_a quad_a branch_a 0
 vsense_b quad_b branch_b 0
 xlo vcc_on 0 lo_p lo_n vb_lo vb_quad vcc_on lo_q_p lo_q_n navband_lo_buffer
 xquad vcc_on 0 lo_q_p lo_q_n quad_a quad_b lowgain 0 if_q_p if_q_n navband_quad
-xif vcc_on 0 if_q_p if_q_n if_p if_n navband_if_buffer
+xif vcc_on 0 if_q_p if_q_n if_p if_n absent navband_if_buffer
 
 * if load
 xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0

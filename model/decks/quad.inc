@@ -16,7 +16,7 @@ ibranch_a quad_a 0 dc 0 ac 0.5
 ibranch_b quad_b 0 dc 0 ac -0.5
 
 xquad vcc 0 lo_q_p lo_q_n quad_a quad_b lowgain 0 if_q_p if_q_n navband_quad
-xif vcc 0 if_q_p if_q_n if_p if_n navband_if_buffer
+xif vcc 0 if_q_p if_q_n if_p if_n 0 navband_if_buffer
 
 * if load
 xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0
