@@ -5,6 +5,13 @@ iref_step: iref removed in 1 ns while the LO runs, collector-emitter stress
 .param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 .param iref_start=200e-6 t_iref_delay=10e-9 t_iref_ramp=1e-9 iref_final=0
 
+* route capacitance beyond the estimated wire loads on vb_cb, vb_quad and vcc_on, which is the
+* LO buffer's lo_enable: 0 in every row, 50 fF in the bias_route sweep (finding 34)
+.param route_bias=0
+c_route_vb_cb xdut.vb_cb 0 {route_bias}
+c_route_vb_quad xdut.vb_quad 0 {route_bias}
+c_route_lo_enable xdut.vcc_on 0 {route_bias}
+
 * the stress peaks 4 to 10 ns after iref goes, the decision opens the header within about 10 ns
 * and the core supply is below 0.3 V by 60 ns; 80 ns at 5 ps steps keeps 40 points an LO period
 * for the peaks

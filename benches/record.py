@@ -34,6 +34,8 @@ VCE_LIMIT_V = 1.5
 ROUTE_LO_Q_F = 20e-15
 ROUTE_COLLECTOR_F = 30e-15
 LO_ROUTE_FIGURES = ("lo_amp_v", "idd_ma", "vce_max_v")
+# route capacitance that drawing may add on vb_cb, vb_quad and lo_enable (finding 34)
+ROUTE_BIAS_F = 50e-15
 
 
 class RecordError(Exception):
@@ -85,6 +87,12 @@ def sweep_calls(name):
     if name == "lo_route":
         return [("lo_route", "block_lo_buffer", ("slow_cold",),
                  {"f_lo": [5.75e9], "route_lo_q": [0, ROUTE_LO_Q_F], "route_collector": [0, ROUTE_COLLECTOR_F]}, 0)]
+    if name == "bias_route":
+        routes = {"route_bias": [0, ROUTE_BIAS_F]}
+        return [("bias_route_startup", "startup", CORNERS, {**supply_ends, **routes, **ranges}, 0),
+                ("bias_route_powerup", "powerup", CORNERS, {**supply_ends, "iref_on": [1], **routes, **ranges}, 0),
+                ("bias_route_iref_step", "iref_step", CORNERS,
+                 {**supply_ends, "lo_dbm": [-5, 0], **routes, **ranges}, 0)]
     raise RecordError(f"there is no sweep {name}")
 
 
@@ -507,18 +515,56 @@ def tabulate_isolation(record, figures):
     return failures(sample_rows) + sum(int(row[2]) > 0 or bool(row[-1]) for row in summary_rows)
 
 
+def deck_lo_dbm(bench, folder="benches"):
+    """The LO level that a bench's deck sets when signoff names none, as the tables print it."""
+    path = os.path.join(folder, f"{bench}.sp")
+    try:
+        with open(path) as handle:
+            match = re.search(r"(?im)^\.param\b[^\n]*?\blo_dbm=(\S+)", handle.read())
+    except OSError as error:
+        raise RecordError(f"cannot read {path}: {error}") from None
+    if not match:
+        raise RecordError(f"{path} sets no lo_dbm")
+    try:
+        level = float(match.group(1))
+    except ValueError:
+        raise RecordError(f"{path}: garbled lo_dbm '{match.group(1)}'") from None
+    return level
+
+
+def lo_text(level):
+    """An LO level for a table: 'off' for the decks' -300 dBm, which turns the source off."""
+    return "off" if level <= -200 else f"{level:g}"
+
+
 def tabulate_sequencing(record, figures):
     rows = []
     for call, bench, corners, conditions, samples in sweep_calls("sequencing"):
         for (corner, values, _), _, found, reason in call_outcomes(call, bench, corners, conditions, samples, figures):
             values = dict(values)
             peak = found.get("vce_peak_v", found.get("vce_max_v"))
+            level = values["lo_dbm"] if "lo_dbm" in values else deck_lo_dbm(bench)
             rows.append([call, corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values.get('iref_on', 1):g}",
-                         f"{values.get('lo_dbm', measure.NOMINAL_LO_DBM):g}", cell(peak, 4),
+                         lo_text(level), cell(peak, 4),
                          cell(found.get("settle_ns"), 1), reason])
     write_table(os.path.join(RUNS, "sequencing.csv"), record,
                 ["case", "corner", "temp", "lowgain", "iref_fraction", "lo_dbm", "vce_peak_v", "settle_ns", "failure"],
                 rows)
+    return failures(rows)
+
+
+def tabulate_bias_route(record, figures):
+    rows = []
+    for call, bench, corners, conditions, samples in sweep_calls("bias_route"):
+        for (corner, values, _), _, found, reason in call_outcomes(call, bench, corners, conditions, samples, figures):
+            values = dict(values)
+            peak = found.get("vce_peak_v", found.get("vce_max_v"))
+            level = values["lo_dbm"] if "lo_dbm" in values else deck_lo_dbm(bench)
+            rows.append([bench, corner, f"{values['temp']:g}", int(values["lowgain"]), lo_text(level),
+                         f"{values['route_bias'] * 1e15:g}",
+                         cell(peak, 4), reason])
+    write_table(os.path.join(RUNS, "bias_route.csv"), record,
+                ["bench", "corner", "temp", "lowgain", "lo_dbm", "route_bias_ff", "vce_peak_v", "failure"], rows)
     return failures(rows)
 
 
@@ -654,7 +700,7 @@ def tabulate_model(record, figures):
 TABULATE = {"gain": tabulate_gain, "s11": tabulate_s11, "compression": tabulate_compression,
             "isolation": tabulate_isolation, "sequencing": tabulate_sequencing,
             "model": tabulate_model, "overdrive": tabulate_overdrive, "lo_power": tabulate_lo_power,
-            "lo_route": tabulate_lo_route}
+            "lo_route": tabulate_lo_route, "bias_route": tabulate_bias_route}
 
 
 def main(argv=None):

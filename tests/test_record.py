@@ -525,3 +525,80 @@ def test_lo_route_table_keeps_every_point_and_its_failure(tmp_path, monkeypatch)
     with pytest.raises(record.RecordError):
         monkeypatch.setattr(record, "SCRATCH", str(tmp_path / "absent"))
         record.tabulate_lo_route({"command": "test", "commit": "commit 0000000", "calls": []}, {})
+
+
+# the LO level of a deck, and the bias_route sweep
+
+@pytest.mark.parametrize("bench, expected", [("startup", "off"), ("powerup", "off"), ("iref_step", "-5"),
+                                             ("wake", "0")])
+def test_deck_lo_dbm_reads_each_deck(bench, expected):
+    assert record.lo_text(record.deck_lo_dbm(bench, os.path.join(ROOT, "benches"))) == expected
+
+
+@pytest.mark.parametrize("text", [".param f_lo=5e9 lowgain=0\n", ".param f_lo=5e9 lo_dbm=-5x\n", None])
+def test_deck_lo_dbm_fails_on_a_missing_or_garbled_level(tmp_path, text):
+    if text is not None:
+        (tmp_path / "deck.sp").write_text("title\n" + text)
+    with pytest.raises(record.RecordError):
+        record.deck_lo_dbm("deck", str(tmp_path))
+
+
+def test_bias_route_sweep_adds_50_ff_to_the_three_sequencing_benches():
+    calls = record.sweep_calls("bias_route")
+    assert [bench for _, bench, _, _, _ in calls] == ["startup", "powerup", "iref_step"]
+    for _, bench, corners, conditions, samples in calls:
+        assert corners == record.CORNERS and samples == 0
+        assert conditions["route_bias"] == [0, 50e-15] and conditions["vdd"] == [3.6]
+        assert "--at route_bias=0,5e-14" in " ".join(record.sim_command(bench, corners, conditions, 0, "out", 2))
+    for bench in ("startup", "powerup", "iref_step"):
+        with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+            deck = handle.read()
+        assert "{route_bias}" in deck and ".param route_bias=0" in deck
+
+
+def test_bias_route_table_keeps_every_point_and_its_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(record, "CORNERS", ("tt",))
+    monkeypatch.setattr(record, "SCRATCH", str(tmp_path / "scratch"))
+    monkeypatch.setattr(record, "OUT", str(tmp_path / "out"))
+    monkeypatch.setattr(record, "RUNS", str(tmp_path))
+    monkeypatch.chdir(ROOT)
+    os.makedirs(tmp_path / "scratch")
+    figures = {"startup_vce": "startup.vce_peak_v", "powerup_vce": "powerup.vce_peak_v",
+               "iref_step_vce": "iref_step.vce_max_v"}
+    row_of = {"startup": "startup_vce", "powerup": "powerup_vce", "iref_step": "iref_step_vce"}
+    expected = {}
+    for call, bench, corners, conditions, samples in record.sweep_calls("bias_route"):
+        lines, log = ["row,where,value,unit,netlist"], []
+        for index, (corner, values, _) in enumerate(record.expected_points(corners, conditions, samples)):
+            where = " ".join([corner] + [f"{key}={value!r}" for key, value in values])
+            named = dict(values)
+            if bench == "powerup" and index == 0:
+                log.append(f"{bench} {where}: ngspice: timestep too small; see run.log")
+                expected[(bench, named["temp"], named["lowgain"], named["route_bias"])] = None
+                continue
+            value = 1.3 + 0.01 * index + 0.1 * (named["route_bias"] > 0)
+            lines.append(f"{row_of[bench]},{where},{value:.4f},V,schematic")
+            log.append(f"{bench} {where}: vce={value:.4f}")
+            expected[(bench, named["temp"], named["lowgain"], named["route_bias"], named.get("lo_dbm"))] = value
+        folder = tmp_path / "out" / call / "spec"
+        os.makedirs(folder)
+        (folder / "values.csv").write_text("\n".join(lines) + "\n")
+        (tmp_path / "scratch" / f"{call}.log").write_text("\n".join(log) + "\n")
+    assert record.tabulate_bias_route({"command": "test", "commit": "commit 0000000", "calls": []}, figures) == 1
+    with open(tmp_path / "bias_route.csv") as handle:
+        lines = [line.rstrip("\n").split(",") for line in handle if not line.startswith("#")]
+    header, rows = lines[0], lines[1:]
+    assert header == ["bench", "corner", "temp", "lowgain", "lo_dbm", "route_bias_ff", "vce_peak_v", "failure"]
+    assert len(rows) == 8 + 8 + 16
+    assert {row[5] for row in rows} == {"0", "50"}
+    assert {row[4] for row in rows if row[0] != "iref_step"} == {"off"}
+    assert {row[4] for row in rows if row[0] == "iref_step"} == {"-5", "0"}
+    failed = [row for row in rows if row[-1]]
+    assert len(failed) == 1 and failed[0][0] == "powerup" and failed[0][6] == ""
+    assert failed[0][-1].startswith("ngspice: timestep too small")
+    for row in rows:
+        if row[-1]:
+            continue
+        key = (row[0], float(row[2]), float(row[3]), float(row[5]) * 1e-15,
+               float(row[4]) if row[0] == "iref_step" else None)
+        assert float(row[6]) == pytest.approx(expected[key], abs=1e-4)
