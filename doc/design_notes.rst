@@ -864,7 +864,11 @@ The header mended the start-up margin at its cause.
    On a 20 ns supply edge with iref present the decision closes the header only once the sense
    has supply, and the weak pull-down on its gate then brings vcc_on up in 20 to 45 ns, so the
    core starts as from a ramp: startup_vce reads 1.335 V (slow_cold, 3.6 V, 105 C), against
-   1.493 V before (finding 34).
+   1.493 V before (finding 34). With 50 fF more on vb_cb, vb_quad and vcc_on, which is the LO
+   buffer's lo_enable, the largest figures of the three benches at 3.6 V, -40 and 105 C, both
+   ranges and the three corners are 1.341 V on startup, 1.366 V on powerup and 1.373 V on
+   iref_step, at most 29 mV above the same runs without it (runs/bias_route.csv, schematic, from
+   ``make sweep-bias_route`` at commit 29169b1).
 
 LO buffer
 ---------

@@ -319,7 +319,9 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
      - serious
      - One decision with hysteresis opens a header on the supply of the whole core, so the mixer
        is either unpowered or fully biased. The threshold sits at 48 to 66 % of iref, not 10 %,
-       because the weak bias below it overstressed the input stage (1.572 V at 15 %).
+       because the weak bias below it overstressed the input stage (1.572 V at 15 %); three
+       recorded attempts at 10 %, two of them with vb_quad's law re-laid for low iref, left 1.51
+       to 1.58 V on the core at 15 % of iref (signoff/pending, standby_threshold).
      - rows iref_ramp_vce, no_iref_lo_vce (iref at 15 and 30 %), standby_decision_on and
        standby_decision_off
    * - 29
@@ -339,7 +341,10 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
        and the common-base device read 1.66 V.
      - serious
      - The split hangs from the header's output and falls with it, and the decision reads absent
-       within about 10 ns of the step.
+       within about 3 ns of the step. As the header opens, the LO buffer's collectors pull the quad
+       bases down through the coupling caps and the quad stops; a 1 um nmos on each IF node, gated
+       by the decision's absent, pulls the IF nodes below the falling supply, and the quad reads
+       1.372 V at most instead of 1.502 V.
      - row iref_step_vce
    * - 32
      - With the RF running in standby the unbiased input stage rectifies the pin voltage and draws
@@ -362,10 +367,11 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
      - serious
      - Mend the start-up at its cause and hold 1.5 V with 50 fF more on vb_cb, vb_quad and
        lo_enable. The standby header now brings the core up as from a ramp on a supply edge, and
-       startup_vce reads 1.335 V (lo_enable is tied to the core supply). The run with 50 fF more
-       is open.
-     - rows startup_vce, powerup_vce and no_iref_vce, now in both ranges; signoff/pending
-       (startup_margin)
+       startup_vce reads 1.335 V (lo_enable is tied to the core supply). With 50 fF more on
+       vb_cb, vb_quad and lo_enable the largest figures are 1.341 V (startup), 1.366 V (powerup)
+       and 1.373 V (iref_step), at most 29 mV above the same runs without it.
+     - rows startup_vce, powerup_vce and no_iref_vce, now in both ranges; runs/bias_route.csv
+       (make sweep-bias_route)
    * - 35
      - The LO amplitude at the quad was 0.2551 V at slow_cold and 5.75 GHz and lost 0.70 mV/fF on
        the quad's LO pins.
