@@ -8,6 +8,10 @@ conv: 5.15 GHz downconversion, gain, spectrum and supply current
 ir_reference 0 r_reference 0.5m
 xr_reference r_reference 0 0 rppd w=10e-6 l=1.6e-6 b=0
 
+* ngspice's homotopy from zero found no operating point at the slow_hot crossing (ss, wcs, 3.0 V,
+* 105 C, high range), so the deck gives it the active state, as the s11 deck does
+.nodeset v(xdut.standby)=0 v(xdut.vcc_on)={vdd} v(xdut.absent)=0 v(xdut.xbias.present)={vdd} v(xdut.xbias.sensed)={vdd}
+
 * 5 ns settling, then one 20 ns common period of lo, rf and if: 10001 points at 2 ps, which read
 * the gain within 0.006 dB and the line margin within 0.08 dB of 10 ns settling at 1 ps
 .control
