@@ -111,7 +111,9 @@ vb_quad is not held within 50 mV of its law at every crossing.
    and temperature crossings the error lies between -64 and +41 mV, and at the five crossings of
    doc/crossings.md between -66 and +41 mV, so the hot 3.6 V low-range cases lie outside the
    plan's 50 mV. The rows that the law serves (vce_max, range_switch_vce, the no-iref rows) are
-   met there. This case is listed in signoff/pending.
+   met there. This case is listed in signoff/pending. With the standby header, make crossings at
+   884fe26 puts the error between -64.8 mV (ff, wcs, 3.6 V, 105 C, low range) and +40.3 mV (ff,
+   bcs, 3.0 V, -40 C), and the low range at ss, wcs, 3.0 V, 105 C now reads -53.7 mV.
 
 The supply-edge bench failed its operating point in CI.
    startup gave no value at tt, -40 C, at 3.0 and 3.6 V in the first CI run: with vcc at 0 V and

@@ -45,7 +45,7 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | High-range conversion gain | at least 10 dB | 13.97 dB | slow_cold, f_lo 5.75 GHz | extracted core |
 | Low-range conversion gain | at least 2 dB | 6.31 dB | slow_cold, f_lo 5.75 GHz | extracted core |
 | High-range gain spread over corners | within 3 dB | 0.87 dB | tt, slow_cold, fast_hot at 5.15 GHz | extracted core |
-| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.92 dB | 13.09 dB with ss, bcs, 3.0 V, -40 C to 15.01 dB with ff, wcs, 3.6 V, 105 C, recorded before the standby state | extracted core |
+| High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.91 dB | 13.09 dB with ss, bcs, 3.0 V, -40 C to 15.00 dB with ff, wcs, 3.6 V, 105 C (make crossings at 884fe26) | extracted core |
 | RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.33 dB | fast_hot, high range | extracted core |
 | RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -15.14 dB | ss, high range | extracted core |
 | LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 58.4 dB | tt, f_lo 4.75 GHz | extracted core |
