@@ -12,14 +12,14 @@ c_route_vb_cb xdut.vb_cb 0 {route_bias}
 c_route_vb_quad xdut.vb_quad 0 {route_bias}
 c_route_lo_enable xdut.vcc_on 0 {route_bias}
 
-* the stress peaks 4 to 10 ns after iref goes, the decision opens the header within about 10 ns
-* and the core supply is below 0.3 V by 60 ns; 80 ns at 5 ps steps keeps 40 points an LO period
-* for the peaks
+* iref goes at 10 ns, the decision opens the header about 3 ns later, and every peak of the 24
+* cases of iref_step_vce falls before 15 ns; by 40 ns the core supply is below 0.45 V, under any
+* stress that counts, so 40 ns at 5 ps steps, 40 points an LO period, covers the peaks
 .control
 shell python3 $ROOT/benches/save_list.py vce
 source save_list.ngs
 save $post_nodes
-tran 5p 80n 0 5p
+tran 5p 40n 0 5p
 write iref_step.raw
 .endc
 .end

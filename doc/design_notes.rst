@@ -548,8 +548,9 @@ over the runs of one ``signoff sim`` with ``-j 8``.
      - about 16 s
    * - one vce run (25 ns at 1 ps steps)
      - about 31 s
-   * - one iref_step run (80 ns at 5 ps steps; 120 ns before the standby state)
-     - about 40 s at 120 ns
+   * - one iref_step run (40 ns at 5 ps steps; 80 ns before the IF node hold, 120 ns before the
+       standby state)
+     - about 19 s at 40 ns and 34 s at 80 ns, eight runs on the machine
    * - one iref_ramp run (300 ns at 10 ps steps)
      - about 120 s
    * - one leakage run (35 ns at 2 ps steps, extracted core)
@@ -618,7 +619,13 @@ The standby rows took the CI over 25 minutes.
    whose rows stood last, started when the others were ending and ran 108 s on; their rows now
    follow the iref ramp's.
    The clean-clone run of 72baa70 then took 1513 s (1228 s of rows, 258 s of planted faults),
-   13 s over the 25 minutes aimed at.
+   13 s over the 25 minutes aimed at, and the run of 316ac85 1587 s (1212 s of rows, 307 s of
+   planted faults). With the IF node hold every peak of the 24 iref_step cases falls within 5 ns
+   of iref's removal, so iref_step runs 40 ns instead of 80 ns: each run takes 19 s instead of
+   34 s with eight on the machine, and all 24 figures are the same to 0.1 mV (signoff sim of
+   iref_step at the three corners, before the commit). Taking the vce runs that start in
+   standby to 10 ps steps was tried and not kept: a run took 8.8 s instead of 9.0 s, since most
+   of it is the operating point and the set-up.
 
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------

@@ -143,7 +143,7 @@ The whole of `.ci/run` took 25.2 minutes (1513 s) on a clean clone of 72baa70 on
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
-| iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 80 ns at 5 ps steps |
+| iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 40 ns at 5 ps steps |
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
 | standby | standby_ua, if_standby_v, settle_ns, vce_peak_v | vcc ramp over 1 us with iref absent, supply current and the higher IF output averaged over 200 ns before iref steps on in 10 ns at 3 us, then the wake-up time until supply current (4 ns average), vb_cb and vb_quad stay within 1 %, 1 ns steps |
 | wake | vce_max_v | iref stepped on in 10 ns from absent with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 120 ns at 5 ps steps |
