@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -14,92 +13,15 @@ BRANCH_CURRENT = 0.934
 GROUND_CURRENT = 2 * BRANCH_CURRENT
 BASE_CURRENT = 2 * BRANCH_CURRENT / 20
 
-# kit dc limits (sg13g2 tech lef), in mA a cut and mA/um, and the margin kept for later bias changes
-VIA_LIMIT = 0.4
-METAL1_LIMIT = 1.0
-METAL_LIMIT = 2.0
-MARGIN = 1.25
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import Drawing, db, grid, strap_width, um, width_for  # noqa: E402
 
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-os.environ["KLAYOUT_PATH"] = TECH
-sys.path += [os.path.join(TECH, "python"),
-             os.path.join(TECH, "python/pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
-
-LAYERS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67, "TopMetal1": 126}
-CUT_PITCH = 0.41
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("navband_input_stage")
-library = db.Library.library_by_name("SG13_dev")
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def pcell(name, **params):
-    declaration = library.layout().pcell_declaration(name)
-    return layout.add_pcell_variant(library, declaration.id(), params)
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell, db.DTrans(grid(x), grid(y))))
-
-
-def boxes(cell, name):
-    region = db.Region(layout.cell(cell).begin_shapes_rec(layout.layer(LAYERS[name], 0)))
-    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.merged().each()),
-                  key=lambda box: (box.bottom, box.left))
-
-
-def rect(name, x1, y1, x2, y2):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    top.shapes(layout.layer(LAYERS[name], 0)).insert(box)
-
-
-def cover(name, box):
-    rect(name, box.left, box.bottom, box.right, box.top)
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(LAYERS[name], 25)).insert(db.DText(text, grid(x), grid(y)))
-
-
-def cuts_for(current):
-    return max(1, math.ceil(current * MARGIN / VIA_LIMIT - 1e-9))
-
-
-def width_for(current, layer):
-    limit = METAL1_LIMIT if layer == "Metal1" else METAL_LIMIT
-    return math.ceil(current * MARGIN / limit / 0.01 - 1e-9) * 0.01
-
-
-def cuts(length):
-    return max(1, int((length - 0.1 + 0.22) / CUT_PITCH))
-
-
+drawing = Drawing("navband_input_stage")
+layout = drawing.layout
+pcell, place, boxes, rect, cover = drawing.pcell, drawing.place, drawing.boxes, drawing.rect, drawing.cover
+label, ptap = drawing.label, drawing.ptap
 # the array fills its box; the script stops where that is fewer cuts than the current needs
-def via(box, bottom, upper, current):
-    columns, rows = cuts(box.width()), cuts(box.height())
-    assert columns * rows >= cuts_for(current), f"{columns * rows} cuts for {current:.3f} mA at {box}"
-    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows),
-          box.center().x, box.center().y)
-
-
-def strap_width(width, current, layer):
-    assert width >= width_for(current, layer) - 1e-9, f"{width:.3f} um of {layer} for {current:.3f} mA"
-
-
-def ptap(x, y):
-    place(pcell("ptap1", w=um(0.78), l=um(0.78)), x - 0.39, y - 0.39)
+via = drawing.via_box
 
 
 def overlap(first, second):
@@ -235,6 +157,4 @@ for side in (-1, 1):
 label("Metal1", "gnd", -rail_x, strap_y - 0.4)
 
 if __name__ == "__main__":
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/navband_input_stage.gds"
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    layout.write(output)
+    drawing.write("build/gds/navband_input_stage.gds")

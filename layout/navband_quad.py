@@ -24,80 +24,14 @@ SUPPLY_CURRENT = 2 * BRANCH_CURRENT
 # the across path sees only the difference of the two branches (0.0014 mA in that run)
 ACROSS_CURRENT = 0.01
 
-# kit dc limits (sg13g2 tech lef), in mA a cut and mA/um, and the margin kept for later bias changes
-VIA_LIMIT = 0.4
-METAL1_LIMIT = 1.0
-METAL_LIMIT = 2.0
-MARGIN = 1.25
-CUT_PITCH = 0.41
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import CUT_PITCH, LAYERS, MARGIN, METAL1_LIMIT, Drawing, db, cuts_for, grid, um, width_for  # noqa: E402
 
-TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-os.environ["KLAYOUT_PATH"] = TECH
-sys.path += [os.path.join(TECH, "python"),
-             os.path.join(TECH, "python/pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401 (registers SG13_dev)
-
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
-    "Metal5": 67, "TopMetal1": 126, "NWell": 31,
-}
-STACK = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("navband_quad")
-library = db.Library.library_by_name("SG13_dev")
-
-
-def um(value):
-    return f"{value:g}u"
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def pcell(name, **params):
-    declaration = library.layout().pcell_declaration(name)
-    return layout.add_pcell_variant(library, declaration.id(), params)
-
-
-def place(cell, x, y, mirror=False):
-    rotation = db.DTrans.M0 if mirror else db.DTrans.R0
-    top.insert(db.DCellInstArray(cell, db.DTrans(rotation, grid(x), grid(y))))
-
-
-def rect(name, x1, y1, x2, y2):
-    box = db.DBox(grid(min(x1, x2)), grid(min(y1, y2)), grid(max(x1, x2)), grid(max(y1, y2)))
-    top.shapes(layout.layer(LAYERS[name], 0)).insert(box)
-
-
-def label(name, text, x, y):
-    top.shapes(layout.layer(LAYERS[name], 25)).insert(db.DText(text, grid(x), grid(y)))
-
-
-def via(x, y, bottom, upper, columns=1, rows=1):
-    place(pcell("via_stack", b_layer=bottom, t_layer=upper, vn_columns=columns, vn_rows=rows), x, y)
-    # one or two cuts leave the inner pads below the minimum metal area
-    if columns * rows <= 2:
-        for name in STACK[STACK.index(bottom) + 1:STACK.index(upper)]:
-            if name != "Metal1":
-                rect(name, x - 0.3, y - 0.15, x + 0.3, y + 0.15)
-
-
-def cuts_for(current):
-    return max(1, math.ceil(current * MARGIN / VIA_LIMIT - 1e-9))
-
-
-def width_for(current, layer):
-    limit = METAL1_LIMIT if layer == "Metal1" else METAL_LIMIT
-    return math.ceil(current * MARGIN / limit / 0.01 - 1e-9) * 0.01
-
-
-def via_array(x, y, bottom, upper, current, columns):
-    via(x, y, bottom, upper, columns, math.ceil(cuts_for(current) / columns))
+drawing = Drawing("navband_quad")
+layout = drawing.layout
+pcell, place, rect, label, via, via_array = (drawing.pcell, drawing.place, drawing.rect, drawing.label,
+                                             drawing.via, drawing.via_array)
+ptap = drawing.ptap
 
 
 # one via column along a whole source or drain finger; the finger's own 0.16 um of
@@ -107,10 +41,6 @@ def finger_column(x, y_bottom, length, bottom, upper, current):
     assert rows >= cuts_for(current), f"{rows} cuts for {current:.3f} mA"
     assert current * MARGIN * (CUT_PITCH + 0.1) / length <= 0.16 * METAL1_LIMIT, "finger metal over its limit"
     via(x, y_bottom + length / 2, bottom, upper, 1, rows)
-
-
-def ptap(x, y):
-    place(pcell("ptap1", w=um(0.78), l=um(0.78)), x - 0.39, y - 0.39)
 
 
 def resistor(size, x_centre, y_bottom):
@@ -363,6 +293,4 @@ rect("Metal4", -rail_x - 0.5, standby_y - 0.2, rail_x + 0.5, standby_y + 0.2)
 label("Metal4", "standby", -rail_x, standby_y)
 
 if __name__ == "__main__":
-    output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/navband_quad.gds"
-    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-    layout.write(output)
+    drawing.write("build/gds/navband_quad.gds")
