@@ -4,6 +4,11 @@ conv: 5.15 GHz downconversion, gain, spectrum and supply current
 .param f_lo=5e9 lowgain=0 rf_dbm=-30 lo_dbm=-5 rf_ac=0
 .param rf_drive_dbm={rf_dbm} lo_drive_dbm={lo_dbm}
 
+* route capacitance of the floorplan on the IF nodes, quad to IF buffer: 0 in every row
+.param route_if=0
+c_route_if_p xdut.if_q_p 0 {route_if}
+c_route_if_n xdut.if_q_n 0 {route_if}
+
 * branch current reference, same rppd as the mirror emitter resistors
 ir_reference 0 r_reference 0.5m
 xr_reference r_reference 0 0 rppd w=10e-6 l=1.6e-6 b=0
