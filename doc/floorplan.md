@@ -1,0 +1,34 @@
+# Floorplan
+
+The five cells sit on one vertical axis, so that every differential pair of routes between them runs as mirror images. The LO buffer is at the bottom, the input stage above it and the quad above the input stage, with the IF buffer above the quad and the bias block to the left of the input stage. The rf pin leaves the input stage's DC block to the left on TopMetal1, because the LO buffer takes the bottom edge for lo_p and lo_n. iref, lowgain, vcc and gnd enter the bias block from the left edge, and if_p and if_n leave the IF buffer at the top.
+
+Positions are the lower left corner of each outline in the macro, with the axis at x = 0 and the quad's branch_b emitter bar at y = 0. The input stage and the quad are their drawn outlines. The other three are the targets that the drawing of those cells works to.
+
+| Cell | Outline (W x H) | Lower left | Pins, by edge |
+|---|---|---|---|
+| navband_lo_buffer | 120 x 90 um | (-60, -210) | lo_p, lo_n bottom; lo_q_p top left, lo_q_n top right; vb_lo, vb_quad, lo_enable, vcc top, at the axis |
+| navband_input_stage | 74.2 x 97.6 um | (-37.1, -113.6) | rf left (TopMetal1); branch_a, branch_b top; vb_cb right |
+| navband_quad | 26 x 220.5 um | (-13, -3.3) | branch_a, branch_b bottom; lo_q_p left, lo_q_n right; if_q_p, if_q_n at the IF bars; vcc, lowgain top |
+| navband_if_buffer | 40 x 40 um | (-20, 222) | if_q_p, if_q_n bottom, 17 um apart; if_p, if_n top; absent side |
+| navband_bias | 150 x 150 um | (-200, -140) | vcc, gnd, iref, lowgain left; vb_cb, vb_quad, vb_lo, vcc_on, absent right |
+
+## Routes between cells
+
+The capacitance of each route is its length at 0.1 fF/um, which a 1 um line of Metal2, Metal3 or Metal4 comes to with its fringe (about 18, 12 and 9 aF/um² of area and 41, 38 and 50 aF/um of each edge, from the kit's Magic extraction rules). The last column gives the run that holds the thin rows with at least that capacitance on the schematic.
+
+| Net | From | To | Length | Layer | Capacitance | Run with the capacitance added |
+|---|---|---|---|---|---|---|
+| vb_cb | bias, right edge | input stage, vb_cb | 60 um | Metal3 | 6 fF | runs/bias_route.csv, 50 fF |
+| vb_quad | bias, right edge | LO buffer, top edge | 100 um | Metal3 | 10 fF | runs/bias_route.csv, 50 fF |
+| vb_lo | bias, right edge | LO buffer, top edge | 100 um | Metal3 | 10 fF | none; vb_lo carries 4 pF of its own |
+| lo_enable, vcc_on | bias header | every core cell | rails | Metal5 | | runs/bias_route.csv, 50 fF on vcc_on |
+| iref sense | iref pin | bias block | 0 um | | | |
+| absent | bias, right edge | IF buffer, side | 300 um | Metal4 | 30 fF | none; an inverter drives it |
+| lo_q_p, lo_q_n | LO buffer, top corners | quad, LO pins | 130 um each | Metal3 | 13 fF each | runs/lo_route.csv, 20 fF each |
+| branch_a, branch_b | input stage, top | quad, bottom | 10 um each | Metal2, 3.8 um | 1.5 fF each | s11 below, 5 fF each |
+| rf | input stage cap | macro, left edge | 40 um | TopMetal1 | about 3 fF | s11 below, 5 fF |
+| if_q_p, if_q_n | quad, IF bars | IF buffer, bottom | 195 um each | Metal4 | 20 fF each | conv below, 20 fF each |
+
+The LO amplitude at the quad, slow_cold and 5.75 GHz, is 0.2875 V with 20 fF more on each LO pin and 30 fF more on each LO collector (runs/lo_route.csv, schematic). startup_vce, powerup_vce and iref_step_vce read 1.341, 1.366 and 1.373 V at most with 50 fF more on vb_cb, vb_quad and vcc_on (runs/bias_route.csv, schematic). With 5 fF more at the rf pin and on each branch node, the worst S11 at ss, wcs, 3.0 V, 105 C moves from -15.14 to -14.97 dB in the high range and from -18.22 to -17.90 dB in the low range (`signoff sim signoff/navband_micromixer.toml s11 --corner slow_cold --at vdd=3.0 --at temp=105 --at lowgain=0,1 --at route_rf=0,5e-15 --at route_branch=0,5e-15` at commit e02cf9f, input stage and quad extracted). With 20 fF more on each IF node the gain at tt and 5 GHz moves from 14.585 to 14.540 dB in the high range and from 6.753 to 6.748 dB in the low range (`signoff sim signoff/navband_micromixer.toml conv --corner tt --at f_lo=5e9 --at lowgain=0,1 --at route_if=0,2e-14` at commit 1dce41a). No row breaks with the budget, so the floorplan stands.
+
+The quad is 8.5 times as tall as it is wide because of its straight 172 um loads, and the IF routes pass over them. Folding the quad's loads and shunts moves its IF bars and shortens those routes; it is not done yet (signoff/pending).
