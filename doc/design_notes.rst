@@ -546,8 +546,8 @@ over the runs of one ``signoff sim`` with ``-j 8``.
      - Time
    * - one conv run (25 ns at 2 ps steps, extracted core)
      - about 16 s
-   * - one vce run (25 ns at 1 ps steps)
-     - about 31 s
+   * - one vce run at full iref (11.7 ns at 1 ps steps; 25 ns before)
+     - about 42 s with eight runs on the machine, 85 s at 25 ns
    * - one iref_step run (40 ns at 5 ps steps; 80 ns before the IF node hold, 120 ns before the
        standby state)
      - about 19 s at 40 ns and 34 s at 80 ns, eight runs on the machine
@@ -626,6 +626,14 @@ The standby rows took the CI over 25 minutes.
    iref_step at the three corners, before the commit). Taking the vce runs that start in
    standby to 10 ps steps was tried and not kept: a run took 8.8 s instead of 9.0 s, since most
    of it is the operating point and the set-up.
+   The vce runs at full iref, 36 of them at 1 ps steps and about 85 s each with eight on the
+   machine, were the largest share of the rows. They now end one IF period (6.67 ns) after the
+   5 ns of settling, instead of one 20 ns common period of LO, RF and IF, because the IF holds near
+   its peak for many LO periods. Over the first IF period the largest stress of 16 runs at
+   fast_hot (3.6 V, -40 and 105 C, both ranges, LO at -5 and 0 dBm and 4.75 and 5 GHz, RF at
+   -10 dBm) was within 0.9 mV of that over 20 ns, and the 8 runs at 5 GHz made again with the
+   shorter window gave the same figures to 0.4 mV, in 42 s each instead of 85 s (signoff sim of
+   vce, before the commit).
 
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------

@@ -139,7 +139,7 @@ The whole of `.ci/run` took 25.2 minutes (1513 s) on a clean clone of 72baa70 on
 | s11 | s11_db | .ac of the RF pin from a 50 ohm port, worst over 4.9 to 5.9 GHz |
 | isolation | lo_if_db | transient, LO only, LO line in the 1 kohm load against -5 dBm |
 | leakage | lo_rf_db, rf_if_db | transient, LO at -5 dBm and RF at -30 dBm at f_lo + 150 MHz, 15 ns settling, then one 20 ns common period at 2 ps; the LO line in the RF source's 50 ohm and the RF line in the 1 kohm load, each against its generator's available power |
-| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 20 ns common period at 1 ps, largest collector-emitter voltage of every npn13G2; with iref below full scale the run starts in standby, iref reaches its level in 1 ns and the steps are 5 ps; the mean supply current of the window (idd_ua) is printed too |
+| vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 6.67 ns IF period at 1 ps, largest collector-emitter voltage of every npn13G2; with iref below full scale the run starts in standby, iref reaches its level in 1 ns and the steps are 5 ps; the mean supply current of the window (idd_ua) is printed too |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
 | startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
