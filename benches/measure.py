@@ -387,6 +387,22 @@ def bench_quad(folder, f_lo):
     return [("zt_ohm", abs(output) / abs(drive)), ("lo_amp_v", lo)]
 
 
+def bench_if_buffer(folder):
+    """Differential voltage gain of the IF buffer at the IF, from its inputs to its outputs."""
+    waves = read_raw(os.path.join(folder, "if_buffer.raw"))
+    time = trace(waves, "time")
+    drive = phasor(time, trace(waves, "if_q_p") - trace(waves, "if_q_n"), IF_FREQUENCY)
+    output = phasor(time, trace(waves, "if_p") - trace(waves, "if_n"), IF_FREQUENCY)
+    if abs(drive) == 0 or abs(output) == 0:
+        raise MeasureError("no IF line at the inputs or the outputs")
+    gain = output / drive
+    # a follower inverts nothing, so an output against its input is a swapped pair
+    if gain.real <= 0:
+        angle = math.degrees(np.angle(gain))
+        raise MeasureError(f"the output is in antiphase with the input ({angle:.0f} degrees)")
+    return [("gain_db", 20 * math.log10(abs(gain)))]
+
+
 def bench_ripple(folder, f_ripple):
     """Differential IF line from a supply ripple at f_ripple, and its ratio to the ripple."""
     waves = read_raw(os.path.join(folder, "ripple.raw"))
@@ -608,8 +624,8 @@ def lo_level_dbm(default=NOMINAL_LO_DBM):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=["conv", "s11", "isolation", "leakage", "vce", "powerup",
-                                          "compression", "lo_buffer", "quad", "ripple", "twotone", "standby",
-                                          "decision"])
+                                          "compression", "lo_buffer", "quad", "if_buffer", "ripple", "twotone",
+                                          "standby", "decision"])
     parser.add_argument("--waveform", default=None)
     parser.add_argument("--folder", default=None)
     parser.add_argument("--f-lo", type=float, default=None)
@@ -633,6 +649,8 @@ def main(arguments=None):
             figures += bench_vce(folder, "lo_buffer.raw")
         elif options.bench == "quad":
             figures = bench_quad(folder, environment_number("SIGNOFF_F_LO", options.f_lo))
+        elif options.bench == "if_buffer":
+            figures = bench_if_buffer(folder)
         elif options.bench == "ripple":
             figures = bench_ripple(folder, options.f_ripple)
         elif options.bench == "isolation":

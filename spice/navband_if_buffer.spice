@@ -25,9 +25,4 @@ xq_cascode_n vcc vcc follow_n gnd npn13G2 Nx=2 ; matched to xq_n
 xm_hold_p if_q_p absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; a few hundred uA pulls the IF node below the falling supply; 4 um pulled it so far that the follower took 1.63 V
 xm_hold_n if_q_n absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; matched to xm_hold_p
 
-* estimated wire loads
-c_wire_if_p if_p gnd 10f
-c_wire_if_n if_n gnd 10f
-c_wire_follow_p follow_p gnd 5f
-c_wire_follow_n follow_n gnd 5f
 .ends navband_if_buffer

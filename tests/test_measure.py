@@ -476,6 +476,67 @@ def test_quad_without_its_file_fails(tmp_path):
         measure.bench_quad(str(tmp_path), 5e9)
 
 
+# if buffer bench on synthetic runs
+
+def if_buffer_case(folder, gain=0.9, phase=-0.05, drive=10e-3, names=("v(if_p)", "v(if_n)"), step=10e-12):
+    time = np.arange(2001) * step + 20e-9
+    angle = 2 * math.pi * 150e6 * time
+    output = gain * drive * np.sin(angle + phase) + 0.3 * drive * np.sin(2 * math.pi * 5e9 * time)
+    write_raw(os.path.join(folder, "if_buffer.raw"), {
+        "time": time, "v(if_q_p)": 2.98 + drive * np.sin(angle), "v(if_q_n)": 2.98 - drive * np.sin(angle),
+        names[0]: 2.1 + output, names[1]: 2.1 - output})
+
+
+@pytest.mark.parametrize("gain, expected", [(0.9, -0.91515), (0.45, -6.93575), (1.6, 4.08240)])
+def test_if_buffer_gain_of_a_known_follower(tmp_path, gain, expected):
+    if_buffer_case(str(tmp_path), gain)
+    figures = dict(measure.bench_if_buffer(str(tmp_path)))
+    assert figures["gain_db"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_if_buffer_with_swapped_outputs_fails(tmp_path):
+    if_buffer_case(str(tmp_path), names=("v(if_n)", "v(if_p)"))
+    with pytest.raises(MeasureError):
+        measure.bench_if_buffer(str(tmp_path))
+
+
+def test_if_buffer_without_an_output_fails(tmp_path):
+    if_buffer_case(str(tmp_path), names=("v(if_p)", "v(out_n)"))
+    with pytest.raises(MeasureError):
+        measure.bench_if_buffer(str(tmp_path))
+
+
+def test_if_buffer_without_a_drive_fails(tmp_path):
+    if_buffer_case(str(tmp_path), drive=0.0)
+    with pytest.raises(MeasureError):
+        measure.bench_if_buffer(str(tmp_path))
+
+
+def test_if_buffer_over_a_broken_period_fails(tmp_path):
+    if_buffer_case(str(tmp_path), step=10.5e-12)
+    with pytest.raises(MeasureError):
+        measure.bench_if_buffer(str(tmp_path))
+
+
+def test_if_buffer_without_its_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.bench_if_buffer(str(tmp_path))
+
+
+def test_if_buffer_with_a_truncated_file_fails(tmp_path):
+    if_buffer_case(str(tmp_path))
+    path = tmp_path / "if_buffer.raw"
+    path.write_bytes(path.read_bytes()[:-800])
+    with pytest.raises(MeasureError):
+        measure.bench_if_buffer(str(tmp_path))
+
+
+def test_if_buffer_command_prints_its_gain(tmp_path, capsys):
+    if_buffer_case(str(tmp_path), 0.5)
+    assert measure.main(["if_buffer", "--folder", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == "gain_db = -6.0206\n"
+
+
 # supply ripple bench on synthetic runs
 
 def ripple_case(folder, if_amplitude, ripple_amplitude):

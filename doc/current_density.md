@@ -88,3 +88,23 @@ The collector strips of xq_cb, xq_cc and xq_m keep the cell's 0.44 um of Metal1,
 | vcc | pin | shunt switches, load switch | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
 
 The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The load switch's 20 um fingers have the same cut pitch, so each segment carries at most 0.012 mA of the 0.467 mA of a finger (7 % of 0.16 mA). The load switch's gate (standby), the across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
+
+## navband_if_buffer
+
+Each follower carries its pull-down's current, and its cascode carries the same. The largest is 1.182 mA in xq_p's emitter at fast_hot, 3.6 V and -40 C in the low range, from an operating point of the conv deck of `signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at f_lo=5e9 --at lowgain=1 -j 2` at commit 397542f (IF buffer schematic), with its transient replaced by `op` and run at -40 and 105 C, both ranges, at fast_hot and slow_cold. The IF nodes sit higher when cold, because the quad's rsil loads drop less then, so the current peaks at -40 C (1.118 mA at 105 C). slow_cold reads 0.679 mA at most. The script holds 1.183 mA for one half. vcc and gnd carry both halves, 2.366 mA. The outputs carry no DC current into the differential IF load, and the if_p strap is sized for one follower all the same. The holds, the filter caps and the bases carry no DC current beyond leakage and base current (beta above 20).
+
+| Net | From | To | Layer or via | Largest DC current | Capacity | Ratio |
+|---|---|---|---|---|---|---|
+| if_p, if_n | xr_pull top head | Metal1 pad | Metal1, 2.0 um | 1.183 mA (one follower) | 2.0 mA | 59 % |
+| if_p, if_n | Metal1 pad | Metal2 strap | Via1, 5 x 3 | 1.183 mA (one follower) | 6.0 mA | 20 % |
+| if_p, if_n | xr_pull pad | xq_p, xq_n emitter | Metal2, 2.0 um | 1.183 mA (one follower) | 4.0 mA | 30 % |
+| if_p, if_n | xq_p, xq_n emitter | pin | Metal2, 0.74 um | 1.183 mA (one follower, none into the differential load) | 1.48 mA | 80 % |
+| follow_p, follow_n | xq_p, xq_n collector strip | Metal2 strap | Via1, 9 along the strip | 1.183 mA (one follower) | 3.6 mA | 33 % |
+| follow_p, follow_n | xq_p, xq_n collector | cascode emitter | Metal2, 3.7 um | 1.183 mA (one follower) | 7.4 mA | 16 % |
+| vcc | cascode collector strip | Metal3 strap | Via1 and Via2, 9 along the strip | 1.183 mA (one follower) | 3.6 mA | 33 % |
+| vcc | cascode collector | vcc rail | Metal3, 3.7 um | 1.183 mA (one follower) | 7.4 mA | 16 % |
+| vcc | pin | both cascodes | Metal3 rail, 1.48 um | 2.366 mA (both followers) | 2.96 mA | 80 % |
+| gnd | xr_pull bottom head | gnd rail | Metal1, 2.0 um | 1.183 mA (one pull-down) | 2.0 mA | 59 % |
+| gnd | both pull-downs | pin | Metal1 rail, 2.96 um | 2.366 mA (both pull-downs) | 2.96 mA | 80 % |
+
+The collector strips keep the cell's 0.44 um of Metal1, because a via row runs along their whole length, so each segment carries about 0.13 mA. The kit's rppd head is 0.96 um of Metal1, too narrow for the whole current with the margin, so the script widens it to 2.0 um on both heads and takes the top head's current to Metal2 through vias spread over a pad above it. The cascode bases, the inputs if_q_p and if_q_n, the holds and absent keep the minimum widths and arrays.
