@@ -21,11 +21,14 @@ vsrc_n emf_n 0 dc 0 sin(0 {-lo_emf} {f_lo})
 rsrc_p emf_p lo_p 50
 rsrc_n emf_n lo_n 50
 
-xdut vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer route_collector={route_collector}
+xdut vcc 0 lo_p lo_n vb_lo vb_quad lo_enable lo_q_p lo_q_n navband_lo_buffer
 
-* route capacitance beyond the estimated wire loads
+* route capacitance outside the cell on the quad bases, and more on the collectors for the
+* lo_route sweep, which an extracted netlist cannot take as a parameter
 c_route_lo_q_p lo_q_p 0 {route_lo_q}
 c_route_lo_q_n lo_q_n 0 {route_lo_q}
+c_route_collector_p xdut.collector_p 0 {route_collector}
+c_route_collector_n xdut.collector_n 0 {route_collector}
 
 * switching quad stand-in
 xq1 if_a lo_q_p emit_a 0 npn13G2 Nx=2

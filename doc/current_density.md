@@ -88,3 +88,54 @@ The collector strips of xq_cb, xq_cc and xq_m keep the cell's 0.44 um of Metal1,
 | vcc | pin | shunt switches, load switch | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
 
 The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The load switch's 20 um fingers have the same cut pitch, so each segment carries at most 0.012 mA of the 0.467 mA of a finger (7 % of 0.16 mA). The load switch's gate (standby), the across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
+
+## navband_lo_buffer
+
+The LO buffer's currents come from the operating point of block_lo_buffer at fast_hot and both temperature ends (`signoff sim signoff/navband_micromixer.toml block_lo_buffer --corner fast_hot --at temp=-40,105 --at f_lo=4.75e9 -j 2`, schematic before the fold, with the device currents printed from the same deck). Every resistor in the tail and reference paths is rsil or rppd, and the rsil share makes the currents peak cold, so -40 C sets the bound. The tt and slow_cold runs of the same command drew less (5.18 and 4.43 mA from vcc at -40 C, against 6.14 mA at fast_hot).
+
+| Current at fast_hot, 3.6 V | -40 C | 105 C |
+|---|---|---|
+| Pair tail (xqsource, xrdrop, xrref, xrref_sil) | 4.274 mA | 2.865 mA |
+| Preamplifier tail (xrpre_tail, xrpre_common) | 1.568 mA | 1.056 mA |
+| Reference (xrref_top, xqclamp, xqref) | 0.268 mA | 0.300 mA |
+| Supply (vcc), which xmtail also carries | 6.14 mA | 4.24 mA |
+
+The input caps keep the pair balanced at DC, so each load, collector and pair emitter carries half the tail on average (2.137 mA), and each preamplifier load half the preamplifier tail (0.784 mA). The fold widened xrdrop and xrref_sil from 4 to 6 um and xrpre_tail from 1 to 2 um at the same value, because a 3.96 um head holds 9 cuts and 3.96 mA of Metal1 against the 14 cuts and 5.34 mA that the pair tail needs with the margin, and a 0.96 um head holds 2 cuts against the 5 that the preamplifier tail needs.
+
+| Net | From | To | Layer or via | Largest DC current | Capacity | Ratio |
+|---|---|---|---|---|---|---|
+| vcc | pin | Metal4 strap | Metal4 riser on the axis, 3.84 um | 6.14 mA (supply) | 7.68 mA | 80 % |
+| vcc | Metal4 strap | xrload and xrref_top | Metal4, 2.0 um | 2.44 mA (one load and the reference) | 4.0 mA | 61 % |
+| vcc | Metal4 strap | xrload bottom head | Via1 to Via3, 9 x 1 | 2.137 mA (one load) | 3.6 mA | 59 % |
+| vcc | Metal4 strap | xrpre_common bottom head | Via1 to Via3, 5 x 1 | 1.568 mA (preamplifier tail) | 2.0 mA | 78 % |
+| vcc | Metal4 strap | xrref_top head | Via1 to Via3, 1 x 2 | 0.300 mA (reference) | 0.8 mA | 38 % |
+| pre_top | xrpre_common top head | xrpre_p1 and xrpre_n1 top heads | Metal1, 1.91 um | 0.784 mA (one preamplifier load) | 1.91 mA | 41 % |
+| pre_p_fold, pre_n_fold | bottom head | bottom head | Metal2 0.7 um (with Via1, 5 x 1), Metal1 1.0 um | 0.784 mA (one preamplifier load) | 1.4 mA, 1.0 mA | 56 %, 78 % |
+| pre_p, pre_n | xrpre top head | preamplifier collector | Via1 5 x 1, Metal2 0.5 um, Via1 2 x 2 | 0.784 mA (one preamplifier load) | 2.0 mA, 1.0 mA, 1.6 mA | 39 %, 78 %, 49 % |
+| pre_p, pre_n | Metal2 | preamplifier collector strip | Metal1, 0.99 um | 0.784 mA (one preamplifier load) | 0.99 mA | 79 % |
+| pre_tail | preamplifier emitters | axis | Metal2, 1.555 um each side | 0.784 mA (one device) | 3.1 mA | 25 % |
+| pre_tail | axis | xrpre_tail1 top head | Metal2 0.98 um, Via2 2 x 3, Metal3 1.4 um, Via1 and Via2 5 x 1 | 1.568 mA (preamplifier tail) | 1.96, 2.4, 2.8, 2.0 mA | 80 %, 65 %, 56 %, 78 % |
+| pre_tail_1 to pre_tail_12 | segment | segment | Metal1 join, 1.96 um | 1.568 mA (preamplifier tail) | 1.96 mA | 80 % |
+| tail_switch | xrpre_tail13 bottom head | drain plate | Via1 and Via2 5 x 1, Metal3 0.98 um | 1.568 mA (preamplifier tail) | 2.0 mA, 1.96 mA | 78 %, 80 % |
+| collector_p, collector_n | pair collector strip | xrload top head | Metal1, 3.7 um | 2.137 mA (one load) | 3.7 mA | 58 % |
+| tail | each pair emitter | Metal3 strap | Via2, 9 x 3 | 2.137 mA (one device) | 10.8 mA | 20 % |
+| tail | pair emitters | xrdrop1 top head | Metal3, 2.68 um | 4.274 mA (pair tail) | 5.36 mA | 80 % |
+| tail | Metal3 | xrdrop1 top head | Via1 and Via2, 14 x 1 | 4.274 mA (pair tail) | 5.6 mA | 76 % |
+| drop_1, drop_2, ref_sil_1 to ref_sil_3 | segment heads | Metal2 join | Via1, 14 x 1 at each head | 4.274 mA (pair tail) | 5.6 mA | 76 % |
+| drop_1, drop_2, ref_sil_1 to ref_sil_3 | segment | segment | Metal2 join, 2.68 um | 4.274 mA (pair tail) | 5.36 mA | 80 % |
+| source | xrdrop3 bottom head | Metal2 | Via1, 14 x 1 | 4.274 mA (pair tail) | 5.6 mA | 76 % |
+| source | xrdrop3 | xqsource collector | Metal2, 3.25 um | 4.274 mA (pair tail) | 6.5 mA | 66 % |
+| source | Metal2 | xqsource collector strip, widened to 0.98 um | Via1, 9 x 2 | 4.274 mA (pair tail) | 7.2 mA | 59 % |
+| ref_emitter | xqsource emitter | xrref bottom head | Metal2, 3.7 um down, 2.7 um across, 5.96 um up | 4.274 mA (pair tail) | 5.4 mA at the narrowest | 79 % |
+| ref_emitter | Metal2 | xrref bottom head | Via1, 14 x 1 | 4.274 mA (pair tail) | 5.6 mA | 76 % |
+| ref_mid | xrref top head | xrref_sil1 bottom head | Metal1, 5.96 um | 4.274 mA (pair tail) | 5.96 mA | 72 % |
+| tail_switch | xrref_sil4 bottom head | Metal2 | Via1, 14 x 1 | 4.274 mA (pair tail) | 5.6 mA | 76 % |
+| tail_switch | xrref_sil4 | Metal3 strap | Metal2 5.96 um, Via2 14 x 5 | 4.274 mA (pair tail) | 11.9 mA, 28 mA | 36 %, 15 % |
+| tail_switch | reference | drain plate | Metal3, 2.86 um | 4.574 mA (pair tail and reference) | 5.72 mA | 80 % |
+| tail_switch | each drain finger | drain plate | Via1 and Via2, 1 x 24 along the finger | 1.535 mA (a quarter of the supply) | 9.6 mA | 16 % |
+| gnd | each source finger | Metal2 strip | Via1, 1 x 24 along the finger | 1.535 mA (a quarter of the supply) | 9.6 mA | 16 % |
+| gnd | each source strip | ground rail and top bar | Metal2, 0.48 um, leaving at both ends | 0.768 mA (half of a finger) | 0.96 mA | 80 % |
+| gnd | top bar | ground rail | Metal2 bar 1.92 um, two side straps 0.96 um | 3.07 mA (half of the supply), 1.535 mA each side | 3.84 mA, 1.92 mA | 80 % |
+| gnd | tail switch | ground rail | Metal2, 4.0 um | 6.14 mA (supply) | 8.0 mA | 77 % |
+
+The finger metal of xmtail is 0.16 um of Metal1 with a cut every 0.41 um along its 10 um, so each segment carries at most 0.078 mA of a finger's 1.535 mA (61 % of 0.16 mA). The kit cells' own contacts and strips (the npn13G2 emitter and collector contacts, the resistor contacts) are not included. The terminations, lo_p, lo_n, lo_q_p, lo_q_n, vb_lo, vb_quad, lo_enable and the bases carry no DC current beyond base current and keep the minimum arrays. The gnd pin is labelled on a tie under the ground rail, where the top level takes the supply current off the rail.
