@@ -14,7 +14,7 @@ Positions are the lower left corner of each outline in the macro, with the axis 
 
 ## Routes between cells
 
-The capacitance of each route is its length at 0.1 fF/um, which a 1 um line of Metal2, Metal3 or Metal4 comes to with its fringe (about 18, 12 and 9 aF/um² of area and 41, 38 and 50 aF/um of each edge, from the kit's Magic extraction rules). The last column gives the run that holds the thin rows with at least that capacitance on the schematic.
+The capacitance of each route is its length at 0.1 fF/um, which covers a 1 um line of Metal2, Metal3 or Metal4 to the substrate with its fringe (about 18, 12 and 9 aF/um² of area and 35, 31 and 29 aF/um of each edge, 0.09 fF/um at most, from the kit's Magic extraction rules) with some room for a neighbour. The last column gives the run that holds the thin rows with at least that capacitance on the schematic.
 
 | Net | From | To | Length | Layer | Capacitance | Run with the capacitance added |
 |---|---|---|---|---|---|---|
@@ -27,10 +27,10 @@ The capacitance of each route is its length at 0.1 fF/um, which a 1 um line of M
 | lo_q_p, lo_q_n | LO buffer, top corners | quad, LO pins | 130 um each | Metal3 | 13 fF each | runs/lo_route.csv, 20 fF each; the extracted LO buffer keeps 0.298 V with it (below) |
 | branch_a, branch_b | input stage, top | quad, bottom | 10 um each | Metal2, 3.8 um | 1.5 fF each | s11 below, 5 fF each |
 | rf | input stage cap | macro, left edge | 40 um | TopMetal1 | about 3 fF | s11 below, 5 fF |
-| if_q_p, if_q_n | quad, IF bars | IF buffer, bottom | 110 um each | TopMetal1 | 8 fF each | conv below, 20 fF each |
+| if_q_p, if_q_n | quad, IF bars | IF buffer, bottom | 110 um each | TopMetal1, 2 um | 10 fF each | conv below, 20 fF each |
 
 The LO amplitude at the quad, slow_cold and 5.75 GHz, is 0.2875 V with 20 fF more on each LO pin and 30 fF more on each LO collector (runs/lo_route.csv, schematic). startup_vce, powerup_vce and iref_step_vce read 1.341, 1.366 and 1.373 V at most with 50 fF more on vb_cb, vb_quad and vcc_on (runs/bias_route.csv, schematic). With 5 fF more at the rf pin and on each branch node, the worst S11 at ss, wcs, 3.0 V, 105 C moves from -15.14 to -14.97 dB in the high range and from -18.22 to -17.90 dB in the low range (`signoff sim signoff/navband_micromixer.toml s11 --corner slow_cold --at vdd=3.0 --at temp=105 --at lowgain=0,1 --at route_rf=0,5e-15 --at route_branch=0,5e-15` at commit e02cf9f, input stage and quad extracted). With 20 fF more on each IF node the gain at tt and 5 GHz moves from 14.585 to 14.540 dB in the high range and from 6.753 to 6.748 dB in the low range (`signoff sim signoff/navband_micromixer.toml conv --corner tt --at f_lo=5e9 --at lowgain=0,1 --at route_if=0,2e-14` at commit 1dce41a). No row breaks with the budget, so the floorplan stands.
 
-The quad's loads, shunts and across resistors are folded into series segments, so the quad is 52 x 134 um, 2.6 times as tall as it is wide, and its IF bars stay at x = -8.5 and 8.5 um and y = 27.2 um. Above its IF bars the quad carries range_b and the shunt gates on Metal4 and the standby line on Metal5 across the cell, so the IF routes that pass over it to the IF buffer run on TopMetal1 (about 4 aF/um² of area and 65 aF/um of each edge for a 2 um line, 0.07 fF/um). The drawn LO buffer is 130 x 149 um, larger than its target, and the bias block's outline is the target until it is drawn.
+The quad's loads, shunts and across resistors are folded into series segments, so the quad is 52 x 134 um, 2.6 times as tall as it is wide, and its IF bars stay at x = -8.5 and 8.5 um and y = 27.2 um. Above its IF bars the quad carries range_b and the shunt gates on Metal4 and the standby line on Metal5 across the cell, so the IF routes that pass over it to the IF buffer run on TopMetal1 (5.6 aF/um² of area and 37 aF/um of each edge, 0.09 fF/um for a 2 um line). The drawn LO buffer is 130 x 149 um, larger than its target, and the bias block's outline is the target until it is drawn.
 
 The drawn LO buffer holds 0.3165 V at the quad at slow_cold and 5.75 GHz, and 0.2982 V with 20 fF more on each LO pin and 30 fF more on each collector (`signoff sim signoff/navband_micromixer.toml block_lo_buffer --corner slow_cold --at f_lo=5.75e9 --at route_lo_q=0,2e-14 --at route_collector=0,3e-14`, LO buffer extracted, on the working tree of commit 605714b).
