@@ -2,7 +2,7 @@ CONFIG := signoff/navband_micromixer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-GDS := build/gds/navband_input_stage.gds build/gds/navband_quad.gds
+GDS := build/gds/navband_bias.gds build/gds/navband_input_stage.gds build/gds/navband_quad.gds
 SWEEPS := gain s11 compression isolation sequencing model overdrive lo_power lo_route bias_route
 SWEEP_JOBS ?= 6
 
@@ -28,7 +28,7 @@ rules: $(GDS)
 doc/%.png: build/gds/%.gds layout/render.py
 	$(PYTHON) layout/render.py $< $@
 
-png: doc/navband_input_stage.png doc/navband_quad.png
+png: doc/navband_bias.png doc/navband_input_stage.png doc/navband_quad.png
 
 crossings:
 	$(PYTHON) benches/crossings.py --jobs 6 --out build/signoff/crossings

@@ -18,7 +18,22 @@ xr_sense_base ref_b sense_b gnd rppd w=1e-6 l=3.4e-6 b=0 ; 1 kohm base stopper: 
 xq_sense sense_c sense_b sense_e gnd npn13G2 Nx=1 ; half of xq_ref, 100 uA with iref
 xr_sense sense_e gnd gnd rppd w=2e-6 l=14.8e-6 b=0 ; 2 kohm, twice xr_ref, so the copy is linear
 xm_sense_cascode sense_x iref sense_c gnd sg13_hv_nmos w=20e-6 l=0.5e-6 ng=2 ad=3.8e-12 as=6.8e-12 pd=21.6e-6 ps=43.2e-6 ; gate on the iref pin: holds xq_sense at one vbe, and is off without iref
-xr_sense_hold sense_c gnd gnd rhigh w=0.5e-6 l=720e-6 b=0 ; 2 Mohm holds xq_sense's collector at gnd in standby
+xr_sense_hold_1 sense_c sense_hold_1 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; 2 Mohm holds xq_sense's collector at gnd in standby; 16 segments of 44.905 um keep the 720 um total with the extra heads
+xr_sense_hold_2 sense_hold_1 sense_hold_2 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 2 of 16
+xr_sense_hold_3 sense_hold_2 sense_hold_3 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 3 of 16
+xr_sense_hold_4 sense_hold_3 sense_hold_4 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 4 of 16
+xr_sense_hold_5 sense_hold_4 sense_hold_5 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 5 of 16
+xr_sense_hold_6 sense_hold_5 sense_hold_6 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 6 of 16
+xr_sense_hold_7 sense_hold_6 sense_hold_7 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 7 of 16
+xr_sense_hold_8 sense_hold_7 sense_hold_8 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 8 of 16
+xr_sense_hold_9 sense_hold_8 sense_hold_9 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 9 of 16
+xr_sense_hold_10 sense_hold_9 sense_hold_10 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 10 of 16
+xr_sense_hold_11 sense_hold_10 sense_hold_11 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 11 of 16
+xr_sense_hold_12 sense_hold_11 sense_hold_12 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 12 of 16
+xr_sense_hold_13 sense_hold_12 sense_hold_13 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 13 of 16
+xr_sense_hold_14 sense_hold_13 sense_hold_14 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 14 of 16
+xr_sense_hold_15 sense_hold_14 sense_hold_15 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 15 of 16
+xr_sense_hold_16 sense_hold_15 gnd gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 16 of 16
 xr_sense_x vcc sense_xm gnd rppd w=0.5e-6 l=14.2e-6 b=0 ; 7.4 kohm rppd and 8.3 kohm rhigh in series: the detector turns on at 48 to 66 % of iref, above the range where vb_cb has fallen with iref and vb_quad has not
 xr_sense_xh sense_xm sense_x gnd rhigh w=0.5e-6 l=3.05e-6 b=0 ; rhigh's falling resistance tracks the detector's falling threshold, so the trip moves less than 1 % from -40 to 105 C at tt
 xm_clamp_a clamp_m clamp_m vcc vcc sg13_hv_pmos w=4e-6 l=0.45e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; two diodes hold sense_x at most two thresholds below vcc
@@ -34,7 +49,10 @@ xm_present_n present absent gnd gnd sg13_hv_nmos w=2e-6 l=0.45e-6 ng=1 ad=0.68e-
 
 * hysteresis: with the decision at present, a further sink on sense_x holds it there
 xm_hyst hyst present gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; switch
-xr_hyst sense_x hyst gnd rhigh w=0.5e-6 l=184e-6 b=0 ; 500 kohm adds about 4 uA, so the decision falls back only at 42 to 59 % of iref
+xr_hyst_1 sense_x hyst_1 gnd rhigh w=0.5e-6 l=45.925e-6 b=0 ; 500 kohm adds about 4 uA, so the decision falls back only at 42 to 59 % of iref; 4 segments of 45.925 um keep the 184 um total with the extra heads
+xr_hyst_2 hyst_1 hyst_2 gnd rhigh w=0.5e-6 l=45.925e-6 b=0 ; segment 2 of 4
+xr_hyst_3 hyst_2 hyst_3 gnd rhigh w=0.5e-6 l=45.925e-6 b=0 ; segment 3 of 4
+xr_hyst_4 hyst_3 hyst gnd rhigh w=0.5e-6 l=45.925e-6 b=0 ; segment 4 of 4
 
 * header gate: opened at once, closed slowly so that vcc_on rises in 20 to 45 ns (10 to 90 %)
 xm_open standby present vcc vcc sg13_hv_pmos w=60e-6 l=0.45e-6 ng=6 ad=11.4e-12 as=13.6e-12 pd=64.8e-6 ps=86.4e-6 ; strong, so the core loses its supply within a few ns of the decision
@@ -49,11 +67,31 @@ xr_pref_base ref_b pref_b gnd rppd w=1e-6 l=3.4e-6 b=0 ; 1 kohm base stopper, as
 xq_pref pref_c pref_b pref_e gnd npn13G2 Nx=1 ; 50 uA sink
 xr_pref pref_e gnd gnd rppd w=1e-6 l=18.5e-6 b=0 ; 4.8 kohm degeneration, 50 uA from 200 uA
 xm_pref_cascode pgate vb_cb pref_c gnd sg13_hv_nmos w=4e-6 l=1e-6 ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-6 ps=8.68e-6 ; takes the pmos gate spread, and is off in standby
-xr_pref_hold pref_c gnd gnd rhigh w=0.5e-6 l=720e-6 b=0 ; 2 Mohm, 0.4 uA: in standby xq_pref's collector sits at gnd and cannot pull iref down through its base-collector junction
+xr_pref_hold_1 pref_c pref_hold_1 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; 2 Mohm, 0.4 uA: in standby xq_pref's collector sits at gnd and cannot pull iref down through its base-collector junction; 16 segments of 44.905 um keep the 720 um total with the extra heads
+xr_pref_hold_2 pref_hold_1 pref_hold_2 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 2 of 16
+xr_pref_hold_3 pref_hold_2 pref_hold_3 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 3 of 16
+xr_pref_hold_4 pref_hold_3 pref_hold_4 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 4 of 16
+xr_pref_hold_5 pref_hold_4 pref_hold_5 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 5 of 16
+xr_pref_hold_6 pref_hold_5 pref_hold_6 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 6 of 16
+xr_pref_hold_7 pref_hold_6 pref_hold_7 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 7 of 16
+xr_pref_hold_8 pref_hold_7 pref_hold_8 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 8 of 16
+xr_pref_hold_9 pref_hold_8 pref_hold_9 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 9 of 16
+xr_pref_hold_10 pref_hold_9 pref_hold_10 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 10 of 16
+xr_pref_hold_11 pref_hold_10 pref_hold_11 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 11 of 16
+xr_pref_hold_12 pref_hold_11 pref_hold_12 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 12 of 16
+xr_pref_hold_13 pref_hold_12 pref_hold_13 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 13 of 16
+xr_pref_hold_14 pref_hold_13 pref_hold_14 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 14 of 16
+xr_pref_hold_15 pref_hold_14 pref_hold_15 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 15 of 16
+xr_pref_hold_16 pref_hold_15 gnd gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 16 of 16
 xm_pref pgate pgate vcc_on vcc_on sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; unit, long l for matching
 
 * start-up, since the cascode gate needs vb_cb before the pmos mirror conducts
-xr_start vcc_on vb_cb gnd rppd w=0.5e-6 l=280e-6 b=0 ; about 150 kohm, 10 uA, 2.2% of the replica feed, off with the header
+xr_start_1 vcc_on start_1 gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; about 150 kohm, 10 uA, 2.2% of the replica feed, off with the header; 6 segments of 46.435 um keep the 280 um total with the extra heads
+xr_start_2 start_1 start_2 gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; segment 2 of 6
+xr_start_3 start_2 start_3 gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; segment 3 of 6
+xr_start_4 start_3 start_4 gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; segment 4 of 6
+xr_start_5 start_4 start_5 gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; segment 5 of 6
+xr_start_6 start_5 vb_cb gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; segment 6 of 6
 
 * replica feed, 9 units
 xm_rep1 vb_cb pgate vcc_on vcc_on sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; 50 uA unit, as xm_pref
@@ -114,10 +152,22 @@ xr_split_bot vb_quad stack gnd rppd w=2e-6 l=31e-6 b=0 ; 4.2 kohm, the stack res
 xq_stack1 stack stack stack_1 gnd npn13G2 Nx=1 ; common-base junction
 xq_stack2 stack_1 stack_1 stack_2 gnd npn13G2 Nx=1 ; mirror-diode junction
 xq_stack3 stack_2 stack_b gnd gnd npn13G2 Nx=1 ; quad junction less an offset
-xr_stack_1 stack_2 stack_b gnd rppd w=1e-6 l=77e-6 b=0 ; 20 kohm carries the offset current
-xr_stack_2 stack_b gnd gnd rppd w=1e-6 l=385e-6 b=0 ; 100 kohm, small next to the offset current
+xr_stack_1_1 stack_2 stack_mid_1 gnd rppd w=1e-6 l=38.365e-6 b=0 ; 20 kohm carries the offset current; 2 segments of 38.365 um keep the 77 um total with the extra heads
+xr_stack_1_2 stack_mid_1 stack_b gnd rppd w=1e-6 l=38.365e-6 b=0 ; segment 2 of 2
+xr_stack_2_1 stack_b stack_low_1 gnd rppd w=1e-6 l=42.535e-6 b=0 ; 100 kohm, small next to the offset current; 9 segments of 42.535 um keep the 385 um total with the extra heads
+xr_stack_2_2 stack_low_1 stack_low_2 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 2 of 9
+xr_stack_2_3 stack_low_2 stack_low_3 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 3 of 9
+xr_stack_2_4 stack_low_3 stack_low_4 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 4 of 9
+xr_stack_2_5 stack_low_4 stack_low_5 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 5 of 9
+xr_stack_2_6 stack_low_5 stack_low_6 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 6 of 9
+xr_stack_2_7 stack_low_6 stack_low_7 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 7 of 9
+xr_stack_2_8 stack_low_7 stack_low_8 gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 8 of 9
+xr_stack_2_9 stack_low_8 gnd gnd rppd w=1e-6 l=42.535e-6 b=0 ; segment 9 of 9
 xm_offset stack_b pgate vcc_on vcc_on sg13_hv_pmos w=3.9e-6 l=2e-6 ng=1 ad=1.33e-12 as=1.33e-12 pd=8.68e-6 ps=8.68e-6 ; 19.5 uA, the fixed part of the stack offset
-xr_offset vcc_on stack_b gnd rhigh w=0.5e-6 l=170e-6 b=0 ; about 460 kohm, 5 uA from vcc_on, the part of the stack offset that follows the supply
+xr_offset_1 vcc_on offset_1 gnd rhigh w=0.5e-6 l=42.425e-6 b=0 ; about 460 kohm, 5 uA from vcc_on, the part of the stack offset that follows the supply; 4 segments of 42.425 um keep the 170 um total with the extra heads
+xr_offset_2 offset_1 offset_2 gnd rhigh w=0.5e-6 l=42.425e-6 b=0 ; segment 2 of 4
+xr_offset_3 offset_2 offset_3 gnd rhigh w=0.5e-6 l=42.425e-6 b=0 ; segment 3 of 4
+xr_offset_4 offset_3 stack_b gnd rhigh w=0.5e-6 l=42.425e-6 b=0 ; segment 4 of 4
 xm_offset_high offset_high pgate vcc_on vcc_on sg13_hv_pmos w=0.4e-6 l=2e-6 ng=1 ad=0.14e-12 as=0.14e-12 pd=1.48e-6 ps=1.48e-6 ; 2 uA, dropped in the low range
 xm_offset_switch stack_b lowgain offset_high vcc_on sg13_hv_pmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; lifts vb_quad about 20 mV along with the low-range vb_cb
 
@@ -128,19 +178,9 @@ xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V be
 * decoupling
 xc_cb_gnd vb_cb gnd cap_cmim w=21.2e-6 l=21.2e-6 ; 0.68 pF against lo and rf ripple from the bases it feeds
 xr_cb_vcc vcc_on cb_vcc gnd rppd w=0.5e-6 l=3.5e-6 b=0 ; 2 kohm keeps rf-band supply ripple off vb_cb, 1.4 ns against the edge
-xc_cb_vcc cb_vcc vb_cb cap_cmim w=21.2e-6 l=21.2e-6 ; the other half to vcc_on, so vb_cb takes half of a supply edge
+xc_cb_vcc vb_cb cb_vcc cap_cmim w=21.2e-6 l=21.2e-6 ; the other half to vcc_on, so vb_cb takes half of a supply edge
 xc_quad_gnd vb_quad gnd cap_cmim w=22.2e-6 l=22.2e-6 ; 0.74 pF against lo ripple from the quad bases
 xr_quad_vcc vcc_on quad_vcc gnd rppd w=0.5e-6 l=3.5e-6 b=0 ; 2 kohm, as xr_cb_vcc
 xc_quad_vcc quad_vcc vb_quad cap_cmim w=20.2e-6 l=20.2e-6 ; 0.61 pF to vcc_on, so vb_quad takes part of a supply edge and no more than vb_cb allows
 xc_lo vcc_on vb_lo cap_cmim w=51.6e-6 l=51.6e-6 ; 4 pF to vcc_on, since vb_lo follows it and its lag sets the lo pair's vce on a supply edge
-
-* estimated wire loads
-c_wire_vb_cb vb_cb gnd 10f
-c_wire_vb_quad vb_quad gnd 10f
-c_wire_vb_lo vb_lo gnd 10f
-c_wire_iref iref gnd 10f
-c_wire_ref_b ref_b gnd 10f
-c_wire_pgate pgate gnd 10f
-c_wire_sensed sensed gnd 10f
-c_wire_standby standby gnd 20f
 .ends navband_bias
