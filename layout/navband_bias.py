@@ -2,10 +2,11 @@ import math
 import os
 import sys
 
-# largest dc currents in mA, from the op runs named in the current density section: the header
-# carries the whole core supply, xr_lo_top and xr_lo_bottom the lo divider, the pmos mirror
-# the replica feed, and each replica leg up to 1.5 times its share in the low range
-HEADER_CURRENT = 10.0
+# largest dc currents in mA, from the runs named in the current density section: the header
+# carries the whole core supply (conv at fast_hot, -40 c, low range, idd_ma 12.338), xr_lo_top
+# and xr_lo_bottom the lo divider, the pmos mirror the replica feed, and each replica leg up to
+# 1.5 times its share in the low range
+HEADER_CURRENT = 12.4
 LO_CURRENT = 1.3
 FEED_CURRENT = 0.5
 LEG_CURRENT = 0.25
@@ -322,7 +323,7 @@ cap_right = small_x + 22.2 + CAP_GAP + 21.2 + 1.0
 
 # header: four rows of 50 fingers of 10 um, sources up on Metal2 to vcc, drains up on Metal3 to vcc_on;
 # rows of 10 um keep every finger within 20 um of a well tie (LU.a)
-HEADER_X = 8.0
+HEADER_X = 10.0
 VCC_WIDTH = width_for(HEADER_CURRENT, "Metal2") + 0.1
 HEADER_ROWS = 4
 row_current = HEADER_CURRENT / HEADER_ROWS
