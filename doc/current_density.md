@@ -88,3 +88,32 @@ The collector strips of xq_cb, xq_cc and xq_m keep the cell's 0.44 um of Metal1,
 | vcc | pin | shunt switches, load switch | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
 
 The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The load switch's 20 um fingers have the same cut pitch, so each segment carries at most 0.012 mA of the 0.467 mA of a finger (7 % of 0.16 mA). The load switch's gate (standby), the across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
+
+## navband_bias
+
+The header carries the whole core supply. Its largest figure is 12.34 mA, in the low range at fast_hot and -40 C (`signoff sim signoff/navband_micromixer.toml conv --corner fast_hot --at f_lo=5e9 --at lowgain=1 --at temp=-40,105 -j 2`, idd_ma, with the input stage, quad and bias block extracted, bias layout of commit c521c46), against 10.42 mA at 105 C and 9.06 mA at tt in the high range. The header rows, straps and vias are sized for 12.4 mA, a quarter of it in each of the four rows. The other currents come from an operating point of the block bench at ff, 3.6 V and -40 C (schematic). The vb_lo divider carries 1.2 mA there, bounded at 1.3 mA, and the replica feed on vb_cb is 0.5 mA, which the three legs share, so that each leg carries at most 0.25 mA when the low range opens one of them. The bias block's own ground return is bounded at 2.5 mA.
+
+| Net | From | To | Layer or via | Largest DC current | Capacity | Ratio |
+|---|---|---|---|---|---|---|
+| vcc | pin | the four source straps | Metal2, 7.85 um | 12.34 mA (core supply) | 15.7 mA | 79 % |
+| vcc | vcc riser | each row's sources | Metal2 strap, 2.04 um | 3.1 mA (a quarter) | 4.08 mA | 76 % |
+| vcc, vcc_on | each source or drain finger | Metal2 or Metal3 riser | Via1 (and Via2), 1 x 24 along the finger | 0.124 mA (two fingers) | 9.6 mA | 1 % |
+| vcc, vcc_on | each finger's riser | its strap | Metal2 or Metal3, 0.3 um | 0.124 mA (two fingers) | 0.6 mA | 21 % |
+| vcc_on | each row's drains | Metal4 riser | Metal3 strap, 2.04 um | 3.1 mA (a quarter) | 4.08 mA | 76 % |
+| vcc_on | drain strap | Metal4 riser | Via3, 18 x 4 | 3.1 mA (a quarter) | 28.8 mA | 11 % |
+| vcc_on | Metal4 riser and bus | pin | Metal4, 7.85 um | 12.34 mA (core supply) | 15.7 mA | 79 % |
+| vcc_on | bus | the bias tracks | Metal4 trunk and Metal3 tracks, 1.0 um | 1.6 mA (divider, split and start-up) | 2.0 mA | 80 % |
+| vcc_on | mirror source strap | bus | Via3, 2 x 2, and Metal4, 0.8 um | 0.6 mA (mirror) | 1.6 mA | 38 % |
+| vb_lo | xr_lo_top and xr_lo_bottom heads | Metal2 riser | Via1, 5 x 1 | 1.3 mA (divider) | 2.0 mA | 65 % |
+| vb_lo | head | track | Metal2 riser and Metal3 track, 0.82 um | 1.3 mA (divider) | 1.64 mA | 79 % |
+| vb_lo | riser | track | Via2, 5 x 1 | 1.3 mA (divider) | 2.0 mA | 65 % |
+| vb_cb | each leg's collector | track | Via1 and Via2, 1 cut each | 0.25 mA (one leg) | 0.4 mA | 78 % |
+| vb_cb | mirror and legs | pin | Metal3 track, 0.4 um | 0.5 mA (replica feed) | 0.8 mA | 63 % |
+| leg nodes | npn13G2 emitter | resistor head | Via1, 4 x 1, and Metal2, 1.8 um | 0.25 mA (one leg) | 1.6 mA | 16 % |
+| leg nodes | diode collector | next resistor head | Metal1, 1.8 um | 0.25 mA (one leg) | 1.8 mA | 14 % |
+| leg_d | switch drains | resistor head | Via1, one cut on each of 5 drains | 0.25 mA (one leg) | 2.0 mA | 13 % |
+| gnd | tracks | rail | Metal3 tracks and Metal4 trunk, 1.13 um | 1.8 mA (divider and reference) | 2.26 mA | 80 % |
+| gnd | Metal4 trunk | rail | Via1 to Via3, 6 x 2 | 1.8 mA (divider and reference) | 4.8 mA | 38 % |
+| gnd | rail | pin | Metal1, 3.2 um | 2.5 mA (bias ground return) | 3.2 mA | 78 % |
+
+The header's fingers are 0.16 um of Metal1 with a cut every 0.41 um along their 10 um, so each segment carries at most 0.006 mA of a finger's 0.124 mA (4 % of 0.16 mA). The pmos mirror units, the decision, the sense and the range inverter carry 50 uA or less each and keep single cuts. The gates (standby, pgate, the leg switches), the well ties and the decoupling caps carry no DC current beyond leakage and base current.
