@@ -100,7 +100,7 @@ The header carries the whole core supply. Its largest figure is 12.34 mA, in the
 | vcc, vcc_on | each source or drain finger | Metal2 or Metal3 riser | Via1 (and Via2), 1 x 24 along the finger | 0.124 mA (two fingers) | 9.6 mA | 1 % |
 | vcc, vcc_on | each finger's riser | its strap | Metal2 or Metal3, 0.3 um | 0.124 mA (two fingers) | 0.6 mA | 21 % |
 | vcc_on | each row's drains | Metal4 riser | Metal3 strap, 2.04 um | 3.1 mA (a quarter) | 4.08 mA | 76 % |
-| vcc_on | drain strap | Metal4 riser | Via3, 18 x 4 | 3.1 mA (a quarter) | 28.8 mA | 11 % |
+| vcc_on | drain strap | Metal4 riser | Via3, 18 x 5 | 3.1 mA (a quarter) | 36.0 mA | 9 % |
 | vcc_on | Metal4 riser and bus | pin | Metal4, 7.85 um | 12.34 mA (core supply) | 15.7 mA | 79 % |
 | vcc_on | bus | the bias tracks | Metal4 trunk and Metal3 tracks, 1.0 um | 1.6 mA (divider, split and start-up) | 2.0 mA | 80 % |
 | vcc_on | mirror source strap | bus | Via3, 2 x 2, and Metal4, 0.8 um | 0.6 mA (mirror) | 1.6 mA | 38 % |
