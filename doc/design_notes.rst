@@ -917,6 +917,72 @@ Larger coupling caps hurt the start-up.
    vb_quad, and the input stage reached 1.53 V on the startup bench. The caps stay 0.5 pF with
    5 kohm.
 
+Drawing the LO buffer, the IF buffer and the bias block, and folding the quad
+-------------------------------------------------------------------------------
+
+The three remaining cells are drawn from the kit's cells by layout/navband_lo_buffer.py,
+layout/navband_if_buffer.py and layout/navband_bias.py, on the set-up and helpers of
+layout/kit.py, and the quad's long resistors are folded. Each entry below was met while drawing,
+with the run of ``signoff run signoff/navband_core.toml`` or ``make rules`` that showed it.
+
+The IF buffer's side ties broke pSD.b.
+   The ties sat 0.18 um from the npn13G2 cell's pSD edge against 0.31 um. The tie bars moved out
+   by 0.2 um.
+
+The kit's rppd head was too small for the IF pull-down's current.
+   A w = 1 um rppd head has 0.96 um of Metal1 and room for two cuts, against 1.48 um and four cuts
+   for 1.183 mA with the margin. Both heads are widened to 2.0 um of Metal1 with a via pad above
+   the top head.
+
+The LO buffer's resistor heads were too small for the cold tail current.
+   The 4 um rsil heads of xrdrop and xrref_sil fit 9 cuts and 3.96 mA of Metal1 against the 14
+   cuts and 5.34 mA that the pair tail needs at ff, 3.6 V, -40 C (4.27 mA), and the 1 um head of
+   xrpre_tail fits 2 cuts against 5. They are widened to 6 um and 2 um at the same value and
+   folded.
+
+Ties that no metal joins to gnd do not count against the latch-up distance.
+   The first LO buffer left devices up to 77 um from a tied ptap (LU.b), and the bias block's
+   legs 2 and 3 reached 33 um. Tie lines joined to the gnd rail run below and above the LO
+   buffer's device rows, and ptaps on a Metal1 strip to the rail sit between the bias legs.
+
+The tail switch's source strips came too close to the drain pads.
+   A source strip wide enough for a whole finger's current left 0.205 um to the drain via pads,
+   against 0.21 um. Each source strip leaves at both ends, so half the width carries it.
+
+The bias block's header needed rows of short fingers.
+   With 20 um fingers the middle of a 42 um row's far edge was 21 um from every well tie (LU.a).
+   The header is four rows of 50 fingers of 10 um, with ties above each row. conv draws 12.34 mA
+   through it at fast_hot, -40 C in the low range, more than the 10 mA first assumed, and its
+   straps and vias are sized for 12.4 mA.
+
+Separate thick-oxide cells stood too close in the bias block.
+   Small hv devices placed apart broke TGO.e (0.86 um). The pmos mirror sits in one thick-oxide
+   region, and the other small devices are spaced wider.
+
+The pmos mirror's dummy gates floated.
+   The PCell's poly ends 0.18 um past the active and the poly contact sat at 0.48 um, so LVS found
+   two extra devices and Gat.b failed. A poly extension reaches the contact.
+
+Risers from both sides of a channel met in the bias block.
+   A net reached from rows above and below a channel gets a lower and an upper track, joined by a
+   Metal4 trunk.
+
+A mirrored feed shorted the quad's IF nodes.
+   When the quad's resistors were folded, the feed to the first shunt and across segments was
+   mirrored with the signed x of the segment, so the left feed ran across the axis into the right
+   one and LVS merged if_q_p and if_q_n. The feed is mirrored by the segment's distance from the
+   axis.
+
+The folded quad moved its ground rails out of reach of its devices.
+   With the resistor banks wider, the rails at +-25.5 um left four npn13G2 areas up to 22.8 um from
+   a tie (LU.b). Three ties on each side next to the LO pins, strapped to the rails, bring the
+   worst to 9.2 um.
+
+A parallel build lost a file of the kit's PCell library.
+   In one run of the drawn cells a fault's build failed because the kit's PCell library deleted
+   /tmp/bondpad_code_pre.py while another process imported it. A rerun passed, and nothing was
+   changed for it.
+
 Quad load switch
 ----------------
 
