@@ -2,7 +2,7 @@
 
 navband_micromixer is a double-balanced downconversion mixer for a 5 GHz wireless LAN receiver on IHP SG13G2. It converts 4.9 to 5.9 GHz RF to a 150 MHz IF with a low-side LO of 4.75 to 5.75 GHz, from a 3.0 to 3.6 V supply over -40 to 105 C. The input is a Gilbert micromixer stage: a common-base device and a diode-loaded common-emitter mirror split the single-ended RF into two antiphase class-AB currents and present a resistive 50 ohm match without a balun. A gain-range pin selects a high-gain range or a low-gain, high-linearity range.
 
-The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices. The input stage and the switching quad with its loads and range switches are drawn from the kit's device cells by one KLayout script each, and every bench simulates their extracted netlists.
+The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices. All five blocks are drawn from the kit's device cells by one KLayout script each, and every bench of the mixer simulates their extracted netlists.
 
 ```
                 vcc_on                     vcc_on               vcc_on
@@ -27,7 +27,7 @@ The emitter resistors of the input stage are rppd, whose flat temperature coeffi
 
 ## Use
 
-On a fresh machine, the first command sets up, draws the two core cells and runs the main job, a 5.15 GHz tone at -30 dBm converted to 150 MHz at the typical corner, and prints gain and IF margin. The second runs the tests, the rule measurement on the drawn cells and the whole sign-off of both configurations, and prints the pending list.
+On a fresh machine, the first command sets up, draws the five cells and runs the main job, a 5.15 GHz tone at -30 dBm converted to 150 MHz at the typical corner, and prints gain and IF margin. The second runs the tests, the rule measurement on the drawn cells and the whole sign-off of both configurations, and prints the pending list.
 
 ```
 make setup main
@@ -123,13 +123,13 @@ The whole of `.ci/run` took 25.2 minutes (1513 s) on a clean clone of 72baa70 on
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the top level navband_micromixer |
-| layout/ | the KLayout scripts of the two drawn cells, the rule measurement and the picture script |
+| layout/ | the KLayout script of each drawn cell, the kit set-up and drawing helpers they share (kit.py), the rule measurement and the picture script |
 | model/ | the Python model of gain, compression, intercept and noise figure, and its block decks |
 | runs/ | recorded sweeps, each table with the command and commit that made it |
 | benches/ | the ngspice decks, their shared sources and load, the measurement code and the crossing configuration |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the rule measurement, their cases and the planted faults |
-| doc/ | datasheet and its generator, design review table, design notes, crossings, current density of the drawn core and layout pictures |
+| doc/ | datasheet and its generator, design review table, design notes, crossings, floorplan, current density of the drawn cells and layout pictures |
 
 ## Benches
 
@@ -156,11 +156,20 @@ The benches that walk every npn13G2 (vce, range_switch, iref_step, iref_ramp, po
 | compression | p1db_dbm | six transients from -30 to -5 dBm at 2 ps steps, high range |
 | block_input_stage | s11_db, gm_ms | the input stage alone with the quad at rest, both ranges |
 | block_quad | zt_ohm, lo_amp_v | the quad alone, branch currents with a 5.15 GHz part, LO through the buffer's coupling network, the IF buffer as load |
-| block_bias, block_lo_buffer | block figures | block benches for design, with the next stage as load |
+| block_lo_buffer | lo_amp_v, idd_ma, vce_max_v | the LO buffer alone into a quad stand-in, LO at -5 dBm, with route capacitance on the LO pins and collectors that can be set |
+| block_if_buffer | gain_db | the IF buffer alone, 20 mV peak differential at 150 MHz on the IF nodes biased 0.32 V under vcc, into 1 kohm with 0.5 pF |
+| block_bias | vb_quad_law_err_v, vb_quad_law_err_low_v | the bias block alone with a copy of the input branch and the quad as load, vb_quad against its stack-split law in both ranges |
 
 ## Layout
 
-The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. The load switch, which opens the loads while the quad's standby pin is high, sits on the axis below the shared resistor in a well of its own with a tie at each end of its fingers, and its gate line runs on Metal4 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground, because the header on the core supply gates the loads with the rest of the core (doc/design_notes.rst, Standby: a header on the core supply). Every via array and strap is sized in the script for its largest DC current (low range, fast_hot) against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on both cells as a check of the project's own, beside the kit's DRC.
+The cells are placed on one vertical axis (doc/floorplan.md): the LO buffer at the bottom, the input stage above it, the quad above the input stage and the IF buffer above the quad, with the bias block to the left of the input stage. Each script builds its cell from the kit's PCells through layout/kit.py, which holds the kit set-up and the few drawing helpers that all five share, and draws its own routes. Every via array and strap is sized in the script for its largest DC current over the corners and both temperature ends against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on every drawn cell as a check of the project's own, beside the kit's DRC.
+
+The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array. Its loads, shunts and across resistors are folded into series segments, the two loads interdigitated and mirrored about the axis, and the shunts likewise, so that the cell is 52 x 134 um. The load switch, which opens the loads while the quad's standby pin is high, sits above the shunt bank, and its gate line runs on Metal5 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground, because the header on the core supply gates the loads with the rest of the core (doc/design_notes.rst, Standby: a header on the core supply).
+
+The LO buffer places its input caps and terminations mirrored along the bottom edge, the preamplifier and limiting pairs side by side with their loads mirrored, and the 0.5 pF coupling caps with their 5 kohm bias resistors as a mirrored pair at the top corners, where lo_q_p and lo_q_n leave toward the quad. The preamplifier's loads are interdigitated, and its long rsil resistors are folded. The IF buffer mirrors its two halves, each a follower over its pull-down with its cascode above, and stacks the two filter caps on the axis so that each IF node carries one bottom plate. The bias block draws the header as four rows of 50 fingers, the pmos mirror units in one common-centroid row with dummies, and the replica legs as the input stage draws its branch; its long resistors are folded and the vb_cb caps have their top plates on vb_cb.
 
 ![input stage](doc/navband_input_stage.png)
 ![quad](doc/navband_quad.png)
+![LO buffer](doc/navband_lo_buffer.png)
+![IF buffer](doc/navband_if_buffer.png)
+![bias block](doc/navband_bias.png)
