@@ -299,7 +299,7 @@ Review of the standby plan and the drawing budgets
 
 The standby section of the plan and the budgets of drawing the LO buffer, the IF buffer and the
 bias block were reviewed with the project's benches and short decks at the corners named. Cases
-36 and 37 belong to the drawing of those cells and are not listed here. The standby state landed
+36 and 37 are covered by the drawing of those cells. The standby state landed
 as a pmos header on the core supply, driven by one decision on the iref pin, in place of the plan's
 per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
 
@@ -386,3 +386,23 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
      - Each bench that walks the npn13G2 saves only their collectors and emitters, listed from the
        simulated netlist by benches/save_list.py, and the nodes its other figures read.
      - tests/test_save_list.py; 6.4 MB a vce run
+   * - 36
+     - The drawn core sized its paths at fast_hot, but rsil paths carry their most cold: the LO
+       buffer draws its most at ff, 3.6 V, -40 C, and each IF pull-down about 1.1 mA.
+     - moderate
+     - Each drawn cell takes each path's largest current over both temperature ends and every
+       corner. The LO buffer's pair tail reads 4.27 mA at ff, 3.6 V, -40 C, so the tail and
+       reference rsil are widened to 6 um and the preamplifier tail to 2 um at the same values;
+       the IF pull-down heads carry 1.18 mA (fast_hot, -40 C, low range) on 2.0 um of Metal1; the
+       header carries 12.3 mA (fast_hot, -40 C, low range).
+     - doc/current_density.md, a section for each of the five cells
+   * - 37
+     - Straight resistors set the floorplan, and the quad was 26 x 220 um because of its 172 um
+       loads.
+     - moderate
+     - Every resistor longer than about 50 um in the LO buffer, the bias block and the quad is
+       folded into series segments that keep its value, the quad's loads and shunts interdigitated
+       and mirrored. The quad is 52 x 134 um, the LO buffer 130 x 149 um, the IF buffer 33 x 28 um
+       and the bias block 255 x 267 um. The floorplan gives each route its length and
+       capacitance, and the thin rows hold with it.
+     - doc/floorplan.md; the cells' areas in the README
