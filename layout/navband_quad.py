@@ -4,11 +4,10 @@ import sys
 
 # device sizes in um, as in spice/navband_quad.spice
 QUAD_NX = 2
-# the long resistors are folded into series segments, as in the schematic
-LOAD = (2.0, 27.58)
+LOAD = (2.0, 172.0)
 COMMON = (2.0, 29.0)
-SHUNT = (1.0, 23.16)
-ACROSS = (2.0, 19.07)
+SHUNT = (1.0, 170.0)
+ACROSS = (2.0, 59.8)
 CAP = (11.5, 11.5)
 SHUNT_SWITCH = (10.0, 0.45, 2)
 ACROSS_SWITCH = (40.0, 0.45, 8)
@@ -132,206 +131,126 @@ cap_bottom = row_top + npn_box.top + 1.6
 cap_top = cap_bottom + CAP[1]
 place(pcell("cmim", w=um(CAP[0]), l=um(CAP[1])), -CAP[0] / 2, cap_bottom)
 
-# every series link carries at most one branch
-link_half = max(0.3, width_for(BRANCH_CURRENT, "Metal2") / 2)
-link_cuts = cuts_for(BRANCH_CURRENT)
+# resistor bank, mirrored about x = 0
+resistor_bottom = cap_top + 3.0
+across_x = COMMON[0] / 2 + 2.0 + ACROSS[0] / 2
+load_x = across_x + ACROSS[0] / 2 + 1.0 + LOAD[0] / 2
+shunt_x = load_x + LOAD[0] / 2 + 1.0 + SHUNT[0] / 2
+load_top = resistor_bottom + LOAD[1]
+for side in (-1, 1):
+    resistor(LOAD, side * load_x, resistor_bottom)
+    resistor(SHUNT, side * shunt_x, resistor_bottom)
+    resistor(ACROSS, side * across_x, resistor_bottom)
+resistor(COMMON, 0.0, load_top - COMMON[1])
 
-
-# two heads joined on one metal over a track clear of the heads' own vias
-# links that interleave take different metals, which lets two resistors alternate
-def link(x_from, x_to, head_y, track_y, layer):
-    for x in (x_from, x_to):
-        via(x, head_y, "Metal1", layer, link_cuts, 1)
-        rect(layer, x - link_half, head_y, x + link_half, track_y)
-    rect(layer, x_from - link_half, track_y - link_half, x_to + link_half, track_y + link_half)
-
-
-def bridge(x_from, x_to, head_y, width):
-    left, right = sorted((x_from, x_to))
-    rect("Metal1", left - width / 2 + 0.02, head_y - 0.13, right + width / 2 - 0.02, head_y + 0.13)
-
-
-# load bank: six segments a side, alternating and mirrored about x = 0, with xr_common on the axis
-# load_chain holds the segments of xr_load_p in series order, in pitches from the axis
-row1 = cap_top + 5.5
-bar_y = row1 - 2.7
-load_pitch = LOAD[0] + 1.0
-load_chain = [-6, -4, -2, 5, 3, 1]
-for k in range(1, 7):
-    for side in (-1, 1):
-        resistor(LOAD, side * k * load_pitch, row1)
-resistor(COMMON, 0.0, row1)
-load_bottom_head = row1 - 0.2
-load_top_head = row1 + LOAD[1] + 0.2
-common_top_head = row1 + COMMON[1] + 0.2
-track_a = load_top_head + 1.2
-track_b = load_top_head + 2.8
-# xr_load_p and xr_load_n cross at every top fold, so their top links take Metal2 and Metal3.
-# Each mirror pair of bottom links shares one metal, which gives either load two of each.
-load_links = [("top", "Metal2", track_a), ("bottom", "Metal3", row1 - 1.4), ("top", "Metal2", track_b),
-              ("bottom", "Metal2", row1 - 1.4), ("top", "Metal2", track_a)]
-for step, (end, layer, track) in enumerate(load_links):
-    x_from, x_to = (index * load_pitch for index in load_chain[step:step + 2])
-    head = load_top_head if end == "top" else load_bottom_head
-    other = {"Metal2": "Metal3", "Metal3": "Metal2"}[layer] if end == "top" else layer
-    link(x_from, x_to, head, track, layer)
-    link(-x_from, -x_to, head, track, other)
-
-# load_cm joins both last segments to the foot of xr_common
-common_strap = max(0.26, width_for(BRANCH_CURRENT, "Metal1"))
-rect("Metal1", -load_pitch - LOAD[0] / 2 + 0.02, row1 - 0.07 - common_strap, load_pitch + LOAD[0] / 2 - 0.02,
-     row1 - 0.07)
-
-# if bars from the quad's risers to the first load segments and the edge risers
-if_x = 6 * load_pitch + 6.0
+# if bars and capacitor plates
+bar_y = resistor_bottom - 0.2
 bar_half = max(0.25, width_for(BRANCH_CURRENT, "Metal2") / 2)
 riser_half = max(0.3, width_for(BRANCH_CURRENT, "Metal3") / 2)
-start_x = -load_chain[0] * load_pitch
 for side, name in ((-1, "if_q_p"), (1, "if_q_n")):
-    rect("Metal2", side * (if_x + link_half), bar_y - bar_half, side * 0.7, bar_y + bar_half)
-    via(side * start_x, load_bottom_head, "Metal1", "Metal2", link_cuts, 1)
-    rect("Metal2", side * start_x - link_half, bar_y, side * start_x + link_half, load_bottom_head)
+    rect("Metal2", side * (shunt_x + SHUNT[0] / 2), bar_y - bar_half, side * 0.7, bar_y + bar_half)
+    for x_end, width, current in ((load_x, LOAD[0], BRANCH_CURRENT), (shunt_x, SHUNT[0], BRANCH_CURRENT),
+                                  (across_x, ACROSS[0], ACROSS_CURRENT)):
+        via(side * x_end, bar_y, "Metal1", "Metal2", max(2 if width < 2 else 3, cuts_for(current)), 1)
     rect("Metal3", side * (1.0 + riser_half), collector_low[0] if side > 0 else channel - 0.3,
          side * (1.0 - riser_half), bar_y + 0.15)
     via_array(side * 1.0, bar_y, "Metal2", "Metal3", BRANCH_CURRENT, 2)
-    label("Metal2", name, side * 8.5, bar_y)
-plate_x = 6.5
+    label("Metal2", name, side * (load_x + 1.5), bar_y)
+plate_x = shunt_x - 1.0
 via(-plate_x, bar_y, "Metal2", "TopMetal1", 2, 2)
 rect("TopMetal1", -plate_x - 0.82, cap_top - 2.0, -CAP[0] / 2 + 1.2, bar_y + 0.82)
 via(plate_x, bar_y, "Metal2", "Metal5", 2, 2)
 rect("Metal5", plate_x + 0.35, cap_top - 2.0, CAP[0] / 2 - 1.2, bar_y + 0.31)
 
-# shunt bank: seven segments a side, alternating and mirrored, the across pair outside it
-feed_y = load_top_head + 3.8
-row2 = feed_y + 2.4
-shunt_pitch = SHUNT[0] + 1.0
-shunt_chain = [shunt_pitch * (index - 7.5) for index in range(1, 14, 2)]
-for x in shunt_chain:
-    for side in (-1, 1):
-        resistor(SHUNT, side * x, row2)
-shunt_bottom_head = row2 - 0.2
-shunt_top_head = row2 + SHUNT[1] + 0.2
-# only the two bottom links across the axis differ in metal between the sides
-shunt_links = [("top", "Metal2", "Metal2"), ("bottom", "Metal2", "Metal2"), ("top", "Metal2", "Metal2"),
-               ("bottom", "Metal2", "Metal3"), ("top", "Metal3", "Metal3"), ("bottom", "Metal3", "Metal3")]
-for step, (end, layer, mirror_layer) in enumerate(shunt_links):
-    x_from, x_to = shunt_chain[step:step + 2]
-    head = shunt_top_head if end == "top" else shunt_bottom_head
-    track = head + 1.2 if end == "top" else head - 1.2
-    link(x_from, x_to, head, track, layer)
-    link(-x_from, -x_to, head, track, mirror_layer)
-across_x = [-(abs(shunt_chain[0]) + SHUNT[0] / 2 + 1.0 + ACROSS[0] / 2 + pitch * (ACROSS[0] + 1.0))
-            for pitch in (2, 1, 0)]
-across_bottom_head = row2 - 0.2
-across_top_head = row2 + ACROSS[1] + 0.2
-for side in (-1, 1):
-    for x in across_x:
-        resistor(ACROSS, side * x, row2)
-    bridge(side * across_x[0], side * across_x[1], across_top_head, ACROSS[0])
-    bridge(side * across_x[1], side * across_x[2], across_bottom_head, ACROSS[0])
+# load common node and shared resistor
+common_strap = max(0.26, width_for(BRANCH_CURRENT, "Metal1"))
+rect("Metal1", -load_x - LOAD[0] / 2 + 0.02, load_top + 0.07, load_x + LOAD[0] / 2 - 0.02,
+     load_top + 0.07 + common_strap)
+common_foot = load_top - COMMON[1] - 0.2
+# the feed's further rows of cuts sit below the resistor head, away from its body
+common_columns = 3
+common_rows = math.ceil(cuts_for(SUPPLY_CURRENT) / common_columns)
+via(0.0, common_foot - (common_rows - 1) * CUT_PITCH / 2, "Metal1", "Metal2", common_columns, common_rows)
 
-# if feed to the first shunt and across segments
-for side in (-1, 1):
-    rect("Metal2", side * (if_x - link_half), bar_y, side * (if_x + link_half), feed_y + link_half)
-    rect("Metal2", side * (if_x + link_half), feed_y - link_half, side * (abs(shunt_chain[0]) - link_half),
-         feed_y + link_half)
-    for x in (abs(shunt_chain[0]), abs(across_x[0])):
-        via(side * x, shunt_bottom_head, "Metal1", "Metal2", link_cuts, 1)
-        rect("Metal2", side * x - link_half, feed_y, side * x + link_half, shunt_bottom_head)
-
-# load switch above the shunt bank, fed from the head of xr_common on Metal4
-# drains drop to a Metal2 strap, sources rise to a Metal3 strap under the vcc riser
-shunt_x = shunt_chain[-1]
-strap_y = shunt_top_head + 2.6
-feed_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal2") / 2)
-switch_y = strap_y + feed_half + 1.0
-switch_columns, switch_gates, switch_finger = mos(LOAD_SWITCH, 0.0, switch_y)
-switch_top = switch_y + switch_finger
+# load switch below xr_common
+# drains rise to the resistor on Metal2, sources drop to a Metal3 strap that the vcc riser reaches
+switch_top = common_foot - 6.0
+switch_columns, switch_gates, switch_finger = mos(LOAD_SWITCH, 0.0, switch_top - LOAD_SWITCH[0] / LOAD_SWITCH[2])
+switch_y = switch_top - switch_finger
+assert across_x - 0.2 > switch_columns[-1] + 0.4, "the across risers run into the load switch"
 finger_current = SUPPLY_CURRENT * 2 / LOAD_SWITCH[2]
 finger_half = max(0.105, width_for(finger_current, "Metal2") / 2)
+feed_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal2") / 2)
+feed_y = switch_top + 2.7 + feed_half
 for drain in switch_columns[1::2]:
     finger_column(drain, switch_y, switch_finger, "Metal1", "Metal2", finger_current)
-    rect("Metal2", drain - finger_half, strap_y, drain + finger_half, switch_top - 0.1)
-rect("Metal2", switch_columns[1] - finger_half, strap_y - feed_half, switch_columns[-2] + finger_half,
-     strap_y + feed_half)
-source_y = switch_top + 1.5
+    rect("Metal2", drain - finger_half, switch_y + 0.1, drain + finger_half, feed_y)
+rect("Metal2", switch_columns[1] - finger_half, feed_y - feed_half, switch_columns[-2] + finger_half,
+     feed_y + feed_half)
+rect("Metal2", -feed_half, feed_y, feed_half, common_foot)
+source_y = switch_y - 1.0
 source_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal3") / 2)
 for source in switch_columns[0::2]:
     finger_column(source, switch_y, switch_finger, "Metal1", "Metal3", finger_current)
-    rect("Metal3", source - finger_half, switch_y + 0.1, source + finger_half, source_y)
+    rect("Metal3", source - finger_half, source_y, source + finger_half, switch_top - 0.1)
 rect("Metal3", switch_columns[0] - finger_half, source_y - source_half, switch_columns[-1] + finger_half,
      source_y + source_half)
-common_rows = math.ceil(cuts_for(SUPPLY_CURRENT) / 3)
-# the head's further rows of cuts sit above it, away from the resistor body
-common_via_y = common_top_head + (common_rows - 1) * CUT_PITCH / 2
-via(0.0, common_via_y, "Metal1", "Metal4", 3, common_rows)
-via(0.0, strap_y, "Metal2", "Metal4", 3, common_rows)
-feed_riser = max(0.3, width_for(SUPPLY_CURRENT, "Metal4") / 2)
-rect("Metal4", -feed_riser, common_via_y, feed_riser, strap_y)
 
-# standby gate, taken up to Metal5 beyond the last source finger
+# standby gate, taken up to Metal4
 standby_y = gate_strap(switch_gates, switch_top)
-standby_x = switch_columns[-1] + 1.0
-rect("Metal1", switch_gates[-1], standby_y - 0.15, standby_x + 0.15, standby_y + 0.15)
-via(standby_x, standby_y, "Metal1", "Metal5")
+standby_x = switch_columns[0] + 0.07
+rect("Metal1", standby_x, standby_y - 0.15, switch_gates[0], standby_y + 0.15)
+via(standby_x, standby_y, "Metal1", "Metal4")
 
-# shunt switches beside the load switch, on the last shunt segments
-# each drain drops to its shunt on Metal3, each source rises to the vcc rail on Metal3
-row_y = switch_y
-drain_half = max(0.2, width_for(BRANCH_CURRENT, "Metal3") / 2)
-source_half = max(0.1, width_for(BRANCH_CURRENT / 2, "Metal3") / 2)
-shunt_gates_y = []
-shunt_sources = []
-for side in (-1, 1):
-    columns, gates, finger = mos(SHUNT_SWITCH, side * shunt_x, row_y)
-    clearance = min(abs(columns[0]), abs(columns[-1])) - switch_columns[-1]
-    assert clearance > 4.0, "the shunt switch runs into the load switch"
-    shunt_sources += columns[0::2]
-    drain = columns[1]
-    finger_column(drain, row_y, finger, "Metal1", "Metal3", BRANCH_CURRENT)
-    via(side * shunt_x, shunt_top_head, "Metal1", "Metal3", link_cuts, 1)
-    rect("Metal3", drain - drain_half, shunt_top_head, drain + drain_half, row_y + finger - 0.1)
-    shunt_gates_y.append(gate_strap(gates, row_y + finger))
-    via(side * shunt_x, shunt_gates_y[-1], "Metal1", "Metal4")
-    tap_x = side * (shunt_x - 3.5)
-    for tap_y in (row_y + 2.5, switch_top - 2.5):
-        place(pcell("ntap1", w=um(1.0), l=um(1.0)), tap_x - 0.5, tap_y - 0.5)
-        via(tap_x, tap_y, "Metal1", "Metal3", 2, 2)
+# well ties at both ends, since one leaves the far end of the fingers over 20 um away (LU.a)
+tap_y = source_y - source_half - 1.5
+for y in (tap_y, switch_top + 1.8):
+    place(pcell("ntap1", w=um(1.0), l=um(1.0)), -0.5, y - 0.5)
+    via(0.0, y, "Metal1", "Metal3", 2, 2)
+rect("NWell", switch_columns[0] - 0.9, tap_y - 1.0, switch_columns[-1] + 0.9, switch_top + 2.8)
 
-# across switch above the load switch, fed from the across resistors by two risers
-across_y = switch_top + 3.5
-across_columns, across_gates, across_finger = mos(ACROSS_SWITCH, 0.0, across_y)
-lower_y = across_y + 1.2
-upper_y = across_y + across_finger - 1.2
+# across switch, fed from the across resistors by two risers
+row_y = max(load_top, resistor_bottom + SHUNT[1]) + 2.5
+across_columns, across_gates, across_finger = mos(ACROSS_SWITCH, 0.0, row_y)
+assert across_x - 0.2 > across_columns[-1] + 0.4, "the across risers run into the switch"
+lower_y = row_y + 1.2
+upper_y = row_y + across_finger - 1.2
 finger_vias(across_columns[1::2], lower_y)
 finger_vias(across_columns[0::2], upper_y)
-riser_x = abs(across_x[2])
-rect("Metal2", -riser_x - 0.2, lower_y - 0.5, across_columns[-2] + 0.105, lower_y + 0.5)
-rect("Metal2", across_columns[0] - 0.105, upper_y - 0.5, riser_x + 0.2, upper_y + 0.5)
+rect("Metal2", -across_x - 0.2, lower_y - 0.5, across_columns[-2] + 0.105, lower_y + 0.5)
+rect("Metal2", across_columns[0] - 0.105, upper_y - 0.5, across_x + 0.2, upper_y + 0.5)
+across_top = resistor_bottom + ACROSS[1] + 0.2
 for side, end_y in ((-1, lower_y), (1, upper_y)):
-    via(side * riser_x, across_top_head, "Metal1", "Metal2", 3, 1)
-    rect("Metal2", side * riser_x - 0.2, across_top_head, side * riser_x + 0.2, end_y + 0.5)
-gate_y = gate_strap(across_gates, across_y + across_finger)
-vcc_y = gate_y + 2.0
+    via(side * across_x, across_top, "Metal1", "Metal2", 3, 1)
+    rect("Metal2", side * (across_x - 0.2), across_top, side * (across_x + 0.2), end_y + 0.5)
+gate_y = gate_strap(across_gates, row_y + across_finger)
+vcc_y = row_y + across_finger + 2.0
 
-# range_b from the across gate down to both shunt gates
+# shunt switches and well ties
+# drain down to the shunt resistor on Metal2, each source straight up to the vcc rail on Metal3
+shunt_top = resistor_bottom + SHUNT[1] + 0.2
+drain_half = max(0.2, width_for(BRANCH_CURRENT, "Metal2") / 2)
+source_half = max(0.1, width_for(BRANCH_CURRENT / 2, "Metal3") / 2)
 for side in (-1, 1):
+    columns, gates, finger = mos(SHUNT_SWITCH, side * shunt_x, row_y)
+    drain = columns[1]
+    finger_column(drain, row_y, finger, "Metal1", "Metal2", BRANCH_CURRENT)
+    via(drain, shunt_top, "Metal1", "Metal2", cuts_for(BRANCH_CURRENT), 1)
+    rect("Metal2", drain - drain_half, shunt_top, drain + drain_half, row_y + finger - 0.1)
+    for source in columns[0::2]:
+        finger_column(source, row_y, finger, "Metal1", "Metal3", BRANCH_CURRENT / 2)
+        rect("Metal3", source - source_half, row_y + 0.1, source + source_half, vcc_y)
+    gate_strap(gates, row_y + finger)
+    via(side * shunt_x, gate_y, "Metal1", "Metal4")
     via(side * 1.5, gate_y, "Metal1", "Metal4")
-    rect("Metal4", side * shunt_x - 0.25, shunt_gates_y[0], side * shunt_x + 0.25, gate_y + 0.25)
-rect("Metal4", -shunt_x - 0.25, gate_y - 0.25, shunt_x + 0.25, gate_y + 0.25)
-
-# vcc rail, fed by the shunt switch sources, the well ties and the load switch riser
-for source in shunt_sources:
-    finger_column(source, row_y, SHUNT_SWITCH[0] / SHUNT_SWITCH[2], "Metal1", "Metal3", BRANCH_CURRENT / 2)
-    rect("Metal3", source - source_half, row_y + 0.1, source + source_half, vcc_y)
-for side in (-1, 1):
-    tap_x = side * (shunt_x - 3.5)
+    tap_x = side * (load_x - 1.0)
+    place(pcell("ntap1", w=um(1.0), l=um(1.0)), tap_x - 0.5, row_y + 2.0)
+    via(tap_x, row_y + 2.5, "Metal1", "Metal3", 2, 2)
     rect("Metal3", tap_x - 0.3, row_y + 2.5, tap_x + 0.3, vcc_y)
+rect("Metal4", -shunt_x, gate_y - 0.25, shunt_x, gate_y + 0.25)
 rail_half = max(0.3, width_for(SUPPLY_CURRENT, "Metal3") / 2)
-rect("Metal3", -shunt_x - 1.5, vcc_y - rail_half, shunt_x + 1.5, vcc_y + rail_half)
-rect("Metal3", -rail_half, source_y, rail_half, vcc_y)
-place(pcell("ntap1", w=um(1.0), l=um(1.0)), -0.5, switch_top + 1.3)
-via(0.0, switch_top + 1.8, "Metal1", "Metal3", 2, 2)
+rect("Metal3", -shunt_x - 1.0, vcc_y - rail_half, shunt_x + 1.0, vcc_y + rail_half)
+rect("Metal3", -rail_half, tap_y, rail_half, vcc_y)
 label("Metal3", "vcc", 0, vcc_y)
 
 # range inverter, one gate line across the well edge
@@ -358,10 +277,10 @@ rect("NWell", -shunt_x - 1.8, row_y - 1.0, shunt_x + 1.8, inverter_y + p_finger 
 tie_y = n_y + n_finger + 1.3
 ptap(n_columns[0] + 0.1, tie_y)
 rect("Metal1", n_columns[0] - 0.08, n_y + n_finger, n_columns[0] + 0.08, tie_y)
-rail_x = if_x + 1.5
+rail_x = shunt_x + 3.0
 rect("Metal1", -rail_x - 0.5, tie_y - 0.25, rail_x + 0.5, tie_y + 0.25)
 tie_rows = [-2.5, channel]
-while tie_rows[-1] + 25.0 < tie_y - 3.0:
+while tie_rows[-1] + 25.0 < row_y - 3.0:
     tie_rows.append(tie_rows[-1] + 25.0)
 for side in (-1, 1):
     rect("Metal1", side * (rail_x - 0.5), -3.0, side * (rail_x + 0.5), tie_y + 0.25)
@@ -369,15 +288,9 @@ for side in (-1, 1):
         ptap(side * rail_x, y)
 label("Metal1", "gnd", -rail_x, channel)
 
-# ties beside the quad, which the rails are too far from (LU.b)
-for side in (-1, 1):
-    for y in (-2.5, channel, row_top + 3.0):
-        ptap(side * (lo_x + 2.0), y)
-        rect("Metal1", side * (lo_x + 2.0), y - 0.25, side * rail_x, y + 0.25)
-
 # standby line from edge to edge, so that both if sides see it alike
-rect("Metal5", -rail_x - 0.5, standby_y - 0.2, rail_x + 0.5, standby_y + 0.2)
-label("Metal5", "standby", -rail_x, standby_y)
+rect("Metal4", -rail_x - 0.5, standby_y - 0.2, rail_x + 0.5, standby_y + 0.2)
+label("Metal4", "standby", -rail_x, standby_y)
 
 if __name__ == "__main__":
     drawing.write("build/gds/navband_quad.gds")

@@ -7,18 +7,8 @@ xq3 if_q_p lo_q_n branch_b gnd npn13G2 Nx=2 ; matched to xq1
 xq4 if_q_n lo_q_p branch_b gnd npn13G2 Nx=2 ; matched to xq1
 
 * loads
-xr_load_p1 if_q_p load_p1 gnd rsil w=2e-6 l=27.58e-6 b=0 ; 600 ohm sets the high-range gain, 2 um for matching; six 27.58 um segments give the 600.5 ohm of one straight 172 um, heads included
-xr_load_p2 load_p1 load_p2 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_p1
-xr_load_p3 load_p2 load_p3 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_p1
-xr_load_p4 load_p3 load_p4 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_p1
-xr_load_p5 load_p4 load_p5 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_p1
-xr_load_p6 load_p5 load_cm gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_p1
-xr_load_n1 if_q_n load_n1 gnd rsil w=2e-6 l=27.58e-6 b=0 ; matched to xr_load_p1
-xr_load_n2 load_n1 load_n2 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_n1
-xr_load_n3 load_n2 load_n3 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_n1
-xr_load_n4 load_n3 load_n4 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_n1
-xr_load_n5 load_n4 load_n5 gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_n1
-xr_load_n6 load_n5 load_cm gnd rsil w=2e-6 l=27.58e-6 b=0 ; segment of xr_load_n1
+xr_load_p if_q_p load_cm gnd rsil w=2e-6 l=172e-6 b=0 ; 600 ohm sets the high-range gain, 2 um for matching
+xr_load_n if_q_n load_cm gnd rsil w=2e-6 l=172e-6 b=0 ; matched to xr_load_p
 xr_common load_feed load_cm gnd rsil w=2e-6 l=29e-6 b=0 ; 105 ohm, with the switch no more drop than the former 150 ohm at slow_cold (136 against 137 ohm)
 
 * load switch, open in standby
@@ -28,28 +18,12 @@ xm_load load_feed standby vcc vcc sg13_hv_pmos w=160e-6 l=0.45e-6 ng=8 ad=30.4e-
 xc_if if_q_p if_q_n cap_cmim w=11.5e-6 l=11.5e-6 ; 0.2 pF puts the pole near 660 MHz
 
 * low-range shunts
-xr_shunt_p1 if_q_p shunt_p1 gnd rsil w=1e-6 l=23.16e-6 b=0 ; 1.2 kohm to vcc holds the load drop near 0.45 V at 0.75 mA; seven 23.16 um segments give the 1175.6 ohm of one straight 170 um
-xr_shunt_p2 shunt_p1 shunt_p2 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_p1
-xr_shunt_p3 shunt_p2 shunt_p3 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_p1
-xr_shunt_p4 shunt_p3 shunt_p4 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_p1
-xr_shunt_p5 shunt_p4 shunt_p5 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_p1
-xr_shunt_p6 shunt_p5 shunt_p6 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_p1
-xr_shunt_p7 shunt_p6 shunt_p gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_p1
-xr_shunt_n1 if_q_n shunt_n1 gnd rsil w=1e-6 l=23.16e-6 b=0 ; matched to xr_shunt_p1
-xr_shunt_n2 shunt_n1 shunt_n2 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_n1
-xr_shunt_n3 shunt_n2 shunt_n3 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_n1
-xr_shunt_n4 shunt_n3 shunt_n4 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_n1
-xr_shunt_n5 shunt_n4 shunt_n5 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_n1
-xr_shunt_n6 shunt_n5 shunt_n6 gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_n1
-xr_shunt_n7 shunt_n6 shunt_n gnd rsil w=1e-6 l=23.16e-6 b=0 ; segment of xr_shunt_n1
+xr_shunt_p if_q_p shunt_p gnd rsil w=1e-6 l=170e-6 b=0 ; 1.2 kohm to vcc holds the load drop near 0.45 V at 0.75 mA
+xr_shunt_n if_q_n shunt_n gnd rsil w=1e-6 l=170e-6 b=0 ; matched to xr_shunt_p
 xm_shunt_p shunt_p range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; about 520 ohm at tt (467 to 635 ohm over the corners) in series with the 1.2 kohm shunt, which the low-range gain rows are met with
 xm_shunt_n shunt_n range_b vcc vcc sg13_hv_pmos w=10e-6 l=0.45e-6 ng=2 ad=1.9e-12 as=3.4e-12 pd=10.8e-6 ps=21.6e-6 ; matched to xm_shunt_p
-xr_across_p1 if_q_p across_p1 gnd rsil w=2e-6 l=19.07e-6 b=0 ; two 210 ohm halves make the 420 ohm differential shunt; three 19.07 um segments give the 211.7 ohm of one straight 59.8 um
-xr_across_p2 across_p1 across_p2 gnd rsil w=2e-6 l=19.07e-6 b=0 ; segment of xr_across_p1
-xr_across_p3 across_p2 across_p gnd rsil w=2e-6 l=19.07e-6 b=0 ; segment of xr_across_p1
-xr_across_n1 if_q_n across_n1 gnd rsil w=2e-6 l=19.07e-6 b=0 ; other half, keeps the two IF nodes symmetric
-xr_across_n2 across_n1 across_n2 gnd rsil w=2e-6 l=19.07e-6 b=0 ; segment of xr_across_n1
-xr_across_n3 across_n2 across_n gnd rsil w=2e-6 l=19.07e-6 b=0 ; segment of xr_across_n1
+xr_across_p if_q_p across_p gnd rsil w=2e-6 l=59.8e-6 b=0 ; two 210 ohm halves make the 420 ohm differential shunt
+xr_across_n if_q_n across_n gnd rsil w=2e-6 l=59.8e-6 b=0 ; other half, keeps the two IF nodes symmetric
 xm_across across_p range_b across_n vcc sg13_hv_pmos w=40e-6 l=0.45e-6 ng=8 ad=6.8e-12 as=8.5e-12 pd=47e-6 ps=58e-6 ; about 160 ohm at tt (146 to 185 ohm over the corners) between the two 210 ohm halves
 
 * range inverter

@@ -28,6 +28,18 @@ xlo vcc_on 0 lo_p lo_n vb_lo vb_quad vcc_on lo_q_p lo_q_n navband_lo_buffer
 xquad vcc_on 0 lo_q_p lo_q_n quad_a quad_b lowgain 0 if_q_p if_q_n navband_quad
 xif vcc_on 0 if_q_p if_q_n if_p if_n absent navband_if_buffer
 
+* the LO buffer and the bias block are drawn but simulated from their schematics: the wiring of
+* their port nets, from their extractions, stands beside them
+c_wire_vb_cb vb_cb 0 139f
+c_wire_vb_quad vb_quad 0 39f
+c_wire_vb_lo vb_lo 0 111f
+c_wire_vcc_on vcc_on 0 649f
+c_wire_standby standby 0 287f
+c_wire_absent absent 0 32f
+c_wire_iref iref 0 29f
+c_wire_lo_q_p lo_q_p 0 6f
+c_wire_lo_q_n lo_q_n 0 6f
+
 * if load
 xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0
 xc_load if_p if_n cap_cmim w=18.2e-6 l=18.2e-6

@@ -55,8 +55,6 @@ The collector strips of xq_cb, xq_cc and xq_m keep the cell's 0.44 um of Metal1,
 
 ## navband_quad
 
-The loads, shunts and across resistors are folded into series segments. Each link between two segments leaves a head through its own via stack and runs on Metal2 or Metal3, and the links of the across resistors are Metal1 bridges between neighbouring heads.
-
 | Net | From | To | Layer or via | Largest DC current | Capacity | Ratio |
 |---|---|---|---|---|---|---|
 | branch_a, branch_b | pin | both emitters of a pair | Metal2, 1.2 um | 0.934 mA (one branch) | 2.4 mA | 39 % |
@@ -69,34 +67,27 @@ The loads, shunts and across resistors are folded into series segments. Each lin
 | if_q_n | xq2, xq4 collector | Metal3 riser | Via1 and Via2, 2 x 2 each | 0.934 mA (one branch, LO held) | 1.6 mA | 58 % |
 | if_q_p, if_q_n | quad | IF bar | Metal3 riser, 0.6 um | 0.934 mA (one branch) | 1.2 mA | 78 % |
 | if_q_p, if_q_n | Metal3 riser | IF bar | Via2, 2 x 2 | 0.934 mA (one branch) | 1.6 mA | 58 % |
-| if_q_p, if_q_n | riser | first load segment, edge riser | Metal2 bar, 0.59 um | 0.934 mA (one branch) | 1.18 mA | 79 % |
-| if_q_p, if_q_n | IF bar | xr_load_p1, xr_load_n1 bottom head | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
-| if_q_p, if_q_n | IF bar | first shunt and across segments | Metal2 edge riser and feed, 0.6 um | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
-| if_q_p, if_q_n | feed | xr_shunt_p1, xr_shunt_n1 bottom head | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
-| if_q_p, if_q_n | feed | xr_across_p1, xr_across_n1 bottom head | Via1, 3 x 1 | 0.01 mA (branch difference) | 1.2 mA | 1 % |
-| load_p1 to load_p5, load_n1 to load_n5 | load segment head | Metal2 or Metal3 link | Via1 and Via2, 3 x 1 at each head | 0.934 mA (one load) | 1.2 mA | 78 % |
-| load_p1 to load_p5, load_n1 to load_n5 | load segment | next load segment | Metal2 or Metal3, 0.6 um | 0.934 mA (one load) | 1.2 mA | 78 % |
-| load_cm | xr_load_p6, xr_load_n6 bottom heads | xr_common bottom head | Metal1, 1.17 um | 0.934 mA (one load) | 1.17 mA | 80 % |
-| load_feed | xr_common top head | Metal4 riser | Via1 to Via3, 3 x 2 | 1.868 mA (both branches) | 2.4 mA | 78 % |
-| load_feed | xr_common | load switch drain strap | Metal4 riser, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
-| load_feed | Metal4 riser | drain strap | Via2 and Via3, 3 x 2 | 1.868 mA (both branches) | 2.4 mA | 78 % |
-| load_feed | Metal4 riser | each drain finger | Metal2 drain strap, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| if_q_p, if_q_n | riser | load, shunt and across ends | Metal2 bar, 0.59 um | 0.934 mA (one branch) | 1.18 mA | 79 % |
+| if_q_p, if_q_n | IF bar | xr_load bottom head | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
+| if_q_p, if_q_n | IF bar | xr_shunt bottom head | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
+| if_q_p, if_q_n | IF bar | xr_across bottom head | Via1, 3 x 1 | 0.01 mA (branch difference) | 1.2 mA | 1 % |
+| load_cm | xr_common top head | xr_load top heads | Metal1, 1.17 um | 0.934 mA (one load) | 1.17 mA | 80 % |
+| shunt_p, shunt_n | xr_shunt top head | Metal2 riser | Via1, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
+| shunt_p, shunt_n | xr_shunt top head | switch drain | Metal2, 0.59 um | 0.934 mA (part of one branch) | 1.18 mA | 79 % |
+| shunt_p, shunt_n | switch drain finger | Metal2 strap | Via1, 1 x 12 along the finger | 0.934 mA (part of one branch) | 4.8 mA | 19 % |
+| vcc | switch source fingers | Metal3 straps | Via1 and Via2, 1 x 12 along each finger | 0.467 mA (half of one branch) | 4.8 mA | 10 % |
+| vcc | switch sources | vcc rail | Metal3, 0.3 um each | 0.467 mA (half of one branch) | 0.6 mA | 78 % |
+| load_feed | xr_common bottom head | Metal2 feed | Via1, 3 x 2 | 1.868 mA (both branches) | 2.4 mA | 78 % |
+| load_feed | Metal2 feed | load switch drain strap | Metal2, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
 | load_feed | drain strap | each drain finger | Metal2, 0.3 um | 0.467 mA (a quarter of both branches) | 0.6 mA | 78 % |
 | load_feed | each drain finger | Metal2 strip | Via1, 1 x 48 along the finger | 0.467 mA (a quarter of both branches) | 19.2 mA | 2 % |
 | vcc | each source finger | Metal3 strip | Via1 and Via2, 1 x 48 along the finger | 0.467 mA (a quarter of both branches) | 19.2 mA | 2 % |
 | vcc | each source finger | source strap | Metal3, 0.3 um | 0.467 mA (a quarter of both branches) | 0.6 mA | 78 % |
-| vcc | source strap | vcc rail | Metal3 strap and riser, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
-| shunt_p1 to shunt_p6, shunt_n1 to shunt_n6 | shunt segment head | Metal2 or Metal3 link | Via1 and Via2, 3 x 1 at each head | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
-| shunt_p1 to shunt_p6, shunt_n1 to shunt_n6 | shunt segment | next shunt segment | Metal2 or Metal3, 0.6 um | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
-| shunt_p, shunt_n | xr_shunt_p7, xr_shunt_n7 top head | Metal3 riser | Via1 and Via2, 3 x 1 | 0.934 mA (part of one branch) | 1.2 mA | 78 % |
-| shunt_p, shunt_n | last shunt segment | switch drain | Metal3, 0.59 um | 0.934 mA (part of one branch) | 1.18 mA | 79 % |
-| shunt_p, shunt_n | switch drain finger | Metal3 strip | Via1 and Via2, 1 x 12 along the finger | 0.934 mA (part of one branch) | 4.8 mA | 19 % |
-| vcc | switch source fingers | Metal3 straps | Via1 and Via2, 1 x 12 along each finger | 0.467 mA (half of one branch) | 4.8 mA | 10 % |
-| vcc | switch sources | vcc rail | Metal3, 0.3 um each | 0.467 mA (half of one branch) | 0.6 mA | 78 % |
+| vcc | source strap | Metal3 riser | Metal3, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
+| vcc | load switch | vcc rail | Metal3 riser, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
 | vcc | pin | shunt switches, load switch | Metal3 rail, 1.17 um | 1.868 mA (both branches) | 2.34 mA | 80 % |
-| across_p1, across_p2, across_n1, across_n2 | across segment head | next across segment | Metal1 bridge, 0.26 um | 0.01 mA (branch difference) | 0.26 mA | 4 % |
 
-The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The load switch's 20 um fingers have the same cut pitch, so each segment carries at most 0.012 mA of the 0.467 mA of a finger (7 % of 0.16 mA). The load switch's gate (standby), the across switch and its risers, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
+The drain and source fingers of the shunt switches are 0.16 um of Metal1. With a cut every 0.41 um along the 5 um finger, each segment carries at most 0.095 mA of the 0.934 mA bound, which is 60 % of its 0.16 mA. The load switch's 20 um fingers have the same cut pitch, so each segment carries at most 0.012 mA of the 0.467 mA of a finger (7 % of 0.16 mA). The load switch's gate (standby), the across switch, the range inverter, the well ties and the LO bases carry no DC current beyond leakage and base current, and keep the minimum arrays.
 
 ## navband_if_buffer
 
