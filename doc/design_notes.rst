@@ -978,6 +978,27 @@ The folded quad moved its ground rails out of reach of its devices.
    a tie (LU.b). Three ties on each side next to the LO pins, strapped to the rails, bring the
    worst to 9.2 um.
 
+The extracted LO buffer, bias block and folded quad made the mixer's transients too slow.
+   With all five cells extracted, the clean-clone run of 321ac49 took 435 to 690 s for each conv
+   run of the models configuration, against about 16 s before, and was stopped. Single conv runs
+   at tt (f_lo 5 GHz, one run alone or three on the machine) took 24 s with only the input stage
+   extracted or with the straight quad (1dce41a), 38 s with the folded quad, 185 s with the LO
+   buffer extracted as well and 436 s with the bias block too. The bias block's header extracts
+   as 200 PSP fingers and its mirror as more, and each folded rsil segment brings its own floating
+   body node. The folded quad is taken out again, and the models configuration simulates the LO
+   buffer and the bias block from their schematics, with the extracted wiring of their port nets
+   (vb_cb 139 fF, vcc_on 649 fF, the header's gate 287 fF and others) as capacitors beside them
+   at the top level and in the model's chain. Both cells stay drawn, pass DRC and LVS and hold
+   their rows in the analog configuration. conv at tt then takes 28 s.
+
+The drawn wiring of the bias block raised the stress on the IF follower at iref removal.
+   With 287 fF on the header's gate and 649 fF on vcc_on the header opens and the core supply
+   falls more slowly, while the IF node hold pulls the IF nodes down as before, so the IF
+   follower's collector stays up longer than its emitter: iref_step_vce read 1.459 V on
+   xif.xq_n at tt, 3.6 V, 105 C, LO at 0 dBm, against 1.372 V without that wiring, and startup_vce
+   1.381 V against 1.334 V (signoff sim of iref_step and startup at badd8b9). Both hold 1.5 V, with
+   less margin than the project's 1.45 V aim on iref_step.
+
 A parallel build lost a file of the kit's PCell library.
    In one run of the drawn cells a fault's build failed because the kit's PCell library deleted
    /tmp/bondpad_code_pre.py while another process imported it. A rerun passed, and nothing was

@@ -400,9 +400,10 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
      - Straight resistors set the floorplan, and the quad was 26 x 220 um because of its 172 um
        loads.
      - moderate
-     - Every resistor longer than about 50 um in the LO buffer, the bias block and the quad is
-       folded into series segments that keep its value, the quad's loads and shunts interdigitated
-       and mirrored. The quad is 52 x 134 um, the LO buffer 130 x 149 um, the IF buffer 33 x 28 um
-       and the bias block 255 x 267 um. The floorplan gives each route its length and
-       capacitance, and the thin rows hold with it.
-     - doc/floorplan.md; the cells' areas in the README
+     - Every resistor longer than about 50 um in the LO buffer and the bias block is folded into
+       series segments that keep its value. The LO buffer is 130 x 149 um, the IF buffer 33 x 28 um
+       and the bias block 255 x 267 um. The quad's folded drawing (52 x 134 um) was taken out
+       again because its extraction slowed every transient of the mixer by about 60 %, so the quad
+       stays 26 x 220.5 um. The floorplan gives each route its length and capacitance, and the thin
+       rows hold with it.
+     - doc/floorplan.md; the cells' areas in the README; signoff/pending (quad_resistor_folding)

@@ -2,7 +2,7 @@
 
 navband_micromixer is a double-balanced downconversion mixer for a 5 GHz wireless LAN receiver on IHP SG13G2. It converts 4.9 to 5.9 GHz RF to a 150 MHz IF with a low-side LO of 4.75 to 5.75 GHz, from a 3.0 to 3.6 V supply over -40 to 105 C. The input is a Gilbert micromixer stage: a common-base device and a diode-loaded common-emitter mirror split the single-ended RF into two antiphase class-AB currents and present a resistive 50 ohm match without a balun. A gain-range pin selects a high-gain range or a low-gain, high-linearity range.
 
-The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices. All five blocks are drawn from the kit's device cells by one KLayout script each, and every bench of the mixer simulates their extracted netlists.
+The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd, rhigh and cap_cmim devices. All five blocks are drawn from the kit's device cells by one KLayout script each. The benches of the mixer simulate the input stage, the quad and the IF buffer from their extracted netlists, and the LO buffer and the bias block from their schematics with the drawn wiring of their port nets beside them, because their extractions made each transient several times slower (signoff/pending).
 
 ```
                 vcc_on                     vcc_on               vcc_on
@@ -164,7 +164,7 @@ The benches that walk every npn13G2 (vce, range_switch, iref_step, iref_ramp, po
 
 The cells are placed on one vertical axis (doc/floorplan.md): the LO buffer at the bottom, the input stage above it, the quad above the input stage and the IF buffer above the quad, with the bias block to the left of the input stage. Each script builds its cell from the kit's PCells through layout/kit.py, which holds the kit set-up and the few drawing helpers that all five share, and draws its own routes. Every via array and strap is sized in the script for its largest DC current over the corners and both temperature ends against the kit's DC limits, and doc/current_density.md lists each path. `layout/rules.py` measures LU.b, counting only contacted ties on gnd, and the wide-metal spacing rules on every drawn cell as a check of the project's own, beside the kit's DRC.
 
-The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array. Its loads, shunts and across resistors are folded into series segments, the two loads interdigitated and mirrored about the axis, and the shunts likewise, so that the cell is 52 x 134 um. The load switch, which opens the loads while the quad's standby pin is high, sits above the shunt bank, and its gate line runs on Metal5 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground, because the header on the core supply gates the loads with the rest of the core (doc/design_notes.rst, Standby: a header on the core supply).
+The input stage places the common-base device and the cascode side by side as a matched pair, the mirror diode and mirror output side by side below them, and the three emitter resistors in one row between dummies. The DC block's bottom plate is on rf_in. The quad's four devices form a cross-coupled 2 x 2 array, and the loads, shunts, shared resistor and switches are mirrored about its axis. Its loads are drawn straight, so the cell is 26 x 220.5 um (signoff/pending, quad_resistor_folding). The load switch, which opens the loads while the quad's standby pin is high, sits on the axis below the shared resistor in a well of its own with a tie at each end of its fingers, and its gate line runs on Metal4 from one edge of the cell to the other, so that both IF sides see it alike. The top level ties standby to ground, because the header on the core supply gates the loads with the rest of the core (doc/design_notes.rst, Standby: a header on the core supply).
 
 The LO buffer places its input caps and terminations mirrored along the bottom edge, the preamplifier and limiting pairs side by side with their loads mirrored, and the 0.5 pF coupling caps with their 5 kohm bias resistors as a mirrored pair at the top corners, where lo_q_p and lo_q_n leave toward the quad. The preamplifier's loads are interdigitated, and its long rsil resistors are folded. The IF buffer mirrors its two halves, each a follower over its pull-down with its cascode above, and stacks the two filter caps on the axis so that each IF node carries one bottom plate. The bias block draws the header as four rows of 50 fingers, the pmos mirror units in one common-centroid row with dummies, and the replica legs as the input stage draws its branch; its long resistors are folded and the vb_cb caps have their top plates on vb_cb.
 
