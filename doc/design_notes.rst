@@ -868,7 +868,7 @@ iref removal put 1.54 V on the quad; an IF node hold mended it.
    falling through 2.97 V: the LO buffer's collectors fall with vcc_on and pull the quad bases
    down through the 0.5 pF coupling caps, the quad stops conducting, the common-base pair pulls
    the quad emitters down to 1.49 V, and the IF node, with no current in its load, lags at 3.00 V.
-   A 1 um nmos from each IF node to gnd, gated by the decision's absent (high in standby, at gnd
+   A 1 um nmos (0.45 um long, 0.7 um since the drawn wiring below) from each IF node to gnd, gated by the decision's absent (high in standby, at gnd
    while the core runs), now pulls the IF nodes below the falling supply. A 4 um hold put 1.63 V
    on the IF follower, whose emitter followed its base down while its collector stayed one vbe
    below the supply. Gated by the header's gate instead of absent, the hold stayed on while the
@@ -991,13 +991,21 @@ The extracted LO buffer, bias block and folded quad made the mixer's transients 
    at the top level and in the model's chain. Both cells stay drawn, pass DRC and LVS and hold
    their rows in the analog configuration. conv at tt then takes 28 s.
 
-The drawn wiring of the bias block raised the stress on the IF follower at iref removal.
-   With 287 fF on the header's gate and 649 fF on vcc_on the header opens and the core supply
-   falls more slowly, while the IF node hold pulls the IF nodes down as before, so the IF
-   follower's collector stays up longer than its emitter: iref_step_vce read 1.459 V on
-   xif.xq_n at tt, 3.6 V, 105 C, LO at 0 dBm, against 1.372 V without that wiring, and startup_vce
-   1.381 V against 1.334 V (signoff sim of iref_step and startup at badd8b9). Both hold 1.5 V, with
-   less margin than the project's 1.45 V aim on iref_step.
+The drawn wiring of the bias block raised the stress on wake-up and iref removal.
+   With the bias block's extracted port-net wiring beside its schematic, the clean-clone run of
+   badd8b9 read wake_vce 1.532 V and iref_ramp_vce 1.527 V on the common-base pair and
+   iref_step_vce 1.501 V on the IF follower xif.xq_n, all at slow_cold, 3.6 V, 105 C in the high
+   range. Taking single capacitors out again (signoff sim of wake and iref_step at that point)
+   found the 139 fF on vb_cb behind the first two: wake_vce read 1.481 V without it. It adds to
+   the 0.68 pF from vb_cb to gnd, so vb_cb takes less of the rising core supply than vb_quad
+   (finding 34). xc_cb_gnd is now 0.54 pF, so that with the wiring vb_cb keeps 0.68 pF to gnd.
+   The IF follower's stress came with the 287 fF on the header's gate and the 649 fF on vcc_on:
+   the core supply falls more slowly while the IF node hold pulls as before, so the follower's
+   emitter falls under a collector that stays up (1.508 V on the schematics of every cell). The
+   holds are now 0.7 um long instead of 0.45 um, and iref_step_vce reads 1.357 V at most over 12
+   cases at slow_cold, fast_hot and tt (quad, fast_hot, -40 C, LO at -5 dBm), with 1.359 V at
+   1 um. With both changes wake_vce reads 1.475 V and iref_ramp_vce 1.491 V at slow_cold, 105 C,
+   25 and 41 mV over the project's aim of 1.45 V (signoff sim of wake, iref_ramp and iref_step before the commit).
 
 A parallel build lost a file of the kit's PCell library.
    In one run of the drawn cells a fault's build failed because the kit's PCell library deleted

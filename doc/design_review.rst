@@ -342,9 +342,9 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
      - serious
      - The split hangs from the header's output and falls with it, and the decision reads absent
        within about 3 ns of the step. As the header opens, the LO buffer's collectors pull the quad
-       bases down through the coupling caps and the quad stops; a 1 um nmos on each IF node, gated
+       bases down through the coupling caps and the quad stops; a 1 by 0.7 um nmos on each IF node, gated
        by the decision's absent, pulls the IF nodes below the falling supply, and the quad reads
-       1.372 V at most instead of 1.502 V.
+       1.357 V at most instead of 1.502 V.
      - row iref_step_vce
    * - 32
      - With the RF running in standby the unbiased input stage rectifies the pin voltage and draws

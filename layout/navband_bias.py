@@ -315,7 +315,7 @@ def cap(size, x_left, y_bottom, top_net, bottom_net, channel, facing):
 cap_x = band_right + 3.0
 cap(51.6, cap_x, BAND + 1.5, "vcc_on", "vb_lo", channel_low, "down")
 small_x = cap_x + 51.6 + CAP_GAP + 1.2
-cap(21.2, small_x, BAND + 1.5, "vb_cb", "gnd", channel_low, "down")
+cap(18.9, small_x, BAND + 1.5, "vb_cb", "gnd", channel_low, "down")
 cap(21.2, small_x + 21.2 + CAP_GAP, BAND + 1.5, "vb_cb", "cb_vcc", channel_low, "down")
 cap(22.2, small_x, BAND_TOP - 1.5 - 22.2, "vb_quad", "gnd", channel_high, "up")
 cap(20.2, small_x + 22.2 + CAP_GAP, BAND_TOP - 1.5 - 20.2, "quad_vcc", "vb_quad", channel_high, "up")

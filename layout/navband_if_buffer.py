@@ -5,7 +5,7 @@ import sys
 NPN_NX = 2
 PULL_DOWN = (1.0, 8.3)
 FILTER_CAP = (10.0, 10.0)
-HOLD = (1.0, 0.45, 1)
+HOLD = (1.0, 0.7, 1)
 
 # largest dc current of one follower in mA: operating point of the mixer at fast_hot, 3.6 V,
 # -40 C, low range (xq_p emitter 1.182 mA, 1.118 mA at 105 C). the follower, its cascode,
@@ -157,11 +157,13 @@ width, length, fingers = HOLD
 hold = pcell("nmosHV", w=um(width), l=um(length), ng=str(fingers))
 active = boxes(hold, "Activ")[0]
 hold_y = rail_top + 1.7
+# source and drain columns sit 0.15 um inside the active's ends
+span = active.width() - 0.3
 for side in (-1, 1):
     drain_x = side * INPUT_X
-    left = drain_x - 0.98 if side > 0 else drain_x - 0.15
+    left = drain_x - 0.15 - span if side > 0 else drain_x - 0.15
     place(hold, left, hold_y)
-    source_x = left + 0.15 if side > 0 else left + 0.98
+    source_x = left + 0.15 if side > 0 else left + 0.15 + span
     gate_x = left + active.width() / 2
     rect("Metal1", source_x - 0.08, rail_top - 0.1, source_x + 0.08, hold_y + 0.5)
     via(drain_x, hold_y + 0.5, "Metal1", "Metal3")

@@ -176,7 +176,7 @@ xr_lo_top vcc_on vb_lo gnd rppd w=2e-6 l=1.81e-6 b=0 ; 270 ohm charges the lo in
 xr_lo_bottom vb_lo gnd gnd rppd w=2e-6 l=21.5e-6 b=0 ; 2.83 kohm, vb_lo 0.3 V below vcc_on
 
 * decoupling
-xc_cb_gnd vb_cb gnd cap_cmim w=21.2e-6 l=21.2e-6 ; 0.68 pF against lo and rf ripple from the bases it feeds
+xc_cb_gnd vb_cb gnd cap_cmim w=18.9e-6 l=18.9e-6 ; 0.54 pF, which with the 0.14 pF of vb_cb's drawn wiring makes 0.68 pF against lo and rf ripple; the full 0.68 pF with that wiring put 1.53 V on the common-base pair on a wake from standby
 xr_cb_vcc vcc_on cb_vcc gnd rppd w=0.5e-6 l=3.5e-6 b=0 ; 2 kohm keeps rf-band supply ripple off vb_cb, 1.4 ns against the edge
 xc_cb_vcc vb_cb cb_vcc cap_cmim w=21.2e-6 l=21.2e-6 ; the other half to vcc_on, so vb_cb takes half of a supply edge
 xc_quad_gnd vb_quad gnd cap_cmim w=22.2e-6 l=22.2e-6 ; 0.74 pF against lo ripple from the quad bases

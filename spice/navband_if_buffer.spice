@@ -22,7 +22,7 @@ xq_cascode_n vcc vcc follow_n gnd npn13G2 Nx=2 ; matched to xq_n
 * nanosecond; the LO buffer's collectors pull the quad bases down through the coupling caps, the
 * quad stops conducting, and without a hold the IF nodes lag the falling supply while the quad
 * emitters fall with the bases (1.502 V on the quad, fast_hot, 3.6 V, -40 C)
-xm_hold_p if_q_p absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; a few hundred uA pulls the IF node below the falling supply; 4 um pulled it so far that the follower took 1.63 V
-xm_hold_n if_q_n absent gnd gnd sg13_hv_nmos w=1e-6 l=0.45e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; matched to xm_hold_p
+xm_hold_p if_q_p absent gnd gnd sg13_hv_nmos w=1e-6 l=0.7e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; a few hundred uA pulls the IF node below the falling supply; 4 um pulled it so far that the follower took 1.63 V
+xm_hold_n if_q_n absent gnd gnd sg13_hv_nmos w=1e-6 l=0.7e-6 ng=1 ad=0.34e-12 as=0.34e-12 pd=2.68e-6 ps=2.68e-6 ; matched to xm_hold_p
 
 .ends navband_if_buffer

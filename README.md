@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd,
  rf --------------------------------------------------------- 8 pF DC block
 ```
 
-The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the top level ties to the core supply, so the LO stops with the core. iref absent is a standby state: one decision, a sense of the current at the iref pin with hysteresis, opens a 2000 um pmos header between vcc and vcc_on, the supply of the bias core, the LO buffer, the quad and the IF buffer, so in standby the core is unpowered and the mixer draws well under a microampere. The header's gate closes slowly, so the core wakes as from a supply ramp. The start-up, power-up and iref-removal benches hold at most 1.373 V on any npn13G2 with 50 fF more on vb_cb, vb_quad and lo_enable, the route capacitance that drawing the bias block may add (runs/bias_route.csv). When iref is removed the header opens within about 3 ns, and a 1 um nmos on each IF node, gated by the decision, pulls the IF nodes below the falling core supply, so the quad is not left with its emitters falling under IF nodes that lag. The decision reads present at about half of iref (48 to 66 % over the corners), not at the plan's 10 %, because below that the weak bias overstresses the input stage (signoff/pending, standby_threshold).
+The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the top level ties to the core supply, so the LO stops with the core. iref absent is a standby state: one decision, a sense of the current at the iref pin with hysteresis, opens a 2000 um pmos header between vcc and vcc_on, the supply of the bias core, the LO buffer, the quad and the IF buffer, so in standby the core is unpowered and the mixer draws well under a microampere. The header's gate closes slowly, so the core wakes as from a supply ramp. The start-up, power-up and iref-removal benches hold at most 1.373 V on any npn13G2 with 50 fF more on vb_cb, vb_quad and lo_enable, the route capacitance that drawing the bias block may add (runs/bias_route.csv). When iref is removed the header opens within about 3 ns, and a small nmos on each IF node, gated by the decision, pulls the IF nodes below the falling core supply, so the quad is not left with its emitters falling under IF nodes that lag. The decision reads present at about half of iref (48 to 66 % over the corners), not at the plan's 10 %, because below that the weak bias overstresses the input stage (signoff/pending, standby_threshold).
 
 ## Required tools
 
