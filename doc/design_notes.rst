@@ -634,6 +634,9 @@ The standby rows took the CI over 25 minutes.
    -10 dBm) was within 0.9 mV of that over 20 ns, and the 8 runs at 5 GHz made again with the
    shorter window gave the same figures to 0.4 mV, in 42 s each instead of 85 s (signoff sim of
    vce, before the commit).
+   With the IF buffer extracted and the wiring of the bias block and the LO buffer beside their
+   schematics, the clean-clone run of 652c604 took 1623 s in all, 1248 s of rows and 330 s of
+   planted faults, still over the 25 minutes aimed at.
 
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------
