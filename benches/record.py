@@ -323,15 +323,20 @@ def compression_point_figures(waves, f_lo):
     return measure.conversion_gain_db(waves, f_lo), load_power_dbm(amplitude)
 
 
-def deck_powers(path="benches/compression.sp"):
+def deck_text(path, pattern, missing):
+    """The first group of a pattern in a deck, which must be there."""
     try:
         with open(path) as handle:
-            match = re.search(r"(?im)^\s*foreach\s+power\s+(.+)$", handle.read())
+            match = re.search(pattern, handle.read())
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error}") from None
     if not match:
-        raise RecordError(f"{path} has no foreach power line")
-    return [float(word) for word in match.group(1).split()]
+        raise RecordError(f"{path} {missing}")
+    return match.group(1)
+
+
+def deck_powers(path="benches/compression.sp"):
+    return [float(word) for word in deck_text(path, r"(?im)^\s*foreach\s+power\s+(.+)$", "has no foreach power line").split()]
 
 
 # statistics of the mismatch samples
@@ -518,18 +523,11 @@ def tabulate_isolation(record, figures):
 def deck_lo_dbm(bench, folder="benches"):
     """The LO level that a bench's deck sets when signoff names none, as the tables print it."""
     path = os.path.join(folder, f"{bench}.sp")
+    text = deck_text(path, r"(?im)^\.param\b[^\n]*?\blo_dbm=(\S+)", "sets no lo_dbm")
     try:
-        with open(path) as handle:
-            match = re.search(r"(?im)^\.param\b[^\n]*?\blo_dbm=(\S+)", handle.read())
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from None
-    if not match:
-        raise RecordError(f"{path} sets no lo_dbm")
-    try:
-        level = float(match.group(1))
+        return float(text)
     except ValueError:
-        raise RecordError(f"{path}: garbled lo_dbm '{match.group(1)}'") from None
-    return level
+        raise RecordError(f"{path}: garbled lo_dbm '{text}'") from None
 
 
 def lo_text(level):
@@ -537,16 +535,21 @@ def lo_text(level):
     return "off" if level <= -200 else f"{level:g}"
 
 
-def tabulate_sequencing(record, figures):
-    rows = []
-    for call, bench, corners, conditions, samples in sweep_calls("sequencing"):
+def stress_points(sweep, figures):
+    """Each point of a sweep of walking benches: call, bench, corner, conditions, LO text, peak, figures, failure."""
+    for call, bench, corners, conditions, samples in sweep_calls(sweep):
         for (corner, values, _), _, found, reason in call_outcomes(call, bench, corners, conditions, samples, figures):
             values = dict(values)
-            peak = found.get("vce_peak_v", found.get("vce_max_v"))
             level = values["lo_dbm"] if "lo_dbm" in values else deck_lo_dbm(bench)
-            rows.append([call, corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values.get('iref_on', 1):g}",
-                         lo_text(level), cell(peak, 4),
-                         cell(found.get("settle_ns"), 1), reason])
+            peak = found.get("vce_peak_v", found.get("vce_max_v"))
+            yield call, bench, corner, values, lo_text(level), peak, found, reason
+
+
+def tabulate_sequencing(record, figures):
+    rows = []
+    for call, _, corner, values, level, peak, found, reason in stress_points("sequencing", figures):
+        rows.append([call, corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values.get('iref_on', 1):g}",
+                     level, cell(peak, 4), cell(found.get("settle_ns"), 1), reason])
     write_table(os.path.join(RUNS, "sequencing.csv"), record,
                 ["case", "corner", "temp", "lowgain", "iref_fraction", "lo_dbm", "vce_peak_v", "settle_ns", "failure"],
                 rows)
@@ -555,14 +558,9 @@ def tabulate_sequencing(record, figures):
 
 def tabulate_bias_route(record, figures):
     rows = []
-    for call, bench, corners, conditions, samples in sweep_calls("bias_route"):
-        for (corner, values, _), _, found, reason in call_outcomes(call, bench, corners, conditions, samples, figures):
-            values = dict(values)
-            peak = found.get("vce_peak_v", found.get("vce_max_v"))
-            level = values["lo_dbm"] if "lo_dbm" in values else deck_lo_dbm(bench)
-            rows.append([bench, corner, f"{values['temp']:g}", int(values["lowgain"]), lo_text(level),
-                         f"{values['route_bias'] * 1e15:g}",
-                         cell(peak, 4), reason])
+    for _, bench, corner, values, level, peak, _, reason in stress_points("bias_route", figures):
+        rows.append([bench, corner, f"{values['temp']:g}", int(values["lowgain"]), level,
+                     f"{values['route_bias'] * 1e15:g}", cell(peak, 4), reason])
     write_table(os.path.join(RUNS, "bias_route.csv"), record,
                 ["bench", "corner", "temp", "lowgain", "lo_dbm", "route_bias_ff", "vce_peak_v", "failure"], rows)
     return failures(rows)

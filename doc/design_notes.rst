@@ -880,6 +880,13 @@ iref removal put 1.54 V on the quad; an IF node hold mended it.
    most over its 24 cases (tt, 3.6 V, 105 C, LO at 0 dBm, high range; signoff sim of iref_step
    at tt, slow_cold and fast_hot on the working tree of the commit that added the hold).
 
+make crossings stopped twice on the standby design.
+   Its vce bench still had the post without --supply, so benches/crossings.py refused to run,
+   since its benches must equal the sign-off's; the post now matches. Then the conv deck found no
+   operating point at the slow_hot crossing (ss, wcs, 3.0 V, 105 C, high range), as the s11 deck
+   had before, and conv now gives ngspice the active state with .nodeset. The gain and supply
+   current at the three corners did not move (conv at tt, 14.585 dB and 9.0575 mA).
+
 The header mended the start-up margin at its cause.
    On a 20 ns supply edge with iref present the decision closes the header only once the sense
    has supply, and the weak pull-down on its gate then brings vcc_on up in 20 to 45 ns, so the

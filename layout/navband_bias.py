@@ -267,15 +267,13 @@ label("Metal1", "gnd", 2.0, 1.6)
 # resistor band: every resistor upright, long ones folded into segments of at most 46.5 um,
 # each shortened so that the chain keeps its total with the extra heads
 x = 9.0
-for kind, width, length, count, first, last in (
+RHIGH_CHAINS = (
         ("rhigh", 0.5, 44.905, 16, "sense_c", "gnd"),
         ("rhigh", 0.5, 44.905, 16, "pref_c", "gnd"),
         ("rhigh", 0.5, 45.925, 4, "sense_x", "hyst"),
         ("rhigh", 0.5, 42.425, 4, "vcc_on", "stack_b"),
-        ("rhigh", 0.5, 3.05, 1, "sense_x", "sense_xm")):
-    x = chain(kind, width, length, count, x, BAND, first, last)
-x += 1.5
-for kind, width, length, count, first, last in (
+        ("rhigh", 0.5, 3.05, 1, "sense_x", "sense_xm"))
+RPPD_CHAINS = (
         ("rppd", 0.5, 46.435, 6, "vb_cb", "vcc_on"),
         ("rppd", 1.0, 42.535, 9, "gnd", "stack_b"),
         ("rppd", 1.0, 38.365, 2, "stack_2", "stack_b"),
@@ -288,8 +286,12 @@ for kind, width, length, count, first, last in (
         ("rppd", 1.0, 3.4, 1, "ref_b", "pref_b"),
         ("rppd", 0.5, 14.2, 1, "sense_xm", "vcc"),
         ("rppd", 0.5, 3.5, 1, "cb_vcc", "vcc_on"),
-        ("rppd", 0.5, 3.5, 1, "quad_vcc", "vcc_on")):
-    x = chain(kind, width, length, count, x, BAND, first, last)
+        ("rppd", 0.5, 3.5, 1, "quad_vcc", "vcc_on"))
+# the two kinds are 1.5 um further apart than resistors of one kind
+for group in (RHIGH_CHAINS, RPPD_CHAINS):
+    for kind, width, length, count, first, last in group:
+        x = chain(kind, width, length, count, x, BAND, first, last)
+    x += 1.5 if group is RHIGH_CHAINS else 0.0
 for first, last, length in (("vb_lo", "vcc_on", 1.81), ("gnd", "vb_lo", 21.5)):
     x = chain("rppd", 2.0, length, 1, x, BAND, first, last, load=LO_CURRENT)
 band_right = x
