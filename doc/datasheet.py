@@ -398,11 +398,9 @@ def characteristics(tables, model, report):
                  "not in the sign-off report" if ripple is None else f"{ripple:.1f} dB", "tt" if ripple is not None else "",
                  "", "extracted", "sign-off row supply_ripple_to_if"])
 
-    value, row = extreme(sequencing, "vce_peak_v", True)
-    rows.append(["Largest npn13G2 collector-emitter voltage", "3.6 V, -40 and 105 C, every sequencing case",
-                 "at most 1.5 V", f"{value:.3f} V",
-                 f"{row['case']}, {row['corner']}, {row['temp']} C, {RANGE_NAMES[int(row['lowgain'])]} range",
-                 typical(sequencing, "vce_peak_v", "V", 3, True), "extracted", RUN_TABLES["sequencing"]])
+    value, name, where = largest_vce(report)
+    rows.append(["Largest npn13G2 collector-emitter voltage", "3.6 V, -40 and 105 C, every collector-emitter row",
+                 "at most 1.5 V", f"{value:.3f} V", f"{name}, {where}", "", "extracted", f"sign-off row {name}"])
     biased = [one for one in sequencing if one["case"] not in UNBIASED_CASES]
     value, row = extreme(biased, "settle_ns", True)
     rows.append(["Bias settling", "1 us ramp and 20 ns supply edge, 3.6 V", "at most 1000 ns", f"{value:.0f} ns",
@@ -537,6 +535,8 @@ def result_span(text, unit):
     """Lowest and highest value of a row's result text, as 'a to b unit' or the single value."""
     if text is None:
         return "not in the sign-off report"
+    if NO_VALUE.match(text):
+        raise DatasheetError(f"the row result gives no figure, only a count of failed runs: {text[:80]}")
     span = re.search(r"\d+ values from (\S+) to (\S+)$", text)
     if span:
         low, high = float(span.group(1)), float(span.group(2))
@@ -547,7 +547,89 @@ def result_span(text, unit):
     return f"{float(single.group(1)):.3g} {unit}"
 
 
-def standby_rows(report):
+def largest_vce(report):
+    """Value, row and conditions of the largest collector-emitter row of the report (vce_max and every *_vce)."""
+    found = []
+    for item in report["checks"].get("spec", {}).get("items", []):
+        if item["name"] != "vce_max" and not item["name"].endswith("_vce"):
+            continue
+        match = re.match(r"(-?[\d.]+(?:e[-+]?\d+)?) V \(at most [\d.]+\) at (\S+)((?: \w+=\S+?)*)(?:;|$)", item["text"])
+        if not match:
+            raise DatasheetError(f"unreadable collector-emitter row {item['name']}: {item['text'][:120]}")
+        found.append((float(match.group(1)), item["name"], point_words(match.group(2), match.group(3))))
+    if not found:
+        raise DatasheetError("the sign-off report has no collector-emitter row")
+    return max(found)
+
+
+# a row's result when some of its runs failed; it carries no figure, only the count and the first failure
+NO_VALUE = re.compile(r"(\d+) of (\d+) runs gave no value: at (\S+)((?: \w+=\S+?)*), (.*)$")
+
+
+def point_words(corner, conditions):
+    """A run's corner and conditions as the datasheet writes them, from 'tt' and ' temp=105 vdd=3.6'."""
+    values = dict(pair.split("=", 1) for pair in conditions.split())
+    words = [corner]
+    if "vdd" in values:
+        words.append(f"{float(values.pop('vdd')):g} V")
+    if "temp" in values:
+        words.append(f"{float(values.pop('temp')):g} C")
+    if "lowgain" in values:
+        words.append(f"{RANGE_NAMES[int(float(values.pop('lowgain')))]} range")
+    named = {"lo_dbm": "LO at {:g} dBm", "rf_dbm": "RF at {:g} dBm", "f_lo": "f_lo {:.2f} GHz",
+             "iref_on": "iref at {:g} %"}
+    scale = {"f_lo": 1e-9, "iref_on": 100}
+    for name, value in values.items():
+        if name in named:
+            words.append(named[name].format(float(value) * scale.get(name, 1)))
+        else:
+            words.append(f"{name} {value}")
+    return ", ".join(words)
+
+
+def failure_words(text):
+    lowered = text.lower()
+    if "timestep too small" in lowered:
+        return "timestep too small"
+    if "time-out" in lowered or "timed out" in lowered:
+        return "time-out"
+    return "no value"
+
+
+def partial_span(text, runs, quantity, unit):
+    """Span of a row some of whose runs failed, from the post logs of the runs that gave a value."""
+    match = NO_VALUE.match(text)
+    failed_count, total = int(match.group(1)), int(match.group(2))
+    if not os.path.isdir(runs):
+        raise DatasheetError(f"{runs} is missing; the runs of a row with failed runs are read there")
+    values, silent = [], []
+    for folder in sorted(os.listdir(runs)):
+        log = os.path.join(runs, folder, "post.log")
+        found = []
+        if os.path.isfile(log):
+            with open(log) as handle:
+                found = re.findall(rf"(?m)^{quantity} = (\S+)$", handle.read())
+        if found:
+            values += [record.measure.finite_number(one, quantity) for one in found]
+        else:
+            silent.append(folder)
+    if len(values) + len(silent) != total or len(silent) != failed_count:
+        raise DatasheetError(f"{runs} holds {len(values)} runs with {quantity} and {len(silent)} without, "
+                             f"against {total - failed_count} and {failed_count} in the report")
+    first = point_words(match.group(3), match.group(4))
+    named = [first] + [words for words in (point_words(*folder_point(folder)) for folder in silent) if words != first]
+    failures = f"the run at {first} failed" if len(named) == 1 else f"the runs at {' and '.join(named)} failed"
+    reason = failure_words(match.group(5)) + (f" at {first}" if len(named) > 1 else "")
+    return f"{span(values, unit, 1)} over {len(values)} runs; {failures} ({reason})"
+
+
+def folder_point(folder):
+    """Corner and conditions of a run folder such as slow_cold_temp_105_vdd_3.6."""
+    match = re.match(r"(.+?)((?:_[a-z]+_-?[\d.]+)*)$", folder)
+    return match.group(1), re.sub(r"_([a-z]+)_(-?[\d.]+)", r" \1=\2", match.group(2))
+
+
+def standby_rows(report, runs_folder):
     cases = [
         ("Supply current in standby, RF and LO off", "standby_current", "uA",
          "3.6 V, -40 and 105 C, after 2 us with iref absent; at most 100 uA, a row of the project's own"),
@@ -562,8 +644,17 @@ def standby_rows(report):
         ("Fall-back of the decision", "standby_decision_off", "% of 200 uA",
          "iref falling, bias block alone, 3.0 and 3.6 V, -40 and 105 C"),
     ]
-    return [[label, conditions, result_span(row_result(report, name), unit), f"sign-off row {name}"]
-            for label, name, unit, conditions in cases]
+    figures = {row["name"]: row["figure"] for row in record.config_entries(CONFIG)}
+    found = []
+    for label, name, unit, conditions in cases:
+        text = row_result(report, name)
+        if text is not None and NO_VALUE.match(text):
+            bench, quantity = figures[name].split(".", 1)
+            result = partial_span(text, os.path.join(runs_folder, bench), quantity, unit)
+        else:
+            result = result_span(text, unit)
+        found.append([label, conditions, result, f"sign-off row {name}"])
+    return found
 
 
 def origin(comment):
@@ -589,7 +680,8 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
     corners = record.config_entries(CONFIG, "corner")
     areas = {name.split(".")[0]: value for name, value in core_report["figures"].items() if name.endswith("area_um2")}
     wiring = {name.split(".")[0]: value for name, value in core_report["figures"].items() if name.endswith("wiring_fF")}
-    vce_value, vce_row = extreme(tables["sequencing"][1], "vce_peak_v", True)
+    runs_folder = os.path.join(os.path.dirname(report_paths[0]), "spec")
+    vce_value, vce_name, vce_where = largest_vce(report)
     rf_rating, rf_note = overdrive_rating(tables["overdrive"][1])
     lines = [
         "# navband_micromixer datasheet",
@@ -640,7 +732,7 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
         *markdown_table(["Rating", "Value", "Note"], [
             ["Supply voltage (vcc to gnd)", "3.6 V", "operating range 3.0 to 3.6 V"],
             ["Collector-emitter voltage of every npn13G2", "1.5 V",
-             f"largest recorded {vce_value:.3f} V ({vce_row['case']}, {vce_row['corner']}, {vce_row['temp']} C)"],
+             f"largest of the collector-emitter rows {vce_value:.3f} V ({vce_name}, {vce_where})"],
             ["RF input power", rf_rating, f"from {RUN_TABLES['overdrive']}: {rf_note}"],
             ["LO input power", "0 dBm available",
              "the collector-emitter rows overdrive_vce, iref_step_vce and no_iref_lo_vce run at 0 dBm"],
@@ -704,7 +796,7 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
         "the decision's rows simulate the bias block alone as a schematic, the others the mixer with the input "
         "stage and quad extracted.",
         "",
-        *markdown_table(["Parameter", "Conditions", "Range", "Run"], standby_rows(report)),
+        *markdown_table(["Parameter", "Conditions", "Range", "Run"], standby_rows(report, runs_folder)),
         "",
         "## LO level",
         "",

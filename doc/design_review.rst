@@ -407,3 +407,9 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
        stays 26 x 220.5 um. The floorplan gives each route its length and capacitance, and the thin
        rows hold with it.
      - doc/floorplan.md; the cells' areas in the README; signoff/pending (quad_resistor_folding)
+   * - 39
+     - The datasheet read a failed run's count as the decision thresholds (1 %), and its largest
+       collector-emitter voltage came from runs/sequencing.csv alone.
+     - moderate
+     - Thresholds span the runs that gave a value. Every collector-emitter row is read.
+     - tests/test_datasheet.py

@@ -121,7 +121,7 @@ def standby_report():
 
 
 def test_standby_rows_take_each_rows_span_or_value():
-    rows = {row[3]: row[2] for row in datasheet.standby_rows(standby_report())}
+    rows = {row[3]: row[2] for row in datasheet.standby_rows(standby_report(), "build/nowhere")}
     assert rows["sign-off row standby_current"] == "5.68e-06 to 0.124 uA"
     assert rows["sign-off row standby_wake_up"] == "143 ns"
     assert rows["sign-off row standby_decision_on"] == "48.1 to 66.2 % of 200 uA"
@@ -142,3 +142,70 @@ def test_a_case_with_iref_absent_has_no_settling():
     found = {row[0]: row[4] for row in datasheet.sequencing_rows(rows)}
     assert found["powerup_no_iref"] == "none, standby"
     assert found["startup"] == "75 ns"
+
+
+DECISION_FAILURE = ("1 of 12 runs gave no value: at tt temp=105 vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too "
+                    "small; time = 5.5647e-06, timestep = 6.25e-21: trouble with xbias.xq_sense, tran simulation(s) "
+                    "aborted and 1 more; see build/signoff/navband_micromixer/spec/decision/tt_temp_105_vdd_3.6/run.log")
+
+
+def decision_runs(folder, values):
+    for name, on in values.items():
+        run = folder / "decision" / name
+        run.mkdir(parents=True)
+        if on is not None:
+            (run / "post.log").write_text(f"on_pct = {on}\noff_pct = {on - 7}\n")
+    return folder
+
+
+def test_a_count_of_failed_runs_is_never_a_figure():
+    with pytest.raises(DatasheetError):
+        datasheet.result_span(DECISION_FAILURE, "% of 200 uA")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_row_with_a_failed_run_spans_the_runs_that_gave_a_value(tmp_path, order):
+    values = {"slow_cold_temp_-40_vdd_3.0": 48.142, "fast_hot_temp_105_vdd_3.6": 66.3, "tt_temp_105_vdd_3.6": None,
+              **{f"tt_temp_-40_vdd_{supply}": 57.0 for supply in ("3.0", "3.6")}}
+    for name in [f"fast_hot_temp_-40_vdd_{supply}" for supply in ("3.0", "3.6", "3.3")][::order]:
+        values[name] = 60.0
+    values.update({f"slow_cold_temp_105_vdd_{supply}": 52.0 for supply in ("3.0", "3.6", "3.3", "3.1")})
+    runs = decision_runs(tmp_path, dict(list(values.items())[::order]))
+    text = datasheet.partial_span(DECISION_FAILURE, str(runs / "decision"), "on_pct", "% of 200 uA")
+    assert text == "48.1 to 66.3 % of 200 uA over 11 runs; the run at tt, 3.6 V, 105 C failed (timestep too small)"
+    report = {"checks": {"spec": {"items": [], "notes": [
+        f"stretch row standby_decision_on, not measured: {DECISION_FAILURE}"]}}}
+    rows = {row[3]: row[2] for row in datasheet.standby_rows(report, str(runs))}
+    assert rows["sign-off row standby_decision_on"].startswith("48.1 to 66.3 % of 200 uA over 11 runs")
+
+
+def test_a_row_with_a_failed_run_fails_when_its_runs_are_missing_or_disagree(tmp_path):
+    with pytest.raises(DatasheetError):
+        datasheet.partial_span(DECISION_FAILURE, str(tmp_path / "decision"), "on_pct", "% of 200 uA")
+    runs = decision_runs(tmp_path, {"tt_temp_105_vdd_3.6": None, "tt_temp_-40_vdd_3.6": 57.0})
+    with pytest.raises(DatasheetError):
+        datasheet.partial_span(DECISION_FAILURE, str(runs / "decision"), "on_pct", "% of 200 uA")
+
+
+def vce_report(*rows):
+    return {"checks": {"spec": {"items": [
+        {"name": name, "status": "pass", "text": f"{value} V (at most 1.5) at {where}; 12 values from 1.1 to {value}"}
+        for name, value, where in rows] + [{"name": "standby_current", "status": "pass", "text": "2.5 uA (at most 100)"}]}}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_largest_collector_emitter_row_is_taken_in_either_order(order):
+    rows = [("vce_max", 1.3641, "fast_hot lowgain=0 temp=-40 vdd=3.6"),
+            ("iref_ramp_vce", 1.49062, "slow_cold lowgain=0 temp=105 vdd=3.6"),
+            ("overdrive_vce", 1.38, "fast_hot lo_dbm=-5 lowgain=1 rf_dbm=-10 temp=-40 vdd=3.6")]
+    value, name, where = datasheet.largest_vce(vce_report(*rows[::order]))
+    assert (value, name, where) == (1.49062, "iref_ramp_vce", "slow_cold, 3.6 V, 105 C, high range")
+
+
+def test_a_missing_or_garbled_collector_emitter_row_fails():
+    with pytest.raises(DatasheetError):
+        datasheet.largest_vce(vce_report())
+    report = vce_report(("wake_vce", 1.47, "slow_cold lowgain=0 temp=105 vdd=3.6"))
+    report["checks"]["spec"]["items"][0]["text"] = DECISION_FAILURE
+    with pytest.raises(DatasheetError):
+        datasheet.largest_vce(report)
