@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
 GDS := build/gds/navband_input_stage.gds build/gds/navband_quad.gds build/gds/navband_if_buffer.gds build/gds/navband_lo_buffer.gds build/gds/navband_bias.gds
-SWEEPS := gain s11 compression isolation sequencing model overdrive lo_power lo_route bias_route
+SWEEPS := gain s11 compression isolation sequencing model overdrive lo_power lo_route bias_route startup_extracted
 SWEEP_JOBS ?= 6
 
 .PHONY: setup main test unit gds rules png crossings sweeps $(SWEEPS:%=sweep-%) datasheet signoff pending clean

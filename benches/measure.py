@@ -246,7 +246,8 @@ def read_netlist(paths):
         if control or head == ".control":
             control = head != ".endc"
         elif head == ".subckt":
-            current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+            ports = words[2:words.index("params:")] if "params:" in words else words[2:]
+            current = (words[1].lower(), [w.lower() for w in ports if "=" not in w], [])
             subcircuits[current[0]] = current
         elif head == ".ends":
             current = None

@@ -36,4 +36,6 @@ rlo_n lo_emf_n lo_n 50
 xr_load if_p if_n 0 rppd w=2e-6 l=7.48e-6 b=0
 xc_load if_p if_n cap_cmim w=18.2e-6 l=18.2e-6
 
-xdut vcc 0 rf lo_p lo_n if_p if_n iref lowgain navband_micromixer
+* 1 with the bias block and the LO buffer simulated from their schematics, 0 with their extractions
+.param port_wiring=1
+xdut vcc 0 rf lo_p lo_n if_p if_n iref lowgain navband_micromixer port_wiring={port_wiring}

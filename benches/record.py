@@ -19,6 +19,8 @@ import measure
 from measure import MeasureError
 
 CONFIG = "signoff/navband_micromixer.toml"
+# the sweeps that also simulate the bias block and the LO buffer from their extractions
+SWEEP_CONFIGS = {"startup_extracted": "benches/extracted.toml"}
 OUT = "build/signoff/sweeps"
 SCRATCH = "build/sweeps"
 RUNS = "runs"
@@ -93,11 +95,20 @@ def sweep_calls(name):
                 ("bias_route_powerup", "powerup", CORNERS, {**supply_ends, "iref_on": [1], **routes, **ranges}, 0),
                 ("bias_route_iref_step", "iref_step", CORNERS,
                  {**supply_ends, "lo_dbm": [-5, 0], **routes, **ranges}, 0)]
+    if name == "startup_extracted":
+        return [("startup_extracted", "startup_extracted", CORNERS,
+                 {**supply_ends, "lo_dbm": [-5, -2], "rf_dbm": [-12], **ranges}, 0),
+                ("startup_extracted_overdrive", "startup_extracted", CORNERS,
+                 {**supply_ends, "lo_dbm": [OVERDRIVE_LO_DBM], "rf_dbm": [-8], **ranges}, 0)]
     raise RecordError(f"there is no sweep {name}")
 
 
-def sim_command(bench, corners, conditions, samples, folder, jobs):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners)]
+def sweep_config(name):
+    return SWEEP_CONFIGS.get(name, CONFIG)
+
+
+def sim_command(bench, corners, conditions, samples, folder, jobs, config=CONFIG):
+    command = ["signoff", "sim", config, bench, "--corner", ",".join(corners)]
     for key, values in conditions.items():
         command += ["--at", f"{key}=" + ",".join(number_text(value) for value in values)]
     if samples:
@@ -379,7 +390,7 @@ def simulate(name, jobs, command_text):
     record = {"command": command_text, "commit": commit_text(), "calls": []}
     for call, bench, corners, conditions, samples in sweep_calls(name):
         out = os.path.join(OUT, call)
-        command = sim_command(bench, corners, conditions, samples, out, jobs)
+        command = sim_command(bench, corners, conditions, samples, out, jobs, sweep_config(name))
         print(" ".join(command), flush=True)
         try:
             result = subprocess.run(command, capture_output=True, text=True)
@@ -566,6 +577,34 @@ def tabulate_bias_route(record, figures):
     return failures(rows)
 
 
+def worst_device(folder):
+    """The device that the walking post named first, the one with the largest collector-emitter voltage."""
+    path = os.path.join(folder, "post.log") if folder else ""
+    if not os.path.isfile(path):
+        return ""
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = re.match(r"device (\S+): ", line)
+            if match:
+                return match.group(1)
+    return ""
+
+
+def tabulate_startup_extracted(record, figures):
+    rows = []
+    for call, bench, corners, conditions, samples in sweep_calls("startup_extracted"):
+        for (corner, values, _), folder, found, reason in call_outcomes(call, bench, corners, conditions, samples,
+                                                                        figures):
+            values = dict(values)
+            peak = found.get("vce_max_v")
+            rows.append([corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values['lo_dbm']:g}",
+                         f"{values['rf_dbm']:g}", cell(peak, 4), worst_device(folder) if peak is not None else "",
+                         reason])
+    write_table(os.path.join(RUNS, "startup_extracted.csv"), record,
+                ["corner", "temp", "lowgain", "lo_dbm", "rf_dbm", "vce_max_v", "device", "failure"], rows)
+    return failures(rows)
+
+
 def safe_rf_dbm(rows, limit=VCE_LIMIT_V):
     """Highest RF power up to which every point of every case holds the limit, and the first that fails.
 
@@ -698,7 +737,8 @@ def tabulate_model(record, figures):
 TABULATE = {"gain": tabulate_gain, "s11": tabulate_s11, "compression": tabulate_compression,
             "isolation": tabulate_isolation, "sequencing": tabulate_sequencing,
             "model": tabulate_model, "overdrive": tabulate_overdrive, "lo_power": tabulate_lo_power,
-            "lo_route": tabulate_lo_route, "bias_route": tabulate_bias_route}
+            "lo_route": tabulate_lo_route, "bias_route": tabulate_bias_route,
+            "startup_extracted": tabulate_startup_extracted}
 
 
 def main(argv=None):
@@ -715,7 +755,7 @@ def main(argv=None):
             record = last_record(arguments.sweep)
         else:
             record = simulate(arguments.sweep, arguments.jobs, command)
-        failed = TABULATE[arguments.sweep](record, row_figures(CONFIG))
+        failed = TABULATE[arguments.sweep](record, row_figures(sweep_config(arguments.sweep)))
     except (RecordError, MeasureError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 2

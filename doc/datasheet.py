@@ -127,6 +127,7 @@ def check_pins(path="spice/navband_micromixer.spice"):
     if not match:
         raise DatasheetError(f"{path} has no navband_micromixer subcircuit")
     ports = match.group(1).split()
+    ports = ports[:ports.index("params:")] if "params:" in ports else ports
     if ports != [pin for pin, _, _ in PINS]:
         raise DatasheetError(f"the ports of navband_micromixer are {' '.join(ports)}, the pin table differs")
 

@@ -357,6 +357,18 @@ def test_largest_vce_fails_on_a_missing_node():
         measure.largest_vce({"vcc": np.ones(3)}, terminals)
 
 
+def test_netlist_walk_takes_subcircuit_parameters_for_no_port(tmp_path):
+    with open(os.path.join(CASES, "vce_netlist.sp")) as handle:
+        text = handle.read()
+    text = text.replace(".subckt top vcc gnd a b", ".subckt top vcc gnd a b params: wiring=1")
+    text = text.replace("xdut vcc 0 na nb top", "xdut vcc 0 na nb top wiring={wiring}")
+    path = tmp_path / "params.sp"
+    path.write_text(text)
+    terminals = measure.npn_terminals(*measure.read_netlist([str(path)]))
+    assert terminals["xdut.xright.xq2"] == ("na", "0")
+    assert len(terminals) == 5
+
+
 def test_netlist_without_npn_fails(tmp_path):
     path = tmp_path / "empty.sp"
     path.write_text("empty\nr1 a 0 1k\n.end\n")

@@ -602,3 +602,43 @@ def test_bias_route_table_keeps_every_point_and_its_failure(tmp_path, monkeypatc
         key = (row[0], float(row[2]), float(row[3]), float(row[5]) * 1e-15,
                float(row[4]) if row[0] == "iref_step" else None)
         assert float(row[6]) == pytest.approx(expected[key], abs=1e-4)
+
+
+# start-up sweep with every cell extracted
+
+def test_startup_extracted_sweep_runs_the_extracted_configuration():
+    main, overdrive = record.sweep_calls("startup_extracted")
+    assert main[1] == overdrive[1] == "startup_extracted" and main[2] == record.CORNERS
+    assert main[3]["lo_dbm"] == [-5, -2] and main[3]["rf_dbm"] == [-12] and main[3]["lowgain"] == [0, 1]
+    assert overdrive[3]["rf_dbm"] == [-8] and overdrive[3]["temp"] == [-40, 105]
+    command = record.sim_command(*main[1:], "out", 2, record.sweep_config("startup_extracted"))
+    assert command[2] == "benches/extracted.toml"
+    assert record.sweep_config("sequencing") == record.CONFIG
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_startup_extracted_table_names_the_worst_device_and_keeps_a_failure(tmp_path, monkeypatch, reverse):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "post.log").write_text("device xdut.xinput.xq_cc: 1.2950 V\ndevice xdut.xquad.xq4: 1.1387 V\n"
+                                     "vce_max_v = 1.295\n")
+    conditions = {"vdd": 3.6, "temp": 105.0, "lowgain": 0.0, "lo_dbm": -5.0, "rf_dbm": -12.0}
+    points = [("startup_extracted", "slow_cold", conditions, None, {"vce_max_v": 1.295}, ""),
+              ("startup_extracted", "fast_hot", dict(conditions, temp=-40.0), None, {}, "timestep too small")]
+    points = points[::-1] if reverse else points
+
+    def outcomes(call, bench, corners, conditions, samples, figures):
+        return [((corner, tuple(sorted(values.items())), sample), str(folder) if found else "", found, reason)
+                for kind, corner, values, sample, found, reason in points if call == "startup_extracted"]
+    monkeypatch.setattr(record, "call_outcomes", outcomes)
+    monkeypatch.setattr(record, "RUNS", str(tmp_path))
+    assert record.tabulate_startup_extracted({"command": "test", "commit": "commit 0000000", "calls": []}, {}) == 1
+    _, rows = datasheet.read_table(str(tmp_path / "startup_extracted.csv"), ["corner", "vce_max_v", "device"])
+    found = {row["corner"]: (row["vce_max_v"], row["device"], row["failure"]) for row in rows}
+    assert found["slow_cold"] == ("1.2950", "xdut.xinput.xq_cc", "")
+    assert found["fast_hot"] == ("", "", "timestep too small")
+
+
+def test_worst_device_is_empty_without_a_post_log(tmp_path):
+    assert record.worst_device(str(tmp_path)) == ""
+    assert record.worst_device("") == ""
