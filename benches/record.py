@@ -74,7 +74,8 @@ def sweep_calls(name):
                  {**supply_ends, "iref_on": [0, 0.15, 0.3], "f_lo": [4.75e9], "lo_dbm": [-5, 0], **ranges}, 0),
                 ("iref_step", "iref_step", CORNERS, {**supply_ends, "lo_dbm": [-5, 0], **ranges}, 0),
                 ("range_switch", "range_switch", CORNERS, {**supply_ends, **ranges}, 0),
-                ("startup", "startup", CORNERS, {**supply_ends, **ranges}, 0)]
+                ("startup", "startup", CORNERS, {**supply_ends, **ranges}, 0),
+                ("startup_signals", "startup_signals", CORNERS, {**supply_ends, "lo_dbm": [-5, -2], **ranges}, 0)]
     if name == "model":
         return [("model", "model", CORNERS, {}, 0)]
     if name == "overdrive":

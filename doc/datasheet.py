@@ -29,18 +29,21 @@ RUN_TABLES = {
     "overdrive": "runs/overdrive.csv",
     "lo_power_gain": "runs/lo_power_gain.csv",
     "lo_power_isolation": "runs/lo_power_isolation.csv",
+    "startup_extracted": "runs/startup_extracted.csv",
 }
 MODEL_TABLE = "runs/model.csv"
 MODEL_COLUMNS = ["corner", "gain_high_db", "gain_low_db", "iip3_low_dbm", "iip3_high_dbm", "p1db_high_dbm",
                  "nf_ssb_high_db"]
 RANGE_NAMES = {0: "high", 1: "low"}
+# each case's sequence and, where the LO runs, its frequency and the RF; the LO levels come from the table
 SEQUENCING_CASES = {
-    "powerup": "iref 0.5 us behind a 1 us supply ramp",
-    "powerup_no_iref": "iref absent, LO off, 1 us supply ramp",
-    "vce_no_iref": "LO running at 4.75 GHz, RF at -12 dBm",
-    "iref_step": "iref removed in 1 ns, LO running at 4.75 GHz, RF at -12 dBm",
-    "range_switch": "lowgain toggled into the range given, LO at -5 dBm, RF at -12 dBm",
-    "startup": "20 ns supply edge with iref present",
+    "powerup": ("iref 0.5 us behind a 1 us supply ramp", ""),
+    "powerup_no_iref": ("iref absent, 1 us supply ramp", ""),
+    "vce_no_iref": ("", "4.75 GHz, RF at -12 dBm"),
+    "iref_step": ("iref removed in 1 ns", "4.75 GHz, RF at -12 dBm"),
+    "range_switch": ("lowgain toggled into the range given", "5 GHz, RF at -12 dBm"),
+    "startup": ("20 ns supply edge with iref present", ""),
+    "startup_signals": ("20 ns supply edge with iref present", "4.75 GHz, RF at -12 dBm"),
 }
 PINS = [
     ("vcc", "supply", "3.0 to 3.6 V supply, rising in 20 ns or more"),
@@ -414,6 +417,18 @@ def characteristics(tables, model, report):
 UNBIASED_CASES = ("powerup_no_iref",)
 
 
+def signal_words(case, rows, signal):
+    """The LO levels of a case's rows with its frequency and RF, or that both are off."""
+    levels = sorted({row.get("lo_dbm") or "" for row in rows}, key=lambda level: (level != "off", level))
+    if levels == ["off"] and not signal:
+        return "LO and RF off"
+    if "off" in levels or "" in levels or not signal:
+        raise DatasheetError(f"{RUN_TABLES['sequencing']}: the LO levels of {case} ({', '.join(levels)}) "
+                             "do not fit its description")
+    levels = sorted(levels, key=float)
+    return f"LO at {' and '.join(levels)} dBm and {signal}"
+
+
 def sequencing_rows(rows):
     """Worst of each sequencing case, and of each iref level where a case runs at several."""
     found = []
@@ -428,10 +443,10 @@ def sequencing_rows(rows):
     for (case, level), chosen in groups.items():
         if case not in SEQUENCING_CASES:
             raise DatasheetError(f"{RUN_TABLES['sequencing']} has a case {case} that the datasheet does not describe")
-        description = SEQUENCING_CASES[case]
+        sequence, signal = SEQUENCING_CASES[case]
         if case == "vce_no_iref":
-            state = "iref absent" if float(level) == 0 else f"iref at {100 * float(level):g}% of 200 uA"
-            description = f"{state}, {description}"
+            sequence = "iref absent" if float(level) == 0 else f"iref at {100 * float(level):g}% of 200 uA"
+        description = f"{sequence}, {signal_words(case, chosen, signal)}"
         value, row = extreme(chosen, "vce_peak_v", True)
         settle = [number(one, "settle_ns") for one in chosen]
         settle = [one for one in settle if one is not None]
@@ -447,6 +462,33 @@ def sequencing_rows(rows):
     if missing:
         raise DatasheetError(f"{RUN_TABLES['sequencing']} has no case {', '.join(missing)}")
     return found
+
+
+def startup_extracted_rows(rows):
+    """Largest collector-emitter voltage of the extracted supply-edge sweep at each RF level."""
+    found = []
+    for power in sorted({row["rf_dbm"] for row in rows}, key=float):
+        chosen = select(rows, rf_dbm=power)
+        levels = sorted({row["lo_dbm"] for row in chosen}, key=float)
+        value, row = extreme(chosen, "vce_max_v", True)
+        found.append([f"LO at {' and '.join(levels)} dBm and 4.75 GHz, RF at {power} dBm", f"{value:.3f} V",
+                      f"{row['device']}, {row['corner']}, {row['temp']} C, {RANGE_NAMES[int(row['lowgain'])]} range",
+                      len(failed(chosen))])
+    return found
+
+
+def edge_at_rating(rows, rating):
+    """What the extracted supply-edge sweep shows at the RF rating, or that it does not reach it."""
+    power = rating.split()[0]
+    chosen = [row for row in rows if float(row["rf_dbm"]) == float(power)]
+    if not chosen:
+        return f"the 20 ns supply edge is not recorded at {power} dBm"
+    value, row = extreme(chosen, "vce_max_v", True)
+    note = (f"on the 20 ns supply edge at {power} dBm, with every cell extracted, {value:.3f} V at most ({row['corner']}, "
+            f"{row['temp']} C, {RANGE_NAMES[int(row['lowgain'])]} range, LO at {row['lo_dbm']} dBm, "
+            f"{RUN_TABLES['startup_extracted']})")
+    missing = failed(chosen)
+    return note + (f", {len(missing)} of {len(chosen)} runs failed" if missing else "")
 
 
 def overdrive_rating(rows):
@@ -684,6 +726,8 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
     runs_folder = os.path.join(os.path.dirname(report_paths[0]), "spec")
     vce_value, vce_name, vce_where = largest_vce(report)
     rf_rating, rf_note = overdrive_rating(tables["overdrive"][1])
+    rf_note = f"in steady operation, from {RUN_TABLES['overdrive']}: {rf_note}; " + \
+        edge_at_rating(tables["startup_extracted"][1], rf_rating)
     lines = [
         "# navband_micromixer datasheet",
         "",
@@ -734,7 +778,7 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
             ["Supply voltage (vcc to gnd)", "3.6 V", "operating range 3.0 to 3.6 V"],
             ["Collector-emitter voltage of every npn13G2", "1.5 V",
              f"largest of the collector-emitter rows {vce_value:.3f} V ({vce_name}, {vce_where})"],
-            ["RF input power", rf_rating, f"from {RUN_TABLES['overdrive']}: {rf_note}"],
+            ["RF input power", rf_rating, rf_note],
             ["LO input power", "0 dBm available",
              "the collector-emitter rows overdrive_vce, iref_step_vce and no_iref_lo_vce run at 0 dBm"],
         ]),
@@ -786,6 +830,13 @@ def write_page(path, tables, model, model_comment, report, core_report, report_p
         "",
         *markdown_table(["Case", "Sequence", "Largest collector-emitter voltage", "Where", "Slowest settling",
                          "Failed runs"], sequencing_rows(tables["sequencing"][1])),
+        "",
+        "The 20 ns supply edge with iref present and the signals running was also simulated with every cell from "
+        "its extraction and the floorplan's routes between the cells, at 3.6 V, -40 and 105 C, the three corners "
+        f"and both ranges ({RUN_TABLES['startup_extracted']}).",
+        "",
+        *markdown_table(["Signals", "Largest collector-emitter voltage", "Where", "Failed runs"],
+                        startup_extracted_rows(tables["startup_extracted"][1])),
         "",
         "## Standby",
         "",
@@ -855,6 +906,7 @@ COLUMNS = {
     "overdrive": ["corner", "temp", "lowgain", "lo_dbm", "rf_dbm", "vce_max_v", "failure"],
     "lo_power_gain": ["corner", "lowgain", "lo_dbm", "gain_db", "if_margin_db", "idd_ma", "failure"],
     "lo_power_isolation": ["corner", "lo_dbm", "samples", "failed", "mean_db", "std_db", "worst_db", "failure"],
+    "startup_extracted": ["corner", "temp", "lowgain", "lo_dbm", "rf_dbm", "vce_max_v", "device", "failure"],
 }
 
 

@@ -134,11 +134,11 @@ def test_a_garbled_row_result_fails():
 
 
 def test_a_case_with_iref_absent_has_no_settling():
-    rows = [{"case": case, "corner": "tt", "temp": "27", "lowgain": "0", "iref_fraction": fraction,
+    rows = [{"case": case, "corner": "tt", "temp": "27", "lowgain": "0", "iref_fraction": fraction, "lo_dbm": level,
              "vce_peak_v": "1.2", "settle_ns": settle, "failure": ""}
-            for case, fraction, settle in (("powerup", "1", "30"), ("powerup_no_iref", "0", "2500"),
-                                           ("vce_no_iref", "0", ""), ("range_switch", "1", ""),
-                                           ("startup", "1", "75"))]
+            for case, fraction, level, settle in (("powerup", "1", "off", "30"), ("powerup_no_iref", "0", "off", "2500"),
+                                                  ("vce_no_iref", "0", "0", ""), ("range_switch", "1", "-5", ""),
+                                                  ("startup", "1", "off", "75"), ("startup_signals", "1", "-5", "60"))]
     found = {row[0]: row[4] for row in datasheet.sequencing_rows(rows)}
     assert found["powerup_no_iref"] == "none, standby"
     assert found["startup"] == "75 ns"
@@ -209,3 +209,30 @@ def test_a_missing_or_garbled_collector_emitter_row_fails():
     report["checks"]["spec"]["items"][0]["text"] = DECISION_FAILURE
     with pytest.raises(DatasheetError):
         datasheet.largest_vce(report)
+
+
+def edge_rows():
+    return [{"corner": corner, "temp": temp, "lowgain": "0", "lo_dbm": lo, "rf_dbm": rf, "vce_max_v": value,
+             "device": device, "failure": failure}
+            for corner, temp, lo, rf, value, device, failure in (
+                ("slow_cold", "105", "-5", "-12", "1.2950", "xdut.xinput.xq_cc", ""),
+                ("fast_hot", "-40", "-2", "-12", "1.3400", "xdut.xquad.xq4", ""),
+                ("slow_cold", "105", "-2", "-8", "1.3800", "xdut.xinput.xq_cc", ""),
+                ("tt", "105", "-2", "-8", "", "", "timestep too small"))]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extracted_edge_rows_take_the_worst_of_each_rf_level(order):
+    rows = datasheet.startup_extracted_rows(edge_rows()[::order])
+    assert rows[0] == ["LO at -5 and -2 dBm and 4.75 GHz, RF at -12 dBm", "1.340 V",
+                       "xdut.xquad.xq4, fast_hot, -40 C, high range", 0]
+    assert rows[1] == ["LO at -2 dBm and 4.75 GHz, RF at -8 dBm", "1.380 V",
+                       "xdut.xinput.xq_cc, slow_cold, 105 C, high range", 1]
+
+
+def test_the_rf_rating_names_the_extracted_edge_or_its_absence():
+    note = datasheet.edge_at_rating(edge_rows(), "-8 dBm available")
+    assert note.startswith("on the 20 ns supply edge at -8 dBm, with every cell extracted, 1.380 V at most")
+    assert note.endswith("1 of 2 runs failed")
+    assert datasheet.edge_at_rating(edge_rows(), "-6 dBm available") == \
+        "the 20 ns supply edge is not recorded at -6 dBm"

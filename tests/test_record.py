@@ -340,20 +340,25 @@ def test_pin_table_follows_the_top_level(tmp_path):
 
 def test_sequencing_rows_split_the_iref_levels():
     rows = []
-    for case in ("powerup", "powerup_no_iref", "range_switch", "startup"):
+    for case, level in (("powerup", "off"), ("powerup_no_iref", "off"), ("range_switch", "-5"), ("startup", "off"),
+                        ("startup_signals", "-5"), ("startup_signals", "-2")):
         rows.append({"case": case, "corner": "tt", "temp": "-40", "lowgain": "0", "iref_fraction": "1",
-                     "vce_peak_v": "1.2", "settle_ns": "", "failure": ""})
-    for level, peak in (("0", "1.40"), ("0.15", "1.48"), ("0.15", "1.45")):
+                     "lo_dbm": level, "vce_peak_v": "1.2", "settle_ns": "", "failure": ""})
+    for level, lo, peak in (("0", "-5", "1.40"), ("0.15", "0", "1.48"), ("0.15", "-5", "1.45")):
         rows.append({"case": "vce_no_iref", "corner": "fast_hot", "temp": "105", "lowgain": "1", "iref_fraction": level,
-                     "vce_peak_v": peak, "settle_ns": "", "failure": ""})
+                     "lo_dbm": lo, "vce_peak_v": peak, "settle_ns": "", "failure": ""})
     for order in (rows, rows[::-1]):
         found = {row[1]: row for row in datasheet.sequencing_rows(order)}
-        assert found["iref absent, LO running at 4.75 GHz, RF at -12 dBm"][2] == "1.400 V"
-        assert found["iref at 15% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm"][2] == "1.480 V"
+        assert found["iref absent, LO at -5 dBm and 4.75 GHz, RF at -12 dBm"][2] == "1.400 V"
+        assert found["iref at 15% of 200 uA, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm"][2] == "1.480 V"
+        assert "20 ns supply edge with iref present, LO and RF off" in found
+        assert "20 ns supply edge with iref present, LO at -5 and -2 dBm and 4.75 GHz, RF at -12 dBm" in found
     with pytest.raises(datasheet.DatasheetError):
         datasheet.sequencing_rows(rows[1:])
     with pytest.raises(datasheet.DatasheetError):
         datasheet.sequencing_rows(rows + [dict(rows[0], case="unknown")])
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.sequencing_rows(rows + [dict(rows[0], lo_dbm="-5")])
 
 
 # figures printed by the model bench
