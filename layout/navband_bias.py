@@ -301,16 +301,17 @@ CAP_GAP = 4.0
 cap_tabs = []
 
 
-def cap(size, x_left, y_bottom, top_net, bottom_net, channel, facing):
-    place(pcell("cmim", w=um(size), l=um(size)), x_left, y_bottom)
-    edge = y_bottom - 0.6 if facing == "down" else y_bottom + size + 0.6
+def cap(size, x_left, y_bottom, top_net, bottom_net, channel, facing, height=None):
+    height = height or size
+    place(pcell("cmim", w=um(size), l=um(height)), x_left, y_bottom)
+    edge = y_bottom - 0.6 if facing == "down" else y_bottom + height + 0.6
     sign = -1 if facing == "down" else 1
     cap_tabs.append((channel, bottom_net, x_left + 2.0, edge, "Metal5"))
     cap_tabs.append((channel, top_net, x_left + size - 2.0, edge, "TopMetal1"))
     side = "upper" if facing == "down" else "lower"
     channel.add(bottom_net, side)
     channel.add(top_net, side)
-    rect("TopMetal1", x_left + size - 3.0, y_bottom + size / 2, x_left + size - 1.0, edge + sign * 2.5)
+    rect("TopMetal1", x_left + size - 3.0, y_bottom + height / 2, x_left + size - 1.0, edge + sign * 2.5)
     via(x_left + size - 2.0, edge + sign * 2.5, "Metal5", "TopMetal1")
 
 
@@ -321,7 +322,8 @@ cap(18.9, small_x, BAND + 1.5, "vb_cb", "gnd", channel_low, "down")
 cap(21.2, small_x + 21.2 + CAP_GAP, BAND + 1.5, "vb_cb", "cb_vcc", channel_low, "down")
 cap(22.2, small_x, BAND_TOP - 1.5 - 22.2, "vb_quad", "gnd", channel_high, "up")
 cap(20.2, small_x + 22.2 + CAP_GAP, BAND_TOP - 1.5 - 20.2, "quad_vcc", "vb_quad", channel_high, "up")
-cap_right = small_x + 22.2 + CAP_GAP + 21.2 + 1.0
+# the pmos mirror's gate cap, narrow enough for the strip beside the vb_cb caps
+cap(8.0, small_x + 2 * (21.2 + CAP_GAP), BAND + 1.5, "pgate", "gnd", channel_low, "down", height=20.8)
 
 # header: four rows of 50 fingers of 10 um, sources up on Metal2 to vcc, drains up on Metal3 to vcc_on;
 # rows of 10 um keep every finger within 20 um of a well tie (LU.a)

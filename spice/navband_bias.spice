@@ -84,6 +84,7 @@ xr_pref_hold_14 pref_hold_13 pref_hold_14 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; s
 xr_pref_hold_15 pref_hold_14 pref_hold_15 gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 15 of 16
 xr_pref_hold_16 pref_hold_15 gnd gnd rhigh w=0.5e-6 l=44.905e-6 b=0 ; segment 16 of 16
 xm_pref pgate pgate vcc_on vcc_on sg13_hv_pmos w=10e-6 l=2e-6 ng=1 ad=3.4e-12 as=3.4e-12 pd=20.68e-6 ps=20.68e-6 ; unit, long l for matching
+xc_pgate pgate gnd cap_cmim w=8e-6 l=20.8e-6 ; 0.25 pF: the mirror's gates tie pgate to vcc_on, so without it pgate rides up with the core supply and holds the mirror off while vb_quad, set from vcc_on, runs ahead of vb_cb; 0.15 to 0.35 pF hold the start-up, 0.5 pF overdrives the mirror into the IF followers
 
 * start-up, since the cascode gate needs vb_cb before the pmos mirror conducts
 xr_start_1 vcc_on start_1 gnd rppd w=0.5e-6 l=46.435e-6 b=0 ; about 150 kohm, 10 uA, 2.2% of the replica feed, off with the header; 6 segments of 46.435 um keep the 280 um total with the extra heads

@@ -16,7 +16,7 @@ xif vcc_on gnd if_q_p if_q_n if_p if_n absent navband_if_buffer
 * those two cells are simulated from their extractions, which carry it
 c_wire_vb_cb vb_cb gnd {139f*port_wiring}
 c_wire_vb_quad vb_quad gnd {39f*port_wiring}
-c_wire_vb_lo vb_lo gnd {111f*port_wiring}
+c_wire_vb_lo vb_lo gnd {120f*port_wiring}
 c_wire_vcc_on vcc_on gnd {649f*port_wiring}
 c_wire_standby standby gnd {287f*port_wiring}
 c_wire_absent absent gnd {32f*port_wiring}

@@ -32,7 +32,7 @@ xif vcc_on 0 if_q_p if_q_n if_p if_n absent navband_if_buffer
 * their port nets, from their extractions, stands beside them
 c_wire_vb_cb vb_cb 0 139f
 c_wire_vb_quad vb_quad 0 39f
-c_wire_vb_lo vb_lo 0 111f
+c_wire_vb_lo vb_lo 0 120f
 c_wire_vcc_on vcc_on 0 649f
 c_wire_standby standby 0 287f
 c_wire_absent absent 0 32f
