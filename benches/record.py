@@ -75,7 +75,8 @@ def sweep_calls(name):
                 ("iref_step", "iref_step", CORNERS, {**supply_ends, "lo_dbm": [-5, 0], **ranges}, 0),
                 ("range_switch", "range_switch", CORNERS, {**supply_ends, **ranges}, 0),
                 ("startup", "startup", CORNERS, {**supply_ends, **ranges}, 0),
-                ("startup_signals", "startup_signals", CORNERS, {**supply_ends, "lo_dbm": [-5, -2], **ranges}, 0)]
+                ("startup_signals", "startup_signals", CORNERS,
+                 {**supply_ends, "lo_dbm": [-5, -2], "rf_dbm": [-12], **ranges}, 0)]
     if name == "model":
         return [("model", "model", CORNERS, {}, 0)]
     if name == "overdrive":
@@ -548,18 +549,20 @@ def lo_text(level):
 
 
 def stress_points(sweep, figures):
-    """Each point of a sweep of walking benches: call, bench, corner, conditions, LO text, peak, figures, failure."""
+    """Each point of a sweep of walking benches: call, bench, corner, conditions, LO text, peak, figures, failure
+    and run folder."""
     for call, bench, corners, conditions, samples in sweep_calls(sweep):
-        for (corner, values, _), _, found, reason in call_outcomes(call, bench, corners, conditions, samples, figures):
+        for (corner, values, _), folder, found, reason in call_outcomes(call, bench, corners, conditions, samples,
+                                                                        figures):
             values = dict(values)
             level = values["lo_dbm"] if "lo_dbm" in values else deck_lo_dbm(bench)
             peak = found.get("vce_peak_v", found.get("vce_max_v"))
-            yield call, bench, corner, values, lo_text(level), peak, found, reason
+            yield call, bench, corner, values, lo_text(level), peak, found, reason, folder
 
 
 def tabulate_sequencing(record, figures):
     rows = []
-    for call, _, corner, values, level, peak, found, reason in stress_points("sequencing", figures):
+    for call, _, corner, values, level, peak, found, reason, _ in stress_points("sequencing", figures):
         rows.append([call, corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values.get('iref_on', 1):g}",
                      level, cell(peak, 4), cell(found.get("settle_ns"), 1), reason])
     write_table(os.path.join(RUNS, "sequencing.csv"), record,
@@ -570,7 +573,7 @@ def tabulate_sequencing(record, figures):
 
 def tabulate_bias_route(record, figures):
     rows = []
-    for _, bench, corner, values, level, peak, _, reason in stress_points("bias_route", figures):
+    for _, bench, corner, values, level, peak, _, reason, _ in stress_points("bias_route", figures):
         rows.append([bench, corner, f"{values['temp']:g}", int(values["lowgain"]), level,
                      f"{values['route_bias'] * 1e15:g}", cell(peak, 4), reason])
     write_table(os.path.join(RUNS, "bias_route.csv"), record,
@@ -593,14 +596,9 @@ def worst_device(folder):
 
 def tabulate_startup_extracted(record, figures):
     rows = []
-    for call, bench, corners, conditions, samples in sweep_calls("startup_extracted"):
-        for (corner, values, _), folder, found, reason in call_outcomes(call, bench, corners, conditions, samples,
-                                                                        figures):
-            values = dict(values)
-            peak = found.get("vce_max_v")
-            rows.append([corner, f"{values['temp']:g}", int(values["lowgain"]), f"{values['lo_dbm']:g}",
-                         f"{values['rf_dbm']:g}", cell(peak, 4), worst_device(folder) if peak is not None else "",
-                         reason])
+    for _, _, corner, values, level, peak, _, reason, folder in stress_points("startup_extracted", figures):
+        rows.append([corner, f"{values['temp']:g}", int(values["lowgain"]), level, f"{values['rf_dbm']:g}",
+                     cell(peak, 4), worst_device(folder) if peak is not None else "", reason])
     write_table(os.path.join(RUNS, "startup_extracted.csv"), record,
                 ["corner", "temp", "lowgain", "lo_dbm", "rf_dbm", "vce_max_v", "device", "failure"], rows)
     return failures(rows)

@@ -897,6 +897,28 @@ The header mended the start-up margin at its cause.
    iref_step, at most 29 mV above the same runs without it (runs/bias_route.csv, schematic, from
    ``make sweep-bias_route`` at commit 29169b1).
 
+A supply edge with the LO and RF running put 1.514 V on the input stage.
+   On a 20 ns edge with iref present, the LO at -5 dBm and 4.75 GHz and the RF at -12 dBm, the
+   cascode xq_cc reached 1.514 V at slow_cold, 3.6 V, 105 C in the high range with every cell
+   extracted (``signoff sim benches/extracted.toml startup_extracted`` at commit d6f616c), and
+   1.484 V with the bias block and the LO buffer as schematics (startup_signals at the same
+   commit). The startup bench runs with both signals off and read 1.335 V. The mirror's gates tie
+   pgate to vcc_on, so pgate rose with the core supply and the mirror stayed off until the 50 uA
+   sink pulled it down, about when vcc_on stopped rising. vb_cb, fed by the mirror, lagged at
+   1.44 V against 1.53 V, and vb_quad, whose offset current also comes from the mirror, overshot
+   to 2.73 V against 2.61 V. A 2 pF cap from vb_quad to gnd held vb_quad back and put 2.0 V on the
+   quad in the cold cases, where the IF nodes rise with vcc_on. 0.25 pF from pgate to gnd lets the
+   mirror conduct while the supply rises, and xq_cc reads 1.250 V on the schematic and 1.265 V
+   with every cell extracted. 0.15 and 0.35 pF read 1.326 and 1.241 V, and 0.5 and 1 pF overdrive
+   the mirror, whose surge of input-stage current put 1.36 and 1.66 V on the IF followers (reruns
+   of the startup_signals run folders of commit d6f616c with the cap added). wake_vce and
+   iref_ramp_vce, which go through the same header, fell from 1.475 and 1.491 V to 1.339 V, and
+   the decision run at tt, 3.6 V, 105 C, which had stopped on "timestep too small", completes.
+   Over the extracted sweep (runs/startup_extracted.csv, commit fe76e15) the input stage reads
+   1.277 V at most, and the largest figure is the LO preamplifier's on the edge itself at -40 C,
+   1.461 V at slow_cold, which the LO buffer's schematic puts near 1.30 V. That gap is not
+   mended here.
+
 LO buffer
 ---------
 

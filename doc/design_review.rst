@@ -413,3 +413,9 @@ per-path switches (doc/design_notes.rst, Standby: a header on the core supply).
      - moderate
      - Thresholds span the runs that gave a value. Every collector-emitter row is read.
      - tests/test_datasheet.py
+   * - 40
+     - A 20 ns supply edge with the LO and RF running put 1.514 V on xq_cc with every cell
+       extracted.
+     - moderate
+     - 0.25 pF from the mirror's gate to gnd starts the mirror with the supply.
+     - row startup_signals_vce; runs/startup_extracted.csv

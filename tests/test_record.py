@@ -647,3 +647,13 @@ def test_startup_extracted_table_names_the_worst_device_and_keeps_a_failure(tmp_
 def test_worst_device_is_empty_without_a_post_log(tmp_path):
     assert record.worst_device(str(tmp_path)) == ""
     assert record.worst_device("") == ""
+
+
+@pytest.mark.parametrize("sweep", ["sequencing", "bias_route", "overdrive"])
+def test_each_call_names_every_condition_of_a_row_of_its_bench(sweep):
+    # signoff names a point by the row's conditions and the call's together, so a call that leaves out a
+    # condition that every row of its bench pins finds none of its points
+    rows = record.config_entries(record.CONFIG)
+    for call, bench, corners, conditions, samples in record.sweep_calls(sweep):
+        pinned = [set(row.get("at", {})) for row in rows if row.get("figure", "").split(".")[0] == bench]
+        assert any(keys <= set(conditions) for keys in pinned), f"{call} leaves out a condition of every row"

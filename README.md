@@ -17,7 +17,7 @@ The circuit is hand-written SPICE on the kit's npn13G2, sg13_hv MOS, rsil, rppd,
  rf --------------------------------------------------------- 8 pF DC block
 ```
 
-The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the top level ties to the core supply, so the LO stops with the core. iref absent is a standby state: one decision, a sense of the current at the iref pin with hysteresis, opens a 2000 um pmos header between vcc and vcc_on, the supply of the bias core, the LO buffer, the quad and the IF buffer, so in standby the core is unpowered and the mixer draws well under a microampere. The header's gate closes slowly, so the core wakes as from a supply ramp. The start-up, power-up and iref-removal benches hold at most 1.373 V on any npn13G2 with 50 fF more on vb_cb, vb_quad and lo_enable, the route capacitance that drawing the bias block may add (runs/bias_route.csv). When iref is removed the header opens within about 3 ns, and a small nmos on each IF node, gated by the decision, pulls the IF nodes below the falling core supply, so the quad is not left with its emitters falling under IF nodes that lag. The decision reads present at about half of iref (48 to 66 % over the corners), not at the plan's 10 %, because below that the weak bias overstresses the input stage (signoff/pending, standby_threshold).
+The emitter resistors of the input stage are rppd, whose flat temperature coefficient holds the match when hot, and the loads are rsil. 0.3 pF across the IF nodes in the IF buffer, with the quad's 0.2 pF, puts a pole near 270 MHz that moves with the rsil loads, so the high-range gain tracks resistor corner and temperature and the low range's sum product is filtered. A limiting preamplifier in the LO buffer holds the drive at the quad within a few percent from -8 to 0 dBm of LO. The LO pair's tail current is set by a vbe across a resistor that is partly rsil, so the LO amplitude at the quad stays within 0.27 to 0.32 V peak differential over the corners and crossings, and keeps 0.29 V at slow_cold and 5.75 GHz with 20 fF more on each quad LO pin and 30 fF more on each LO collector (runs/lo_route.csv). Each IF follower has its own cascode to vcc, so it sees only the load drop. The LO buffer's tails return through a switch driven by lo_enable, which the top level ties to the core supply, so the LO stops with the core. iref absent is a standby state: one decision, a sense of the current at the iref pin with hysteresis, opens a 2000 um pmos header between vcc and vcc_on, the supply of the bias core, the LO buffer, the quad and the IF buffer, so in standby the core is unpowered and the mixer draws well under a microampere. The header's gate closes slowly, so the core wakes as from a supply ramp. The pmos mirror's gate has 0.25 pF to ground, so the mirror conducts while the core supply rises and vb_cb keeps up with vb_quad, which follows the supply. The start-up, power-up and iref-removal benches hold at most 1.363 V on any npn13G2 with 50 fF more on vb_cb, vb_quad and lo_enable, the route capacitance that drawing the bias block may add (runs/bias_route.csv). When iref is removed the header opens within about 3 ns, and a small nmos on each IF node, gated by the decision, pulls the IF nodes below the falling core supply, so the quad is not left with its emitters falling under IF nodes that lag. The decision reads present at about half of iref (48 to 66 % over the corners), not at the plan's 10 %, because below that the weak bias overstresses the input stage (signoff/pending, standby_threshold).
 
 ## Required tools
 
@@ -34,7 +34,7 @@ make setup main
 make test
 ```
 
-`make sweeps` records the long sweeps into runs/ (about an hour and a half on 6 cores) and `make datasheet` rewrites doc/datasheet.md from runs/ and the last `make signoff`. `make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives, holds the high-range gain within 3 dB over the corners and crossings together (a goal of the project's own), and rewrites doc/crossings.md. `make png` redraws the layout pictures in doc/.
+`make sweeps` records the long sweeps into runs/ (about two hours and a half on 7 cores; `make sweep-startup_extracted`, which simulates every cell from its extraction, takes about 55 minutes of it) and `make datasheet` rewrites doc/datasheet.md from runs/ and the last `make signoff`. `make crossings` runs each block's shortest bench at the five crossings of process, supply, temperature and passives, holds the high-range gain within 3 dB over the corners and crossings together (a goal of the project's own), and rewrites doc/crossings.md. `make png` redraws the layout pictures in doc/.
 
 ## Results
 
@@ -72,7 +72,7 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | Wake-up after iref steps on from standby | at most 1000 ns, a row of the project's own | 154 ns | slow_cold, 3.0 V, 105 C, high range | extracted core |
 | Decision turn-on and fall-back, in % of 200 uA | no limit, rows of the project's own; the plan's threshold is near 10 % (signoff/pending, standby_threshold) | on at 48.1 to 66.3 %, off at 42.1 to 58.6 % | every corner, 3.0 and 3.6 V, -40 and 105 C, but tt at 3.6 V and 105 C, whose run stopped (signoff/pending) | bias block schematic |
 
-The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. On the 20 ns edge the header brings the core up 20 to 45 ns after the decision reads present, so the bias settles later than before the standby state (45 ns) and stresses the devices less. The transistor two-tone (twotone) reads an IIP3 of -0.08 dBm in the high range and 3.73 dBm in the low range at tt, and 2.69 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail, the quad its load switch and the core its standby header, on the commits that their tables name, and have not been recorded again, except runs/sequencing.csv (ee0d201, with the five cells drawn and the IF buffer extracted) and runs/bias_route.csv (29169b1).
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. On the 20 ns edge the header brings the core up 20 to 45 ns after the decision reads present, so the bias settles later than before the standby state (45 ns) and stresses the devices less. The transistor two-tone (twotone) reads an IIP3 of -0.08 dBm in the high range and 3.73 dBm in the low range at tt, and 2.69 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail, the quad its load switch and the core its standby header, on the commits that their tables name, and have not been recorded again, except runs/sequencing.csv (SEQUENCING_COMMIT), runs/bias_route.csv and runs/startup_extracted.csv (fe76e15), which were recorded with the five cells drawn and the mirror's gate cap.
 
 | Collector-emitter voltage at 3.6 V, every corner, both ranges, -40 and 105 C | Worst | Where | Source |
 |---|---|---|---|
@@ -129,7 +129,7 @@ The whole of `.ci/run` took 27.1 minutes (1623 s) on a clean clone of 652c604 on
 | layout/ | the KLayout script of each drawn cell, the kit set-up and drawing helpers they share (kit.py), the rule measurement and the picture script |
 | model/ | the Python model of gain, compression, intercept and noise figure, and its block decks |
 | runs/ | recorded sweeps, each table with the command and commit that made it |
-| benches/ | the ngspice decks, their shared sources and load, the measurement code and the crossing configuration |
+| benches/ | the ngspice decks, their shared sources and load, the measurement code, the crossing configuration and the configuration of the extracted supply-edge sweep (extracted.toml) |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code and the rule measurement, their cases and the planted faults |
 | doc/ | datasheet and its generator, design review table, design notes, crossings, floorplan, current density of the drawn cells and layout pictures |
@@ -145,7 +145,8 @@ The whole of `.ci/run` took 27.1 minutes (1623 s) on a clean clone of 652c604 on
 | vce | vce_max_v | transient at 3.6 V, LO at -5 dBm, RF at -12 dBm (rf_dbm and lo_dbm can be set), 5 ns settling, then one 6.67 ns IF period at 1 ps, largest collector-emitter voltage of every npn13G2; with iref below full scale the run starts in standby, iref reaches its level in 1 ns and the steps are 5 ps; the mean supply current of the window (idd_ua) is printed too |
 | range_switch | vce_max_v | as vce, with lowgain toggled at 5 ns from the other range |
 | powerup | settle_ns, vce_peak_v | vcc ramp over 1 us, iref 0.5 us behind (or absent), 1 ns steps |
-| startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, 0.5 ns steps |
+| startup | settle_ns, vce_peak_v | vcc edge of 20 ns with iref present, LO and RF off, 0.5 ns steps |
+| startup_signals | vce_max_v | vcc edge of 20 ns with iref present, the LO at 4.75 GHz (-5 or -2 dBm) and RF at -12 dBm running from the start, 100 ns at 5 ps steps |
 | iref_step | vce_max_v | iref removed in 1 ns with the LO at 4.75 GHz (-5 or 0 dBm) and RF at -12 dBm, 40 ns at 5 ps steps |
 | ripple | if_line_mv, supply_to_if_db | 10 mV on vcc at 5.15 GHz with the LO running and the RF terminated |
 | standby | standby_ua, if_standby_v, settle_ns, vce_peak_v | vcc ramp over 1 us with iref absent, supply current and the higher IF output averaged over 200 ns before iref steps on in 10 ns at 3 us, then the wake-up time until supply current (4 ns average), vb_cb and vb_quad stay within 1 %, 1 ns steps |
@@ -153,7 +154,7 @@ The whole of `.ci/run` took 27.1 minutes (1623 s) on a clean clone of 652c604 on
 | iref_ramp | vce_max_v | iref stepped from absent to 48 % in 1 ns, then ramped at 200 uA/us (0 to 200 uA over 1 us) through the decision, with the LO at 0 dBm and 4.75 GHz and RF at -12 dBm, 300 ns at 10 ps steps |
 | decision | on_pct, off_pct | bias block alone into a resistive load, iref ramped to 200 uA over 10 us and back, 5 ns steps; iref where the header gate crosses half its swing on the way up and on the way down |
 
-The benches that walk every npn13G2 (vce, range_switch, iref_step, iref_ramp, powerup, startup, standby, wake and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
+The benches that walk every npn13G2 (vce, range_switch, iref_step, iref_ramp, powerup, startup, startup_signals, standby, wake and block_lo_buffer) save only the collectors and emitters of the devices in the simulated netlist, listed by benches/save_list.py before the transient, and the nodes that their other figures read.
 | model | gain_high_db, gain_low_db, iip3_low_dbm, iip3_high_dbm, p1db_high_dbm, p1db_pin_high_dbm, nf_ssb_high_db | block decks through the simulated netlist, each started from the whole chain's solution: the input stage's linear and cubic terms from a two-tone run, the quad, loads and IF buffer with the LO running driven by every line of the input stage's branch currents, .noise at the LO sidebands and at 32 static LO phases |
 | twotone | iip3_dbm | two tones 140 and 160 MHz above a 5 GHz LO in series behind the one 50 ohm source, at -26 and -20 dBm a tone, 2 ps steps, IM3 slope printed |
 | compression | p1db_dbm | six transients from -30 to -5 dBm at 2 ps steps, high range |

@@ -29,7 +29,7 @@ The capacitance of each route is its length at 0.1 fF/um, which covers a 1 um li
 | rf | input stage cap | macro, left edge | 40 um | TopMetal1 | about 3 fF | s11 below, 5 fF |
 | if_q_p, if_q_n | quad, IF bars | IF buffer, bottom | 195 um each | TopMetal1, 2 um | 18 fF each | conv below, 20 fF each |
 
-The LO amplitude at the quad, slow_cold and 5.75 GHz, is 0.2875 V with 20 fF more on each LO pin and 30 fF more on each LO collector (runs/lo_route.csv, schematic). startup_vce, powerup_vce and iref_step_vce read 1.341, 1.366 and 1.373 V at most with 50 fF more on vb_cb, vb_quad and vcc_on (runs/bias_route.csv, schematic). With 5 fF more at the rf pin and on each branch node, the worst S11 at ss, wcs, 3.0 V, 105 C moves from -15.14 to -14.97 dB in the high range and from -18.22 to -17.90 dB in the low range (`signoff sim signoff/navband_micromixer.toml s11 --corner slow_cold --at vdd=3.0 --at temp=105 --at lowgain=0,1 --at route_rf=0,5e-15 --at route_branch=0,5e-15` at commit e02cf9f, input stage and quad extracted). With 20 fF more on each IF node the gain at tt and 5 GHz moves from 14.585 to 14.540 dB in the high range and from 6.753 to 6.748 dB in the low range (`signoff sim signoff/navband_micromixer.toml conv --corner tt --at f_lo=5e9 --at lowgain=0,1 --at route_if=0,2e-14` at commit 1dce41a). No row breaks with the budget, so the floorplan stands.
+The LO amplitude at the quad, slow_cold and 5.75 GHz, is 0.2875 V with 20 fF more on each LO pin and 30 fF more on each LO collector (runs/lo_route.csv, schematic). startup_vce, powerup_vce and iref_step_vce read 1.312, 1.231 and 1.363 V at most with 50 fF more on vb_cb, vb_quad and vcc_on (runs/bias_route.csv, schematic). The 20 ns supply edge with the LO and RF running reads 1.461 V at most with every cell extracted and these routes added (runs/startup_extracted.csv). With 5 fF more at the rf pin and on each branch node, the worst S11 at ss, wcs, 3.0 V, 105 C moves from -15.14 to -14.97 dB in the high range and from -18.22 to -17.90 dB in the low range (`signoff sim signoff/navband_micromixer.toml s11 --corner slow_cold --at vdd=3.0 --at temp=105 --at lowgain=0,1 --at route_rf=0,5e-15 --at route_branch=0,5e-15` at commit e02cf9f, input stage and quad extracted). With 20 fF more on each IF node the gain at tt and 5 GHz moves from 14.585 to 14.540 dB in the high range and from 6.753 to 6.748 dB in the low range (`signoff sim signoff/navband_micromixer.toml conv --corner tt --at f_lo=5e9 --at lowgain=0,1 --at route_if=0,2e-14` at commit 1dce41a). No row breaks with the budget, so the floorplan stands.
 
 The quad is 8.5 times as tall as it is wide because of its straight 172 um loads, and the IF routes pass over them on TopMetal1 (5.6 aF/um² of area and 37 aF/um of each edge, 0.09 fF/um for a 2 um line), since the quad's standby line crosses the cell on Metal4. A drawing with the loads, shunts and across resistors folded into interdigitated segments (52 x 134 um, LVS-clean) was tried and taken out again, because its extraction made each transient of the mixer about 60 % slower (doc/design_notes.rst); the item stays in signoff/pending. The drawn LO buffer is 130 x 149 um and the drawn bias block 255 x 267 um, both larger than their targets; the bias block's first drawing leaves wide empty channels around its resistor band, and compacting it shortens vb_cb, vb_quad, vb_lo and absent.
 
