@@ -72,7 +72,7 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | Wake-up after iref steps on from standby | at most 1000 ns, a row of the project's own | 154 ns | slow_cold, 3.0 V, 105 C, high range | extracted core |
 | Decision turn-on and fall-back, in % of 200 uA | no limit, rows of the project's own; the plan's threshold is near 10 % (signoff/pending, standby_threshold) | on at 48.1 to 66.3 %, off at 42.1 to 58.6 % | every corner, 3.0 and 3.6 V, -40 and 105 C, but tt at 3.6 V and 105 C, whose run stopped (signoff/pending) | bias block schematic |
 
-The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. On the 20 ns edge the header brings the core up 20 to 45 ns after the decision reads present, so the bias settles later than before the standby state (45 ns) and stresses the devices less. The transistor two-tone (twotone) reads an IIP3 of -0.08 dBm in the high range and 3.73 dBm in the low range at tt, and 2.69 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail, the quad its load switch and the core its standby header, on the commits that their tables name, and have not been recorded again, except runs/sequencing.csv (SEQUENCING_COMMIT), runs/bias_route.csv and runs/startup_extracted.csv (fe76e15), which were recorded with the five cells drawn and the mirror's gate cap.
+The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. On the 20 ns edge the header brings the core up 20 to 45 ns after the decision reads present, so the bias settles later than before the standby state (45 ns) and stresses the devices less. The transistor two-tone (twotone) reads an IIP3 of -0.08 dBm in the high range and 3.73 dBm in the low range at tt, and 2.69 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail, the quad its load switch and the core its standby header, on the commits that their tables name, and have not been recorded again, except runs/sequencing.csv (0a3a362), runs/bias_route.csv and runs/startup_extracted.csv (fe76e15), which were recorded with the five cells drawn and the mirror's gate cap.
 
 | Collector-emitter voltage at 3.6 V, every corner, both ranges, -40 and 105 C | Worst | Where | Source |
 |---|---|---|---|
