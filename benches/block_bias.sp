@@ -83,12 +83,16 @@ echo "vce_quad_low_v = $&vce_quad"
 echo "vce_cb_low_v = $&vce_cb"
 
 * reference absent: standby, high range
+* the unpowered core leaves the drawn block's standby operating point to ngspice's transient
+* fallback, which stopped at slow_cold once the mirror's gate had its cap, so the state is reached by
+* a transient from zero and read at its end, as the standby bench reads it
 alterparam lowgain=0
 alterparam iref_on=0
 reset
-op
-let von = v(vcc_on)
-let idd = i(vsense_idd)*1e6
+tran 5n 2u 0 5n uic
+let last = length(v(vcc_on)) - 1
+let von = v(vcc_on)[last]
+let idd = i(vsense_idd)[last]*1e6
 echo "vcc_on_standby_v = $&von"
 echo "idd_standby_ua = $&idd"
 .endc

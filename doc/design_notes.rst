@@ -919,6 +919,14 @@ A supply edge with the LO and RF running put 1.514 V on the input stage.
    1.461 V at slow_cold, which the LO buffer's schematic puts near 1.30 V. That gap is not
    mended here.
 
+The drawn bias block's standby operating point stopped at slow_cold.
+   In the same clean-clone run the block_bias bench gave no value at slow_cold: its third case,
+   iref absent, leaves the unpowered core to ngspice's transient fallback, which had found the
+   standby state before and stopped on "timestep too small" with the mirror's gate cap. A nodeset
+   of the standby state did not help. That case now reaches standby by a transient from zero and
+   reads vcc_on and the supply current at its end, as the standby bench does, and none of the
+   bench's cases takes the transient fallback at the three corners.
+
 LO buffer
 ---------
 
@@ -1041,8 +1049,10 @@ The drawn wiring of the bias block raised the stress on wake-up and iref removal
 
 A parallel build lost a file of the kit's PCell library.
    In one run of the drawn cells a fault's build failed because the kit's PCell library deleted
-   /tmp/bondpad_code_pre.py while another process imported it. A rerun passed, and nothing was
-   changed for it.
+   /tmp/bondpad_code_pre.py while another process imported it, and in the first clean-clone run
+   of 2d63d58 another lost /tmp/via_stack_code_pre.py. The library writes each preprocessed module
+   to one fixed name in the temporary folder and deletes it after import. layout/kit.py now gives
+   the library a temporary folder of its own in each process and removes it after the import.
 
 Quad load switch
 ----------------

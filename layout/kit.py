@@ -7,15 +7,25 @@ via and strap sizes that the kit's DC current limits ask for. There is no router
 
 import math
 import os
+import shutil
 import sys
+import tempfile
 
 TECH = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 os.environ["KLAYOUT_PATH"] = TECH
 sys.path += [os.path.join(TECH, "python"),
              os.path.join(TECH, "python/pycell4klayout-api/source/python")]
 
+# the PCell library writes each preprocessed module to one fixed name in the temporary folder and
+# deletes it after import, so drawings built side by side deleted each other's files; each process
+# gets a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="navband_pcells_")
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401 (registers SG13_dev)
+
+shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+tempfile.tempdir = None
 
 LAYERS = {
     "Activ": 1, "GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50,
