@@ -638,6 +638,14 @@ The standby rows took the CI over 25 minutes.
    schematics, the clean-clone run of 652c604 took 1623 s in all, 1248 s of rows and 330 s of
    planted faults, still over the 25 minutes aimed at.
 
+The supply edge with the signals took the CI to 41 minutes.
+   The clean-clone run of 2676bc2 took 2453 s, 1924 s of rows and 487 s of planted faults. The
+   24 startup_signals runs took 1690 s summed over the runs, about 70 s each with eight on the
+   machine (100 ns at 5 ps), and the iref ramp's 12 runs 2665 s, about 222 s each. A single iref
+   ramp run took 211 s at 0c926ac, without the mirror's gate cap, and 220 s at 2676bc2, with one
+   other run beside it, and a single conv run at tt 31 s against the 24 to 28 s above, so this
+   machine was slower than when the table above was taken. No step was cut for it.
+
 Standby, first schematic cut (not in this tree)
 -----------------------------------------------
 

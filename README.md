@@ -38,7 +38,7 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 652c604, at the corners of the table that follows. Both configurations ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage, the quad and the IF buffer are their extracted layouts, and the bias block and the LO buffer are schematics with the drawn wiring of their port nets beside them (signoff/pending). IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 2676bc2, at the corners of the table that follows. Both configurations ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage, the quad and the IF buffer are their extracted layouts, and the bias block and the LO buffer are schematics with the drawn wiring of their port nets beside them (signoff/pending). IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -48,29 +48,29 @@ Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind m
 | High-range gain spread over corners and crossings (make crossings) | within 3 dB, a goal of the project's own | 1.91 dB | 13.09 dB with ss, bcs, 3.0 V, -40 C to 15.00 dB with ff, wcs, 3.6 V, 105 C (make crossings at 884fe26) | extracted core |
 | RF-pin S11, 4.9 to 5.9 GHz, both ranges | at most -10 dB | -17.33 dB | fast_hot, high range | extracted core |
 | RF-pin S11 at 3.0 V and 105 C, every process corner | at most -10 dB | -15.14 dB | ss, high range | extracted core |
-| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 56.5 dB | tt, f_lo 4.75 GHz | extracted core |
+| LO-to-IF isolation, worst of 10 mismatch samples | at least 30 dB | 53.8 dB | tt, f_lo 4.75 GHz | extracted core |
 | npn13G2 collector-emitter voltage at 3.6 V | at most 1.5 V | 1.36 V | fast_hot, -40 C, high range (more cases below) | extracted core |
 | Supply current at 3.3 V, 27 C | at most 16 mA | 9.63 mA | tt, low range (9.06 mA high) | extracted core |
 | IF line over every other line, 5.15 GHz tone, high range | at least 20 dB | 48.8 dB | fast_hot | extracted core |
 | IF line over every other line, low range, f_lo 4.75 and 5.75 GHz | at least 20 dB, a row of the project's own | 28.7 dB | fast_hot, f_lo 4.75 GHz | extracted core |
 | Bias settling after a 1 us ramp | at most 1000 ns | 0 ns | every corner | extracted core |
-| Bias settling after a 20 ns supply edge | at most 1000 ns | 86 ns | slow_cold, 3.0 V, 105 C | extracted core |
-| Low-range IIP3 | at least -3 dBm | 2.50 dBm | slow_cold | model |
+| Bias settling after a 20 ns supply edge | at most 1000 ns | 94 ns | slow_cold, 3.0 V, 105 C | extracted core |
+| Low-range IIP3 | at least -3 dBm | 2.49 dBm | slow_cold | model |
 | High-range input P1dB (stretch) | at least -12 dBm | -11.71 dBm | slow_cold | extracted core |
 | Single-sideband noise figure (stretch) | at most 14 dB | 11.77 dB | fast_hot, an estimate from .noise | model |
 | Model against transistors, high-range gain at tt | within 1 dB | 0.027 dB | 14.586 dB against 14.559 dB | model and extracted core |
 | Model against the two-tone bench, IIP3, both ranges, every corner | within 1 dB, goals of the project's own | 0.22 dB | slow_cold, high range (-1.71 against -1.50 dBm) | model and extracted core |
 | Model against the compression bench, high-range P1dB, every corner | within 1 dB, goals of the project's own | 0.25 dB | fast_hot, -8.73 against -8.48 dBm (0.16 dB at slow_cold, -11.88 against -11.71 dBm) | model and extracted core |
-| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -21.1 dB | tt | extracted core |
-| LO-to-RF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 73.1 dB | tt | extracted core |
-| RF-to-IF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 56.0 dB | tt | extracted core |
+| Supply ripple to IF, 10 mV at 5.15 GHz | no limit | -26.9 dB | tt | extracted core |
+| LO-to-RF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 77.5 dB | tt | extracted core |
+| RF-to-IF isolation, worst of 10 mismatch samples | no limit, a row of the project's own | 53.8 dB | tt | extracted core |
 | LO-to-IF isolation, worst of 200 mismatch samples (make sweep-isolation) | no limit | 49.4 dB | tt, f_lo 4.75 GHz, recorded before the standby state | extracted core |
-| Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm, recorded before the standby state | extracted core |
+| Absolute maximum RF input (make sweep-overdrive) | every npn13G2 at most 1.5 V | -8 dBm | in steady operation 1.459 V there, 1.692 V at -6 dBm, slow_cold, 105 C, LO at -2 dBm, recorded before the standby state; on the 20 ns supply edge at -8 dBm 1.453 V with every cell extracted (runs/startup_extracted.csv) | extracted core |
 | Supply current in standby (iref absent), RF and LO off, 3.6 V | at most 100 uA, a row of the project's own | 0.114 uA | fast_hot, 105 C | extracted core |
-| Supply current in standby, LO at 0 dBm and RF at -12 dBm, 3.6 V | no limit, a row of the project's own | 0.094 uA | every corner, -40 and 105 C | extracted core |
+| Supply current in standby, LO at 0 dBm and RF at -12 dBm, 3.6 V | no limit, a row of the project's own | 0.095 uA | every corner, -40 and 105 C | extracted core |
 | IF outputs in standby, into 1 kohm with 0.5 pF | no limit, a row of the project's own | under 0.1 nV from 0 V | every corner | extracted core |
-| Wake-up after iref steps on from standby | at most 1000 ns, a row of the project's own | 154 ns | slow_cold, 3.0 V, 105 C, high range | extracted core |
-| Decision turn-on and fall-back, in % of 200 uA | no limit, rows of the project's own; the plan's threshold is near 10 % (signoff/pending, standby_threshold) | on at 48.1 to 66.3 %, off at 42.1 to 58.6 % | every corner, 3.0 and 3.6 V, -40 and 105 C, but tt at 3.6 V and 105 C, whose run stopped (signoff/pending) | bias block schematic |
+| Wake-up after iref steps on from standby | at most 1000 ns, a row of the project's own | 168 ns | slow_cold, 3.0 V, 105 C, low range | extracted core |
+| Decision turn-on and fall-back, in % of 200 uA | no limit, rows of the project's own; the plan's threshold is near 10 % (signoff/pending, standby_threshold) | on at 48.1 to 66.3 %, off at 42.1 to 58.6 % | every corner, 3.0 and 3.6 V, -40 and 105 C | bias block schematic |
 
 The bias follows a 1 us ramp quasi-statically, so every judged quantity is already within 1 % of its final value when the ramp ends, and that settling time reads 0 ns. On the 20 ns edge the header brings the core up 20 to 45 ns after the decision reads present, so the bias settles later than before the standby state (45 ns) and stresses the devices less. The transistor two-tone (twotone) reads an IIP3 of -0.08 dBm in the high range and 3.73 dBm in the low range at tt, and 2.69 dBm at slow_cold in the low range. The rows that name a make target or runs/ were recorded before the LO buffer took its current-source tail, the quad its load switch and the core its standby header, on the commits that their tables name, and have not been recorded again, except runs/sequencing.csv (0a3a362), runs/bias_route.csv and runs/startup_extracted.csv (fe76e15), which were recorded with the five cells drawn and the mirror's gate cap.
 
@@ -78,16 +78,18 @@ The bias follows a 1 us ramp quasi-statically, so every judged quantity is alrea
 |---|---|---|---|
 | LO at -5 dBm, RF at -12 dBm | 1.36 V | fast_hot, -40 C, high range | vce_max |
 | LO at -5 and 0 dBm, RF at -10 dBm | 1.38 V | fast_hot, -40 C, high range | overdrive_vce |
-| lowgain toggled either way under signal | 1.36 V | fast_hot, -40 C | range_switch_vce |
+| lowgain toggled either way, LO at -5 dBm, RF at -12 dBm | 1.36 V | fast_hot, -40 C | range_switch_vce |
 | iref absent or at 15 or 30 % (standby), LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 0.85 V | slow_cold, -40 C, iref at 30 % | no_iref_lo_vce |
-| iref removed in 1 ns, LO at -5 and 0 dBm, RF at -12 dBm | 1.36 V | fast_hot, -40 C, high range, LO at -5 dBm | iref_step_vce |
-| iref ramped at 200 uA/us through the decision from standby, LO at 0 dBm, RF at -12 dBm | 1.49 V | slow_cold, 105 C, high range | iref_ramp_vce |
-| iref stepped on from standby with the LO at 0 dBm and RF at -12 dBm | 1.47 V | slow_cold, 105 C, high range | wake_vce |
-| iref 0.5 us behind a 1 us supply ramp | 1.36 V | slow_cold, 105 C | powerup_vce |
-| iref absent, 1 us supply ramp | 0.14 V | fast_hot, 105 C | no_iref_vce |
-| 20 ns supply edge, iref present | 1.33 V | slow_cold, 105 C | startup_vce |
-| iref absent, 1 us supply ramp, then iref stepped on | 1.33 V | slow_cold, 105 C | standby_vce |
-| standby with the LO at 0 dBm and RF at -12 dBm | 0.15 V | every corner | standby_signals_vce |
+| iref removed in 1 ns, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 1.36 V | slow_cold, 105 C, high range, LO at 0 dBm | iref_step_vce |
+| iref ramped at 200 uA/us through the decision from standby, LO at 0 dBm and 4.75 GHz, RF at -12 dBm | 1.34 V | fast_hot, -40 C, high range | iref_ramp_vce |
+| iref stepped on from standby, LO at 0 dBm and 4.75 GHz, RF at -12 dBm | 1.34 V | fast_hot, -40 C, high range | wake_vce |
+| iref 0.5 us behind a 1 us supply ramp, LO and RF off | 1.23 V | fast_hot, -40 C | powerup_vce |
+| iref absent, 1 us supply ramp, LO and RF off | 0.14 V | fast_hot, 105 C | no_iref_vce |
+| 20 ns supply edge, iref present, LO and RF off | 1.31 V | tt, -40 C, low range | startup_vce |
+| 20 ns supply edge, iref present, LO at -5 and -2 dBm and 4.75 GHz, RF at -12 dBm | 1.35 V | fast_hot, -40 C, high range | startup_signals_vce |
+| the same edge with every cell extracted and the floorplan's routes, RF at -12 dBm, and at -8 dBm with the LO at -2 dBm | 1.46 V | slow_cold, -40 C, LO preamplifier | runs/startup_extracted.csv (make sweep-startup_extracted) |
+| iref absent, 1 us supply ramp, then iref stepped on, LO and RF off | 1.21 V | fast_hot, -40 C | standby_vce |
+| standby with the LO at 0 dBm and 4.75 GHz, RF at -12 dBm | 0.15 V | every corner | standby_signals_vce |
 
 | Drawn cell | Area | Wiring capacitance | Row on the cell alone | Worst |
 |---|---|---|---|---|
@@ -95,7 +97,7 @@ The bias follows a 1 us ramp quasi-statically, so every judged quantity is alrea
 | navband_quad | 5733 um2 | 304 fF | transimpedance at least 250 ohm | 287 ohm, slow_cold |
 | navband_if_buffer | 948 um2 | 41 fF | gain at 150 MHz into the IF load at least -3 dB | -0.95 dB, slow_cold |
 | navband_lo_buffer | 19449 um2 | 739 fF | LO amplitude at the quad bases with 11 fF of route on each, at least 0.25 V | 0.310 V, slow_cold, 5.75 GHz |
-| navband_bias | 68063 um2 | 2085 fF | vb_quad against its stack-split law within 50 mV | -18.3 mV, fast_hot |
+| navband_bias | 68119 um2 | 2109 fF | vb_quad against its stack-split law within 50 mV | -18.3 mV, fast_hot |
 
 Every cell passes the kit's DRC with zero errors and matches its schematic in LVS. Of the figures that moved by more than 0.5 dB from the schematic, only S11 did: -23.7 dB on the schematic against -18.1 dB extracted at tt, and -17.3 dB against -14.9 dB at ss, 3.0 V and 105 C, from the DC block's bottom plate (53 fF) and the pin wiring. The quad's row is judged with the IF buffer, and its 0.3 pF, as load. With the IF buffer extracted the gain at tt moved by -0.03 dB and P1dB at slow_cold by +0.005 dB. The extracted LO buffer holds 11 mV more amplitude than its schematic with estimated loads (0.3165 against 0.3058 V at slow_cold and 5.75 GHz), because its drawn wiring is lighter than the estimates. The bias block's drawn wiring moved three collector-emitter rows by more than 10 mV, with 139 fF on vb_cb and 287 fF on the header's gate the cause: wake_vce to 1.532 V and iref_ramp_vce to 1.527 V until vb_cb's decoupling cap was cut by its wiring, and iref_step_vce to 1.501 V on the IF follower until the IF node holds were lengthened (doc/design_notes.rst). The resistor bodies' substrate capacitance lands on floating nodes in the extraction, and the kit's resistor models carry the same capacitance at their terminals (doc/design_notes.rst).
 
@@ -107,7 +109,7 @@ Every cell passes the kit's DRC with zero errors and matches its schematic in LV
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 27.1 minutes (1623 s) on a clean clone of 652c604 on 8 cores of this machine, over the 25 minutes aimed at. The sign-off of the models configuration is most of it: 20.8 minutes (1248 s) of rows, the largest shares the iref ramp's 12 runs, the wake's 12 runs and the 108 runs of the vce bench, and 5.5 minutes (330 s) of planted faults, most of them the model at three corners. The benches that walk every npn13G2 keep only the nodes that their figures read, so the whole build/ of a run holds about 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
+The whole of `.ci/run` took 40.9 minutes (2453 s) on a clean clone of 2676bc2 on 8 cores of this machine, over the 30 minutes that the specification aims at. The sign-off of the models configuration is most of it: 32.1 minutes (1924 s) of rows, the largest shares the iref ramp's 12 runs (2665 s summed over the runs), the 108 runs of the vce bench (1702 s) and the 24 runs of the supply edge with the signals (1690 s), and 8.1 minutes (487 s) of planted faults, most of them the model at three corners. A single iref ramp run took 211 s on this machine at 0c926ac, before the mirror's gate cap and the supply edge with the signals, with one other run beside it, against about 120 s in the run times of doc/design_notes.rst. The benches that walk every npn13G2 keep only the nodes that their figures read, so the whole build/ of a run holds about 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
 
 ## Ports
 

@@ -57,8 +57,8 @@ Figures are given at the three corners below. Where a row names 3.6 V or a tempe
 | Rating | Value | Note |
 |---|---|---|
 | Supply voltage (vcc to gnd) | 3.6 V | operating range 3.0 to 3.6 V |
-| Collector-emitter voltage of every npn13G2 | 1.5 V | largest recorded 1.364 V (range_switch, fast_hot, -40 C) |
-| RF input power | -8 dBm available | from runs/overdrive.csv: largest collector-emitter voltage 1.459 V up to -8 dBm (slow_cold, 105 C, high range, LO at -2 dBm, 3.6 V); 1.692 V at -6 dBm (slow_cold, 105 C) |
+| Collector-emitter voltage of every npn13G2 | 1.5 V | largest of the collector-emitter rows 1.376 V (overdrive_vce, fast_hot, 3.6 V, -40 C, high range, LO at -5 dBm, RF at -10 dBm) |
+| RF input power | -8 dBm available | in steady operation, from runs/overdrive.csv: largest collector-emitter voltage 1.459 V up to -8 dBm (slow_cold, 105 C, high range, LO at -2 dBm, 3.6 V); 1.692 V at -6 dBm (slow_cold, 105 C); on the 20 ns supply edge at -8 dBm, with every cell extracted, 1.453 V at most (slow_cold, -40 C, high range, LO at -2 dBm, runs/startup_extracted.csv) |
 | LO input power | 0 dBm available | the collector-emitter rows overdrive_vce, iref_step_vce and no_iref_lo_vce run at 0 dBm |
 
 ## Electrical characteristics
@@ -85,9 +85,9 @@ Conditions are those above, with the RF at -30 dBm and f_lo + 150 MHz. Worst is 
 | High-range IIP3 | 5.15 GHz |  | -1.72 dBm | slow_cold | -0.45 dBm | model | runs/model.csv |
 | High-range input P1dB | 5.15 GHz | at least -12 dBm (stretch) | -10.28 dBm | slow_cold | -9.20 dBm | model | runs/model.csv |
 | High-range single-sideband NF (stretch, an estimate from .noise) | 5.15 GHz | at most 14 dB | 12.14 dB | fast_hot | 11.63 dB | model | runs/model.csv |
-| Supply ripple to IF line | 10 mV at 5.15 GHz on vcc, high range |  | -21.1 dB | tt |  | extracted | sign-off row supply_ripple_to_if |
-| Largest npn13G2 collector-emitter voltage | 3.6 V, -40 and 105 C, every sequencing case | at most 1.5 V | 1.364 V | range_switch, fast_hot, -40 C, high range | 1.342 V | extracted | runs/sequencing.csv |
-| Bias settling | 1 us ramp and 20 ns supply edge, 3.6 V | at most 1000 ns | 60 ns | startup, slow_cold, 105 C | 55 ns | extracted | runs/sequencing.csv |
+| Supply ripple to IF line | 10 mV at 5.15 GHz on vcc, high range |  | -26.9 dB | tt |  | extracted | sign-off row supply_ripple_to_if |
+| Largest npn13G2 collector-emitter voltage | 3.6 V, -40 and 105 C, every collector-emitter row | at most 1.5 V | 1.376 V | overdrive_vce, fast_hot, 3.6 V, -40 C, high range, LO at -5 dBm, RF at -10 dBm |  | extracted | sign-off row overdrive_vce |
+| Bias settling | 1 us ramp and 20 ns supply edge, 3.6 V | at most 1000 ns | 66 ns | startup, tt, 105 C | 66 ns | extracted | runs/sequencing.csv |
 
 ![conversion gain](datasheet_gain.png)
 
@@ -111,14 +111,22 @@ Every case runs at 3.6 V, at -40 and 105 C, at the three corners and in both ran
 
 | Case | Sequence | Largest collector-emitter voltage | Where | Slowest settling | Failed runs |
 |---|---|---|---|---|---|
-| powerup | iref 0.5 us behind a 1 us supply ramp | 1.362 V | slow_cold, 105 C, high range | 0 ns | 0 |
-| powerup_no_iref | iref absent, LO off, 1 us supply ramp | 0.137 V | fast_hot, 105 C, high range | none, standby | 0 |
-| vce_no_iref | iref absent, LO running at 4.75 GHz, RF at -12 dBm | 0.154 V | fast_hot, -40 C, high range | not printed | 0 |
-| vce_no_iref | iref at 15% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm | 0.844 V | slow_cold, -40 C, high range | not printed | 0 |
-| vce_no_iref | iref at 30% of 200 uA, LO running at 4.75 GHz, RF at -12 dBm | 0.854 V | slow_cold, -40 C, high range | not printed | 0 |
-| iref_step | iref removed in 1 ns, LO running at 4.75 GHz, RF at -12 dBm | 1.357 V | fast_hot, -40 C, high range | not printed | 0 |
-| range_switch | lowgain toggled into the range given, LO at -5 dBm, RF at -12 dBm | 1.364 V | fast_hot, -40 C, high range | not printed | 0 |
-| startup | 20 ns supply edge with iref present | 1.335 V | slow_cold, 105 C, high range | 60 ns | 0 |
+| powerup | iref 0.5 us behind a 1 us supply ramp, LO and RF off | 1.231 V | fast_hot, -40 C, high range | 0 ns | 0 |
+| powerup_no_iref | iref absent, 1 us supply ramp, LO and RF off | 0.137 V | fast_hot, 105 C, high range | none, standby | 0 |
+| vce_no_iref | iref absent, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 0.154 V | fast_hot, -40 C, high range | not printed | 0 |
+| vce_no_iref | iref at 15% of 200 uA, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 0.844 V | slow_cold, -40 C, high range | not printed | 0 |
+| vce_no_iref | iref at 30% of 200 uA, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 0.854 V | slow_cold, -40 C, high range | not printed | 0 |
+| iref_step | iref removed in 1 ns, LO at -5 and 0 dBm and 4.75 GHz, RF at -12 dBm | 1.363 V | slow_cold, 105 C, high range | not printed | 0 |
+| range_switch | lowgain toggled into the range given, LO at -5 dBm and 5 GHz, RF at -12 dBm | 1.364 V | fast_hot, -40 C, high range | not printed | 0 |
+| startup | 20 ns supply edge with iref present, LO and RF off | 1.312 V | tt, -40 C, low range | 66 ns | 0 |
+| startup_signals | 20 ns supply edge with iref present, LO at -5 and -2 dBm and 4.75 GHz, RF at -12 dBm | 1.346 V | fast_hot, -40 C, high range | not printed | 0 |
+
+The 20 ns supply edge with iref present and the signals running was also simulated with every cell from its extraction and the floorplan's routes between the cells, at 3.6 V, -40 and 105 C, the three corners and both ranges (runs/startup_extracted.csv).
+
+| Signals | Largest collector-emitter voltage | Where | Failed runs |
+|---|---|---|---|
+| LO at -5 and -2 dBm and 4.75 GHz, RF at -12 dBm | 1.461 V | xdut.xlo.xqpre_p, slow_cold, -40 C, high range | 0 |
+| LO at -2 dBm and 4.75 GHz, RF at -8 dBm | 1.453 V | xdut.xlo.xqpre_p, slow_cold, -40 C, high range | 0 |
 
 ## Standby
 
@@ -126,12 +134,12 @@ iref absent is standby. One decision, a sense of the current at the iref pin, op
 
 | Parameter | Conditions | Range | Run |
 |---|---|---|---|
-| Supply current in standby, RF and LO off | 3.6 V, -40 and 105 C, after 2 us with iref absent; at most 100 uA, a row of the project's own | 1.21e-06 to 0.114 uA | sign-off row standby_current |
-| Supply current in standby, LO at 0 dBm and RF at -12 dBm | 3.6 V, -40 and 105 C, f_lo 4.75 GHz | -0.00305 to 0.0943 uA | sign-off row standby_current_signals |
-| Wake-up time | iref stepped on in 10 ns from standby, 3.0 and 3.6 V, -40 and 105 C; at most 1000 ns | 58.5 to 154 ns | sign-off row standby_wake_up |
-| IF output level in standby | the higher of if_p and if_n into 1 kohm with 0.5 pF, 3.6 V, -40 and 105 C | -1.89e-13 to 1e-11 V | sign-off row standby_if_level |
-| Turn-on of the decision | iref rising, bias block alone, 3.0 and 3.6 V, -40 and 105 C | 1 % of 200 uA | sign-off row standby_decision_on |
-| Fall-back of the decision | iref falling, bias block alone, 3.0 and 3.6 V, -40 and 105 C | 1 % of 200 uA | sign-off row standby_decision_off |
+| Supply current in standby, RF and LO off | 3.6 V, -40 and 105 C, after 2 us with iref absent; at most 100 uA, a row of the project's own | 1.22e-06 to 0.114 uA | sign-off row standby_current |
+| Supply current in standby, LO at 0 dBm and RF at -12 dBm | 3.6 V, -40 and 105 C, f_lo 4.75 GHz | -0.00209 to 0.0951 uA | sign-off row standby_current_signals |
+| Wake-up time | iref stepped on in 10 ns from standby, 3.0 and 3.6 V, -40 and 105 C; at most 1000 ns | 48.3 to 168 ns | sign-off row standby_wake_up |
+| IF output level in standby | the higher of if_p and if_n into 1 kohm with 0.5 pF, 3.6 V, -40 and 105 C | -1.94e-13 to 1e-11 V | sign-off row standby_if_level |
+| Turn-on of the decision | iref rising, bias block alone, 3.0 and 3.6 V, -40 and 105 C | 48.1 to 66.3 % of 200 uA | sign-off row standby_decision_on |
+| Fall-back of the decision | iref falling, bias block alone, 3.0 and 3.6 V, -40 and 105 C | 42.1 to 58.6 % of 200 uA | sign-off row standby_decision_off |
 
 ## LO level
 
@@ -164,7 +172,7 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | liberty | n/a |  |  |  |
 | arcs | n/a |  |  |  |
 | reference | n/a |  |  |  |
-| spec | pass | 26 of 26 | pass | 6 of 6 |
+| spec | pass | 27 of 27 | pass | 6 of 6 |
 | rebuilt | n/a |  | n/a |  |
 | goals | pass | 11 of 11 | n/a |  |
 | faults | pass | 2 of 2 | pass | 2 of 2 |
@@ -175,74 +183,75 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 
 | Configuration | Row | Status | Result |
 |---|---|---|---|
-| mixer | downconverts_tt | pass | 50.2375 dB (at least 20) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | downconverts | pass | 48.7877 dB (at least 20) at fast_hot f_lo=5000000000.0 lowgain=0; 3 values from 48.788 to 51.586 |
-| mixer | gain_high | pass | 13.9491 dB (at least 10) at slow_cold f_lo=5750000000.0 lowgain=0; 9 values from 13.949 to 14.829 |
-| mixer | gain_low | pass | 6.3095 dB (at least 2) at slow_cold f_lo=5750000000.0 lowgain=1; 9 values from 6.3095 to 6.9767 |
-| mixer | iip3_low | pass | 2.4967 dBm (at least -3) at slow_cold; 3 values from 2.4967 to 4.8037 |
-| mixer | s11 | pass | -17.3297 dB (at most -10) at fast_hot lowgain=0; 6 values from -18.542 to -17.33 |
-| mixer | lo_if_isolation | pass | 56.5087 dB (at least 30) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 56.509 to 77.316 |
-| mixer | vce_max | pass | 1.3641 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1503 to 1.3641 |
-| mixer | supply_current | pass | 9.62666 mA (at most 16) at tt f_lo=5000000000.0 lowgain=1; 2 values from 9.0575 to 9.6267 |
+| mixer | downconverts_tt | pass | 50.2376 dB (at least 20) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | downconverts | pass | 48.7879 dB (at least 20) at fast_hot f_lo=5000000000.0 lowgain=0; 3 values from 48.788 to 51.586 |
+| mixer | gain_high | pass | 13.9493 dB (at least 10) at slow_cold f_lo=5750000000.0 lowgain=0; 9 values from 13.949 to 14.83 |
+| mixer | gain_low | pass | 6.30966 dB (at least 2) at slow_cold f_lo=5750000000.0 lowgain=1; 9 values from 6.3097 to 6.9768 |
+| mixer | iip3_low | pass | 2.4912 dBm (at least -3) at slow_cold; 3 values from 2.4912 to 4.7978 |
+| mixer | s11 | pass | -17.3293 dB (at most -10) at fast_hot lowgain=0; 6 values from -18.541 to -17.329 |
+| mixer | lo_if_isolation | pass | 53.7996 dB (at least 30) at tt f_lo=4750000000.0 lowgain=0 sample 7; 20 values from 53.8 to 89.005 |
+| mixer | vce_max | pass | 1.36413 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1503 to 1.3641 |
+| mixer | supply_current | pass | 9.62664 mA (at most 16) at tt f_lo=5000000000.0 lowgain=1; 2 values from 9.0575 to 9.6266 |
 | mixer | bias_settles | pass | 0 ns (at most 1000) at tt; 3 values from 0 to 0 |
-| mixer | iref_ramp_vce | pass | 1.49062 V (at most 1.5) at slow_cold lowgain=0 temp=105 vdd=3.6; 12 values from 1.3652 to 1.4906 |
-| mixer | wake_vce | pass | 1.47468 V (at most 1.5) at slow_cold lowgain=0 temp=105 vdd=3.6; 12 values from 1.3013 to 1.4747 |
-| mixer | powerup_vce | pass | 1.36192 V (at most 1.5) at slow_cold lowgain=0 temp=105 vdd=3.6; 12 values from 1.2608 to 1.3619 |
+| mixer | iref_ramp_vce | pass | 1.33724 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.244 to 1.3372 |
+| mixer | wake_vce | pass | 1.33755 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1425 to 1.3376 |
+| mixer | startup_signals_vce | pass | 1.34563 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-12 temp=-40 vdd=3.6; 24 values from 1.1437 to 1.3456 |
+| mixer | powerup_vce | pass | 1.23081 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1398 to 1.2308 |
 | mixer | no_iref_vce | pass | 0.136573 V (at most 1.5) at fast_hot iref_on=0 lowgain=0 temp=105 vdd=3.6; 12 values from 0.069949 to 0.13657 |
-| mixer | range_switch_vce | pass | 1.36424 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2094 to 1.3642 |
-| mixer | downconverts_low | pass | 28.7396 dB (at least 20) at fast_hot f_lo=4750000000.0 lowgain=1; 6 values from 28.74 to 54.724 |
-| mixer | overdrive_vce | pass | 1.37562 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-10 temp=-40 vdd=3.6; 24 values from 1.1487 to 1.3756 |
+| mixer | range_switch_vce | pass | 1.36428 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2079 to 1.3643 |
+| mixer | downconverts_low | pass | 28.7396 dB (at least 20) at fast_hot f_lo=4750000000.0 lowgain=1; 6 values from 28.74 to 54.477 |
+| mixer | overdrive_vce | pass | 1.37565 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-10 temp=-40 vdd=3.6; 24 values from 1.1487 to 1.3757 |
 | mixer | no_iref_lo_vce | pass | 0.853461 V (at most 1.5) at slow_cold f_lo=4750000000.0 iref_on=0.3 lo_dbm=-5 lowgain=0 temp=-40 vdd=3.6; 72 values from 0.15371 to 0.85346 |
-| mixer | iref_step_vce | pass | 1.3569 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 temp=-40 vdd=3.6; 24 values from 1.192 to 1.3569 |
-| mixer | s11_hot_low_supply | pass | -15.1449 dB (at most -10) at slow_cold lowgain=0 temp=105 vdd=3.0; 6 values from -18.386 to -15.145 |
-| mixer | startup_settles | pass | 86.2864 ns (at most 1000) at slow_cold temp=105 vdd=3.0; 12 values from 29.592 to 86.286 |
-| mixer | startup_vce | pass | 1.33485 V (at most 1.5) at slow_cold lowgain=0 temp=105 vdd=3.6; 12 values from 1.2292 to 1.3349 |
-| mixer | standby_current | pass | 0.114012 uA (at most 100) at fast_hot lowgain=0 temp=105 vdd=3.6; 12 values from 1.2149e-06 to 0.11401 |
-| mixer | standby_wake_up | pass | 153.668 ns (at most 1000) at slow_cold lowgain=0 temp=105 vdd=3.0; 24 values from 58.527 to 153.67 |
-| mixer | standby_vce | pass | 1.33026 V (at most 1.5) at slow_cold lowgain=0 temp=105 vdd=3.6; 12 values from 1.1929 to 1.3303 |
+| mixer | iref_step_vce | pass | 1.36247 V (at most 1.5) at slow_cold lo_dbm=0 lowgain=0 temp=105 vdd=3.6; 24 values from 1.176 to 1.3625 |
+| mixer | s11_hot_low_supply | pass | -15.1446 dB (at most -10) at slow_cold lowgain=0 temp=105 vdd=3.0; 6 values from -18.385 to -15.145 |
+| mixer | startup_settles | pass | 93.8949 ns (at most 1000) at slow_cold temp=105 vdd=3.0; 12 values from 17.187 to 93.895 |
+| mixer | startup_vce | pass | 1.31186 V (at most 1.5) at tt lowgain=1 temp=-40 vdd=3.6; 12 values from 1.0732 to 1.3119 |
+| mixer | standby_current | pass | 0.114012 uA (at most 100) at fast_hot lowgain=0 temp=105 vdd=3.6; 12 values from 1.2161e-06 to 0.11401 |
+| mixer | standby_wake_up | pass | 167.823 ns (at most 1000) at slow_cold lowgain=1 temp=105 vdd=3.0; 24 values from 48.256 to 167.82 |
+| mixer | standby_vce | pass | 1.21028 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.0417 to 1.2103 |
 | mixer | standby_signals_vce | pass | 0.154327 V (at most 1.5) at fast_hot f_lo=4750000000.0 iref_on=0 lo_dbm=0 lowgain=0 temp=-40 vdd=3.6; 12 values from 0.15371 to 0.15433 |
-| mixer | p1db_high | met on the schematic (stretch) | -11.7129 dBm (at least -12) at slow_cold; 3 values from -11.713 to -8.4794 |
-| mixer | nf_ssb_high | met on the schematic (stretch) | 11.7746 dB (at most 14) at fast_hot; 3 values from 10.807 to 11.775 |
-| mixer | gain_high_tt | measured on the schematic (stretch) | 14.5589 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | gain_high_slow_cold | measured on the schematic (stretch) | 13.9593 dB (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
-| mixer | gain_high_fast_hot | measured on the schematic (stretch) | 14.8274 dB (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
+| mixer | p1db_high | met on the schematic (stretch) | -11.7138 dBm (at least -12) at slow_cold; 3 values from -11.714 to -8.4806 |
+| mixer | nf_ssb_high | met on the schematic (stretch) | 11.7751 dB (at most 14) at fast_hot; 3 values from 10.807 to 11.775 |
+| mixer | gain_high_tt | measured on the schematic (stretch) | 14.5591 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | gain_high_slow_cold | measured on the schematic (stretch) | 13.9595 dB (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
+| mixer | gain_high_fast_hot | measured on the schematic (stretch) | 14.8278 dB (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
 | mixer | model_gain_high_tt | measured on the schematic (stretch) | 14.5859 dB (no limit) at tt |
-| mixer | model_p1db_high_slow_cold | measured on the schematic (stretch) | -11.8764 dBm (no limit) at slow_cold |
-| mixer | p1db_high_slow_cold | measured on the schematic (stretch) | -11.7129 dBm (no limit) at slow_cold |
-| mixer | model_p1db_high_tt | measured on the schematic (stretch) | -10.5182 dBm (no limit) at tt |
-| mixer | p1db_high_tt | measured on the schematic (stretch) | -10.3888 dBm (no limit) at tt |
-| mixer | model_p1db_high_fast_hot | measured on the schematic (stretch) | -8.7307 dBm (no limit) at fast_hot |
-| mixer | p1db_high_fast_hot | measured on the schematic (stretch) | -8.47945 dBm (no limit) at fast_hot |
-| mixer | iip3_high_twotone_tt | measured on the schematic (stretch) | -0.084229 dBm (no limit) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | model_iip3_high_tt | measured on the schematic (stretch) | -0.2851 dBm (no limit) at tt |
-| mixer | iip3_high_twotone_slow_cold | measured on the schematic (stretch) | -1.49633 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
-| mixer | model_iip3_high_slow_cold | measured on the schematic (stretch) | -1.7115 dBm (no limit) at slow_cold |
-| mixer | iip3_high_twotone_fast_hot | measured on the schematic (stretch) | 1.56935 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
-| mixer | model_iip3_high_fast_hot | measured on the schematic (stretch) | 1.3731 dBm (no limit) at fast_hot |
-| mixer | iip3_low_twotone_tt | measured on the schematic (stretch) | 3.73468 dBm (no limit) at tt f_lo=5000000000.0 lowgain=1 |
-| mixer | model_iip3_low_tt | measured on the schematic (stretch) | 3.5369 dBm (no limit) at tt |
-| mixer | iip3_low_twotone_slow_cold | measured on the schematic (stretch) | 2.69397 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=1 |
-| mixer | model_iip3_low_slow_cold | measured on the schematic (stretch) | 2.4967 dBm (no limit) at slow_cold |
-| mixer | iip3_low_twotone_fast_hot | measured on the schematic (stretch) | 4.98223 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=1 |
-| mixer | model_iip3_low_fast_hot | measured on the schematic (stretch) | 4.8037 dBm (no limit) at fast_hot |
-| mixer | supply_ripple_to_if | measured on the schematic (stretch) | -21.1211 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
-| mixer | lo_rf_isolation | measured on the schematic (stretch) | 95.5038 dB (no limit) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 73.144 to 95.504 |
-| mixer | rf_if_isolation | measured on the schematic (stretch) | 74.9715 dB (no limit) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 55.991 to 78.366 |
-| mixer | standby_decision_on | not measured (stretch) | 1 of 12 runs gave no value: at tt temp=105 vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.5647e-06, timestep = 6.25e-21: trouble with xbias.xq_sense:npn13g2_nx_vbic-instance q.xbias.xq_sense.qnpn13g2, tran simulation(s) aborted and 1 more; see build/signoff/navband_micromixer/spec/decision/tt_temp_105_vdd_3.6/run.log |
-| mixer | standby_decision_off | not measured (stretch) | 1 of 12 runs gave no value: at tt temp=105 vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 5.5647e-06, timestep = 6.25e-21: trouble with xbias.xq_sense:npn13g2_nx_vbic-instance q.xbias.xq_sense.qnpn13g2, tran simulation(s) aborted and 1 more; see build/signoff/navband_micromixer/spec/decision/tt_temp_105_vdd_3.6/run.log |
-| mixer | standby_if_level | measured on the schematic (stretch) | -4.71642e-14 V (no limit) at tt lowgain=0 temp=-40 vdd=3.6; 12 values from -1.8892e-13 to 1.0048e-11 |
-| mixer | standby_current_signals | measured on the schematic (stretch) | -0.00260538 uA (no limit) at tt f_lo=4750000000.0 iref_on=0 lo_dbm=0 lowgain=0 temp=-40 vdd=3.6; 12 values from -0.003053 to 0.094336 |
-| mixer | gain_high_spread_db | pass | 0.8681 (at most 3) |
-| mixer | model_gain_error_db | pass | 0.027 (at most 1) |
-| mixer | model_p1db_error_slow_cold_db | pass | 0.1635 (at most 1) |
-| mixer | model_p1db_error_tt_db | pass | 0.1294 (at most 1) |
-| mixer | model_p1db_error_fast_hot_db | pass | 0.25125 (at most 1) |
-| mixer | model_iip3_high_error_tt_db | pass | 0.20087 (at most 1) |
-| mixer | model_iip3_high_error_slow_cold_db | pass | 0.21517 (at most 1) |
-| mixer | model_iip3_high_error_fast_hot_db | pass | 0.19625 (at most 1) |
-| mixer | model_iip3_low_error_tt_db | pass | 0.19778 (at most 1) |
-| mixer | model_iip3_low_error_slow_cold_db | pass | 0.19727 (at most 1) |
-| mixer | model_iip3_low_error_fast_hot_db | pass | 0.17853 (at most 1) |
+| mixer | model_p1db_high_slow_cold | measured on the schematic (stretch) | -11.8821 dBm (no limit) at slow_cold |
+| mixer | p1db_high_slow_cold | measured on the schematic (stretch) | -11.7138 dBm (no limit) at slow_cold |
+| mixer | model_p1db_high_tt | measured on the schematic (stretch) | -10.5232 dBm (no limit) at tt |
+| mixer | p1db_high_tt | measured on the schematic (stretch) | -10.3893 dBm (no limit) at tt |
+| mixer | model_p1db_high_fast_hot | measured on the schematic (stretch) | -8.7347 dBm (no limit) at fast_hot |
+| mixer | p1db_high_fast_hot | measured on the schematic (stretch) | -8.48058 dBm (no limit) at fast_hot |
+| mixer | iip3_high_twotone_tt | measured on the schematic (stretch) | -0.0857076 dBm (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | model_iip3_high_tt | measured on the schematic (stretch) | -0.2883 dBm (no limit) at tt |
+| mixer | iip3_high_twotone_slow_cold | measured on the schematic (stretch) | -1.49787 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=0 |
+| mixer | model_iip3_high_slow_cold | measured on the schematic (stretch) | -1.7148 dBm (no limit) at slow_cold |
+| mixer | iip3_high_twotone_fast_hot | measured on the schematic (stretch) | 1.56357 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=0 |
+| mixer | model_iip3_high_fast_hot | measured on the schematic (stretch) | 1.3641 dBm (no limit) at fast_hot |
+| mixer | iip3_low_twotone_tt | measured on the schematic (stretch) | 3.7303 dBm (no limit) at tt f_lo=5000000000.0 lowgain=1 |
+| mixer | model_iip3_low_tt | measured on the schematic (stretch) | 3.5319 dBm (no limit) at tt |
+| mixer | iip3_low_twotone_slow_cold | measured on the schematic (stretch) | 2.68897 dBm (no limit) at slow_cold f_lo=5000000000.0 lowgain=1 |
+| mixer | model_iip3_low_slow_cold | measured on the schematic (stretch) | 2.4912 dBm (no limit) at slow_cold |
+| mixer | iip3_low_twotone_fast_hot | measured on the schematic (stretch) | 4.97739 dBm (no limit) at fast_hot f_lo=5000000000.0 lowgain=1 |
+| mixer | model_iip3_low_fast_hot | measured on the schematic (stretch) | 4.7978 dBm (no limit) at fast_hot |
+| mixer | supply_ripple_to_if | measured on the schematic (stretch) | -26.9407 dB (no limit) at tt f_lo=5000000000.0 lowgain=0 |
+| mixer | lo_rf_isolation | measured on the schematic (stretch) | 77.5368 dB (no limit) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 77.456 to 96.26 |
+| mixer | rf_if_isolation | measured on the schematic (stretch) | 56.8927 dB (no limit) at tt f_lo=4750000000.0 lowgain=0 sample 1; 20 values from 53.84 to 82.24 |
+| mixer | standby_decision_on | measured on the schematic (stretch) | 53.4788 % (no limit) at tt temp=-40 vdd=3.0; 12 values from 48.14 to 66.281 |
+| mixer | standby_decision_off | measured on the schematic (stretch) | 48.0187 % (no limit) at tt temp=-40 vdd=3.0; 12 values from 42.095 to 58.584 |
+| mixer | standby_if_level | measured on the schematic (stretch) | -4.82131e-14 V (no limit) at tt lowgain=0 temp=-40 vdd=3.6; 12 values from -1.9358e-13 to 1.0042e-11 |
+| mixer | standby_current_signals | measured on the schematic (stretch) | -0.0017191 uA (no limit) at tt f_lo=4750000000.0 iref_on=0 lo_dbm=0 lowgain=0 temp=-40 vdd=3.6; 12 values from -0.0020887 to 0.095124 |
+| mixer | gain_high_spread_db | pass | 0.8683 (at most 3) |
+| mixer | model_gain_error_db | pass | 0.0268 (at most 1) |
+| mixer | model_p1db_error_slow_cold_db | pass | 0.1683 (at most 1) |
+| mixer | model_p1db_error_tt_db | pass | 0.1339 (at most 1) |
+| mixer | model_p1db_error_fast_hot_db | pass | 0.25412 (at most 1) |
+| mixer | model_iip3_high_error_tt_db | pass | 0.20259 (at most 1) |
+| mixer | model_iip3_high_error_slow_cold_db | pass | 0.21693 (at most 1) |
+| mixer | model_iip3_high_error_fast_hot_db | pass | 0.19947 (at most 1) |
+| mixer | model_iip3_low_error_tt_db | pass | 0.1984 (at most 1) |
+| mixer | model_iip3_low_error_slow_cold_db | pass | 0.19777 (at most 1) |
+| mixer | model_iip3_low_error_fast_hot_db | pass | 0.17959 (at most 1) |
 | drawn cells | bias_law | pass | -0.0182724 V (at least -0.05, at most 0.05) at fast_hot; 3 values from -0.018272 to 0.011235 |
 | drawn cells | input_stage_s11 | pass | -15.72742 dB (at most -10) at fast_hot; 3 values from -18.164 to -15.727 |
 | drawn cells | quad_transimpedance | pass | 286.552 ohm (at least 250) at slow_cold; 3 values from 286.55 to 334.87 |
@@ -251,7 +260,7 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 
 | Drawn cell | Area | Wiring capacitance |
 |---|---|---|
-| navband_bias | 68063 um2 | 2085 fF |
+| navband_bias | 68119 um2 | 2109 fF |
 | navband_if_buffer | 948 um2 | 41 fF |
 | navband_input_stage | 7240 um2 | 108 fF |
 | navband_lo_buffer | 19449 um2 | 739 fF |
@@ -270,8 +279,9 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | runs/p1db.csv | 4 | 0 | `python3 benches/record.py compression -j 6` | commit 1446c37 |
 | runs/isolation_samples.csv | 400 | 0 | `python3 benches/record.py isolation -j 6` | commit 1446c37 |
 | runs/isolation_summary.csv | 2 | 0 | `python3 benches/record.py isolation -j 6` | commit 1446c37 |
-| runs/sequencing.csv | 144 | 0 | `python3 benches/record.py sequencing -j 8` | commit ee0d201 |
+| runs/sequencing.csv | 168 | 0 | `python3 benches/record.py sequencing -j 8` | commit 0a3a362 |
 | runs/overdrive.csv | 84 | 0 | `python3 benches/record.py overdrive -j 6` | commit c4e3ed1 |
 | runs/lo_power_gain.csv | 36 | 0 | `python3 benches/record.py lo_power -j 6` | commit d9f30f2 |
 | runs/lo_power_isolation.csv | 18 | 0 | `python3 benches/record.py lo_power -j 6` | commit d9f30f2 |
+| runs/startup_extracted.csv | 36 | 0 | `python3 benches/record.py startup_extracted -j 7` | commit fe76e15 |
 | runs/model.csv | 3 | 0 | `python3 benches/record.py model -j 3` | commit 9ee8bcc |
