@@ -98,10 +98,11 @@ def sweep_calls(name):
                 ("bias_route_iref_step", "iref_step", CORNERS,
                  {**supply_ends, "lo_dbm": [-5, 0], **routes, **ranges}, 0)]
     if name == "startup_extracted":
-        return [("startup_extracted", "startup_extracted", CORNERS,
-                 {**supply_ends, "lo_dbm": [-5, -2], "rf_dbm": [-12], **ranges}, 0),
-                ("startup_extracted_overdrive", "startup_extracted", CORNERS,
-                 {**supply_ends, "lo_dbm": [OVERDRIVE_LO_DBM], "rf_dbm": [-8], **ranges}, 0)]
+        extracted = {"extracted_cells": [1]}
+        return [("startup_extracted", "startup_signals", CORNERS,
+                 {**supply_ends, "lo_dbm": [-5, -2], "rf_dbm": [-12], **extracted, **ranges}, 0),
+                ("startup_extracted_overdrive", "startup_signals", CORNERS,
+                 {**supply_ends, "lo_dbm": [OVERDRIVE_LO_DBM], "rf_dbm": [-8], **extracted, **ranges}, 0)]
     raise RecordError(f"there is no sweep {name}")
 
 
@@ -583,15 +584,15 @@ def tabulate_bias_route(record, figures):
 
 def worst_device(folder):
     """The device that the walking post named first, the one with the largest collector-emitter voltage."""
-    path = os.path.join(folder, "post.log") if folder else ""
+    path = os.path.join(folder or "", "post.log")
     if not os.path.isfile(path):
-        return ""
+        raise RecordError(f"no post log in the run folder '{folder}'")
     with open(path, errors="replace") as handle:
         for line in handle:
             match = re.match(r"device (\S+): ", line)
             if match:
                 return match.group(1)
-    return ""
+    raise RecordError(f"{path} names no device")
 
 
 def tabulate_startup_extracted(record, figures):

@@ -533,6 +533,24 @@ The two-tone bench held its own copy of the bench sources.
    It is now benches/mixer_bench.inc with the second tone in series turned on, and reads the same
    IIP3 as before at tt (twotone).
 
+The sequencing sweep found none of the supply-edge points with the signals.
+   The sweep at fe76e15 named lo_dbm for startup_signals but not rf_dbm, which its row pins, so
+   every run that signoff made carried rf_dbm and the table marked all 24 points "signoff ran no
+   such point". The call names rf_dbm, a test holds every call of the stress sweeps to the
+   conditions of a row of its bench, and the sweep was recorded again at 0a3a362.
+
+The walking posts took a subcircuit's parameters for a port.
+   With the top level's port wiring given as a subcircuit parameter (params: port_wiring=1), the
+   netlist reader of the vce post counted "params:" as a tenth port, and the first extracted run of
+   startup_extracted stopped with "xdut has 9 nodes, navband_micromixer has 10 ports". The reader
+   ends the port list at "params:".
+
+The extracted supply-edge sweep ran a copy of the supply-edge deck.
+   startup_extracted.sp repeated startup_signals.sp with the port wiring set to 0 and the
+   floorplan's routes added. startup_signals takes extracted_cells, which does both, and the sweep
+   runs it from benches/extracted.toml; at slow_cold, 105 C, high range, LO at -5 dBm it gives
+   1.2647 V, the figure that runs/startup_extracted.csv holds from the separate deck at fe76e15.
+
 Run times
 ---------
 
@@ -908,7 +926,7 @@ The header mended the start-up margin at its cause.
 A supply edge with the LO and RF running put 1.514 V on the input stage.
    On a 20 ns edge with iref present, the LO at -5 dBm and 4.75 GHz and the RF at -12 dBm, the
    cascode xq_cc reached 1.514 V at slow_cold, 3.6 V, 105 C in the high range with every cell
-   extracted (``signoff sim benches/extracted.toml startup_extracted`` at commit d6f616c), and
+   extracted (``signoff sim`` of the extracted sweep's deck from benches/extracted.toml at commit d6f616c), and
    1.484 V with the bias block and the LO buffer as schematics (startup_signals at the same
    commit). The startup bench runs with both signals off and read 1.335 V. The mirror's gates tie
    pgate to vcc_on, so pgate rose with the core supply and the mirror stayed off until the 50 uA

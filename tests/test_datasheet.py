@@ -236,3 +236,19 @@ def test_the_rf_rating_names_the_extracted_edge_or_its_absence():
     assert note.endswith("1 of 2 runs failed")
     assert datasheet.edge_at_rating(edge_rows(), "-6 dBm available") == \
         "the 20 ns supply edge is not recorded at -6 dBm"
+
+
+def test_point_words_name_each_condition_in_its_unit():
+    assert datasheet.point_words("fast_hot", " f_lo=4750000000.0 iref_on=0.15 lo_dbm=-5 lowgain=1 rf_dbm=-10 "
+                                             "temp=-40 vdd=3.6") == \
+        "fast_hot, 3.6 V, -40 C, low range, f_lo 4.75 GHz, iref at 15 %, LO at -5 dBm, RF at -10 dBm"
+    assert datasheet.point_words("tt", "") == "tt"
+
+
+def test_a_row_with_two_failed_runs_names_both(tmp_path):
+    text = DECISION_FAILURE.replace("1 of 12 runs", "2 of 4 runs")
+    runs = decision_runs(tmp_path, {"tt_temp_105_vdd_3.6": None, "slow_cold_temp_-40_vdd_3.0": None,
+                                    "tt_temp_-40_vdd_3.6": 57.0, "fast_hot_temp_105_vdd_3.6": 64.4})
+    found = datasheet.partial_span(text, str(runs / "decision"), "on_pct", "% of 200 uA")
+    assert found == ("57.0 to 64.4 % of 200 uA over 2 runs; the runs at tt, 3.6 V, 105 C and slow_cold, 3 V, "
+                     "-40 C failed (timestep too small at tt, 3.6 V, 105 C)")

@@ -613,8 +613,9 @@ def test_bias_route_table_keeps_every_point_and_its_failure(tmp_path, monkeypatc
 
 def test_startup_extracted_sweep_runs_the_extracted_configuration():
     main, overdrive = record.sweep_calls("startup_extracted")
-    assert main[1] == overdrive[1] == "startup_extracted" and main[2] == record.CORNERS
+    assert main[1] == overdrive[1] == "startup_signals" and main[2] == record.CORNERS
     assert main[3]["lo_dbm"] == [-5, -2] and main[3]["rf_dbm"] == [-12] and main[3]["lowgain"] == [0, 1]
+    assert main[3]["extracted_cells"] == overdrive[3]["extracted_cells"] == [1]
     assert overdrive[3]["rf_dbm"] == [-8] and overdrive[3]["temp"] == [-40, 105]
     command = record.sim_command(*main[1:], "out", 2, record.sweep_config("startup_extracted"))
     assert command[2] == "benches/extracted.toml"
@@ -644,16 +645,21 @@ def test_startup_extracted_table_names_the_worst_device_and_keeps_a_failure(tmp_
     assert found["fast_hot"] == ("", "", "timestep too small")
 
 
-def test_worst_device_is_empty_without_a_post_log(tmp_path):
-    assert record.worst_device(str(tmp_path)) == ""
-    assert record.worst_device("") == ""
+def test_worst_device_fails_without_a_post_log_or_a_device(tmp_path):
+    with pytest.raises(record.RecordError):
+        record.worst_device(str(tmp_path))
+    with pytest.raises(record.RecordError):
+        record.worst_device("")
+    (tmp_path / "post.log").write_text("vce_max_v = 1.2\n")
+    with pytest.raises(record.RecordError):
+        record.worst_device(str(tmp_path))
 
 
-@pytest.mark.parametrize("sweep", ["sequencing", "bias_route", "overdrive"])
+@pytest.mark.parametrize("sweep", ["sequencing", "bias_route", "overdrive", "startup_extracted"])
 def test_each_call_names_every_condition_of_a_row_of_its_bench(sweep):
     # signoff names a point by the row's conditions and the call's together, so a call that leaves out a
     # condition that every row of its bench pins finds none of its points
-    rows = record.config_entries(record.CONFIG)
+    rows = record.config_entries(record.sweep_config(sweep))
     for call, bench, corners, conditions, samples in record.sweep_calls(sweep):
         pinned = [set(row.get("at", {})) for row in rows if row.get("figure", "").split(".")[0] == bench]
         assert any(keys <= set(conditions) for keys in pinned), f"{call} leaves out a condition of every row"
