@@ -38,7 +38,7 @@ make test
 
 ## Results
 
-Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 2676bc2, at the corners of the table that follows. Both configurations ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage, the quad and the IF buffer are their extracted layouts, and the bias block and the LO buffer are schematics with the drawn wiring of their port nets beside them (signoff/pending). IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
+Figures below come from `signoff run` of signoff/navband_micromixer.toml (kind models) and signoff/navband_core.toml (kind analog) in a run of `.ci/run` on a clean clone of commit 17eafc8, at the corners of the table that follows. Both configurations ended SIGNOFF PASS. Rows that name a make target or runs/ come from the recorded sweeps in runs/, and the spread over the crossings from doc/crossings.md. In the models configuration the input stage, the quad and the IF buffer are their extracted layouts, and the bias block and the LO buffer are schematics with the drawn wiring of their port nets beside them (signoff/pending). IIP3 and noise figure come from the command bench model, which simulates the same netlists block by block. doc/datasheet.md gives both ranges in full, from the recorded sweeps in runs/.
 
 | Row | Specification | Worst | Where | Source |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ Every cell passes the kit's DRC with zero errors and matches its schematic in LV
 
 The five crossings of process, supply, temperature and passives are recorded in doc/crossings.md. Open items are listed in `signoff/pending`, which CI prints.
 
-The whole of `.ci/run` took 40.9 minutes (2453 s) on a clean clone of 2676bc2 on 8 cores of this machine, over the 30 minutes that the specification aims at. The sign-off of the models configuration is most of it: 32.1 minutes (1924 s) of rows, the largest shares the iref ramp's 12 runs (2665 s summed over the runs), the 108 runs of the vce bench (1702 s) and the 24 runs of the supply edge with the signals (1690 s), and 8.1 minutes (487 s) of planted faults, most of them the model at three corners. A single iref ramp run took 211 s on this machine at 0c926ac, before the mirror's gate cap and the supply edge with the signals, with one other run beside it, against about 120 s in the run times of doc/design_notes.rst. The benches that walk every npn13G2 keep only the nodes that their figures read, so the whole build/ of a run holds about 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
+The whole of `.ci/run` took 40.9 minutes (2455 s) on a clean clone of 17eafc8 on 8 cores of this machine, over the 30 minutes that the specification aims at. The sign-off of the models configuration is most of it: 32.8 minutes (1965 s) of rows, the largest shares the iref ramp's 12 runs (2688 s summed over the runs), the 108 runs of the vce bench (1832 s) and the 24 runs of the supply edge with the signals (1596 s), and 7.3 minutes (437 s) of planted faults, most of them the model at three corners. A single iref ramp run took 211 s on this machine at 0c926ac, before the mirror's gate cap and the supply edge with the signals, with one other run beside it, against about 120 s in the run times of doc/design_notes.rst. The benches that walk every npn13G2 keep only the nodes that their figures read, so the whole build/ of a run holds about 1.5 GB. doc/design_notes.rst (Run times) gives how the benches' steps and settling were chosen and what each moved.
 
 ## Ports
 

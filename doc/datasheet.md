@@ -195,7 +195,7 @@ The last sign-off of the mixer (build/signoff/navband_micromixer/report.json) en
 | mixer | bias_settles | pass | 0 ns (at most 1000) at tt; 3 values from 0 to 0 |
 | mixer | iref_ramp_vce | pass | 1.33724 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.244 to 1.3372 |
 | mixer | wake_vce | pass | 1.33755 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1425 to 1.3376 |
-| mixer | startup_signals_vce | pass | 1.34563 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-12 temp=-40 vdd=3.6; 24 values from 1.1437 to 1.3456 |
+| mixer | startup_signals_vce | pass | 1.34782 V (at most 1.5) at fast_hot lo_dbm=-5 lowgain=0 rf_dbm=-12 temp=-40 vdd=3.6; 24 values from 1.1437 to 1.3478 |
 | mixer | powerup_vce | pass | 1.23081 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.1398 to 1.2308 |
 | mixer | no_iref_vce | pass | 0.136573 V (at most 1.5) at fast_hot iref_on=0 lowgain=0 temp=105 vdd=3.6; 12 values from 0.069949 to 0.13657 |
 | mixer | range_switch_vce | pass | 1.36428 V (at most 1.5) at fast_hot lowgain=0 temp=-40 vdd=3.6; 12 values from 1.2079 to 1.3643 |
